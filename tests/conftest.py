@@ -1,0 +1,18 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture
+def sky130_point():
+    return ROOT / "design" / "sky130" / "point.toml"
+
+
+def require_tool(name):
+    """A test that needs a tool fails when the tool is missing, never skips."""
+    if shutil.which(name) is None:
+        pytest.fail(f"{name} is not on PATH")

@@ -1,0 +1,77 @@
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from weyr import WeyrError
+from weyr.netlist import render, write
+from weyr.point import load
+from weyr.spice import read_subckt
+
+from conftest import CASES, require_tool
+
+OTA_PORTS = ["inp", "inn", "outp", "outn", "cmfb", "chop", "chopb", "vbcm", "ibias", "vdd", "vss"]
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+@pytest.fixture
+def built(tmp_path, sky130_point):
+    write("sky130", sky130_point, tmp_path)
+    return tmp_path
+
+
+def test_ota_ports_and_topology(built):
+    ports, devices = read_subckt(built / "netlist" / "ota.spice", "ota")
+    assert ports == OTA_PORTS
+    by_name = {device.name: device for device in devices}
+    assert "pfet" in by_name["xp1"].model and by_name["xp1"].source == "tail"
+    assert by_name["xtail"].gate == "ibias"
+    assert {by_name["xl1"].gate, by_name["xl2"].gate} == {"cmfb"}
+    pair_chopper = {d.name for d in devices if d.gate in ("chop", "chopb") and {"d1p", "d1n"} & set(d.nets)}
+    load_chopper = {d.name for d in devices if d.gate in ("chop", "chopb") and {"d2a", "d2b"} & set(d.nets)}
+    assert len(pair_chopper) == 4 and len(load_chopper) == 4
+    assert all("pfet" in by_name[name].model for name in pair_chopper)
+    assert all("nfet" in by_name[name].model for name in load_chopper)
+
+
+def test_mismatch_follows_the_finger_count(built):
+    _, devices = read_subckt(built / "netlist" / "ota.spice", "ota")
+    for device in devices:
+        assert device.params["mult"] == device.params["m"]
+
+
+def test_nokit_is_refused(tmp_path, sky130_point):
+    with pytest.raises(WeyrError, match="unknown kit 'nokit'"):
+        write("nokit", sky130_point, tmp_path)
+
+
+def test_sg13g2_has_no_point_yet(tmp_path):
+    with pytest.raises(WeyrError, match="no design point"):
+        write("sg13g2", tmp_path / "point.toml", tmp_path)
+
+
+def _run_bench(folder, bench, netlist):
+    deck = folder / f"{bench}_run.sp"
+    header = (f"* {bench} at tt\n.lib {MODELS} tt\n.temp 27\n"
+              f".param vdd=1.8 iref_scale=1 cload=5e-13\n.include {netlist}\n")
+    deck.write_text(header + (folder / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1])
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
+    return result.stdout
+
+
+@pytest.mark.parametrize("bench, figure", [("offset", "offset_mv"), ("noise", "noise_nv")])
+def test_bench_prints_after_the_op_check(built, bench, figure):
+    require_tool("ngspice")
+    out = _run_bench(built, bench, built / "netlist" / "ota.spice")
+    assert "op check" not in out
+    assert any(line.startswith(f"{figure} = ") for line in out.splitlines())
+
+
+@pytest.mark.parametrize("bench, figure", [("offset", "offset_mv"), ("noise", "noise_nv")])
+def test_bench_withholds_its_figure_when_the_op_is_wrong(built, bench, figure):
+    """The loads' gates are tied to vss in this case, so the outputs leave vcmo."""
+    require_tool("ngspice")
+    out = _run_bench(built, bench, CASES / "ota_loads_off.spice")
+    assert "op check: output common mode" in out
+    assert not any(line.startswith(f"{figure} = ") for line in out.splitlines())

@@ -1,0 +1,196 @@
+import math
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import ROOT, WeyrError
+from .kits import kit as find_kit
+from .netlist import environment, _relative
+from .point import load
+from .spec import corners, design_limits
+from .spice import read_subckt
+
+QUANTITIES = ("vds", "vdsat", "vgs", "vth", "id")
+SWITCH_GATES = ("chop", "chopb")
+VALUE_LINE = re.compile(r"^@m\.xdut\.(\w+)\.m(\w+)\[(\w+)\] = (\S+)$")
+NODE_LINE = re.compile(r"^v\(xdut\.(\w+)\) = (\S+)$")
+TIMEOUT_S = 300
+
+
+def classify(devices):
+    """Split the OTA's devices into amplifying devices and chopper switches; dummies are left out."""
+    amplifying, switches = [], []
+    for device in devices:
+        if len(set(device.nets)) == 1:
+            continue
+        (switches if device.gate in SWITCH_GATES else amplifying).append(device)
+    return amplifying, switches
+
+
+def switch_is_on(device, chop):
+    """A PMOS switch conducts with its gate low, an NMOS switch with its gate high."""
+    gate_high = (device.gate == "chop") == bool(chop)
+    return gate_high != ("pfet" in device.model)
+
+
+def parse_values(text, devices, switches=()):
+    """Read the printed device quantities and switch terminal voltages; a missing or unreadable value is an error."""
+    values = {}
+    for line in text.splitlines():
+        match = VALUE_LINE.match(line.strip())
+        node = NODE_LINE.match(line.strip())
+        if match:
+            name, _, quantity, number = match.groups()
+        elif node:
+            (name, number), quantity = node.groups(), "v"
+        else:
+            continue
+        try:
+            value = float(number)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise WeyrError(f"unreadable value in ngspice output: {line.strip()}")
+        values[(name, quantity)] = value
+    for device in devices:
+        for quantity in QUANTITIES:
+            if (device.name, quantity) not in values:
+                raise WeyrError(f"ngspice printed no {quantity} for {device.name}")
+    for device in switches:
+        for net in (device.drain, device.source):
+            if (net, "v") not in values:
+                raise WeyrError(f"ngspice printed no voltage of net {net} at switch {device.name}")
+    return values
+
+
+def on_resistance(device, values):
+    """Terminal drop over drain current at the operating point, so the contact and diffusion resistance count."""
+    current = abs(values[(device.name, "id")])
+    drop = abs(values[(device.drain, "v")] - values[(device.source, "v")])
+    return float("inf") if current == 0 else drop / current
+
+
+def evaluate(runs, amplifying, switches, limits):
+    """Smallest saturation margin and largest switch resistance over every run, and the misses.
+
+    runs: list of (label, chop, values) with values keyed by (device, quantity).
+    """
+    if not runs:
+        raise WeyrError("no operating point to judge")
+    least = None
+    ron = {}
+    for label, chop, values in runs:
+        for device in amplifying:
+            margin = abs(values[(device.name, "vds")]) - abs(values[(device.name, "vdsat")])
+            if least is None or margin < least[0]:
+                least = (margin, device.name, label)
+        for device in switches:
+            if not switch_is_on(device, chop):
+                continue
+            resistance = on_resistance(device, values)
+            overdrive = abs(values[(device.name, "vgs")]) - abs(values[(device.name, "vth")])
+            kind = "pchop" if "pfet" in device.model else "nchop"
+            if kind not in ron or resistance > ron[kind][0]:
+                ron[kind] = (resistance, device.name, label, overdrive)
+    misses = []
+    floor = limits["saturation_margin_mv"] / 1000
+    if least[0] < floor:
+        misses.append(f"saturation margin {least[0]*1000:.1f} mV of {least[1]} at {least[2]} is below {floor*1000:g} mV")
+    for kind in ("pchop", "nchop"):
+        if kind not in ron:
+            if any(("pfet" in d.model) == (kind == "pchop") for d in switches):
+                misses.append(f"no {kind} switch was on in any run")
+            continue
+        resistance, name, label, _ = ron[kind]
+        budget = limits[f"{kind}_ron_max"]
+        if resistance > budget:
+            misses.append(f"on-resistance {resistance:.0f} ohm of {name} at {label} is above {budget:g} ohm")
+    return least, ron, misses
+
+
+def _run(deck):
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+            timeout=TIMEOUT_S, env={**os.environ, "OMP_NUM_THREADS": "1"},
+        )
+    except FileNotFoundError:
+        raise WeyrError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise WeyrError(f"{deck}: ngspice took longer than {TIMEOUT_S} s") from None
+    (deck.parent / "run.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise WeyrError(f"{deck}: ngspice failed; see {deck.parent / 'run.out'}")
+    if "op check:" in result.stdout:
+        failed = [line for line in result.stdout.splitlines() if line.startswith("op check:")]
+        raise WeyrError(f"{deck}: {'; '.join(failed)}")
+    return result.stdout
+
+
+def check(kit_name, point_path=None, build=None, limits_path=None, jobs=None):
+    kit = find_kit(kit_name)
+    if kit.name != "sky130":
+        raise WeyrError(f"margins are written for sky130 only; {kit.name} has no OTA netlist yet")
+    point_path = Path(point_path or ROOT / "design" / kit.name / "point.toml")
+    build = Path(build or ROOT / "build" / kit.name)
+    point = load(point_path, kit.name)
+    limits = design_limits(kit.name, limits_path)
+    netlist = build / "netlist" / "ota.spice"
+    _, devices = read_subckt(netlist, "ota")
+    amplifying, switches = classify(devices)
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit.pdk / "libs.tech/combined/sky130.lib.spice"
+    if not models.is_file():
+        raise WeyrError(f"{models}: the kit's model library is missing (is PDK_ROOT set?)")
+
+    template = environment().get_template("sky130/margins.sp.j2")
+    decks = []
+    for corner in corners(kit.name):
+        for chop in (1, 0):
+            for swing in (0.0, limits["swing_v"], -limits["swing_v"]):
+                label = f"{corner['name']} chop {chop} swing {swing:+g} V"
+                folder = build / "margins" / f"{corner['name']}_chop{chop}_swing{swing:+g}"
+                folder.mkdir(parents=True, exist_ok=True)
+                deck = folder / "margins.sp"
+                deck.write_text(template.render(
+                    corner=corner, chop=chop, swing=swing, models=models, netlist=netlist.resolve(),
+                    bias=point["bias"], devices=amplifying + switches, source=_relative(point_path),
+                    nets=sorted({net for device in switches for net in (device.drain, device.source)}),
+                    tolerance=0.005,
+                ))
+                decks.append((label, chop, deck))
+
+    with ThreadPoolExecutor(jobs or os.cpu_count() or 1) as pool:
+        outputs = list(pool.map(lambda entry: _run(entry[2]), decks))
+    runs = [
+        (label, chop, parse_values(text, amplifying + switches, switches))
+        for (label, chop, _), text in zip(decks, outputs)
+    ]
+    least, ron, misses = evaluate(runs, amplifying, switches, limits)
+    report = report_text(runs, amplifying, switches, least, ron, misses, limits)
+    (build / "margins.txt").write_text(report)
+    return report, misses
+
+
+def report_text(runs, amplifying, switches, least, ron, misses, limits):
+    lines = [f"{'run':32} {'least margin':>15} {'pchop ron':>10} {'nchop ron':>10}"]
+    for label, chop, values in runs:
+        margin, name = min(
+            (abs(values[(d.name, "vds")]) - abs(values[(d.name, "vdsat")]), d.name) for d in amplifying
+        )
+        resistance = {"pchop": 0.0, "nchop": 0.0}
+        for device in switches:
+            if switch_is_on(device, chop):
+                kind = "pchop" if "pfet" in device.model else "nchop"
+                resistance[kind] = max(resistance[kind], on_resistance(device, values))
+        lines.append(f"{label:32} {margin*1000:6.1f} mV {name:>5} {resistance['pchop']:6.0f} ohm "
+                     f"{resistance['nchop']:6.0f} ohm")
+    lines.append("")
+    lines.append(f"smallest saturation margin: {least[0]*1000:.1f} mV ({least[1]}, {least[2]}), "
+                 f"floor {limits['saturation_margin_mv']:g} mV")
+    for kind, (resistance, name, label, overdrive) in sorted(ron.items()):
+        lines.append(f"largest {kind} on-resistance: {resistance:.0f} ohm ({name}, {label}, overdrive "
+                     f"{overdrive*1000:.0f} mV), budget {limits[kind + '_ron_max']:g} ohm")
+    lines.append("result: " + ("; ".join(misses) if misses else "every margin and budget is met"))
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,109 @@
+import math
+import tomllib
+from pathlib import Path
+
+from . import WeyrError
+from .kits import kit as find_kit
+
+OTA_DEVICES = (
+    "pair", "tail", "reference", "bias_source", "cm_replica", "ncas_diode",
+    "pcas_diode", "pcas", "ncas", "load", "pchop", "nchop",
+)
+
+# shortest drawn length of each model, um
+MIN_LENGTH = {
+    "nfet_01v8": 0.15, "pfet_01v8": 0.15,
+    "nfet_01v8_lvt": 0.15, "pfet_01v8_lvt": 0.35,
+    "sg13_lv_nmos": 0.13, "sg13_lv_pmos": 0.13,
+}
+MIN_WIDTH = 0.42
+
+
+def _number(where, table, key, positive=True):
+    if key not in table:
+        raise WeyrError(f"{where}: {key} is missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise WeyrError(f"{where}: {key} = {value!r} is not a number")
+    if positive and value <= 0:
+        raise WeyrError(f"{where}: {key} = {value!r} must be positive")
+    return float(value)
+
+
+def _count(where, table, key, least=1):
+    if key not in table:
+        raise WeyrError(f"{where}: {key} is missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise WeyrError(f"{where}: {key} = {value!r} is not a whole number")
+    if value < least:
+        raise WeyrError(f"{where}: {key} = {value} must be at least {least}")
+    return value
+
+
+def _table(where, data, key):
+    value = data.get(key)
+    if not isinstance(value, dict):
+        raise WeyrError(f"{where}: table [{key}] is missing")
+    return value
+
+
+def load(path, kit_name):
+    kit = find_kit(kit_name)
+    path = Path(path)
+    if not path.is_file():
+        raise WeyrError(f"{path}: no design point (expected for kit {kit.name})")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise WeyrError(f"{path}: not valid TOML ({error})") from None
+
+    if data.get("kit") != kit.name:
+        raise WeyrError(f"{path}: kit = {data.get('kit')!r}, expected {kit.name!r}")
+
+    bias_table = _table(path, data, "bias")
+    bias = {
+        key: _number(f"{path} [bias]", bias_table, key)
+        for key in ("ibias_ua", "vcmi", "vcmo")
+    }
+    for key in ("vcmi", "vcmo"):
+        if bias[key] >= kit.vdd:
+            raise WeyrError(f"{path} [bias]: {key} = {bias[key]} is not below vdd ({kit.vdd} V)")
+
+    ota_table = _table(path, data, "ota")
+    devices = {}
+    for name in OTA_DEVICES:
+        where = f"{path} [ota.{name}]"
+        if not isinstance(ota_table.get(name), dict):
+            raise WeyrError(f"{where}: table is missing")
+        entry = ota_table[name]
+        model = entry.get("model")
+        if model not in kit.models:
+            raise WeyrError(f"{where}: model = {model!r} is not one of {', '.join(kit.models)}")
+        w = _number(where, entry, "w")
+        l = _number(where, entry, "l")
+        m = _count(where, entry, "m")
+        if w < MIN_WIDTH:
+            raise WeyrError(f"{where}: w = {w} is below the drawn minimum of {MIN_WIDTH} um")
+        if l < MIN_LENGTH[model]:
+            raise WeyrError(f"{where}: l = {l} is below the minimum of {MIN_LENGTH[model]} um for {model}")
+        devices[name] = {"model": kit.prefix + model, "w": w, "l": l, "m": m}
+
+    layout_table = _table(path, data, "layout")
+    pair_layout = _table(f"{path} [layout]", layout_table, "pair")
+    rows = _count(f"{path} [layout.pair]", pair_layout, "rows")
+    dummies = _count(f"{path} [layout.pair]", pair_layout, "dummies")
+    fingers = devices["pair"]["m"]
+    if fingers % rows or (fingers // rows) % 2:
+        raise WeyrError(
+            f"{path} [layout.pair]: {fingers} fingers per side do not fill {rows} rows "
+            "with an even count of each side per row (ABBA)"
+        )
+
+    return {
+        "kit": kit.name,
+        "bias": bias,
+        "ota": devices,
+        "layout": {"pair": {"rows": rows, "dummies": dummies}},
+        "source": str(path),
+    }

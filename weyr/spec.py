@@ -1,0 +1,56 @@
+import tomllib
+from pathlib import Path
+
+from . import ROOT, WeyrError
+from .kits import kit as find_kit
+
+
+def corners(kit_name, limits=None):
+    """The corners of the locked specification of a kit, as plain dicts."""
+    kit = find_kit(kit_name)
+    path = Path(limits or ROOT / kit.limits)
+    if not path.is_file():
+        raise WeyrError(f"{path}: no specification for kit {kit.name}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise WeyrError(f"{path}: not valid TOML ({error})") from None
+    found = []
+    for entry in data.get("corner", []):
+        try:
+            params = entry.get("params", {})
+            found.append({
+                "name": str(entry["name"]),
+                "process": str(entry["process"]),
+                "vdd": float(entry["vdd"]),
+                "temp": float(entry["temp"]),
+                "iref_scale": float(params["iref_scale"]),
+                "cload": float(params["cload"]),
+            })
+        except (KeyError, TypeError, ValueError) as error:
+            raise WeyrError(f"{path}: corner {entry.get('name', '?')} lacks {error}") from None
+    if not found:
+        raise WeyrError(f"{path}: no [[corner]] entries")
+    return found
+
+
+def design_limits(kit_name, path=None):
+    """Margins and budgets of design/system.toml for one kit."""
+    find_kit(kit_name)
+    path = Path(path or ROOT / "design" / "system.toml")
+    if not path.is_file():
+        raise WeyrError(f"{path}: no design limits")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise WeyrError(f"{path}: not valid TOML ({error})") from None
+    table = data.get(kit_name)
+    if not isinstance(table, dict):
+        raise WeyrError(f"{path}: table [{kit_name}] is missing")
+    limits = {}
+    for key in ("saturation_margin_mv", "swing_v", "pchop_ron_max", "nchop_ron_max"):
+        value = table.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise WeyrError(f"{path} [{kit_name}]: {key} = {value!r} is not a positive number")
+        limits[key] = float(value)
+    return limits

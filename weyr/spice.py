@@ -1,0 +1,65 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import WeyrError
+
+
+@dataclass
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+    params: dict = field(default_factory=dict)
+
+    @property
+    def nets(self):
+        return (self.drain, self.gate, self.source, self.body)
+
+
+def _value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    lowered = text.lower()
+    for suffix in ("meg", "f", "p", "n", "u", "m", "k"):
+        if lowered.endswith(suffix):
+            return float(lowered[: -len(suffix)]) * scale[suffix]
+    return float(lowered)
+
+
+def read_subckt(path, name):
+    """Ports and MOS instances of one subcircuit in a flat SPICE file."""
+    path = Path(path)
+    if not path.is_file():
+        raise WeyrError(f"{path}: no netlist; run weyr netlist first")
+    ports, devices, inside = None, [], False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == name:
+            ports, inside = words[2:], True
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside and keyword.startswith("x"):
+            if len(words) < 6:
+                raise WeyrError(f"{path}:{number}: a device needs four nets and a model: {line}")
+            params = {}
+            for word in words[6:]:
+                key, sign, value = word.partition("=")
+                try:
+                    params[key.lower()] = _value(value)
+                except ValueError:
+                    raise WeyrError(f"{path}:{number}: unreadable parameter {word!r}") from None
+                if not sign:
+                    raise WeyrError(f"{path}:{number}: unreadable parameter {word!r}")
+            devices.append(Device(words[0], *words[1:6], params))
+        elif inside:
+            raise WeyrError(f"{path}:{number}: unexpected line in subcircuit {name}: {line}")
+    if ports is None:
+        raise WeyrError(f"{path}: no subcircuit named {name}")
+    if inside:
+        raise WeyrError(f"{path}: subcircuit {name} has no .ends")
+    return ports, devices

@@ -1,0 +1,27 @@
+* saturation margins and switch resistance at {{ corner.name }}, swing {{ swing }} V, chop {{ chop }}
+* written by weyr margins from {{ source }}
+.lib {{ models }} {{ corner.process }}
+.temp {{ corner.temp }}
+.param vdd={{ corner.vdd }} iref_scale={{ corner.iref_scale }} cload={{ corner.cload }}
+.include {{ netlist }}
+{% include "sky130/ota_fixture.j2" %}
+
+vfbp dcp inp 0
+vfbn dcn inn 0
+
+.control
+op
+{% include "sky130/op_check.j2" %}
+if op_ok > 0
+{% for device in devices %}
+{% for quantity in ("vds", "vdsat", "vgs", "vth", "id") %}
+  print @m.xdut.{{ device.name }}.m{{ device.model }}[{{ quantity }}]
+{% endfor %}
+{% endfor %}
+{% for net in nets %}
+  print v(xdut.{{ net }})
+{% endfor %}
+end
+.endc
+
+.end

@@ -1,0 +1,22 @@
+.param vcmi={{ bias.vcmi }} vcmo={{ bias.vcmo }} swing={{ swing }}
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref ibias vss {{ '{' }}{{ bias.ibias_ua }}u*iref_scale{{ '}' }}
+vchop chop vss {{ '{vdd}' if chop else '0' }}
+vchopb chopb vss {{ '0' if chop else '{vdd}' }}
+
+* output common mode held at vcmo by a bench servo on the load gates
+ecm cmfb vss value={v(vbcm) + 100*((v(outp)+v(outn))/2 - vcmo)}
+
+* unity feedback at DC through a level shift of vcmi - vcmo, its sign set by the output chopper
+efbp fbp vss {{ 'outn' if chop else 'outp' }} vss 1
+vshp fbp fbsp {vcmo-vcmi-swing}
+lfbp fbsp dcp 1e12
+efbn fbn vss {{ 'outp' if chop else 'outn' }} vss 1
+vshn fbn fbsn {vcmo-vcmi+swing}
+lfbn fbsn dcn 1e12
+
+xdut inp inn outp outn cmfb chop chopb vbcm ibias vdd vss ota
+cloadp outp vss {cload}
+cloadn outn vss {cload}

@@ -1,0 +1,42 @@
+# weyr-sizer
+
+weyr-sizer designs the first switched-capacitor integrator of a linear-exponential incremental ADC on SKY130 and SG13G2. It writes the netlists, testbenches and Magic layout of the block from a design point and hands them to the sign-off command.
+
+```
+make          # netlist, testbenches and layout of the SKY130 OTA, and the design checks
+make check    # the same from source, the tests, and signoff run on both configurations
+```
+
+`make` creates the virtual environment `.venv` with numpy, scipy, jinja2, spicelib, matplotlib and pytest, all from PyPI. The design is built from the committed design point and the locked specification in `signoff/`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction, every testbench at every corner, mismatch |
+| ngspice | testbenches and the design checks |
+| magic | layout from the generated Tcl, with the kit's device generators |
+| netgen, klayout | called by signoff for LVS and DRC |
+| openvaf | required on PATH by CI for the Verilog-A views to come |
+
+The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints at the end of every run.
+
+## Steps
+
+| Command | Reads | Writes |
+|---|---|---|
+| `weyr netlist sky130` | design/sky130/point.toml | build/sky130/netlist/ota.spice, build/sky130/benches/noise.sp, offset.sp |
+| `weyr layout sky130` | point.toml, the netlist | build/sky130/layout/ota.tcl, ota.mag |
+| `weyr margins sky130` | point.toml, the netlist, design/system.toml, the corners of the specification | build/sky130/margins.txt |
+
+`weyr margins` runs the OTA's operating point at every corner, in both chopper states and with the outputs at vcmo and at vcmo +-0.2 V. It fails when a device's saturation margin (vds - vdsat) falls below the floor in design/system.toml or when a chopper switch's on-resistance exceeds its budget.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| weyr/ | the Python package and its Jinja2 templates |
+| design/ | design points and the margins of the design checks |
+| signoff/ | sign-off configurations, the locked specification and the pending list |
+| doc/ | design notes, the design-review table and run times |
+| tests/ | pytest tests, with project-written inputs in tests/cases |
