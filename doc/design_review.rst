@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the integrator was reviewed before the design started, and each finding changed the plan. The table gives each finding in short, the fix that the design follows, and the test or sign-off run that covers it. Where that test does not exist yet, the row of ``signoff/pending`` that stands for it is named instead.
+The plan of the integrator went through a design review before the design started, and each finding changed the plan. The table gives each finding in short, the fix that the design follows, and the test or sign-off run that covers it. Where that test does not exist yet, the row of ``signoff/pending`` that stands for it is named instead.
 
 First review
 ------------

@@ -7,7 +7,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, WeyrError
+from . import ROOT, WeyrError, relative
 from .kits import kit as find_kit
 from .netlist import environment
 from .point import load
@@ -1026,14 +1026,6 @@ PORT_KINDS = {SUPPLY_TOP: ("bidirectional", "power"), SUPPLY_BOTTOM: ("bidirecti
               "chop": ("input", "signal"), "chopb": ("input", "signal")}
 
 
-def _relative(path):
-    path = Path(path).resolve()
-    try:
-        return path.relative_to(ROOT).as_posix()
-    except ValueError:
-        return path.as_posix()
-
-
 def tcl(drawing, source, netlist):
     """The Magic Tcl that draws the layout."""
     unknown = {rect[0] for rect in drawing.rects} - set(PAINT_ORDER)
@@ -1105,7 +1097,7 @@ def build(kit, point_path=None, build_dir=None):
     for old in folder.glob("*.mag"):
         old.unlink()
     script = folder / f"{CELL}.tcl"
-    script.write_text(tcl(drawing, _relative(point_path), _relative(netlist)))
+    script.write_text(tcl(drawing, relative(point_path), relative(netlist)))
     log = _magic(folder, script)
     mag = folder / f"{CELL}.mag"
     if not mag.is_file():

@@ -5,9 +5,9 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import ROOT, WeyrError
+from . import ROOT, WeyrError, relative
 from .kits import kit as find_kit
-from .netlist import environment, _relative
+from .netlist import environment
 from .point import load
 from .spec import corners, design_limits
 from .spice import read_subckt
@@ -155,7 +155,7 @@ def check(kit_name, point_path=None, build=None, limits_path=None, jobs=None):
                 deck = folder / "margins.sp"
                 deck.write_text(template.render(
                     corner=corner, chop=chop, swing=swing, models=models, netlist=netlist.resolve(),
-                    bias=point["bias"], devices=amplifying + switches, source=_relative(point_path),
+                    bias=point["bias"], devices=amplifying + switches, source=relative(point_path),
                     nets=sorted({net for device in switches for net in (device.drain, device.source)}),
                     tolerance=0.005,
                 ))

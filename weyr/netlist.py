@@ -2,7 +2,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import ROOT, WeyrError
+from . import ROOT, WeyrError, relative
 from .point import load
 
 BENCHES = ("noise", "offset")
@@ -17,14 +17,6 @@ def _device(entry, m=None):
     count = entry["m"] if m is None else m
     # mult scales the kit's mismatch to the parallel fingers, which m alone does not
     return f"{entry['model']} w={_number(entry['w'])} l={_number(entry['l'])} m={count} mult={count}"
-
-
-def _relative(path):
-    path = Path(path).resolve()
-    try:
-        return path.relative_to(ROOT).as_posix()
-    except ValueError:
-        return path.as_posix()
 
 
 def environment():
@@ -49,7 +41,7 @@ def render(point):
     kit = point["kit"]
     env = environment()
     values = {
-        "source": _relative(point["source"]),
+        "source": relative(point["source"]),
         "bias": point["bias"],
         "ota": point["ota"],
         "pair_dummies": pair_dummies(point),

@@ -1,8 +1,7 @@
 import math
-import tomllib
 from pathlib import Path
 
-from . import WeyrError
+from . import WeyrError, read_toml
 from .kits import kit as find_kit
 
 OTA_DEVICES = (
@@ -51,12 +50,7 @@ def _table(where, data, key):
 def load(path, kit_name):
     kit = find_kit(kit_name)
     path = Path(path)
-    if not path.is_file():
-        raise WeyrError(f"{path}: no design point (expected for kit {kit.name})")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise WeyrError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, f"no design point (expected for kit {kit.name})")
 
     if data.get("kit") != kit.name:
         raise WeyrError(f"{path}: kit = {data.get('kit')!r}, expected {kit.name!r}")

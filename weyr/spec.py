@@ -1,7 +1,6 @@
-import tomllib
 from pathlib import Path
 
-from . import ROOT, WeyrError
+from . import ROOT, WeyrError, read_toml
 from .kits import kit as find_kit
 
 
@@ -9,12 +8,7 @@ def corners(kit_name, limits=None):
     """The corners of the locked specification of a kit, as plain dicts."""
     kit = find_kit(kit_name)
     path = Path(limits or ROOT / kit.limits)
-    if not path.is_file():
-        raise WeyrError(f"{path}: no specification for kit {kit.name}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise WeyrError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, f"no specification for kit {kit.name}")
     found = []
     for entry in data.get("corner", []):
         try:
@@ -38,12 +32,7 @@ def design_limits(kit_name, path=None):
     """Margins and budgets of design/system.toml for one kit."""
     find_kit(kit_name)
     path = Path(path or ROOT / "design" / "system.toml")
-    if not path.is_file():
-        raise WeyrError(f"{path}: no design limits")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise WeyrError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, "no design limits")
     table = data.get(kit_name)
     if not isinstance(table, dict):
         raise WeyrError(f"{path}: table [{kit_name}] is missing")

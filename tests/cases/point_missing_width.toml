@@ -1,5 +1,5 @@
 # test case for tests/test_point.py: the pair's w is removed
-# SKY130 design point of the OTA, derived by hand in doc/hand_sizing.md.
+# SKY130 design point of the OTA, from the hand calculation in doc/hand_sizing.md.
 # weyr size will write this file once the sizing tool exists.
 kit = "sky130"
 

@@ -1,6 +1,6 @@
 # Hand sizing of the SKY130 OTA
 
-The first design point, design/sky130/point.toml, was derived by hand from the budgets of the plan and then checked with ngspice on the schematic. It stands until `weyr size` writes the point from the gm/ID tables. All voltages are at the OTA pins, all currents per device unless stated.
+The first design point, design/sky130/point.toml, comes from a hand calculation on the budgets of the plan and was then checked with ngspice on the schematic. It stands until `weyr size` writes the point from the gm/ID tables. All voltages are at the OTA pins, all currents per device unless stated.
 
 ## Topology
 
@@ -17,7 +17,7 @@ vbpc is taken from the tail node rather than from a rail, because the pair's sou
 
 ## Currents
 
-ibias is 8 uA at tt and is sunk by the bench. The tail has 48 fingers against the reference's 2, so it carries 192 uA. xbsn and xbsm each carry 4 uA (one finger against two), and xbsk returns 4 uA from the tail node. The pair therefore gets 188 uA and the supply carries 8 + 192 + 4 + 4 = 208 uA at tt by hand. The reference spread of +-10% gives 229 uA at ff_cold, below the 250 uA limit.
+ibias is 8 uA at tt and is sunk by the bench. The tail has 48 fingers against the reference's 2, so it carries 192 uA. xbsn and xbsm each carry 4 uA (one finger against two), and xbsk returns 4 uA from the tail node. The pair therefore gets 188 uA and the supply carries 8 + 192 + 4 + 4 = 208 uA at tt. The reference spread of +-10% gives 229 uA at ff_cold, below the 250 uA limit.
 
 ## Input pair
 

@@ -1,0 +1,28 @@
+# Sign-off runs
+
+## Run time
+
+A whole run of the SKY130 configuration on this machine, with Magic's extraction of the OTA in RC and every testbench on the extracted netlist, took 2 min 8 s of wall time when limited to two cores:
+
+```
+taskset -c 0,1 signoff run signoff/integrator_sky130.toml -v
+```
+
+Without the limit (8 cores) the same run took 40 s. The spec check takes most of it (127 s on two cores), and most of that is the 40 offset samples and the five noise corners. The SG13G2 configuration has nothing built yet and finishes in under a second. The whole of `.ci/run` on a fresh clone with an empty HOME, limited to two cores, took 5 min 38 s (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`).
+
+## Results of the OTA
+
+From the two-core run above, on design/sky130/point.toml.
+
+| Check or row | Result |
+|---|---|
+| drc | no violation in the kit's KLayout deck or in Magic's full rules |
+| lvs | 25 devices and 11 ports match (the shorted dummies are dropped) |
+| pex | RC extraction, 807 fF of wiring capacitance |
+| area of ota | 5425 um^2 (56.0 x 96.9 um) |
+| input_noise at 1 MHz | 7.79 nV/rtHz at tt, 9.56 at ss_hot, 6.07 at ff_cold, 7.79 at sf, 7.80 at fs (limit 15) |
+| offset, 40 samples at tt | mean +- 3 sigma from -2.16 to 3.56 mV, sigma 0.95 mV (limit +-9 mV) |
+
+The extracted OTA has a systematic offset of 0.59 mV with no mismatch (`signoff sim signoff/integrator_sky130.toml offset --corner tt --samples 0`), against 0.00 mV on the schematic. It comes from the layout and moves the mean of the 40 samples; its source in the layout has not been traced yet. In the converter the choppers remove it.
+
+The schematic figures for the same point are in doc/hand_sizing.md.
