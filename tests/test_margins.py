@@ -167,3 +167,32 @@ print abs(v(b))
     switch = Device("xsw", "b", "sg", "a", "0", NFET, {})
     table = {("xsw", "id"): got[f"@m.xsw.m{NFET}[id]"], ("b", "v"): got["v(b)"], ("a", "v"): got["v(a)"]}
     assert on_resistance(switch, table) == pytest.approx(got["abs(v(b))"], rel=0.05)
+
+
+def test_design_limits_missing_or_garbled(tmp_path):
+    from weyr.spec import design_limits
+    with pytest.raises(WeyrError, match="no design limits"):
+        design_limits("sky130", tmp_path / "system.toml")
+    garbled = tmp_path / "system.toml"
+    garbled.write_text('[sky130]\nsaturation_margin_mv = "25"\nswing_v = 0.2\npchop_ron_max = 400\nnchop_ron_max = 250\n')
+    with pytest.raises(WeyrError, match="saturation_margin_mv = '25' is not a positive number"):
+        design_limits("sky130", garbled)
+    garbled.write_text("[sky130\n")
+    with pytest.raises(WeyrError, match="not valid TOML"):
+        design_limits("sky130", garbled)
+    with pytest.raises(WeyrError, match="unknown kit 'nokit'"):
+        design_limits("nokit", garbled)
+
+
+def test_corners_missing_or_garbled(tmp_path):
+    from weyr.spec import corners
+    assert [c["name"] for c in corners("sky130")] == ["tt", "ss_hot", "ff_cold", "sf", "fs"]
+    with pytest.raises(WeyrError, match="no specification for kit sky130"):
+        corners("sky130", tmp_path / "limits.toml")
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\nparams = {cload = 5e-13}\n')
+    with pytest.raises(WeyrError, match="corner tt lacks 'iref_scale'"):
+        corners("sky130", limits)
+    limits.write_text('kind = "analog"\n')
+    with pytest.raises(WeyrError, match="no \\[\\[corner\\]\\] entries"):
+        corners("sky130", limits)

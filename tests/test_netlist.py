@@ -75,3 +75,18 @@ def test_bench_withholds_its_figure_when_the_op_is_wrong(built, bench, figure):
     out = _run_bench(built, bench, CASES / "ota_loads_off.spice")
     assert "op check: output common mode" in out
     assert not any(line.startswith(f"{figure} = ") for line in out.splitlines())
+
+
+@pytest.mark.parametrize("shift_mv, passes", [(4, True), (6, False)])
+def test_op_check_tolerance_just_inside_and_outside(built, sky130_point, shift_mv, passes):
+    """The check's expected output common mode is moved by 4 mV and by 6 mV against a 5 mV tolerance."""
+    require_tool("ngspice")
+    vcmo = load(sky130_point, "sky130")["bias"]["vcmo"]
+    bench = built / "benches" / "offset.sp"
+    text = bench.read_text()
+    check = f"abs(cm_out - {vcmo})"
+    assert check in text
+    bench.write_text(text.replace(check, f"abs(cm_out - {vcmo + shift_mv / 1000:.3f})"))
+    out = _run_bench(built, "offset", built / "netlist" / "ota.spice")
+    assert ("op check: output common mode" not in out) == passes
+    assert any(line.startswith("offset_mv = ") for line in out.splitlines()) == passes
