@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import ROOT, WeyrError, relative
 from .kits import kit as find_kit
-from .netlist import environment
+from .netlist import OP_TOLERANCE, environment
 from .point import load
 from .spec import corners, design_limits
 from .spice import read_subckt
@@ -157,7 +157,7 @@ def check(kit_name, point_path=None, build=None, limits_path=None, jobs=None):
                     corner=corner, chop=chop, swing=swing, models=models, netlist=netlist.resolve(),
                     bias=point["bias"], devices=amplifying + switches, source=relative(point_path),
                     nets=sorted({net for device in switches for net in (device.drain, device.source)}),
-                    tolerance=0.005,
+                    tolerance=OP_TOLERANCE,
                 ))
                 decks.append((label, chop, deck))
 
