@@ -3,14 +3,17 @@ VENV ?= .venv
 BIN := $(VENV)/bin
 SIGNOFF ?= signoff
 
-.PHONY: all netlist layout margins test signoff check clean
+.PHONY: all tables netlist layout margins test signoff check clean
 
-all: layout margins
+all: tables layout margins
 
 $(BIN)/weyr: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet --disable-pip-version-check -e ".[test]"
 	touch $@
+
+tables: $(BIN)/weyr
+	$(BIN)/weyr tables sky130 sg13g2
 
 netlist: $(BIN)/weyr
 	$(BIN)/weyr netlist sky130
@@ -28,7 +31,7 @@ signoff: layout
 	$(SIGNOFF) run signoff/integrator_sky130.toml
 	$(SIGNOFF) run signoff/integrator_sg13g2.toml
 
-check: layout margins test signoff
+check: all test signoff
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 import argparse
 import sys
+import time
 
 from . import WeyrError
 from .kits import kit as find_kit
@@ -17,6 +18,21 @@ def _layout(args):
     find_kit(args.kit)
     for path in build(args.kit, args.point, args.build):
         print(path)
+
+
+def _tables(args):
+    kits = list(dict.fromkeys(args.kits))
+    for name in kits:
+        find_kit(name)
+    from .charts import draw
+    from .tables import build
+    started = time.monotonic()
+    for path in build(kits, args.build, args.jobs):
+        print(path)
+    for name in kits:
+        for path in draw(name, args.build):
+            print(path)
+    print(f"tables of {', '.join(kits)} built in {time.monotonic() - started:.0f} s")
 
 
 def _margins(args):
@@ -39,6 +55,12 @@ def main(argv=None):
 
     margins = steps.add_parser("margins", help="saturation margins and chopper on-resistance at every corner")
     margins.set_defaults(run=_margins)
+
+    tables = steps.add_parser("tables", help="gm/ID tables and design charts at every corner")
+    tables.add_argument("kits", nargs="+", metavar="kit")
+    tables.add_argument("--build", help="build folder (default build); tables go to BUILD/KIT/gmid")
+    tables.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core)")
+    tables.set_defaults(run=_tables)
 
     for step in (netlist, layout, margins):
         step.add_argument("kit")

@@ -1,6 +1,20 @@
+import os
 from dataclasses import dataclass
+from pathlib import Path
 
 from . import WeyrError
+
+
+@dataclass(frozen=True)
+class Grid:
+    """Bias grid of the gm/ID tables; voltages are magnitudes, so one grid serves both device types."""
+    width: float
+    lengths: tuple
+    vgs_step: float
+    vds_step: float
+    vsb: tuple
+    # every Nth VDS point and the last one get a noise analysis, where the noise is not a model output
+    noise_stride: int = 1
 
 
 @dataclass(frozen=True)
@@ -11,6 +25,13 @@ class Kit:
     models: tuple
     vdd: float
     limits: str
+    library: str = ""
+    section: str = "{process}"
+    table_devices: tuple = ()
+    grid: Grid = None
+    # "analysis": ngspice noise analyses; "model": the model's own noise outputs in the DC sweep
+    noise: str = "analysis"
+    spiceinit: str = ""
 
 
 KITS = {
@@ -21,6 +42,16 @@ KITS = {
         models=("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"),
         vdd=1.8,
         limits="signoff/integrator_sky130.limits.toml",
+        library="libs.tech/combined/sky130.lib.spice",
+        table_devices=("nfet_01v8", "pfet_01v8"),
+        grid=Grid(
+            width=5.0,
+            lengths=(0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0),
+            vgs_step=0.025,
+            vds_step=0.05,
+            vsb=(0.0, 0.2, 0.4, 0.6),
+            noise_stride=9,
+        ),
     ),
     "sg13g2": Kit(
         name="sg13g2",
@@ -29,6 +60,18 @@ KITS = {
         models=("sg13_lv_nmos", "sg13_lv_pmos"),
         vdd=1.2,
         limits="signoff/integrator_sg13g2.limits.toml",
+        library="libs.tech/ngspice/models/cornerMOSlv.lib",
+        section="mos_{process}",
+        table_devices=("sg13_lv_nmos", "sg13_lv_pmos"),
+        grid=Grid(
+            width=5.0,
+            lengths=(0.13, 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0),
+            vgs_step=0.025,
+            vds_step=0.05,
+            vsb=(0.0, 0.15, 0.3, 0.45),
+        ),
+        noise="model",
+        spiceinit="libs.tech/ngspice/.spiceinit",
     ),
 }
 
@@ -39,3 +82,18 @@ def kit(name):
     except KeyError:
         known = ", ".join(sorted(KITS))
         raise WeyrError(f"unknown kit '{name}' (known kits: {known})") from None
+
+
+def kit_file(kit, relative):
+    """A file of the kit under PDK_ROOT; a missing one is an error."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise WeyrError("PDK_ROOT is not set")
+    path = Path(root) / kit.pdk / relative
+    if not path.is_file():
+        raise WeyrError(f"{path}: missing from the {kit.name} kit (is PDK_ROOT right?)")
+    return path
+
+
+def model_library(kit):
+    return kit_file(kit, kit.library)

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import ROOT, WeyrError, relative
-from .kits import kit as find_kit
+from .kits import kit as find_kit, model_library
 from .netlist import OP_TOLERANCE, environment
 from .point import load
 from .spec import corners, design_limits
@@ -140,9 +140,7 @@ def check(kit_name, point_path=None, build=None, limits_path=None, jobs=None):
     netlist = build / "netlist" / "ota.spice"
     _, devices = read_subckt(netlist, "ota")
     amplifying, switches = classify(devices)
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit.pdk / "libs.tech/combined/sky130.lib.spice"
-    if not models.is_file():
-        raise WeyrError(f"{models}: the kit's model library is missing (is PDK_ROOT set?)")
+    models = model_library(kit)
 
     template = environment().get_template("sky130/margins.sp.j2")
     decks = []

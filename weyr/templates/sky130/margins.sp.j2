@@ -10,6 +10,8 @@ vfbp dcp inp 0
 vfbn dcn inn 0
 
 .control
+* ngspice runs two OpenMP threads unless told, and they stall each other when runs share the cores
+set num_threads=1
 op
 {% include "sky130/op_check.j2" %}
 if op_ok > 0

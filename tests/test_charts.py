@@ -1,0 +1,37 @@
+import pytest
+
+from weyr import WeyrError
+from weyr.charts import draw
+from weyr.kits import Grid, kit
+from weyr.spec import corners
+from weyr.tables import build_one
+
+from conftest import require_tool
+
+GRID = Grid(width=5.0, lengths=(0.5, 1.0), vgs_step=0.1, vds_step=0.3, vsb=(0.0,), noise_stride=3)
+PNG = b"\x89PNG\r\n\x1a\n"
+
+
+@pytest.fixture(scope="module")
+def sky130_build(tmp_path_factory):
+    require_tool("ngspice")
+    build = tmp_path_factory.mktemp("build")
+    folder = build / "sky130" / "gmid"
+    folder.mkdir(parents=True)
+    typical = next(corner for corner in corners("sky130") if corner["name"] == "tt")
+    build_one(kit("sky130"), typical, folder, GRID)
+    return build
+
+
+def test_one_chart_per_device(sky130_build):
+    paths = draw("sky130", build=sky130_build)
+    folder = sky130_build / "sky130" / "gmid"
+    assert paths == [folder / f"tt_{device}.png" for device in kit("sky130").table_devices]
+    for path in paths:
+        assert path.read_bytes()[:8] == PNG
+        assert path.stat().st_size > 10_000
+
+
+def test_missing_table_is_reported(tmp_path):
+    with pytest.raises(WeyrError, match="no gm/ID table for sg13g2 at tt; run weyr tables sg13g2"):
+        draw("sg13g2", build=tmp_path)

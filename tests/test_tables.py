@@ -1,0 +1,283 @@
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from weyr import WeyrError
+from weyr.gmid import highest_crossing, load
+from weyr.kits import Grid, kit, model_library
+from weyr.spec import corners
+from weyr.tables import build_one, noise_points, read_noise, read_sweeps, run_deck, steps
+
+from conftest import CASES, ROOT, require_tool
+
+GRID = Grid(width=5.0, lengths=(0.35, 0.5, 1.0), vgs_step=0.05, vds_step=0.3, vsb=(0.0, 0.3), noise_stride=2)
+
+# a grid point of the pmos and one of the nmos, away from every edge of the grid
+POINTS = {
+    "sky130": [("pfet_01v8", 1, 1.1, 1.2, 0.3), ("nfet_01v8", 2, 0.8, 0.6, 0.3)],
+    "sg13g2": [("sg13_lv_pmos", 1, 0.6, 0.6, 0.3), ("sg13_lv_nmos", 2, 0.5, 0.6, 0.3)],
+}
+
+
+@pytest.fixture(scope="module")
+def tables(tmp_path_factory):
+    require_tool("ngspice")
+    folder = tmp_path_factory.mktemp("gmid")
+    built = {}
+    for name in ("sky130", "sg13g2"):
+        typical = next(corner for corner in corners(name) if corner["name"] == "tt")
+        path = build_one(kit(name), typical, folder / name, GRID)
+        built[name] = load(name, "tt", path=path)
+    return built
+
+
+def direct_deck(kit_name, device, length, vgs, vds, vsb):
+    """One device at one bias: op outputs, gate current in ac and drain noise, written apart from the product's deck."""
+    pmos = device.endswith(("pfet_01v8", "pmos"))
+    sign = -1 if pmos else 1
+    lib = model_library(kit(kit_name))
+    if kit_name == "sky130":
+        line = f"xm d g 0 b sky130_fd_pr__{device} w=5 l={length}"
+        path = f"@m.xm.msky130_fd_pr__{device}"
+        section = "tt"
+    else:
+        line = f"xm d g 0 b {device} w=5u l={length}u"
+        path = f"@n.xm.n{device}"
+        section = "mos_tt"
+    return f"""* direct operating point of {device}
+.lib {lib} {section}
+.temp 27
+vg g 0 {sign * vgs} ac 1
+vd d 0 {sign * vds}
+vb b 0 {-sign * vsb}
+{line}
+hsense out 0 vd 1
+.control
+op
+print {path}[gm]
+print {path}[gds]
+ac lin 1 1e6 1e6
+let cgg_ac = -imag(i(vg))/(2*pi*1e6)
+let gm_ac = abs(real(i(vd)))
+print cgg_ac gm_ac
+noise v(out) vg lin 1 1e6 1e6
+print onoise_spectrum
+.endc
+.end
+"""
+
+
+def simulate(kit_name, text, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "direct.sp"
+    deck.write_text(text)
+    run_deck(deck, kit(kit_name))
+    values = {}
+    for line in (folder / "run.out").read_text().splitlines():
+        match = re.match(r"^\s*(\S+?)(?:\[(\w+)\])?\s*=\s*(\S+)$", line)
+        if match:
+            values[match.group(2) or match.group(1)] = float(match.group(3))
+    values["noise"] = values["onoise_spectrum"] ** 2
+    return values
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_table_point_matches_a_direct_operating_point(tables, kit_name, tmp_path):
+    table = tables[kit_name]
+    for device, length_index, vgs, vds, vsb in POINTS[kit_name]:
+        length = GRID.lengths[length_index]
+        point = table.at(device, length, vgs, vds, vsb)
+        direct = simulate(kit_name, direct_deck(kit_name, device, length, vgs, vds, vsb), tmp_path / device)
+        width = GRID.width
+        assert point.gm_w * width == pytest.approx(direct["gm"], rel=0.01)
+        assert point.gds_w * width == pytest.approx(direct["gds"], rel=0.01)
+        assert point.cgg_w * width == pytest.approx(direct["cgg_ac"], rel=0.01)
+        # the series resistance of the sky130 devices keeps the terminal gm about 1% under the model's own
+        assert point.gm_w * width == pytest.approx(direct["gm_ac"], rel=0.02)
+        assert point.drain_noise(width, 1e6) == pytest.approx(direct["noise"], rel=0.02)
+
+
+def test_lookup_between_vgs_points_follows_the_device(tables, tmp_path):
+    table = tables["sky130"]
+    point = table.at("pfet_01v8", 0.5, 0.925, 1.2, 0.0)
+    direct = simulate("sky130", direct_deck("sky130", "pfet_01v8", 0.5, 0.925, 1.2, 0.0), tmp_path)
+    assert point.gm_w * GRID.width == pytest.approx(direct["gm"], rel=0.02)
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_length_column_against_its_neighbour(tables, kit_name):
+    table = tables[kit_name]
+    device = table.devices[0]
+    current = table.arrays[f"{device}.id"]
+    vgs, vds = table.axes["vgs"][-5], table.axes["vds"][-2]
+    for index, length in enumerate(GRID.lengths):
+        looked_up = table.at(device, length, vgs, vds, 0.0).id_w * GRID.width
+        assert looked_up == pytest.approx(float(current[index, 0, -2, -5]), rel=1e-6)
+    # neighbours differ well beyond the lookup's error, so a column read from the wrong length shows
+    column = current[:, 0, -2, -5]
+    assert np.all(column[:-1] > 1.2 * column[1:])
+
+
+def rewrite(contents, path, **changes):
+    np.savez(path, **{**contents, **changes})
+    return path
+
+
+@pytest.fixture
+def contents(tables):
+    with np.load(tables["sky130"].path) as data:
+        return {key: data[key] for key in data.files}
+
+
+def test_swapped_length_columns_are_refused(contents, tmp_path):
+    for device in ("nfet_01v8", "pfet_01v8"):
+        swapped = {}
+        for key, value in contents.items():
+            if key.startswith(device + ".") and value.ndim == 4:
+                value = value.copy()
+                value[[0, 1]] = value[[1, 0]]
+                swapped[key] = value
+        path = rewrite(contents, tmp_path / "tt.npz", **swapped)
+        with pytest.raises(WeyrError, match="length columns are out of order"):
+            load("sky130", "tt", path=path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(WeyrError, match="no gm/ID table for sky130 at tt; run weyr tables sky130"):
+        load("sky130", "tt", build=tmp_path)
+
+
+def test_garbled_table_fails():
+    with pytest.raises(WeyrError, match="not a gm/ID table"):
+        load("sky130", "tt", path=CASES / "gmid_garbled.npz")
+
+
+def test_wrong_kit_fails():
+    with pytest.raises(WeyrError, match="unknown kit 'nokit'"):
+        load("nokit", "tt")
+    result = subprocess.run([sys.executable, "-m", "weyr.cli", "tables", "nokit"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "unknown kit 'nokit'" in result.stderr
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"format": 99}, "table format 99"),
+    ({"format": np.array("one")}, "not a gm/ID table"),
+    ({"kit": "sg13g2"}, "table of kit sg13g2, expected sky130"),
+    ({"corner": "ss_hot"}, "table of corner ss_hot, expected tt"),
+    ({"vgs": np.array([0.0, 0.1, 0.05])}, "axis vgs is not a rising list"),
+])
+def test_table_with_a_wrong_field_fails(contents, tmp_path, change, message):
+    path = rewrite(contents, tmp_path / "tt.npz", **change)
+    with pytest.raises(WeyrError, match=message):
+        load("sky130", "tt", path=path)
+
+
+def test_table_with_a_hole_fails(contents, tmp_path):
+    key = "pfet_01v8.gm"
+    damaged = contents[key].copy()
+    damaged[1, 0, 2, 3] = np.nan
+    with pytest.raises(WeyrError, match="pfet_01v8.gm holds a value that is not a number"):
+        load("sky130", "tt", path=rewrite(contents, tmp_path / "tt.npz", **{key: damaged}))
+    data = {key: value for key, value in contents.items() if key != "nfet_01v8.cdd"}
+    np.savez(tmp_path / "short.npz", **data)
+    with pytest.raises(WeyrError, match="lacks nfet_01v8.cdd"):
+        load("sky130", "tt", path=tmp_path / "short.npz")
+
+
+EDGES = [
+    ("length", 0.35, -1e-6, "L ="),
+    ("length", 1.0, 1e-6, "L ="),
+    ("vds", 0.0, -1e-6, "VDS ="),
+    ("vds", 1.8, 1e-6, "VDS ="),
+    ("vsb", 0.0, -1e-6, "VSB ="),
+    ("vsb", 0.3, 1e-6, "VSB ="),
+    ("vgs", 1.8, 1e-6, "VGS ="),
+]
+
+
+@pytest.mark.parametrize("name, edge, step, message", EDGES)
+def test_lookup_just_outside_the_grid_fails_and_just_inside_does_not(tables, name, edge, step, message):
+    table = tables["sky130"]
+    bias = {"length": 0.5, "vgs": 0.9, "vds": 0.9, "vsb": 0.0}
+    bias[name] = edge + step
+    with pytest.raises(WeyrError, match=f"{message} .* outside the table's grid"):
+        table.at("nfet_01v8", **bias)
+    bias[name] = edge - step
+    table.at("nfet_01v8", **bias)
+
+
+def test_gm_id_just_outside_its_range_fails_and_just_inside_does_not(tables):
+    table = tables["sky130"]
+    curves = table.curves("nfet_01v8", 0.5, 0.9, 0.0)
+    ratio = curves["gm"] / curves["id"]
+    highest, lowest = ratio.max(), ratio[-1]
+    for outside, inside in ((highest * 1.0001, highest * 0.9999), (lowest * 0.9999, lowest * 1.0001)):
+        with pytest.raises(WeyrError, match="gm/ID = .* lies outside the table's range"):
+            table.at_gm_id("nfet_01v8", 0.5, outside, 0.9)
+        assert table.at_gm_id("nfet_01v8", 0.5, inside, 0.9).gm_id == pytest.approx(inside, rel=0.005)
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("gm_id", [6.0, 12.0, 18.0])
+def test_gm_id_lookup_returns_the_asked_gm_id(tables, kit_name, gm_id):
+    table = tables[kit_name]
+    for device in table.devices:
+        point = table.at_gm_id(device, 0.7, gm_id, 0.6, 0.1)
+        assert point.gm_id == pytest.approx(gm_id, rel=0.005)
+        assert point.id_w > 0 and point.gain > 1 and point.ft > 0 and point.input_noise(10, 1e6) > 0
+
+
+def test_unknown_device_fails(tables):
+    with pytest.raises(WeyrError, match="no device nfet_01v8_lvt"):
+        tables["sky130"].at("nfet_01v8_lvt", 0.5, 0.9, 0.9)
+
+
+@pytest.mark.parametrize("curve, target, index", [
+    ([30.0, 25.0, 20.0, 10.0], 22.0, 1),
+    ([10.0, 30.0, 25.0, 20.0], 22.0, 2),
+    ([30.0, 20.0, 25.0, 15.0, 10.0], 22.0, 2),
+    ([30.0, 25.0, 15.0, 20.0, 10.0], 22.0, 1),
+    ([10.0, 30.0, 25.0, 20.0], 12.0, None),
+])
+def test_highest_crossing_takes_the_highest_gate_voltage(curve, target, index):
+    assert highest_crossing(np.array(curve), target) == index
+
+
+def test_gm_id_on_a_humped_curve_is_met_at_the_highest_gate_voltage(tables):
+    table = tables["sky130"]
+    point = table.at_gm_id("pfet_01v8", 1.0, 20.0, 0.9)
+    points = table.along_vgs("pfet_01v8", 1.0, 0.9)
+    above = [bias.gm_id for bias in points if bias.vgs > point.vgs + 0.05]
+    assert point.gm_id == pytest.approx(20.0, rel=0.005)
+    assert max(above) < 20.0
+
+
+def test_grid_steps_stop_at_the_supply():
+    assert list(steps(1.62, 0.025))[-1] == pytest.approx(1.6)
+    assert list(steps(1.8, 0.05))[-1] == pytest.approx(1.8)
+    assert noise_points(steps(1.8, 0.05), 9) == [0, 9, 18, 27, 36]
+    assert noise_points(steps(1.6, 0.05), 9) == [0, 9, 18, 27, 32]
+
+
+def test_missing_or_garbled_raw_file_fails(tmp_path):
+    sky130 = kit("sky130")
+    vgs, vds = steps(1.8, 0.3), steps(1.8, 0.6)
+    with pytest.raises(WeyrError, match="ngspice wrote no raw file"):
+        read_sweeps(sky130, GRID, tmp_path, vgs, vds)
+    (tmp_path / "noise.raw").write_text("Title: not a raw file\n")
+    with pytest.raises(WeyrError, match="noise.raw"):
+        read_noise(sky130, GRID, tmp_path, vgs, vds)
+
+
+def test_kit_outside_pdk_root_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(WeyrError, match="missing from the sky130 kit"):
+        model_library(kit("sky130"))
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(WeyrError, match="PDK_ROOT is not set"):
+        model_library(kit("sg13g2"))

@@ -1,0 +1,263 @@
+import math
+import zipfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
+from . import ROOT, WeyrError
+from .kits import kit as find_kit
+from .tables import FORMAT, NOISE, QUANTITIES
+
+# interpolated on a log scale, because they vary by decades over the grid
+LOG = {"id", "gm", "gds", "gmb", "sth", "sfl"}
+META = ("format", "kit", "corner", "process", "temp", "vdd", "library", "section", "devices",
+        "width", "length", "vsb", "vds", "vgs", "noise_vds", "noise_source")
+EDGE = 1e-9
+
+
+@dataclass(frozen=True)
+class Bias:
+    """One device at one bias; densities are per um of gate width."""
+    device: str
+    length: float
+    vgs: float
+    vds: float
+    vsb: float
+    gm_id: float
+    id_w: float
+    gm_w: float
+    gds_w: float
+    gmb_w: float
+    gain: float
+    ft: float
+    cgg_w: float
+    cgs_w: float
+    cgd_w: float
+    cdd_w: float
+    vth: float
+    vdsat: float
+    sth_w: float
+    sfl_w: float
+    ef: float
+
+    def drain_noise(self, width, frequency):
+        """Drain current noise density of a device of the given width (um), A^2/Hz."""
+        return (self.sth_w + self.sfl_w / frequency ** self.ef) * width
+
+    def input_noise(self, width, frequency):
+        """Input-referred noise voltage of a device of the given width (um), V/rtHz."""
+        return math.sqrt(self.drain_noise(width, frequency)) / (self.gm_w * width)
+
+
+def _position(axis, value, name, where, scale=None):
+    """Lower index and weight of a value between two grid points; outside the grid is an error."""
+    if not math.isfinite(value):
+        raise WeyrError(f"{where}: {name} = {value} is not a number")
+    if value < axis[0] - EDGE or value > axis[-1] + EDGE:
+        raise WeyrError(f"{where}: {name} = {value:g} lies outside the table's grid "
+                        f"({axis[0]:g} to {axis[-1]:g})")
+    if len(axis) == 1:
+        return 0, 0.0
+    index = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
+    low, high = axis[index], axis[index + 1]
+    if scale is not None:
+        low, high, value = scale(low), scale(high), scale(min(max(value, axis[0]), axis[-1]))
+    return index, float(np.clip((value - low) / (high - low), 0.0, 1.0))
+
+
+def _blend(array, positions, log):
+    """Multilinear blend over the first three axes; the last axis (VGS) is kept whole."""
+    block = array
+    weights = np.ones(1)
+    for axis, (index, weight) in enumerate(positions):
+        span = 1 if array.shape[axis] == 1 else 2
+        block = np.take(block, range(index, index + span), axis=axis)
+        step = np.array([1.0]) if span == 1 else np.array([1.0 - weight, weight])
+        weights = np.multiply.outer(weights, step)
+    weights = weights.reshape(block.shape[:3])
+    block = block.astype(float)
+    linear = np.tensordot(weights, block, axes=3)
+    if not log:
+        return linear
+    positive = np.all(block > 0, axis=(0, 1, 2))
+    logged = np.exp(np.tensordot(weights, np.log(np.where(block > 0, block, 1.0)), axes=3))
+    return np.where(positive, logged, linear)
+
+
+def _interpolant(vgs, curve, log):
+    """A function of VGS through every grid point of a curve."""
+    if log and np.all(curve > 0):
+        inner = PchipInterpolator(vgs, np.log(curve))
+        return lambda value: float(np.exp(inner(value)))
+    inner = PchipInterpolator(vgs, curve)
+    return lambda value: float(inner(value))
+
+
+def highest_crossing(gm_id, target):
+    """Index k of the highest VGS grid step [k, k + 1] over which gm/ID falls through the target.
+
+    Only the part above the peak counts, because leakage pulls gm/ID down again at the lowest VGS.
+    A second plateau (the sky130 pfet) can meet one gm/ID at several gate voltages.
+    """
+    peak = int(np.argmax(gm_id))
+    for index in range(len(gm_id) - 2, peak - 1, -1):
+        if gm_id[index] >= target > gm_id[index + 1]:
+            return index
+    return None
+
+
+class Table:
+    def __init__(self, path, data, kit_name=None, corner_name=None):
+        self.path = Path(path)
+        where = str(self.path)
+        missing = [key for key in META if key not in data]
+        if missing:
+            raise WeyrError(f"{where}: not a gm/ID table (lacks {', '.join(missing)})")
+        if int(data["format"]) != FORMAT:
+            raise WeyrError(f"{where}: table format {int(data['format'])}, expected {FORMAT}; run weyr tables")
+        self.kit = str(data["kit"])
+        self.corner = str(data["corner"])
+        if kit_name is not None and self.kit != kit_name:
+            raise WeyrError(f"{where}: table of kit {self.kit}, expected {kit_name}")
+        if corner_name is not None and self.corner != corner_name:
+            raise WeyrError(f"{where}: table of corner {self.corner}, expected {corner_name}")
+        self.devices = tuple(str(name) for name in data["devices"])
+        self.width = float(data["width"])
+        self.temp = float(data["temp"])
+        self.vdd = float(data["vdd"])
+        self.section = str(data["section"])
+        self.library = str(data["library"])
+        self.noise_source = str(data["noise_source"])
+        self.axes = {}
+        for name in ("length", "vsb", "vds", "vgs", "noise_vds"):
+            axis = np.asarray(data[name], dtype=float)
+            if axis.ndim != 1 or axis.size == 0 or not np.all(np.isfinite(axis)) or np.any(np.diff(axis) <= 0):
+                raise WeyrError(f"{where}: axis {name} is not a rising list of numbers")
+            self.axes[name] = axis
+        if self.width <= 0 or not math.isfinite(self.width):
+            raise WeyrError(f"{where}: width {self.width} is not a positive number")
+
+        shape = tuple(len(self.axes[name]) for name in ("length", "vsb", "vds", "vgs"))
+        noise_shape = shape[:2] + (len(self.axes["noise_vds"]),) + shape[3:]
+        self.arrays = {}
+        for device in self.devices:
+            for quantity in QUANTITIES + NOISE:
+                key = f"{device}.{quantity}"
+                if key not in data:
+                    raise WeyrError(f"{where}: lacks {key}")
+                array = np.asarray(data[key])
+                wanted = noise_shape if quantity in NOISE else shape
+                if array.shape != wanted:
+                    raise WeyrError(f"{where}: {key} has shape {array.shape}, expected {wanted}")
+                if not np.all(np.isfinite(array)):
+                    raise WeyrError(f"{where}: {key} holds a value that is not a number")
+                self.arrays[key] = array
+            # a longer channel carries less current at full bias; a column out of order breaks this
+            current = self.arrays[f"{device}.id"][:, 0, -1, -1]
+            if np.any(np.diff(current) >= 0):
+                raise WeyrError(f"{where}: {device} current does not fall with length at full bias, "
+                                "so the length columns are out of order")
+
+    def _device(self, device):
+        if device not in self.devices:
+            raise WeyrError(f"{self.path}: no device {device} (the table holds {', '.join(self.devices)})")
+
+    def curves(self, device, length, vds, vsb=0.0):
+        """Every quantity over the VGS grid at one length, VDS and VSB."""
+        self._device(device)
+        where = f"{self.path} ({device})"
+        at_length = _position(self.axes["length"], length, "L", where, scale=math.log)
+        at_vsb = _position(self.axes["vsb"], vsb, "VSB", where)
+        at_vds = _position(self.axes["vds"], vds, "VDS", where)
+        at_noise = _position(self.axes["noise_vds"], vds, "VDS", where)
+        curves = {}
+        for quantity in QUANTITIES + NOISE:
+            positions = (at_length, at_vsb, at_noise if quantity in NOISE else at_vds)
+            curves[quantity] = _blend(self.arrays[f"{device}.{quantity}"], positions, quantity in LOG)
+        return curves
+
+    def at(self, device, length, vgs, vds, vsb=0.0):
+        """A device at a given length (um) and terminal voltages (magnitudes, V)."""
+        curves = self.curves(device, length, vds, vsb)
+        _position(self.axes["vgs"], vgs, "VGS", f"{self.path} ({device})")
+        return self._at_vgs(device, length, vgs, vds, vsb, curves)
+
+    def at_gm_id(self, device, length, gm_id, vds, vsb=0.0):
+        """A device at a given length (um), gm/ID (S/A), VDS and VSB."""
+        curves = self.curves(device, length, vds, vsb)
+        vgs_axis = self.axes["vgs"]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            ratio = np.where(curves["id"] > 0, curves["gm"] / curves["id"], 0.0)
+        peak = int(np.argmax(ratio))
+        highest, lowest = float(ratio[peak]), float(ratio[-1])
+        if not math.isfinite(gm_id) or gm_id > highest + EDGE or gm_id < lowest - EDGE:
+            raise WeyrError(f"{self.path}: {device} at L = {length:g} um, VDS = {vds:g} V, VSB = {vsb:g} V: "
+                            f"gm/ID = {gm_id:g} S/A lies outside the table's range "
+                            f"({lowest:.4g} to {highest:.4g} S/A)")
+        if gm_id >= highest:
+            vgs = float(vgs_axis[peak])
+        elif gm_id <= lowest:
+            vgs = float(vgs_axis[-1])
+        else:
+            index = highest_crossing(ratio, gm_id)
+            gm = _interpolant(vgs_axis, curves["gm"], True)
+            current = _interpolant(vgs_axis, curves["id"], True)
+            vgs = brentq(lambda value: gm(value) / current(value) - gm_id,
+                         vgs_axis[index], vgs_axis[index + 1], xtol=1e-7)
+        return self._at_vgs(device, length, vgs, vds, vsb, curves)
+
+    def _at_vgs(self, device, length, vgs, vds, vsb, curves):
+        values = {quantity: _interpolant(self.axes["vgs"], curve, quantity in LOG)(vgs)
+                  for quantity, curve in curves.items()}
+        return self._bias(device, length, vgs, vds, vsb, values)
+
+    def along_vgs(self, device, length, vds, vsb=0.0):
+        """The device at every VGS point of the grid, at one length, VDS and VSB."""
+        curves = self.curves(device, length, vds, vsb)
+        return [self._bias(device, length, float(vgs), vds, vsb,
+                           {quantity: float(curve[index]) for quantity, curve in curves.items()})
+                for index, vgs in enumerate(self.axes["vgs"])]
+
+    def _bias(self, device, length, vgs, vds, vsb, values):
+        per_um = 1.0 / self.width
+        gm, current = values["gm"], values["id"]
+        return Bias(
+            device=device, length=length, vgs=vgs, vds=vds, vsb=vsb,
+            gm_id=gm / current if current > 0 else 0.0,
+            id_w=current * per_um, gm_w=gm * per_um, gds_w=values["gds"] * per_um,
+            gmb_w=values["gmb"] * per_um,
+            gain=gm / values["gds"] if values["gds"] > 0 else math.inf,
+            ft=gm / (2 * math.pi * values["cgg"]) if values["cgg"] > 0 else 0.0,
+            cgg_w=values["cgg"] * per_um, cgs_w=values["cgs"] * per_um,
+            cgd_w=values["cgd"] * per_um, cdd_w=values["cdd"] * per_um,
+            vth=values["vth"], vdsat=values["vdsat"],
+            sth_w=values["sth"] * per_um, sfl_w=values["sfl"] * per_um, ef=values["ef"],
+        )
+
+
+def table_path(kit_name, corner_name, build=None):
+    kit = find_kit(kit_name)
+    return Path(build or ROOT / "build") / kit.name / "gmid" / f"{corner_name}.npz"
+
+
+def load(kit_name, corner_name, build=None, path=None):
+    """The table of one kit and corner, as written by weyr tables."""
+    kit = find_kit(kit_name)
+    path = Path(path or table_path(kit.name, corner_name, build))
+    if not path.is_file():
+        raise WeyrError(f"{path}: no gm/ID table for {kit.name} at {corner_name}; run weyr tables {kit.name}")
+    try:
+        with np.load(path, allow_pickle=False) as data:
+            contents = {key: data[key] for key in data.files}
+    except (OSError, ValueError, zipfile.BadZipFile, EOFError) as error:
+        raise WeyrError(f"{path}: not a gm/ID table ({error})") from None
+    try:
+        table = Table(path, contents, kit.name, corner_name)
+    except (TypeError, ValueError) as error:
+        raise WeyrError(f"{path}: not a gm/ID table ({error})") from None
+    if table.devices != kit.table_devices:
+        raise WeyrError(f"{path}: devices {', '.join(table.devices)}, expected {', '.join(kit.table_devices)}")
+    return table

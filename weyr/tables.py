@@ -1,0 +1,298 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import ROOT, WeyrError
+from .kits import kit as find_kit, kit_file, model_library
+from .netlist import environment
+from .spec import corners
+
+QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat")
+NOISE = ("sth", "sfl", "ef")
+NOISE_FREQUENCY = 1e6
+OP_NAME = re.compile(r"@\w\.(xd(\d+)l(\d+))\.\w+\[(\w+)\]")
+TIMEOUT_S = 3600
+FORMAT = 1
+
+# operating-point outputs of each kit's model, and how the table quantities follow from them
+OP_VARS = {
+    "sky130": ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd",
+               "cgso", "cgdo", "cgbo", "capbd"),
+    "sg13g2": ("ids", "gm", "gds", "gmb", "vth", "vdss", "cgg", "cgs", "cgd", "cdd",
+               "cgsol", "cgdol", "cjd", "sid", "sfl"),
+}
+
+
+def _sky130_quantities(op):
+    # BSIM4 reports the intrinsic capacitances as derivatives of the gate charge, so cgs and cgd
+    # carry a minus sign, and leaves the overlap and junction parts out
+    return {
+        "id": np.abs(op["id"]), "gm": op["gm"], "gds": op["gds"], "gmb": op["gmbs"],
+        "cgg": op["cgg"] + op["cgso"] + op["cgdo"] + op["cgbo"],
+        "cgs": op["cgso"] - op["cgs"],
+        "cgd": op["cgdo"] - op["cgd"],
+        "cdd": op["cdd"] + op["cgdo"] + op["capbd"],
+        "vth": np.abs(op["vth"]), "vdsat": np.abs(op["vdsat"]),
+    }
+
+
+def _sg13g2_quantities(op):
+    # PSP's flicker noise falls as 1/f^EF, and the kit's models leave EF at its default of 1
+    return {
+        "id": np.abs(op["ids"]), "gm": op["gm"], "gds": op["gds"], "gmb": op["gmb"],
+        "cgg": op["cgg"] + op["cgsol"] + op["cgdol"],
+        "cgs": op["cgs"] + op["cgsol"],
+        "cgd": op["cgd"] + op["cgdol"],
+        "cdd": op["cdd"] + op["cgdol"] + op["cjd"],
+        "vth": np.abs(op["vth"]), "vdsat": np.abs(op["vdss"]),
+        "sth": op["sid"], "sfl": op["sfl"], "ef": np.ones_like(op["sfl"]),
+    }
+
+
+COMBINE = {"sky130": _sky130_quantities, "sg13g2": _sg13g2_quantities}
+
+
+def steps(top, step):
+    """Grid points from 0 in equal steps up to the last one that does not pass top."""
+    count = int(math.floor(top / step + 1e-9))
+    return np.round(np.arange(count + 1) * step, 6)
+
+
+def noise_points(vds, stride):
+    """Indices of the VDS points that get a noise analysis: every stride-th and the last."""
+    picked = list(range(0, len(vds), stride))
+    if picked[-1] != len(vds) - 1:
+        picked.append(len(vds) - 1)
+    return picked
+
+
+def instance(device, length):
+    return f"xd{device}l{length}"
+
+
+def op_path(kit, device, length, var):
+    model = kit.table_devices[device]
+    if kit.name == "sky130":
+        return f"@m.{instance(device, length)}.m{kit.prefix}{model}[{var}]"
+    return f"@n.{instance(device, length)}.n{model}[{var}]"
+
+
+def noise_names(kit, device, length):
+    """Noise vectors of one device: its whole drain noise and its flicker part."""
+    model = kit.table_devices[device]
+    total = f"onoise.m.{instance(device, length)}.m{kit.prefix}{model}"
+    return total, total + ".1overf"
+
+
+def _words(values):
+    return " ".join(f"{value:g}" for value in values)
+
+
+def render(kit, corner, grid=None):
+    """The ngspice deck that sweeps every table device of a kit at one corner."""
+    grid = grid or kit.grid
+    vgs = steps(corner["vdd"], grid.vgs_step)
+    vds = steps(corner["vdd"], grid.vds_step)
+    names = [op_path(kit, device, length, var)
+             for device in range(len(kit.table_devices))
+             for length in range(len(grid.lengths))
+             for var in OP_VARS[kit.name]]
+    names.append("v(dn)")
+    saves = [" ".join(names[start:start + 8]) for start in range(0, len(names), 8)]
+    template = environment().get_template(f"{kit.name}/gmid.sp.j2")
+    return template.render(
+        devices=kit.table_devices, corner=corner, grid=grid, instance=instance,
+        library=model_library(kit), section=kit.section.format(process=corner["process"]),
+        saves=saves, grid_vsb=_words(grid.vsb), vgs_max=f"{vgs[-1]:g}", vds_max=f"{vds[-1]:g}",
+        vgs_points=_words(vgs), noise_vds=_words(vds[noise_points(vds, grid.noise_stride)]),
+        noise_frequency=f"{NOISE_FREQUENCY:g}",
+        noise_vectors=" ".join(name for device in range(len(kit.table_devices))
+                               for length in range(len(grid.lengths))
+                               for name in noise_names(kit, device, length))
+        if kit.noise == "analysis" else "",
+    )
+
+
+def _read_raw(path, names=None):
+    from spicelib import RawRead
+
+    if not path.is_file():
+        raise WeyrError(f"{path}: ngspice wrote no raw file")
+    try:
+        raw = RawRead(str(path), traces_to_read=names or "*", verbose=False)
+    except Exception as error:
+        raise WeyrError(f"{path}: spicelib cannot read it ({error})") from None
+    if not raw.plots:
+        raise WeyrError(f"{path}: no plot in the raw file")
+    return raw.plots
+
+
+def read_sweeps(kit, grid, folder, vgs, vds):
+    """Op outputs of every device from the DC sweeps, as arrays over (L, VSB, VDS, VGS)."""
+    plots = _read_raw(folder / "dc.raw")
+    if len(plots) != len(grid.vsb):
+        raise WeyrError(f"{folder / 'dc.raw'}: {len(plots)} sweeps for {len(grid.vsb)} VSB values")
+    devices = len(kit.table_devices)
+    shape = (len(grid.lengths), len(grid.vsb), len(vds), len(vgs))
+    op = [{var: np.empty(shape) for var in OP_VARS[kit.name]} for _ in range(devices)]
+    for index, plot in enumerate(plots):
+        axis = np.asarray(plot.get_axis(), dtype=float)
+        if axis.size != len(vgs) * len(vds):
+            raise WeyrError(f"{folder / 'dc.raw'}: sweep {index} has {axis.size} points, "
+                            f"expected {len(vgs)} x {len(vds)}")
+        if not np.allclose(axis.reshape(len(vds), len(vgs)), vgs[None, :], atol=1e-6):
+            raise WeyrError(f"{folder / 'dc.raw'}: sweep {index} is not on the VGS grid")
+        found = set()
+        for name in plot.get_trace_names():
+            if name.lower() == "v(dn)":
+                drain = np.asarray(plot.get_trace(name).get_wave(), dtype=float).reshape(len(vds), len(vgs))
+                if not np.allclose(drain, vds[:, None], atol=1e-6):
+                    raise WeyrError(f"{folder / 'dc.raw'}: sweep {index} is not on the VDS grid")
+                found.add("v(dn)")
+                continue
+            match = OP_NAME.search(name)
+            if not match:
+                continue
+            _, device, length, var = match.groups()
+            device, length = int(device), int(length)
+            if device >= devices or length >= len(grid.lengths) or var not in op[device]:
+                raise WeyrError(f"{folder / 'dc.raw'}: unexpected vector {name}")
+            wave = np.asarray(plot.get_trace(name).get_wave(), dtype=float)
+            if not np.all(np.isfinite(wave)):
+                raise WeyrError(f"{folder / 'dc.raw'}: {name} holds a value that is not a number")
+            op[device][var][length, index] = wave.reshape(len(vds), len(vgs))
+            found.add((device, length, var))
+        missing = [op_path(kit, d, l, v) for d in range(devices) for l in range(len(grid.lengths))
+                   for v in OP_VARS[kit.name] if (d, l, v) not in found]
+        if "v(dn)" not in found:
+            missing.append("v(dn)")
+        if missing:
+            raise WeyrError(f"{folder / 'dc.raw'}: sweep {index} lacks {', '.join(missing[:4])}"
+                            + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
+    return op
+
+
+def read_noise(kit, grid, folder, vgs, noise_vds):
+    """White and flicker drain noise of every device from the noise analyses of the deck."""
+    devices = len(kit.table_devices)
+    names = {(d, l): noise_names(kit, d, l) for d in range(devices) for l in range(len(grid.lengths))}
+    plots = _read_raw(folder / "noise.raw", [name for pair in names.values() for name in pair])
+    expected = len(grid.vsb) * len(noise_vds) * len(vgs)
+    if len(plots) != expected:
+        raise WeyrError(f"{folder / 'noise.raw'}: {len(plots)} noise analyses, expected {expected}")
+    shape = (len(grid.lengths), len(grid.vsb), len(noise_vds), len(vgs))
+    result = [{key: np.empty(shape) for key in NOISE} for _ in range(devices)]
+    for number, plot in enumerate(plots):
+        vsb_index, rest = divmod(number, len(noise_vds) * len(vgs))
+        vds_index, vgs_index = divmod(rest, len(vgs))
+        frequency = np.asarray(plot.get_axis(), dtype=float)
+        if frequency.size != 2 or not np.allclose(frequency, [1.0, NOISE_FREQUENCY]):
+            raise WeyrError(f"{folder / 'noise.raw'}: analysis {number} is not at 1 Hz and {NOISE_FREQUENCY:g} Hz")
+        for (device, length), (total_name, flicker_name) in names.items():
+            try:
+                total = np.asarray(plot.get_trace(total_name).get_wave(), dtype=float) ** 2
+                flicker = np.asarray(plot.get_trace(flicker_name).get_wave(), dtype=float) ** 2
+            except IndexError:
+                raise WeyrError(f"{folder / 'noise.raw'}: analysis {number} lacks {total_name}") from None
+            if not (np.all(np.isfinite(total)) and np.all(np.isfinite(flicker))):
+                raise WeyrError(f"{folder / 'noise.raw'}: analysis {number} holds a value that is not a number")
+            where = (length, vsb_index, vds_index, vgs_index)
+            result[device]["sth"][where] = max(total[1] - flicker[1], 0.0)
+            result[device]["sfl"][where] = flicker[0]
+            # a flicker part of zero has no slope, and any exponent gives the same zero
+            ratio = flicker[0] / flicker[1] if flicker[1] > 0 else 0.0
+            result[device]["ef"][where] = math.log10(ratio) / math.log10(NOISE_FREQUENCY) if ratio > 0 else 1.0
+    return result
+
+
+def run_deck(deck, kit):
+    """Run one deck in its own folder with the kit's ngspice set-up; an error in the log fails it."""
+    env = {**os.environ, "OMP_NUM_THREADS": "1"}
+    if kit.spiceinit:
+        # the kit's .spiceinit loads the compiled models and finds the model files through PDK
+        shutil.copy(kit_file(kit, kit.spiceinit), deck.parent / ".spiceinit")
+        env["PDK"] = kit.pdk
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
+                                text=True, timeout=TIMEOUT_S, env=env)
+    except FileNotFoundError:
+        raise WeyrError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise WeyrError(f"{deck}: ngspice took longer than {TIMEOUT_S} s") from None
+    log = deck.parent / "run.out"
+    log.write_text(result.stdout + result.stderr)
+    errors = [line.strip() for line in (result.stdout + result.stderr).splitlines()
+              if "error" in line.lower()]
+    if result.returncode != 0 or errors:
+        raise WeyrError(f"{deck}: ngspice failed ({'; '.join(errors[:2]) or 'exit ' + str(result.returncode)}); "
+                        f"see {log}")
+
+
+def build_one(kit, corner, folder, grid=None):
+    """Sweep one kit at one corner and write its table; returns the table's path."""
+    grid = grid or kit.grid
+    run = folder / "run" / corner["name"]
+    if run.exists():
+        shutil.rmtree(run)
+    run.mkdir(parents=True)
+    deck = run / "gmid.sp"
+    deck.write_text(render(kit, corner, grid))
+    started = time.monotonic()
+    run_deck(deck, kit)
+
+    vgs = steps(corner["vdd"], grid.vgs_step)
+    vds = steps(corner["vdd"], grid.vds_step)
+    op = read_sweeps(kit, grid, run, vgs, vds)
+    if kit.noise == "analysis":
+        picked = noise_points(vds, grid.noise_stride)
+        noise = read_noise(kit, grid, run, vgs, vds[picked])
+        noise_vds = vds[picked]
+    else:
+        noise, noise_vds = None, vds
+
+    arrays = {}
+    for index, device in enumerate(kit.table_devices):
+        values = COMBINE[kit.name](op[index])
+        if noise is not None:
+            values.update(noise[index])
+        for key in QUANTITIES + NOISE:
+            arrays[f"{device}.{key}"] = values[key].astype(np.float32)
+    path = folder / f"{corner['name']}.npz"
+    np.savez(
+        path,
+        format=FORMAT, kit=kit.name, corner=corner["name"], process=corner["process"],
+        temp=corner["temp"], vdd=corner["vdd"], library=f"{kit.pdk}/{kit.library}",
+        section=kit.section.format(process=corner["process"]), devices=np.array(kit.table_devices),
+        width=grid.width, length=np.array(grid.lengths), vsb=np.array(grid.vsb), vds=vds, vgs=vgs,
+        noise_vds=noise_vds, noise_source=kit.noise, seconds=time.monotonic() - started, **arrays,
+    )
+    for raw in run.glob("*.raw"):
+        raw.unlink()
+    return path
+
+
+def build(kit_names, build=None, jobs=None, grid=None, corner_names=None):
+    """Tables of every corner of each kit, the runs shared over the cores, longest first."""
+    work = []
+    for name in kit_names:
+        kit = find_kit(name)
+        if not kit.table_devices:
+            raise WeyrError(f"kit {kit.name} has no table devices")
+        folder = Path(build or ROOT / "build") / kit.name / "gmid"
+        folder.mkdir(parents=True, exist_ok=True)
+        for corner in corners(kit.name):
+            if corner_names is None or corner["name"] in corner_names:
+                work.append((kit, corner, folder))
+    if not work:
+        raise WeyrError("no corner to build")
+    work.sort(key=lambda entry: entry[0].noise != "analysis")
+    with ThreadPoolExecutor(jobs or len(os.sched_getaffinity(0))) as pool:
+        futures = [pool.submit(build_one, kit, corner, folder, grid) for kit, corner, folder in work]
+        return [future.result() for future in futures]

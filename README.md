@@ -3,7 +3,7 @@
 weyr-sizer designs the first switched-capacitor integrator of a linear-exponential incremental ADC on SKY130 and SG13G2. It writes the netlists, testbenches and Magic layout of the block from a design point and hands them to the sign-off command.
 
 ```
-make          # netlist, testbenches and layout of the SKY130 OTA, and the design checks
+make          # gm/ID tables of both kits, netlist, testbenches and layout of the SKY130 OTA, and the design checks
 make check    # the same from source, the tests, and signoff run on both configurations
 ```
 
@@ -14,7 +14,7 @@ make check    # the same from source, the tests, and signoff run on both configu
 | Tool | Used for |
 |---|---|
 | signoff | the project's sign-off: DRC, LVS, extraction, every testbench at every corner, mismatch |
-| ngspice | testbenches and the design checks |
+| ngspice | gm/ID tables, testbenches and the design checks |
 | magic | layout from the generated Tcl, with the kit's device generators |
 | netgen, klayout | called by signoff for LVS and DRC |
 | openvaf | required on PATH by CI for the Verilog-A views to come |
@@ -25,9 +25,12 @@ The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Only a run 
 
 | Command | Reads | Writes |
 |---|---|---|
+| `weyr tables sky130 sg13g2` | the kits' models, the corners of the specification | build/KIT/gmid/CORNER.npz, tt_DEVICE.png |
 | `weyr netlist sky130` | design/sky130/point.toml | build/sky130/netlist/ota.spice, build/sky130/benches/noise.sp, offset.sp |
 | `weyr layout sky130` | point.toml, the netlist | build/sky130/layout/ota.tcl, ota.mag |
 | `weyr margins sky130` | point.toml, the netlist, design/system.toml, the corners of the specification | build/sky130/margins.txt |
+
+`weyr tables` sweeps the table devices of each kit at every corner and writes the lookup tables that the sizing reads. doc/gmid.md describes the grid, the contents and the lookups.
 
 `weyr margins` runs the OTA's operating point at every corner, in both chopper states and with the outputs at vcmo and at vcmo +-0.2 V. It fails when a device's saturation margin (vds - vdsat) falls below the floor in design/system.toml or when a chopper switch's on-resistance exceeds its budget.
 
