@@ -281,3 +281,14 @@ def test_kit_outside_pdk_root_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(WeyrError, match="PDK_ROOT is not set"):
         model_library(kit("sg13g2"))
+
+
+def test_ngspice_error_or_absence_fails(tmp_path, monkeypatch):
+    require_tool("ngspice")
+    deck = tmp_path / "broken.sp"
+    deck.write_text("* a deck that names no model\nxm d g 0 0 nomodel w=1 l=1\nvd d 0 1\nvg g 0 1\n.op\n.end\n")
+    with pytest.raises(WeyrError, match="ngspice failed"):
+        run_deck(deck, kit("sky130"))
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(WeyrError, match="ngspice is not on PATH"):
+        run_deck(deck, kit("sky130"))
