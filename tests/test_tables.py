@@ -9,7 +9,8 @@ from weyr import WeyrError
 from weyr.gmid import highest_crossing, load
 from weyr.kits import Grid, kit, model_library
 from weyr.spec import corners
-from weyr.tables import build_one, noise_points, read_noise, read_sweeps, run_deck, steps
+from weyr.spice import run_deck
+from weyr.tables import build_one, noise_points, read_noise, read_sweeps, steps
 
 from conftest import CASES, ROOT, require_tool
 
@@ -74,7 +75,7 @@ def simulate(kit_name, text, folder):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "direct.sp"
     deck.write_text(text)
-    run_deck(deck, kit(kit_name))
+    run_deck(deck, kit(kit_name), 600)
     values = {}
     for line in (folder / "run.out").read_text().splitlines():
         match = re.match(r"^\s*(\S+?)(?:\[(\w+)\])?\s*=\s*(\S+)$", line)
@@ -288,7 +289,7 @@ def test_ngspice_error_or_absence_fails(tmp_path, monkeypatch):
     deck = tmp_path / "broken.sp"
     deck.write_text("* a deck that names no model\nxm d g 0 0 nomodel w=1 l=1\nvd d 0 1\nvg g 0 1\n.op\n.end\n")
     with pytest.raises(WeyrError, match="ngspice failed"):
-        run_deck(deck, kit("sky130"))
+        run_deck(deck, kit("sky130"), 600)
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(WeyrError, match="ngspice is not on PATH"):
-        run_deck(deck, kit("sky130"))
+        run_deck(deck, kit("sky130"), 600)

@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -10,7 +9,7 @@ from .kits import kit as find_kit, model_library
 from .netlist import OP_TOLERANCE, environment
 from .point import load
 from .spec import corners, design_limits
-from .spice import read_subckt
+from .spice import read_subckt, run_deck
 
 QUANTITIES = ("vds", "vdsat", "vgs", "vth", "id")
 SWITCH_GATES = ("chop", "chopb")
@@ -110,23 +109,12 @@ def evaluate(runs, amplifying, switches, limits):
     return least, ron, misses
 
 
-def _run(deck):
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
-            timeout=TIMEOUT_S, env={**os.environ, "OMP_NUM_THREADS": "1"},
-        )
-    except FileNotFoundError:
-        raise WeyrError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise WeyrError(f"{deck}: ngspice took longer than {TIMEOUT_S} s") from None
-    (deck.parent / "run.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise WeyrError(f"{deck}: ngspice failed; see {deck.parent / 'run.out'}")
-    if "op check:" in result.stdout:
-        failed = [line for line in result.stdout.splitlines() if line.startswith("op check:")]
+def _run(deck, kit):
+    stdout = run_deck(deck, kit, TIMEOUT_S)
+    failed = [line for line in stdout.splitlines() if line.startswith("op check:")]
+    if failed:
         raise WeyrError(f"{deck}: {'; '.join(failed)}")
-    return result.stdout
+    return stdout
 
 
 def check(kit_name, point_path=None, build=None, limits_path=None, jobs=None):
@@ -160,7 +148,7 @@ def check(kit_name, point_path=None, build=None, limits_path=None, jobs=None):
                 decks.append((label, chop, deck))
 
     with ThreadPoolExecutor(jobs or os.cpu_count() or 1) as pool:
-        outputs = list(pool.map(lambda entry: _run(entry[2]), decks))
+        outputs = list(pool.map(lambda entry: _run(entry[2], kit), decks))
     runs = [
         (label, chop, parse_values(text, amplifying + switches, switches))
         for (label, chop, _), text in zip(decks, outputs)

@@ -1,7 +1,11 @@
+import os
+import shutil
+import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import WeyrError
+from .kits import kit_file
 
 
 @dataclass
@@ -63,3 +67,27 @@ def read_subckt(path, name):
     if inside:
         raise WeyrError(f"{path}: subcircuit {name} has no .ends")
     return ports, devices
+
+
+def run_deck(deck, kit, timeout):
+    """Run one deck in its own folder with the kit's ngspice set-up; an error in the log fails it."""
+    env = {**os.environ, "OMP_NUM_THREADS": "1"}
+    if kit.spiceinit:
+        # the kit's .spiceinit loads the compiled models and finds the model files through PDK
+        shutil.copy(kit_file(kit, kit.spiceinit), deck.parent / ".spiceinit")
+        env["PDK"] = kit.pdk
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
+                                text=True, timeout=timeout, env=env)
+    except FileNotFoundError:
+        raise WeyrError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise WeyrError(f"{deck}: ngspice took longer than {timeout} s") from None
+    log = deck.parent / "run.out"
+    log.write_text(result.stdout + result.stderr)
+    errors = [line.strip() for line in (result.stdout + result.stderr).splitlines()
+              if "error" in line.lower()]
+    if result.returncode != 0 or errors:
+        raise WeyrError(f"{deck}: ngspice failed ({'; '.join(errors[:2]) or 'exit ' + str(result.returncode)}); "
+                        f"see {log}")
+    return result.stdout

@@ -2,7 +2,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,9 +9,10 @@ from pathlib import Path
 import numpy as np
 
 from . import ROOT, WeyrError
-from .kits import kit as find_kit, kit_file, model_library
+from .kits import kit as find_kit, model_library
 from .netlist import environment
 from .spec import corners
+from .spice import run_deck
 
 QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat")
 NOISE = ("sth", "sfl", "ef")
@@ -212,29 +212,6 @@ def read_noise(kit, grid, folder, vgs, noise_vds):
     return result
 
 
-def run_deck(deck, kit):
-    """Run one deck in its own folder with the kit's ngspice set-up; an error in the log fails it."""
-    env = {**os.environ, "OMP_NUM_THREADS": "1"}
-    if kit.spiceinit:
-        # the kit's .spiceinit loads the compiled models and finds the model files through PDK
-        shutil.copy(kit_file(kit, kit.spiceinit), deck.parent / ".spiceinit")
-        env["PDK"] = kit.pdk
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
-                                text=True, timeout=TIMEOUT_S, env=env)
-    except FileNotFoundError:
-        raise WeyrError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise WeyrError(f"{deck}: ngspice took longer than {TIMEOUT_S} s") from None
-    log = deck.parent / "run.out"
-    log.write_text(result.stdout + result.stderr)
-    errors = [line.strip() for line in (result.stdout + result.stderr).splitlines()
-              if "error" in line.lower()]
-    if result.returncode != 0 or errors:
-        raise WeyrError(f"{deck}: ngspice failed ({'; '.join(errors[:2]) or 'exit ' + str(result.returncode)}); "
-                        f"see {log}")
-
-
 def build_one(kit, corner, folder, grid=None):
     """Sweep one kit at one corner and write its table; returns the table's path."""
     grid = grid or kit.grid
@@ -245,7 +222,7 @@ def build_one(kit, corner, folder, grid=None):
     deck = run / "gmid.sp"
     deck.write_text(render(kit, corner, grid))
     started = time.monotonic()
-    run_deck(deck, kit)
+    run_deck(deck, kit, TIMEOUT_S)
 
     vgs = steps(corner["vdd"], grid.vgs_step)
     vds = steps(corner["vdd"], grid.vds_step)
