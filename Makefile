@@ -3,14 +3,17 @@ VENV ?= .venv
 BIN := $(VENV)/bin
 SIGNOFF ?= signoff
 
-.PHONY: all tables netlist layout margins test signoff check clean
+.PHONY: all model tables netlist layout margins test signoff check clean
 
-all: tables layout margins
+all: model tables layout margins
 
 $(BIN)/weyr: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet --disable-pip-version-check -e ".[test]"
 	touch $@
+
+model: $(BIN)/weyr
+	$(BIN)/weyr model
 
 tables: $(BIN)/weyr
 	$(BIN)/weyr tables sky130 sg13g2

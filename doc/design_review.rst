@@ -17,11 +17,11 @@ First review
    * - 1
      - The exponential weights were one power of (1 + k) short, so a noiseless conversion left about 66 uV rms of error.
      - Weights (1 + k)^(10 - m) derived from the recursion in code; OSR_eff = 248.7.
-     - Pending ``model:loop:weights`` and ``model:loop:osr_eff``.
+     - ``tests/test_model.py``: ``test_osr_eff_against_plan`` (256, 3.0 and 248.7), ``test_ideal_error_is_last_residue`` (0.26 uV rms over 2001 DC inputs, equal to the last residue) and ``test_weights_one_power_short_fail`` (the old weights leave more than 1 uV). doc/loop_model.md holds the table.
    * - 2
      - Full scale was the reference span, which overloads the quantizer in the exponential phase.
-     - Full scale is 7.5 delta (0.844 V on SKY130), with overload reported by the loop model.
-     - Pending ``model:loop:weights`` (the overload test belongs to the loop model) and ``sizing:equations:*``.
+     - Full scale is set per kit by the loop model below 7.5 delta (third review, finding 15), with overload reported.
+     - ``tests/test_model.py``: ``test_overload_threshold`` (8.5 delta at the quantizer), ``test_ideal_overload_edge`` (inputs just above 7.5 delta overload, inputs just inside do not) and ``test_full_scale_holds_offsets``. Cs sized on the full-scale sine is pending as ``sizing:equations:*``.
    * - 3
      - Cap-high MIM values and the input pair's gate capacitance at ss_hot stretch the exponential settling past 40 ns.
      - Settling sized at ss_hot with the kit's corner capacitance and the chosen devices.
@@ -29,7 +29,7 @@ First review
    * - 4
      - The noise budget left out the OTA noise sampled in phi2.
      - Cs sized from kT/C and the sampled OTA noise; targets 95 dB and 92 dB.
-     - Pending ``sizing:equations:*`` and ``model:loop:osr_eff``.
+     - ``tests/test_model.py::test_thermal_noise_by_hand`` holds both terms against a hand calculation and the noise of 20000 simulated conversions against their sum over OSR_eff, within 5%. At the plan's estimates the loop model gives 94.6 dB (SKY130) and 90.9 dB (SG13G2) (doc/loop_model.md). Cs from the budget is pending as ``sizing:equations:*``.
    * - 5
      - An offset sized at sigma = 3 mV fails the 40-sample 3-sigma row in most draws.
      - Design target sigma <= 2.4 mV.
@@ -95,8 +95,38 @@ A second reading of the plan found four more cases. None of them can be simulate
    * - 3
      - At a full scale of 7.5 delta, an OTA offset of 9 mV (0.08 delta) makes the exponential phase diverge.
      - The sizing uses a full scale of 7 delta, and the loop model is tested at full scale with offset, comparator and ratio errors.
-     - Not built yet: ``tests:full_scale_margin``. A recursion of the loop equation (doc/second_review_case3.py) gives a largest \|U\| of 140 delta near X = 7.48 delta with the offset unchopped, 3.9 delta with the chopper toggling every cycle, and 1.16 delta at a full scale of 7 delta.
+     - ``tests/test_model.py::test_full_scale_holds_offsets``: each kit's full scale takes 9 mV of OTA offset and delta/4 of comparator offset without overload, and a quarter delta more overloads. The full scale is 7 delta on SKY130 and 6.75 delta on SG13G2 (doc/loop_model.md). An earlier recursion of the loop equation alone (doc/second_review_case3.py) gave a largest \|U\| of 140 delta near X = 7.48 delta with the offset unchopped.
    * - 4
      - Nothing in the plan drives yp/yn, and Ck of 1.4 pF cannot be charged to U + X by a passive adder.
      - The integrator issue decides between an active adder with its own settling and power budget and sampling U and X inside the block, which lowers beta at ss_hot from 0.305 to about 0.234 and raises the gm target to about 1.6 mS.
-     - Still open: ``tests:nc_path_drive``.
+     - The plan now forms the NC term in charge with a split Ci, so no yp/yn is driven. The loop model computes that network (``test_exponential_cycle_by_hand``). The circuit is pending as ``tests:nc_path_drive``.
+
+Third review
+------------
+
+The changed plan was read again with the charge equations of each phase. The loop model of doc/loop_model.md now covers the first two findings, and the others belong to parts that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 15
+     - The OTA offset enters an exponential cycle as (Cs + Ck)/Cia times the offset, three times and not twice, and seven times after a chopper toggle, which overloads SG13G2 near 7 delta.
+     - The chopper holds its last linear state through the exponential phase, and full scale is set per kit by the loop model with the offset terms from the charge equations.
+     - ``tests/test_model.py``: ``test_exponential_cycle_by_hand`` and ``test_exponential_cycle_with_chopper_toggle`` (one cycle against a hand calculation with unequal capacitors), ``test_conversion_offset_by_hand`` (the conversion offset of a held 9 mV), ``test_full_scale_holds_offsets`` and ``test_full_scale_per_kit``. The cycle testbench's 9 mV configuration is pending as ``tests:charge_per_cycle``.
+   * - 16
+     - Only g_U = (Cia + Ck)/Cia sets the normalised weights, so a rule on both g_U and g_X rejects a trimmable Ck error.
+     - Trim and calibration act on g_U alone; g_X is reported for the overload margin.
+     - ``tests/test_model.py::test_weights_follow_capacitor_ratios`` (Cs 5% off leaves the weights unchanged, Ck 5% large changes them). The trim check is pending as ``trim:code`` and ``fault:k_cap_large``.
+   * - 17
+     - A trim built from units of the Cs array steps Cia by 12.5%.
+     - The trim is built from its own sub-unit elements, with step and range in percent of Cia.
+     - Pending ``trim:code`` and ``sizing:equations:*``.
+   * - 18
+     - An input common-mode error shifts the summing nodes by about the same amount.
+     - The port table states an input common-mode tolerance, and the cycle testbench prints the summing-node deviation.
+     - Pending ``tests:input_common_mode``.

@@ -1,6 +1,7 @@
 import argparse
 import sys
 import time
+from pathlib import Path
 
 from . import WeyrError
 from .kits import kit as find_kit
@@ -43,6 +44,21 @@ def _margins(args):
         raise WeyrError("design checks missed: " + "; ".join(misses))
 
 
+def _model(args):
+    from .model import read
+    from .study import study
+    kits = list(dict.fromkeys(args.kits or ["sky130", "sg13g2"]))
+    loops = [read(name, args.system) for name in kits]
+    started = time.monotonic()
+    build = Path(args.build or "build") / "model"
+    text, _, paths = study(loops, build)
+    (build / "report.md").write_text(text)
+    print(text, end="")
+    for path in paths + [build / "report.md"]:
+        print(path)
+    print(f"loop model of {', '.join(kits)} run in {time.monotonic() - started:.0f} s")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="weyr", description="first integrator of a linear-exponential incremental ADC")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -55,6 +71,12 @@ def main(argv=None):
 
     margins = steps.add_parser("margins", help="saturation margins and chopper on-resistance at every corner")
     margins.set_defaults(run=_margins)
+
+    loop = steps.add_parser("model", help="loop model: decimation weights, full scale per kit, SQNR and SNDR study")
+    loop.add_argument("kits", nargs="*", metavar="kit", help="kits (default sky130 sg13g2)")
+    loop.add_argument("--system", help="design parameters (default design/system.toml)")
+    loop.add_argument("--build", help="build folder (default build); plots and tables go to BUILD/model")
+    loop.set_defaults(run=_model)
 
     tables = steps.add_parser("tables", help="gm/ID tables and design charts at every corner")
     tables.add_argument("kits", nargs="+", metavar="kit")

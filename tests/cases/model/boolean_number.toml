@@ -1,0 +1,2 @@
+[model]
+ota_gain_db = true

@@ -1,0 +1,2 @@
+[model]
+chop_exponential = "always"

@@ -1,0 +1,2 @@
+[model]
+levels = 16

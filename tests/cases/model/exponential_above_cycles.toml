@@ -1,0 +1,2 @@
+[model]
+exponential_cycles = 300

@@ -1,0 +1,2 @@
+[model]
+sky130 = 1.6e-12

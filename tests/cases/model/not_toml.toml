@@ -1,0 +1,2 @@
+[model
+cycles = 256

@@ -1,0 +1,2 @@
+[model.sky130]
+cs = "1.6p"

@@ -1,0 +1,2 @@
+[model]
+clock_rate = 10e6

@@ -1,0 +1,2 @@
+[model.sky130]
+vref = 1.3

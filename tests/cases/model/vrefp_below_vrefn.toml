@@ -1,0 +1,2 @@
+[model.sky130]
+vrefp = 0.4

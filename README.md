@@ -3,7 +3,7 @@
 weyr-sizer designs the first switched-capacitor integrator of a linear-exponential incremental ADC on SKY130 and SG13G2. It writes the netlists, testbenches and Magic layout of the block from a design point and hands them to the sign-off command.
 
 ```
-make          # gm/ID tables of both kits, netlist, testbenches and layout of the SKY130 OTA, and the design checks
+make          # loop model, gm/ID tables of both kits, netlist, testbenches and layout of the SKY130 OTA, and the design checks
 make check    # the same from source, the tests, and signoff run on both configurations
 ```
 
@@ -25,10 +25,13 @@ The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Only a run 
 
 | Command | Reads | Writes |
 |---|---|---|
+| `weyr model` | design/system.toml | tables of the loop study on standard output and in build/model/report.md, plots in build/model |
 | `weyr tables sky130 sg13g2` | the kits' models, the corners of the specification | build/KIT/gmid/CORNER.npz, tt_DEVICE.png |
 | `weyr netlist sky130` | design/sky130/point.toml | build/sky130/netlist/ota.spice, build/sky130/benches/noise.sp, offset.sp |
 | `weyr layout sky130` | point.toml, the netlist | build/sky130/layout/ota.tcl, ota.mag |
 | `weyr margins sky130` | point.toml, the netlist, design/system.toml, the corners of the specification | build/sky130/margins.txt |
+
+`weyr model` runs the behavioural model of the converter loop for both kits. It derives the decimation weights and OSR_eff from the charge equations of the switched-capacitor network, sets each kit's full scale, and runs the SQNR and SNDR study. doc/loop_model.md describes the model and holds its tables.
 
 `weyr tables` sweeps the table devices of each kit at every corner and writes the lookup tables that the sizing reads. doc/gmid.md describes the grid, the contents and the lookups.
 
