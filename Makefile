@@ -3,7 +3,7 @@ VENV ?= .venv
 BIN := $(VENV)/bin
 SIGNOFF ?= signoff
 
-.PHONY: all model tables netlist layout margins test signoff check clean
+.PHONY: all model tables size rebuilt netlist layout margins test signoff check clean
 
 all: model tables layout margins
 
@@ -20,17 +20,33 @@ tables: $(BIN)/weyr
 
 netlist: $(BIN)/weyr
 	$(BIN)/weyr netlist sky130
+	$(BIN)/weyr netlist sg13g2
 
 layout: netlist
 	$(BIN)/weyr layout sky130
 
+# weyr margins sg13g2 runs too, but its sized point misses the saturation floor (signoff/pending)
 margins: netlist
 	$(BIN)/weyr margins sky130
+
+# writes the committed design points; make check builds them again under build/ for signoff to compare
+size: $(BIN)/weyr
+	$(BIN)/weyr size sky130
+	$(BIN)/weyr size sg13g2
+
+rebuilt: tables
+	$(BIN)/weyr size sky130 --out build/sky130/point.toml --report build/sky130/sizing.md
+	$(BIN)/weyr size sg13g2 --out build/sg13g2/point.toml --report build/sg13g2/sizing.md
+
+# run from the tree, not through the editable install, so that a copy of the project runs its own code
+.PHONY: predict
+predict: $(BIN)/weyr
+	$(BIN)/python -m weyr.cli predict $(KIT)
 
 test: $(BIN)/weyr
 	$(BIN)/pytest -q
 
-signoff: layout
+signoff: layout rebuilt
 	$(SIGNOFF) run signoff/integrator_sky130.toml
 	$(SIGNOFF) run signoff/integrator_sg13g2.toml
 

@@ -21,15 +21,15 @@ First review
    * - 2
      - Full scale was the reference span, which overloads the quantizer in the exponential phase.
      - Full scale is set per kit by the loop model below 7.5 delta (third review, finding 15), with overload reported.
-     - ``tests/test_model.py``: ``test_overload_threshold`` (8.5 delta at the quantizer), ``test_ideal_overload_edge`` (inputs just above 7.5 delta overload, inputs just inside do not) and ``test_full_scale_holds_offsets``. Cs sized on the full-scale sine is pending as ``sizing:equations:*``.
+     - ``tests/test_model.py``: ``test_overload_threshold`` (8.5 delta at the quantizer), ``test_ideal_overload_edge`` (inputs just above 7.5 delta overload, inputs just inside do not) and ``test_full_scale_holds_offsets``. ``weyr size`` sizes Cs on the full-scale sine of each kit's full scale from the loop model (doc/sizing_KIT.md).
    * - 3
      - Cap-high MIM values and the input pair's gate capacitance at ss_hot stretch the exponential settling past 40 ns.
      - Settling sized at ss_hot with the kit's corner capacitance and the chosen devices.
-     - Pending ``integrator_sky130:spec:settling`` and ``sizing:equations:*``. The hand point reaches gm = 1.10 mS at ss_hot against the 1.17 mS estimate (doc/hand_sizing.md).
+     - ``weyr size`` sizes the pair at ss_hot with the cap-high MIM values and the pair's own Cgg (doc/sizing_sky130.md). ``tests/test_size.py``: ``test_settling_gm_by_hand``, ``test_exponential_network_by_hand`` (Ci in place of Cia is caught) and ``test_network_scales_with_the_mim_corner`` (a swapped corner is caught). The settle row itself is pending as ``integrator_sky130:spec:settling``.
    * - 4
      - The noise budget left out the OTA noise sampled in phi2.
      - Cs sized from kT/C and the sampled OTA noise; targets 95 dB and 92 dB.
-     - ``tests/test_model.py::test_thermal_noise_by_hand`` holds both terms against a hand calculation and the noise of 20000 simulated conversions against their sum over OSR_eff, within 5%. At the plan's estimates the loop model gives 94.6 dB (SKY130) and 90.9 dB (SG13G2) (doc/loop_model.md). Cs from the budget is pending as ``sizing:equations:*``.
+     - ``tests/test_model.py::test_thermal_noise_by_hand`` holds both terms against a hand calculation and the noise of 20000 simulated conversions against their sum over OSR_eff, within 5%. ``weyr size`` sets Cs from both terms with the loop model's OSR_eff and full scale, and lowers it where the pair cannot settle the exponential phase within the supply limit (doc/sizing_KIT.md). ``tests/test_size.py``: ``test_noise_per_cycle_by_hand``, ``test_snr_by_hand`` and ``test_needed_cs_meets_the_target``.
    * - 5
      - An offset sized at sigma = 3 mV fails the 40-sample 3-sigma row in most draws.
      - Design target sigma <= 2.4 mV.
@@ -65,7 +65,7 @@ First review
    * - 13
      - The load devices' flicker noise enters after the pair-drain chopper and stays in band.
      - A second chopper between the load drains and their cascodes.
-     - The second chopper (xc2a to xc2d) is in the netlist and the layout, checked by ``tests/test_netlist.py`` and LVS. The in-band load noise with and without chopping belongs to the sizing report: pending ``sizing:equations:*``.
+     - The second chopper (xc2a to xc2d) is in the netlist and the layout, checked by ``tests/test_netlist.py`` and LVS. The sizing report gives the in-band noise of the loads with and without the load chopper (doc/sizing_KIT.md), and ``tests/test_size.py::test_load_noise_by_hand`` holds it against a hand calculation.
    * - 14
      - vcmo was moved the wrong way, which starves one side of the stack at ss_hot.
      - vcmo placed by balancing the stack; vcmi follows.
@@ -125,8 +125,8 @@ The changed plan was read again with the charge equations of each phase. The loo
    * - 17
      - A trim built from units of the Cs array steps Cia by 12.5%.
      - The trim is built from its own sub-unit elements, with step and range in percent of Cia.
-     - Pending ``trim:code`` and ``sizing:equations:*``.
+     - ``weyr size`` gives the range and step in percent of Cia, with the reason for the range (doc/sizing_KIT.md), and ``tests/test_size.py::test_trim_by_hand`` holds them against a hand calculation. The sub-unit elements are pending as ``sizing:equations:trim_elements``, the trim check as ``trim:code``.
    * - 18
      - An input common-mode error shifts the summing nodes by about the same amount.
      - The port table states an input common-mode tolerance, and the cycle testbench prints the summing-node deviation.
-     - Pending ``tests:input_common_mode``.
+     - ``weyr size`` states the tolerance from the input pair's common-mode room at the worst corner (doc/sizing_KIT.md), and ``tests/test_size.py::test_input_tolerance_is_the_least_room`` holds it to the least room. The cycle testbench is pending as ``tests:input_common_mode``.

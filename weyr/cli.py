@@ -59,6 +59,24 @@ def _model(args):
     print(f"loop model of {', '.join(kits)} run in {time.monotonic() - started:.0f} s")
 
 
+def _predict(args):
+    from .predict import TOLERANCE, predict
+    report, misses = predict(args.kit, args.point, args.config)
+    print(report, end="")
+    if misses:
+        raise WeyrError(f"prediction missed by more than {TOLERANCE:.0%}: " + "; ".join(misses))
+
+
+def _size(args):
+    from .size import size
+    sizing, paths, misses = size(args.kit, args.system, args.tables, args.out, args.report)
+    for path in paths:
+        print(path)
+    # the point is still written, so that the misses can be simulated and listed as pending
+    for miss in misses:
+        print(f"weyr: {sizing.kit.name}: {miss}", file=sys.stderr)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="weyr", description="first integrator of a linear-exponential incremental ADC")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -83,6 +101,20 @@ def main(argv=None):
     tables.add_argument("--build", help="build folder (default build); tables go to BUILD/KIT/gmid")
     tables.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core)")
     tables.set_defaults(run=_tables)
+
+    sizing = steps.add_parser("size", help="capacitors and OTA from the budgets and the gm/ID tables")
+    sizing.add_argument("kit")
+    sizing.add_argument("--system", help="design parameters (default design/system.toml)")
+    sizing.add_argument("--tables", help="build folder that holds KIT/gmid (default build)")
+    sizing.add_argument("--out", help="design point to write (default design/KIT/point.toml)")
+    sizing.add_argument("--report", help="sizing report to write (default doc/sizing_KIT.md)")
+    sizing.set_defaults(run=_size)
+
+    predict = steps.add_parser("predict", help="predicted DC gain and GBW at tt against the ac testbench in ngspice")
+    predict.add_argument("kit")
+    predict.add_argument("--point", help="design point (default design/KIT/point.toml)")
+    predict.add_argument("--config", help="signoff configuration (default signoff/integrator_KIT.toml)")
+    predict.set_defaults(run=_predict)
 
     for step in (netlist, layout, margins):
         step.add_argument("kit")

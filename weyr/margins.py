@@ -4,6 +4,8 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import jinja2
+
 from . import ROOT, WeyrError, relative
 from .kits import kit as find_kit, model_library
 from .netlist import OP_TOLERANCE, environment
@@ -12,17 +14,32 @@ from .spec import corners, design_limits
 from .spice import read_subckt, run_deck
 
 QUANTITIES = ("vds", "vdsat", "vgs", "vth", "id")
+# the model's operating-point outputs for QUANTITIES, in that order: BSIM4 (sky130) and PSP (sg13g2);
+# PSP gives vds, vgs, vth and ids of a PMOS device as positive numbers
+OUTPUTS = {
+    "sky130": ("vds", "vdsat", "vgs", "vth", "id"),
+    "sg13g2": ("vds", "vdss", "vgs", "vth", "ids"),
+}
+QUANTITY = {output: quantity for outputs in OUTPUTS.values() for output, quantity in zip(outputs, QUANTITIES)}
 SWITCH_GATES = ("chop", "chopb")
-VALUE_LINE = re.compile(r"^@m\.xdut\.(\w+)\.m(\w+)\[(\w+)\] = (\S+)$")
+# sky130's models hold an M device (@m...m<model>), sg13g2's an OSDI device named N<model>
+VALUE_LINE = re.compile(r"^@[mn]\.xdut\.(\w+)\.[mn](\w+)\[(\w+)\] = (\S+)$")
 NODE_LINE = re.compile(r"^v\(xdut\.(\w+)\) = (\S+)$")
 TIMEOUT_S = 300
 
 
+def is_pmos(model):
+    """A PMOS model of either kit: sky130_fd_pr__pfet_* or sg13_lv_pmos."""
+    name = model.lower()
+    return "pfet" in name or "pmos" in name
+
+
 def classify(devices):
-    """Split the OTA's devices into amplifying devices and chopper switches; dummies are left out."""
+    """Split the OTA's devices into amplifying devices and chopper switches; dummies, whose drain, gate
+    and source share one net, are left out whatever their body."""
     amplifying, switches = [], []
     for device in devices:
-        if len(set(device.nets)) == 1:
+        if len({device.drain, device.gate, device.source}) == 1:
             continue
         (switches if device.gate in SWITCH_GATES else amplifying).append(device)
     return amplifying, switches
@@ -31,7 +48,7 @@ def classify(devices):
 def switch_is_on(device, chop):
     """A PMOS switch conducts with its gate low, an NMOS switch with its gate high."""
     gate_high = (device.gate == "chop") == bool(chop)
-    return gate_high != ("pfet" in device.model)
+    return gate_high != is_pmos(device.model)
 
 
 def parse_values(text, devices, switches=()):
@@ -41,7 +58,8 @@ def parse_values(text, devices, switches=()):
         match = VALUE_LINE.match(line.strip())
         node = NODE_LINE.match(line.strip())
         if match:
-            name, _, quantity, number = match.groups()
+            name, _, output, number = match.groups()
+            quantity = QUANTITY.get(output, output)
         elif node:
             (name, number), quantity = node.groups(), "v"
         else:
@@ -90,7 +108,7 @@ def evaluate(runs, amplifying, switches, limits):
                 continue
             resistance = on_resistance(device, values)
             overdrive = abs(values[(device.name, "vgs")]) - abs(values[(device.name, "vth")])
-            kind = "pchop" if "pfet" in device.model else "nchop"
+            kind = "pchop" if is_pmos(device.model) else "nchop"
             if kind not in ron or resistance > ron[kind][0]:
                 ron[kind] = (resistance, device.name, label, overdrive)
     misses = []
@@ -99,7 +117,7 @@ def evaluate(runs, amplifying, switches, limits):
         misses.append(f"saturation margin {least[0]*1000:.1f} mV of {least[1]} at {least[2]} is below {floor*1000:g} mV")
     for kind in ("pchop", "nchop"):
         if kind not in ron:
-            if any(("pfet" in d.model) == (kind == "pchop") for d in switches):
+            if any(is_pmos(d.model) == (kind == "pchop") for d in switches):
                 misses.append(f"no {kind} switch was on in any run")
             continue
         resistance, name, label, _ = ron[kind]
@@ -119,8 +137,6 @@ def _run(deck, kit):
 
 def check(kit_name, point_path=None, build=None, limits_path=None, jobs=None):
     kit = find_kit(kit_name)
-    if kit.name != "sky130":
-        raise WeyrError(f"margins are written for sky130 only; {kit.name} has no OTA netlist yet")
     point_path = Path(point_path or ROOT / "design" / kit.name / "point.toml")
     build = Path(build or ROOT / "build" / kit.name)
     point = load(point_path, kit.name)
@@ -130,7 +146,10 @@ def check(kit_name, point_path=None, build=None, limits_path=None, jobs=None):
     amplifying, switches = classify(devices)
     models = model_library(kit)
 
-    template = environment().get_template("sky130/margins.sp.j2")
+    try:
+        template = environment().get_template(f"{kit.name}/margins.sp.j2")
+    except jinja2.TemplateNotFound as missing:
+        raise WeyrError(f"no template {missing} for kit {kit.name}") from None
     decks = []
     for corner in corners(kit.name):
         for chop in (1, 0):
@@ -141,6 +160,7 @@ def check(kit_name, point_path=None, build=None, limits_path=None, jobs=None):
                 deck = folder / "margins.sp"
                 deck.write_text(template.render(
                     corner=corner, chop=chop, swing=swing, models=models, netlist=netlist.resolve(),
+                    section=kit.section.format(process=corner["process"]), outputs=OUTPUTS[kit.name],
                     bias=point["bias"], devices=amplifying + switches, source=relative(point_path),
                     nets=sorted({net for device in switches for net in (device.drain, device.source)}),
                     tolerance=OP_TOLERANCE,
@@ -168,7 +188,7 @@ def report_text(runs, amplifying, switches, least, ron, misses, limits):
         resistance = {"pchop": 0.0, "nchop": 0.0}
         for device in switches:
             if switch_is_on(device, chop):
-                kind = "pchop" if "pfet" in device.model else "nchop"
+                kind = "pchop" if is_pmos(device.model) else "nchop"
                 resistance[kind] = max(resistance[kind], on_resistance(device, values))
         lines.append(f"{label:32} {margin*1000:6.1f} mV {name:>5} {resistance['pchop']:6.0f} ohm "
                      f"{resistance['nchop']:6.0f} ohm")

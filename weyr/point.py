@@ -16,6 +16,12 @@ MIN_LENGTH = {
     "sg13_lv_nmos": 0.13, "sg13_lv_pmos": 0.13,
 }
 MIN_WIDTH = 0.42
+# kits whose layout weyr draws (weyr.layout.DRAWN_KITS) need [layout.pair]; on the others the pair is
+# taken as one ABBA row with two dummies at each end, four in all, unless the point gives [layout.pair]
+LAID_OUT = ("sky130",)
+DEFAULT_PAIR_ROWS = 1
+DEFAULT_PAIR_DUMMIES = 2
+NETWORK_UNITS = ("cs_units", "cia_units", "ck_units", "cc_units", "cr_units")
 
 
 def _number(where, table, key, positive=True):
@@ -83,10 +89,13 @@ def load(path, kit_name):
             raise WeyrError(f"{where}: l = {l} is below the minimum of {MIN_LENGTH[model]} um for {model}")
         devices[name] = {"model": kit.prefix + model, "w": w, "l": l, "m": m}
 
-    layout_table = _table(path, data, "layout")
-    pair_layout = _table(f"{path} [layout]", layout_table, "pair")
-    rows = _count(f"{path} [layout.pair]", pair_layout, "rows")
-    dummies = _count(f"{path} [layout.pair]", pair_layout, "dummies")
+    if kit.name in LAID_OUT or "layout" in data:
+        layout_table = _table(path, data, "layout")
+        pair_layout = _table(f"{path} [layout]", layout_table, "pair")
+        rows = _count(f"{path} [layout.pair]", pair_layout, "rows")
+        dummies = _count(f"{path} [layout.pair]", pair_layout, "dummies")
+    else:
+        rows, dummies = DEFAULT_PAIR_ROWS, DEFAULT_PAIR_DUMMIES
     fingers = devices["pair"]["m"]
     if fingers % rows or (fingers // rows) % 2:
         raise WeyrError(
@@ -94,10 +103,20 @@ def load(path, kit_name):
             "with an even count of each side per row (ABBA)"
         )
 
+    # integrator capacitors in MIM units, optional until weyr size writes them
+    network = None
+    if "network" in data:
+        network_table = _table(path, data, "network")
+        where = f"{path} [network]"
+        network = {"unit_ff": _number(where, network_table, "unit_ff")}
+        for key in NETWORK_UNITS:
+            network[key] = _count(where, network_table, key)
+
     return {
         "kit": kit.name,
         "bias": bias,
         "ota": devices,
         "layout": {"pair": {"rows": rows, "dummies": dummies}},
+        "network": network,
         "source": str(path),
     }

@@ -18,6 +18,7 @@ def corners(kit_name, limits=None):
                 "process": str(entry["process"]),
                 "vdd": float(entry["vdd"]),
                 "temp": float(entry["temp"]),
+                "cap": str(entry.get("cap", "typical")),
                 "iref_scale": float(params["iref_scale"]),
                 "cload": float(params["cload"]),
             })
@@ -26,6 +27,20 @@ def corners(kit_name, limits=None):
     if not found:
         raise WeyrError(f"{path}: no [[corner]] entries")
     return found
+
+
+def row(kit_name, name, limits=None):
+    """One row of the locked specification of a kit: its figure and bounds."""
+    kit = find_kit(kit_name)
+    path = Path(limits or ROOT / kit.limits)
+    data = read_toml(path, f"no specification for kit {kit.name}")
+    for entry in data.get("spec", []):
+        if entry.get("name") == name:
+            bounds = {key: float(entry[key]) for key in ("min", "max") if key in entry}
+            if not bounds:
+                raise WeyrError(f"{path}: row {name} has no bound")
+            return {"name": name, "figure": str(entry.get("figure", "")), **bounds}
+    raise WeyrError(f"{path}: no row {name}")
 
 
 def design_limits(kit_name, path=None):

@@ -1,0 +1,92 @@
+# SKY130 devices of design/sky130/point.toml with an integrating network
+kit = "sky130"
+
+[bias]
+ibias_ua = 8.0
+vcmi = 0.47
+vcmo = 0.72
+
+# w and l in um per finger, m fingers in parallel
+[ota.pair]
+model = "pfet_01v8"
+w = 10.0
+l = 0.35
+m = 16
+
+[ota.tail]
+model = "pfet_01v8"
+w = 8.0
+l = 1.0
+m = 48
+
+[ota.reference]
+model = "pfet_01v8"
+w = 8.0
+l = 1.0
+m = 2
+
+[ota.bias_source]
+model = "pfet_01v8"
+w = 8.0
+l = 1.0
+m = 1
+
+[ota.cm_replica]
+model = "nfet_01v8"
+w = 1.33
+l = 3.0
+m = 1
+
+[ota.ncas_diode]
+model = "nfet_01v8"
+w = 0.55
+l = 4.0
+m = 1
+
+[ota.pcas_diode]
+model = "pfet_01v8_lvt"
+w = 1.3
+l = 1.3
+m = 1
+
+[ota.pcas]
+model = "pfet_01v8_lvt"
+w = 10.0
+l = 0.5
+m = 8
+
+[ota.ncas]
+model = "nfet_01v8"
+w = 10.0
+l = 0.5
+m = 2
+
+[ota.load]
+model = "nfet_01v8"
+w = 8.0
+l = 3.0
+m = 4
+
+[ota.pchop]
+model = "pfet_01v8_lvt"
+w = 10.0
+l = 0.35
+m = 4
+
+[ota.nchop]
+model = "nfet_01v8"
+w = 10.0
+l = 0.15
+m = 1
+
+[layout.pair]
+rows = 4
+dummies = 1
+
+[network]
+unit_ff = 100
+cs_units = 16
+cia_units = 8
+ck_units = 8
+cc_units = 2
+cr_units = 2

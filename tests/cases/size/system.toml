@@ -1,0 +1,43 @@
+[sky130]
+saturation_margin_mv = 25
+swing_v = 0.2
+pchop_ron_max = 400
+nchop_ron_max = 250
+
+[size]
+slew_ns = 2.0
+switch_ns = 1.0
+settle_error = 1e-3
+step_v = 0.4
+offset_sigma_mv = 2.4
+band_low_hz = 1.0
+band_high_hz = 20e3
+noise_frequency_hz = 1e6
+parasitic_spread_pct = 1.0
+trim_bits = 4
+gm_id_max = 18.0
+cs_step = 0.05
+supply_margin_ua = 10.0
+ron_fraction = 0.7
+
+[size.sky130]
+snr_target_db = 95.0
+ibias_ua = 8.0
+cp_extra_ff = 150.0
+cout_extra_ff = 50.0
+cmfb_units = 2
+tail_finger_multiple = 4
+mim_side_step = 0.05
+pair = {model = "pfet_01v8", l = 0.35, w = 10.0, rows = 4, dummies = 1, vds = 0.25, vsb = 0}
+tail = {model = "pfet_01v8", l = 1.0, w = 8.0, vds = 0.25}
+reference = {model = "pfet_01v8", m = 2}
+bias_source = {model = "pfet_01v8", m = 1}
+load = {model = "nfet_01v8", l = 3.0, w = 8.0, vds = 0.3, gm_ratio = 0.45}
+pair_cascode = {model = "pfet_01v8", l = 0.75, w = 10.0, gm_id = 12.0, vds = 0.3, vsb = 0.45}
+load_cascode = {model = "nfet_01v8", l = 0.75, w = 10.0, gm_id = 12.0, vds = 0.3, vsb = 0.3}
+pair_chopper = {model = "pfet_01v8_lvt", l = 0.35, w = 10.0, m = 4, vsb = 0.5}
+load_chopper = {model = "nfet_01v8", l = 0.15, w = 10.0, vsb = 0.3}
+cm_replica = {model = "nfet_01v8"}
+pcas_diode = {model = "pfet_01v8", l = 2.0, vsb = 0.28}
+ncas_diode = {model = "nfet_01v8", l = 4.0}
+

@@ -1,0 +1,362 @@
+import copy
+import math
+
+import pytest
+
+from weyr import WeyrError
+from weyr.point import OTA_DEVICES, load
+from weyr.size import (PASSIVES, Network, Sizing, checks, corner_figures, inputs, load_noise, noise_per_cycle,
+                       offset_sigma, pick_worst, point_text, predict_figures, settling_gm, snr_db, trim,
+                       unit_capacitor)
+
+from conftest import CASES, edited_copy
+
+SYSTEM = CASES / "size" / "system.toml"
+LOW_SUPPLY = CASES / "size" / "limits_low_supply.toml"
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return Sizing("sky130").run()
+
+
+@pytest.fixture(scope="module")
+def per_corner(sizing):
+    return corner_figures(sizing)
+
+
+@pytest.fixture(scope="module")
+def offset(sizing):
+    return offset_sigma(sizing)
+
+
+def _system_with(tmp_path, old, new):
+    return edited_copy(SYSTEM, tmp_path, old, new)
+
+
+# noise budget
+
+@pytest.mark.parametrize("cs, ci, noise", [
+    # 4kT/Cs = 12.362 nV^2, OTA in phi2 = 14.659 nV^2 at Cs = Ci
+    (1.6e-12, 1.6e-12, 27.021e-9),
+    # Cs below Ci: kT/C of 16.483 nV^2 and the OTA term times (1.6/1.2)^2
+    (1.2e-12, 1.6e-12, 42.543e-9),
+])
+def test_noise_per_cycle_by_hand(cs, ci, noise):
+    assert noise_per_cycle(cs, ci, 0.45, 1.5e-12, 0.667, 0.5, 85.0) == pytest.approx(noise, rel=0.02)
+
+
+def test_snr_by_hand():
+    noise = noise_per_cycle(1.6e-12, 1.6e-12, 0.45, 1.5e-12, 0.667, 0.5, 85.0)
+    # 0.7875^2 / 2 against 27.021 nV^2 / 248.7; a 2% error in the power is 0.086 dB
+    assert snr_db(0.7875, 248.7, noise) == pytest.approx(94.555, abs=0.08)
+
+
+def test_needed_cs_meets_the_target(sizing):
+    cs = sizing.snr_needed_cs
+    k = sizing.loop.k
+    terms = sizing.noise
+    units = sizing.network_units()
+    network = Network(cs, cs / (1 + k), k * cs / (1 + k), terms["network"].cp,
+                      cs * units["cc_units"] / units["cs_units"], sizing.corners["tt"]["cload"], terms["network"].cout)
+    beta, cl = network.linear()
+    noise = noise_per_cycle(cs, network.ci, beta, cl, terms["gamma"], terms["ratio"], sizing.loop.temperature_c)
+    assert snr_db(sizing.scale.value, sizing.osr, noise) == pytest.approx(sizing.given["snr_target_db"], abs=1e-3)
+
+
+# settling
+
+NETWORK = Network(cs=1.2e-12, cia=0.5e-12, ck=0.9e-12, cp=0.3e-12, cc=0.15e-12, cload=0.5e-12, cout=0.1e-12)
+
+
+def test_exponential_network_by_hand():
+    beta, cl = NETWORK.exponential()
+    # 0.5 / (0.5 + 0.9 + 1.2 + 0.3), and 0.5 + 0.15 + 0.1 + 0.5 (1 - beta)
+    assert beta == pytest.approx(0.17241, rel=1e-4)
+    assert cl == pytest.approx(1.16379e-12, rel=1e-4)
+
+
+def test_linear_network_by_hand():
+    beta, cl = NETWORK.linear()
+    # 1.4 / (1.4 + 1.2 + 0.3), and 0.75 + 1.4 (1 - beta)
+    assert beta == pytest.approx(0.48276, rel=1e-4)
+    assert cl == pytest.approx(1.47414e-12, rel=1e-4)
+
+
+def test_settling_gm_by_hand():
+    gm, beta, cl, tau = settling_gm(NETWORK, 40, 2, 1, 1e-3)
+    assert tau == pytest.approx(5.3563e-9, rel=1e-4)
+    # CL / (beta tau) with Cia alone integrating
+    assert gm == pytest.approx(1.2602e-3, rel=0.02)
+    # the same with Ci = Cia + Ck in place of Cia: beta 0.36842, CL 1.63421 pF
+    assert abs(0.82813e-3 / gm - 1) > 0.02
+
+
+def test_no_time_left_for_settling():
+    with pytest.raises(WeyrError, match="no time is left"):
+        settling_gm(NETWORK, 3, 2, 1, 1e-3)
+
+
+# corners
+
+@pytest.mark.parametrize("corner, scale", [("tt", 1.0), ("ss_hot", 2.231 / 2.00), ("ff_cold", 1.778 / 2.00)])
+def test_network_scales_with_the_mim_corner(sizing, corner, scale):
+    unit = 100e-15
+    units = sizing.network_units()
+    network = sizing.network(unit, corner, 0.0, 0.0)
+    assert network.cs == pytest.approx(units["cs_units"] * unit * scale, rel=1e-9)
+    assert network.cia == pytest.approx(units["cia_units"] * unit * scale, rel=1e-9)
+    assert network.ck == pytest.approx(units["ck_units"] * unit * scale, rel=1e-9)
+    assert network.cc == pytest.approx(units["cc_units"] * unit * scale, rel=1e-9)
+    # wiring and switch parasitics are not MIM
+    assert network.cp == pytest.approx(sizing.given["cp_extra_ff"] * 1e-15, rel=1e-9)
+    assert network.cout == pytest.approx(sizing.given["cout_extra_ff"] * 1e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("corner, cload", [("tt", 5e-13), ("ss_hot", 7e-13), ("ff_cold", 3e-13), ("sf", 4e-13),
+                                           ("fs", 6e-13)])
+def test_network_takes_the_corner_load(corner, cload):
+    sizing = Sizing("sky130", limits=CASES / "size" / "limits_cload.toml")
+    assert sizing.network(100e-15, corner, 0.0, 0.0).cload == cload
+
+
+# budgets
+
+@pytest.mark.parametrize("key, limit, word", [
+    ("settle_ns", 40.0, "settling"),
+    ("noise_nv", 15.0, "input noise"),
+])
+@pytest.mark.parametrize("corner", ["ss_hot", "sf"])
+def test_figure_above_its_limit_is_a_miss(sizing, per_corner, offset, key, limit, word, corner):
+    moved = copy.deepcopy(per_corner)
+    moved[corner][key] = limit * 1.001
+    misses = checks(sizing, moved, offset)
+    assert len(misses) == 1 and word in misses[0] and corner in misses[0]
+    moved[corner][key] = limit * 0.999
+    assert checks(sizing, moved, offset) == []
+
+
+@pytest.mark.parametrize("corner", ["ss_hot", "sf"])
+def test_gain_below_its_limit_is_a_miss(sizing, per_corner, offset, corner):
+    moved = copy.deepcopy(per_corner)
+    moved[corner]["dc_gain_db"] = 59.99
+    misses = checks(sizing, moved, offset)
+    assert len(misses) == 1 and "gain" in misses[0] and corner in misses[0]
+    moved[corner]["dc_gain_db"] = 60.01
+    assert checks(sizing, moved, offset) == []
+
+
+def test_offset_above_its_limit_is_a_miss(sizing, per_corner, offset):
+    misses = checks(sizing, per_corner, dict(offset, sigma_mv=2.41))
+    assert len(misses) == 1 and "offset" in misses[0]
+    assert checks(sizing, per_corner, dict(offset, sigma_mv=2.39)) == []
+
+
+def test_supply_above_its_limit_is_a_miss(sizing, per_corner, offset):
+    # the check takes the tt supply at the largest iref_scale
+    limit = sizing.rows["supply_current"]["max"] * 1e-6 / max(c["iref_scale"] for c in sizing.corners.values())
+    moved = copy.copy(sizing)
+    moved.current = dict(sizing.current, supply_tt=limit * 1.001)
+    misses = checks(moved, per_corner, offset)
+    assert len(misses) == 1 and "supply" in misses[0]
+    moved.current = dict(sizing.current, supply_tt=limit * 0.999)
+    assert checks(moved, per_corner, offset) == []
+
+
+def test_supply_without_tail_current_fails():
+    # 45 uA / 1.1 less 10 uA of margin leaves 14.9 uA after ibias and two branches, under 4 fingers of 4 uA
+    with pytest.raises(WeyrError, match="no tail current"):
+        Sizing("sky130", system=SYSTEM, limits=LOW_SUPPLY).currents()
+
+
+def test_supply_just_inside_gives_four_tail_fingers(tmp_path):
+    # 47 uA leaves 16.7 uA, so one group of 4 fingers
+    text = LOW_SUPPLY.read_text()
+    assert "max = 45\n" in text
+    path = tmp_path / "limits.toml"
+    path.write_text(text.replace("max = 45\n", "max = 47\n"))
+    current = Sizing("sky130", system=SYSTEM, limits=path).currents()
+    assert current["tail_fingers"] == 4
+    assert current["tail"] == pytest.approx(16e-6)
+
+
+# worst picks
+
+@pytest.mark.parametrize("values, worst", [
+    ({"a": 1, "b": 2}, ("b", 2)),
+    ({"b": 2, "a": 1}, ("b", 2)),
+    ({"a": 2, "b": 2}, ("a", 2)),
+    ({"b": 2, "a": 2}, ("b", 2)),
+])
+def test_pick_worst(values, worst):
+    assert pick_worst(values) == worst
+
+
+def test_pick_worst_of_nothing_fails():
+    with pytest.raises(WeyrError):
+        pick_worst({})
+
+
+@pytest.mark.parametrize("one_finger, worst", [
+    ({"tt": 100.0, "ss_hot": 300.0}, "ss_hot"),
+    ({"ss_hot": 300.0, "tt": 100.0}, "ss_hot"),
+    ({"tt": 300.0, "ss_hot": 100.0}, "tt"),
+    ({"ss_hot": 100.0, "tt": 300.0}, "tt"),
+])
+def test_switch_is_sized_at_its_worst_corner(sizing, monkeypatch, one_finger, worst):
+    finger = sizing.devices["load_chopper"]["w"]
+    monkeypatch.setattr(sizing, "switch_resistance",
+                        lambda role, width: {name: value * finger / width for name, value in one_finger.items()})
+    # one finger gives 300 ohm and two give 150 ohm against 175 ohm
+    entry, corner, resistance = sizing.size_switch("load_chopper", 175.0)
+    assert (corner, resistance) == (worst, pytest.approx(150.0))
+    assert (entry["w"], entry["m"]) == (finger, 2)
+
+
+def test_switch_out_of_reach_fails(sizing, monkeypatch):
+    monkeypatch.setattr(sizing, "switch_resistance", lambda role, width: {"tt": 100.0, "ss_hot": 300.0})
+    with pytest.raises(WeyrError, match="cannot reach 175 ohm"):
+        sizing.size_switch("load_chopper", 175.0)
+
+
+# design parameters
+
+def test_case_parameters_load():
+    given = inputs("sky130", SYSTEM)
+    assert given["slew_ns"] == 2.0
+    assert given["devices"]["pair"]["rows"] == 4
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[size", "[sizing", ": table [size] is missing"),
+    ("[size.sky130]", "[size.sg13g2]", ": table [size.sky130] is missing"),
+    ("slew_ns = 2.0\n", "", " [size]: slew_ns is missing"),
+    ("slew_ns = 2.0\n", "slew_ns = 2.0\nslow_ns = 2.0\n", " [size]: unknown key slow_ns"),
+    ("switch_ns = 1.0", "switch_ns = -1.0", " [size]: switch_ns = -1.0 must be"),
+    ("trim_bits = 4", "trim_bits = 4.5", " [size]: trim_bits = 4.5 must be"),
+    ("cmfb_units = 2\n", "", " [size.sky130]: cmfb_units is missing"),
+    ("ibias_ua = 8.0", "ibias_ua = -8.0", " [size.sky130]: ibias_ua = -8.0 must be"),
+    ('load = {model = "nfet_01v8"', 'load = {model = "nokit_fet"', " [size.sky130].load: model = 'nokit_fet'"),
+    ('tail = {model = "pfet_01v8",', 'tail = {model = "pfet_01v8", width = 8.0,', " [size.sky130].tail: unknown key width"),
+    ('cm_replica = {model = "nfet_01v8"}', 'cm_replica = "nfet_01v8"', " [size.sky130]: unknown key cm_replica"),
+    ("l = 3.0, w = 8.0", "l = -3.0, w = 8.0", " [size.sky130].load: l = -3.0 must be"),
+], ids=["no_size", "no_kit", "no_common_key", "unknown_common_key", "negative_common", "fractional_bits",
+        "no_kit_key", "negative_kit", "nokit_model", "unknown_device_key", "device_not_table", "negative_length"])
+def test_garbled_parameters_fail(tmp_path, old, new, message):
+    path = _system_with(tmp_path, old, new)
+    with pytest.raises(WeyrError) as error:
+        inputs("sky130", path)
+    assert str(error.value).startswith(str(path) + message)
+
+
+def test_missing_parameters_fail(tmp_path):
+    path = tmp_path / "system.toml"
+    with pytest.raises(WeyrError, match="system.toml"):
+        inputs("sky130", path)
+    path.write_text("[size\nslew_ns = 2.0\n")
+    with pytest.raises(WeyrError, match="not valid TOML"):
+        inputs("sky130", path)
+
+
+def test_missing_device_fails(tmp_path):
+    path = _system_with(tmp_path, 'pair = {model = "pfet_01v8"', 'spare = {model = "pfet_01v8"')
+    with pytest.raises(WeyrError) as error:
+        Sizing("sky130", system=path)
+    assert str(path) in str(error.value) and "device pair is missing" in str(error.value)
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ('reference = {model = "pfet_01v8", m = 2}', 'reference = {model = "pfet_01v8"}', "m"),
+    ("l = 0.75, w = 10.0, gm_id = 12.0, vds = 0.3, vsb = 0.45", "w = 10.0, gm_id = 12.0, vds = 0.3, vsb = 0.45", "l"),
+], ids=["reference_without_m", "pair_cascode_without_l"])
+def test_device_without_a_needed_key_fails(tmp_path, old, new, key):
+    path = _system_with(tmp_path, old, new)
+    with pytest.raises(WeyrError) as error:
+        Sizing("sky130", system=path).run()
+    assert str(path) in str(error.value) and f" {key} " in str(error.value)
+
+
+def test_missing_tables_fail(tmp_path):
+    with pytest.raises(WeyrError, match="no gm/ID table"):
+        Sizing("sky130", build=tmp_path)
+
+
+# capacitors
+
+def test_unit_side_is_rounded_up():
+    # 1.5 pF / 16 at 2 fF/um2 is 46.875 um2, a side of 6.847 um
+    unit = unit_capacitor(1.5e-12, 16, 2.0, 0.05)
+    assert unit.side == pytest.approx(6.85)
+    assert unit.capacitance == pytest.approx(2e-15 * 6.85 ** 2)
+    assert 16 * unit.capacitance >= 1.5e-12
+    assert 16 * 2e-15 * (unit.side - 0.05) ** 2 < 1.5e-12
+
+
+def test_unit_side_on_the_step_is_kept():
+    assert unit_capacitor(16 * 2e-15 * 36.0, 16, 2.0, 0.05).side == pytest.approx(6.0)
+
+
+def test_trim_by_hand():
+    figures = trim(PASSIVES["sky130"], unit_capacitor(1.5e-12, 16, 2.0, 0.05), 8, 1.0, 4)
+    # 2.8 %um / 6.85 um, times sqrt(2/8); range 3 sigma + 1%, 15 steps across both signs
+    assert figures["sigma_unit_pct"] == pytest.approx(0.40876, rel=1e-4)
+    assert figures["sigma_ratio_pct"] == pytest.approx(0.20438, rel=1e-4)
+    assert figures["range_pct"] == pytest.approx(1.61314, rel=1e-4)
+    assert figures["step_pct"] == pytest.approx(0.21509, rel=1e-4)
+    assert figures["codes"] == 16
+
+
+# full run
+
+def test_point_text_loads(sizing, tmp_path):
+    path = tmp_path / "point.toml"
+    path.write_text(point_text(sizing))
+    point = load(path, "sky130")
+    assert set(point["ota"]) == set(OTA_DEVICES)
+    assert point["network"]["cs_units"] == 16
+    assert point["network"]["unit_ff"] * 1e-15 == pytest.approx(sizing.unit.capacitance, rel=1e-6)
+
+
+def test_settling_at_ss_hot_meets_the_row(sizing, per_corner):
+    assert sizing.worst == "ss_hot"
+    assert per_corner["ss_hot"]["settle_ns"] <= sizing.rows["settling"]["max"]
+
+
+def test_prediction_of_the_point_matches_the_sizing(sizing, per_corner, tmp_path):
+    path = tmp_path / "point.toml"
+    path.write_text(point_text(sizing))
+    predicted = predict_figures("sky130", load(path, "sky130"), "tt")
+    assert predicted["dc_gain_db"] == pytest.approx(per_corner["tt"]["dc_gain_db"], rel=1e-9)
+    assert predicted["gbw_hz"] == pytest.approx(per_corner["tt"]["gbw_hz"], rel=1e-9)
+
+
+def test_runs_repeat(sizing):
+    assert point_text(Sizing("sky130").run()) == point_text(sizing)
+
+
+# load noise and input common mode
+
+def test_load_noise_by_hand(sizing):
+    side = sizing.current["side"]
+    pair, load = sizing.chosen["pair"], sizing.chosen["load"]
+    pair_w, load_w = pair["w"] * pair["m"], load["w"] * load["m"]
+    gm_in = sizing.lookup("tt", "pair", side, pair_w).gm_w * pair_w
+    op = sizing.lookup("tt", "load", side, load_w)
+    # two loads over 1 Hz to 20 kHz: the white part over the band, the flicker part as the integral of f^-ef
+    white = 2 * op.sth_w * load_w * (20e3 - 1.0)
+    flicker = 2 * op.sfl_w * load_w * (20e3 ** (1 - op.ef) - 1.0) / (1 - op.ef)
+    assert abs(op.ef - 1) > 1e-3
+    noise = load_noise(sizing)
+    assert noise["unchopped_uv"] == pytest.approx(math.sqrt(white + flicker) / gm_in * 1e6, rel=0.02)
+    assert noise["chopped_uv"] == pytest.approx(math.sqrt(white) / gm_in * 1e6, rel=0.02)
+    assert noise["chopped_uv"] < noise["unchopped_uv"]
+
+
+def test_input_tolerance_is_the_least_room(sizing):
+    rooms = {}
+    for name in sizing.corners:
+        room = sizing.rooms(sizing.stack(name), sizing.vcmi, sizing.vcmo)
+        rooms[name] = min(room["tail"], room["pair side"])
+    worst = min(rooms, key=rooms.get)
+    assert sizing.tolerance["corner"] == worst
+    assert sizing.tolerance["volts"] == pytest.approx(rooms[worst], abs=1e-12)

@@ -1,6 +1,6 @@
 # Hand sizing of the SKY130 OTA
 
-The first design point, design/sky130/point.toml, comes from a hand calculation on the budgets of the plan and was then checked with ngspice on the schematic. It stands until `weyr size` writes the point from the gm/ID tables. All voltages are at the OTA pins, all currents per device unless stated.
+The first design point of the SKY130 OTA came from a hand calculation on the budgets of the plan and was then checked with ngspice on the schematic. `weyr size` has since replaced it in design/sky130/point.toml (doc/sizing_sky130.md), and this note records the hand point and its figures. The sizing keeps its topology, its bias scheme and its two cascode diodes (xbnc 0.55/4 um, xbpc 1.3/1.3 um), which are inputs in design/system.toml. All voltages are at the OTA pins, all currents per device unless stated.
 
 ## Topology
 
