@@ -21,12 +21,7 @@ def _finite(value):
 
 
 def predicted_figures(kit_name, point):
-    try:
-        from .size import predict_figures
-    except ModuleNotFoundError as error:
-        if error.name != "weyr.size":
-            raise
-        raise WeyrError("there is no sizing tool (weyr/size.py) to predict the figures") from None
+    from .size import predict_figures
     figures = predict_figures(kit_name, point, corner_name=CORNER)
     for figure in FIGURES:
         if not _finite(figures.get(figure)):

@@ -1,11 +1,11 @@
 import math
 import re
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 from scipy.optimize import brentq
 
-from . import ROOT, WeyrError, read_toml, relative
+from . import ROOT, WeyrError, read_toml
 from . import gmid, model
 from .kits import kit as find_kit
 from .spec import corners, design_limits, row
@@ -790,12 +790,13 @@ def pair_types(sizing):
     frequency = sizing.given["noise_frequency_hz"]
     result = {}
     for name in sizing.kit.table_devices:
-        try:
-            bias = table.at_gm_id(name, pair["l"], gm_id, pair["vds"], pair.get("vsb", 0))
-        except WeyrError:
-            continue
+        # a type that cannot reach the pair's gm/ID is compared at the highest gm/ID it reaches
+        curve = table.along_vgs(name, pair["l"], pair["vds"], pair.get("vsb", 0))
+        reached = min(gm_id, max(point.gm_id for point in curve) * (1 - 1e-6))
+        bias = table.at_gm_id(name, pair["l"], reached, pair["vds"], pair.get("vsb", 0))
         device_w = side / bias.id_w
-        result[name] = {"width": device_w, "noise_nv": math.sqrt(2) * bias.input_noise(device_w, frequency) * 1e9}
+        result[name] = {"gm_id": reached, "width": device_w,
+                        "noise_nv": math.sqrt(2) * bias.input_noise(device_w, frequency) * 1e9}
     return gm_id, result
 
 
@@ -935,8 +936,8 @@ def report_text(sizing, per_corner, offset, noise_band, types, misses):
         "\n## Input pair\n",
         f"Both device types at L = {sizing.devices['pair']['l']:g} um, the pair's current and its gm/ID of "
         f"{types[0]:.1f} at tt:\n\n",
-        _table(("Device", "width (um)", "input noise at 1 MHz (nV/rtHz)"),
-               [(name, f"{v['width']:.0f}", f"{v['noise_nv']:.2f}") for name, v in types[1].items()]),
+        _table(("Device", "gm/ID", "width (um)", "input noise at 1 MHz (nV/rtHz)"),
+               [(name, f"{v['gm_id']:.1f}", f"{v['width']:.0f}", f"{v['noise_nv']:.2f}") for name, v in types[1].items()]),
         "\n## Switches\n",
         _table(("Switch", "worst corner", "on-resistance (ohm)", "sizing target (ohm)"),
                [(role.replace("_", " "), v["corner"], "not in the tables" if math.isnan(v["ron"]) else f"{v['ron']:.0f}",

@@ -35,7 +35,7 @@ The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Only a run 
 
 `weyr model` runs the behavioural model of the converter loop for both kits. It derives the decimation weights and OSR_eff from the charge equations of the switched-capacitor network, sets each kit's full scale, and runs the SQNR and SNDR study. doc/loop_model.md describes the model and holds its tables.
 
-`weyr size` sizes the capacitors and the OTA of one kit from the budgets in design/system.toml, the loop model's full scale and OSR_eff, and the gm/ID tables, and writes the design point and the sizing report. The design point is written only by `weyr size` and is committed. `make size` writes both, and `make check` builds them again under build/ so that signoff can compare them with the committed ones. `make predict KIT=sky130` compares the predicted DC gain and GBW of the OTA with the ac testbench and fails on a miss beyond 20%.
+`weyr size` sizes the capacitors and the OTA of one kit from the budgets in design/system.toml, the loop model's full scale and OSR_eff, and the gm/ID tables, and writes the design point and the sizing report (doc/sizing.md describes the method). The design point is written only by `weyr size` and is committed. `make size` writes both, and `make check` builds them again under build/ so that signoff can compare them with the committed ones. `make predict KIT=sky130` compares the predicted DC gain and GBW of the OTA with the ac testbench and fails on a miss beyond 20%.
 
 `weyr tables` sweeps the table devices of each kit at every corner and writes the lookup tables that the sizing reads. doc/gmid.md describes the grid, the contents and the lookups.
 

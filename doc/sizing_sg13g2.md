@@ -65,10 +65,10 @@ The gain and GBW are those of the ac testbench (the OTA loaded by cload and the 
 
 Both device types at L = 0.5 um, the pair's current and its gm/ID of 20.5 at tt:
 
-| Device | width (um) | input noise at 1 MHz (nV/rtHz) |
-|---|---|---|
-| sg13_lv_nmos | 88 | 4.51 |
-| sg13_lv_pmos | 334 | 5.32 |
+| Device | gm/ID | width (um) | input noise at 1 MHz (nV/rtHz) |
+|---|---|---|---|
+| sg13_lv_nmos | 20.5 | 88 | 4.51 |
+| sg13_lv_pmos | 20.5 | 334 | 5.32 |
 
 ## Switches
 

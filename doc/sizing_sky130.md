@@ -65,10 +65,10 @@ The gain and GBW are those of the ac testbench (the OTA loaded by cload and the 
 
 Both device types at L = 0.35 um, the pair's current and its gm/ID of 15.2 at tt:
 
-| Device | width (um) | input noise at 1 MHz (nV/rtHz) |
-|---|---|---|
-| nfet_01v8 | 25 | 11.47 |
-| pfet_01v8 | 160 | 4.83 |
+| Device | gm/ID | width (um) | input noise at 1 MHz (nV/rtHz) |
+|---|---|---|---|
+| nfet_01v8 | 15.2 | 25 | 11.47 |
+| pfet_01v8 | 15.2 | 160 | 4.83 |
 
 ## Switches
 

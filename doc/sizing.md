@@ -1,0 +1,35 @@
+# Sizing
+
+`weyr size KIT` sizes the capacitors and the OTA of one kit and writes design/KIT/point.toml and the report doc/sizing_KIT.md. Its inputs are the [size], [size.KIT] and [KIT] tables of design/system.toml, the loop model's full scale and OSR_eff, the rows and corners of the locked specification, and the gm/ID tables. The point is written only by this command, and `make check` writes it again under build/ so that signoff's rebuilt check compares the two.
+
+## Method
+
+The supply row sets the tail current first. The tail takes what the row leaves at the largest iref_scale after ibias, the two bias sources and a margin, in whole fingers of the reference. The cascodes are then sized at tt for their gm/ID, and the choppers for their on-resistance budget at the worst corner, where the tables hold the switch's device.
+
+Cs comes from the SNR target at full scale and 85 C, with kT/C of both phases and the OTA noise sampled in phi2 against OSR_eff. The pair is sized at ss_hot for the gm that settles the exponential phase to 0.1% in the time left after slewing and switch RC, with the cap-high MIM values and its own gate capacitance in Cp, which takes a few passes. Where the pair would need more than gm_id_max, Cs is lowered in steps of cs_step and the SNR that remains is reported. The loads follow from gm_load/gm_in, the bias replica from the loads, and the cascode diodes from the drain-source voltage that each should set, unless design/system.toml gives a diode whole. Every capacitor is a whole number of one square MIM unit.
+
+vcmi and vcmo are placed on a 10 mV grid so that the smallest of five rooms at the worst corner is largest: the tail's, the pair's and the loads' drain-source room, and the output's room on either side of the swing. The input common-mode tolerance is the smaller of the tail's and the pair side's room. `weyr margins KIT` then simulates every device at every corner and is the check, because the tables are drawn 5 um wide and misjudge the narrow cascode diodes by tens of millivolts.
+
+## Prediction
+
+`weyr predict KIT` takes the predicted DC gain and GBW of the ac testbench at tt from the tables, runs that testbench through `signoff sim`, and fails when either simulated figure lies more than 20% from the prediction (the gain as a voltage ratio). The GBW is read on the single-pole slope at 10 MHz, because Cia's feedforward lifts the unity crossing of the testbench's ratio above gm/(2 pi C).
+
+| Kit | DC gain, predicted and simulated at tt | GBW, predicted and simulated at tt |
+|---|---|---|
+| SKY130 | 67.6 dB, 65.4 dB (ratio 0.771, a miss) | 199 MHz, 182 MHz (0.912) |
+| SG13G2 | 51.4 dB, 51.1 dB (0.975) | 189 MHz, 162 MHz (0.859) |
+
+The figures are from `python -m weyr.cli predict KIT` on the committed points. The SKY130 miss comes from the tables, which hold no low-threshold devices, so the lvt pair cascode is looked up in the table of pfet_01v8. At the same current density pfet_01v8 has a lower gds than pfet_01v8_lvt (8 uS against 29 uS for the 0.75 um cascode of an earlier point), so the gain is predicted high.
+
+## SG13G2 headroom
+
+The SG13G2 point misses the saturation floor of 25 mV at ss_hot (`weyr margins sg13g2`), so `make` runs the margins check of SKY130 only and the miss is listed in signoff/pending. PSP reports no vdsat below about 120 mV, even in weak inversion, and at ss_hot (1.08 V) the five stacked devices need about 0.88 V with their margins and both choppers about 16 mV more. That leaves 37 mV for all rooms at an output swing of +-75 mV, which is already below the +-0.2 V of SKY130 and only 1.5 times the loop's largest output of +-51 mV. The sizing's own estimate of the rooms is 27 mV short, because the pair and load drain-source voltages that the diodes set lie below their needs.
+
+| Attempt | Worst margin in weyr margins sg13g2 |
+|---|---|
+| swing +-75 mV, diodes sized from the tables at L = 1 um (one was clipped at the minimum width) | -40.1 mV (xnc1, ss_hot) |
+| as above, with the bias sources' current taken from the mirror with its own drain voltage | -15.2 mV (xl2, ss_hot) |
+| as above, diodes lengthened to be at least 1 um wide (the committed point) | -47.2 mV (xnc1, ss_hot) |
+| the cascode diodes of the hand-sized test point (tests/cases/sg13g2/point.toml) | -44.0 mV (xnc1, ss_hot) |
+
+The SG13G2 OTA also stays near 50 dB of gain, against the 60 dB of the dc_gain row, because the short-channel devices at 1.08 V give each cascode too little gm ro. Both belong to the SG13G2 integrator's rows, which are pending.
