@@ -125,7 +125,7 @@ The changed plan was read again with the charge equations of each phase. The loo
    * - 17
      - A trim built from units of the Cs array steps Cia by 12.5%.
      - The trim is built from its own sub-unit elements, with step and range in percent of Cia.
-     - ``weyr size`` gives the range and step in percent of Cia, with the reason for the range (doc/sizing_KIT.md), and ``tests/test_size.py::test_trim_by_hand`` holds them against a hand calculation. The sub-unit elements are pending as ``sizing:equations:trim_elements``, the trim check as ``trim:code``.
+     - ``weyr size`` gives the range and step in percent of Cia with the reason for the range, and the elements that build it: a binary array of the kit's smallest MIM square behind a bridge of whole elements (doc/sizing_KIT.md). ``tests/test_size.py``: ``test_trim_by_hand`` and ``test_trim_elements_by_hand``. The trim check is pending as ``trim:code``.
    * - 18
      - An input common-mode error shifts the summing nodes by about the same amount.
      - The port table states an input common-mode tolerance, and the cycle testbench prints the summing-node deviation.

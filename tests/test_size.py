@@ -7,7 +7,7 @@ from weyr import WeyrError
 from weyr.point import OTA_DEVICES, load
 from weyr.size import (PASSIVES, Network, Sizing, checks, corner_figures, inputs, load_noise, noise_per_cycle,
                        offset_sigma, pick_worst, point_text, predict_figures, settling_gm, snr_db, trim,
-                       unit_capacitor)
+                       trim_elements, unit_capacitor)
 
 from conftest import CASES, edited_copy
 
@@ -360,3 +360,16 @@ def test_input_tolerance_is_the_least_room(sizing):
     worst = min(rooms, key=rooms.get)
     assert sizing.tolerance["corner"] == worst
     assert sizing.tolerance["volts"] == pytest.approx(rooms[worst], abs=1e-12)
+
+
+def test_trim_elements_by_hand():
+    # a 2 x 2 um square: 2 fF/um2 * 4 um2 + 0.19 fF/um * 8 um; bridge b gives a step of 9.52 b / (b + 15) fF
+    element = 2.0 * 4 + 0.19 * 8
+    cia = 566e-15
+    two = element * 2 / 17 * 7.5 / 566 * 100
+    elements = trim_elements(PASSIVES["sky130"], cia, two * 0.999, 4)
+    assert elements["element_ff"] == pytest.approx(element, rel=1e-9)
+    assert elements["bridge_elements"] == 2
+    assert elements["step_ff"] == pytest.approx(element * 2 / 17, rel=1e-9)
+    assert trim_elements(PASSIVES["sky130"], cia, two * 1.001, 4)["bridge_elements"] == 3
+    assert elements["weights"] == [1, 2, 4, 8]

@@ -21,14 +21,17 @@ class Passives:
     density: dict
     # Pelgrom coefficient of the MIM capacitance, % um
     match: float
+    # smallest drawn side, um, and the capacitance per um of perimeter, fF/um
+    min_side: float
+    perimeter: float
 
 
 # cap_mim_m3_1: camimc of the kit's r+c corner files; cap_cmim: cap_carea of cornerCAP.lib.
 # The matching coefficients are those of the kits' mismatch models (sky130_fd_pr__cap_mim_m3_1,
 # capacitors_mod_mismatch.lib).
 PASSIVES = {
-    "sky130": Passives("sky130_fd_pr__cap_mim_m3_1", {"typical": 2.00, "high": 2.231, "low": 1.778}, 2.8),
-    "sg13g2": Passives("cap_cmim", {"typical": 1.5, "wcs": 1.65, "bcs": 1.35}, 1.0),
+    "sky130": Passives("sky130_fd_pr__cap_mim_m3_1", {"typical": 2.00, "high": 2.231, "low": 1.778}, 2.8, 2.0, 0.19),
+    "sg13g2": Passives("cap_cmim", {"typical": 1.5, "wcs": 1.65, "bcs": 1.35}, 1.0, 1.14, 0.04),
 }
 
 # threshold mismatch of the kits' models, mV um: vth0 slopes of sky130, delvto_mm of sg13g2_moslv_mismatch.lib
@@ -181,6 +184,26 @@ def trim(passives, unit, cia_units, spread_pct, bits):
     steps = 2 ** bits - 1
     return {"sigma_unit_pct": sigma_unit, "sigma_ratio_pct": sigma_ratio, "range_pct": span,
             "step_pct": 2 * span / steps, "codes": 2 ** bits}
+
+
+def trim_elements(passives, cia, range_pct, bits):
+    """The trim built from the kit's smallest MIM square: a binary array behind a bridge of whole elements.
+
+    An element switched to fb adds C_b C/(C_b + C_array) to Cia, where the whole array loads the bridge,
+    so the smallest bridge whose codes span the range sets the step.
+    """
+    side = passives.min_side
+    element = passives.density["typical"] * side * side + passives.perimeter * 4 * side
+    array = 2 ** bits - 1
+    for bridge in range(1, 200):
+        step = element * bridge / (bridge + array)
+        if step * array / 2 >= range_pct / 100 * cia * 1e15:
+            break
+    else:
+        raise WeyrError(f"no bridge of up to 200 elements spans +-{range_pct:.2f}% of Cia")
+    return {"element_ff": element, "side_um": side, "weights": [2 ** bit for bit in range(bits)],
+            "bridge_elements": bridge, "step_ff": step, "step_pct": step / (cia * 1e15) * 100,
+            "span_pct": step * array / 2 / (cia * 1e15) * 100, "middle_ff": step * array / 2}
 
 
 # devices
@@ -873,6 +896,8 @@ def report_text(sizing, per_corner, offset, noise_band, types, misses):
     units = sizing.network_units()
     trim_figures = trim(sizing.passives, unit, units["cia_units"], sizing.given["parasitic_spread_pct"],
                         sizing.given["trim_bits"])
+    elements = trim_elements(sizing.passives, units["cia_units"] * unit.capacitance, trim_figures["range_pct"],
+                             sizing.given["trim_bits"])
     settle = sizing.settle
     noise = sizing.noise
     parts = [
@@ -956,9 +981,18 @@ def report_text(sizing, per_corner, offset, noise_band, types, misses):
         f"and {sizing.given['parasitic_spread_pct']:g}% of Cia for the spread of the parasitics, the trim's own "
         "included.\n\n",
         _table(("Quantity", "Value"), [
-            ("range", f"+-{trim_figures['range_pct']:.2f}% of Cia"),
-            ("step", f"{trim_figures['step_pct']:.3f}% of Cia, {trim_figures['step_pct'] / 100 * units['cia_units'] * unit.capacitance * 1e15:.2f} fF"),
+            ("range needed", f"+-{trim_figures['range_pct']:.2f}% of Cia"),
+            ("step needed for the codes", f"{trim_figures['step_pct']:.3f}% of Cia"),
+            ("element", f"{elements['side_um']:g} x {elements['side_um']:g} um, {elements['element_ff']:.2f} fF, "
+                        "the kit's smallest MIM square"),
+            ("array", ", ".join(str(weight) for weight in elements["weights"]) + " elements, each switched "
+                      "between fb and vcmo by trim/trimb"),
+            ("bridge to the summing node", f"{elements['bridge_elements']} elements in parallel"),
+            ("step built", f"{elements['step_ff']:.2f} fF, {elements['step_pct']:.3f}% of Cia"),
+            ("range built", f"+-{elements['span_pct']:.2f}% of Cia about the middle code"),
         ]),
+        "\nThe middle code adds " + f"{elements['middle_ff']:.1f} fF to Cia. A copy of the section held at the middle "
+        "code is placed in Ck, so that g_U stays 1 + k at the middle code.\n",
         "\n## Result\n",
         ("Every budget is met.\n" if not misses else "".join(f"- {miss}\n" for miss in misses)),
     ]

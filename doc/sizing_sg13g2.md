@@ -94,8 +94,15 @@ The trim is a bipolar section of Cia with 16 codes. Its range covers three sigma
 
 | Quantity | Value |
 |---|---|
-| range | +-1.17% of Cia |
-| step | 0.156% of Cia, 1.44 fF |
+| range needed | +-1.17% of Cia |
+| step needed for the codes | 0.156% of Cia |
+| element | 1.14 x 1.14 um, 2.13 fF, the kit's smallest MIM square |
+| array | 1, 2, 4, 8 elements, each switched between fb and vcmo by trim/trimb |
+| bridge to the summing node | 31 elements in parallel |
+| step built | 1.44 fF, 0.156% of Cia |
+| range built | +-1.17% of Cia about the middle code |
+
+The middle code adds 10.8 fF to Cia. A copy of the section held at the middle code is placed in Ck, so that g_U stays 1 + k at the middle code.
 
 ## Result
 

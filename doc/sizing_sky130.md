@@ -94,8 +94,15 @@ The trim is a bipolar section of Cia with 16 codes. Its range covers three sigma
 
 | Quantity | Value |
 |---|---|
-| range | +-1.71% of Cia |
-| step | 0.227% of Cia, 1.29 fF |
+| range needed | +-1.71% of Cia |
+| step needed for the codes | 0.227% of Cia |
+| element | 2 x 2 um, 9.52 fF, the kit's smallest MIM square |
+| array | 1, 2, 4, 8 elements, each switched between fb and vcmo by trim/trimb |
+| bridge to the summing node | 3 elements in parallel |
+| step built | 1.59 fF, 0.280% of Cia |
+| range built | +-2.10% of Cia about the middle code |
+
+The middle code adds 11.9 fF to Cia. A copy of the section held at the middle code is placed in Ck, so that g_U stays 1 + k at the middle code.
 
 ## Result
 
