@@ -8,7 +8,9 @@ from weyr.tables import build_one
 
 from conftest import require_tool
 
-GRID = Grid(width=5.0, lengths=(0.5, 1.0), vgs_step=0.1, vds_step=0.3, vsb=(0.0,), noise_stride=3)
+# a pfet_01v8_lvt chart drawn on the common lengths would ask for L = 0.5 um and fail
+GRID = Grid(width=5.0, lengths=(0.5, 1.0), vgs_step=0.1, vds_step=0.3, vsb=(0.0,), noise_stride=3,
+            device_lengths={"pfet_01v8_lvt": (0.75, 1.5)})
 PNG = b"\x89PNG\r\n\x1a\n"
 
 
@@ -27,6 +29,7 @@ def test_one_chart_per_device(sky130_build):
     paths = draw("sky130", build=sky130_build)
     folder = sky130_build / "sky130" / "gmid"
     assert paths == [folder / f"tt_{device}.png" for device in kit("sky130").table_devices]
+    assert [path.name for path in paths[2:]] == ["tt_nfet_01v8_lvt.png", "tt_pfet_01v8_lvt.png"]
     for path in paths:
         assert path.read_bytes()[:8] == PNG
         assert path.stat().st_size > 10_000

@@ -1,6 +1,7 @@
 import re
 import subprocess
 import sys
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -10,15 +11,19 @@ from weyr.gmid import highest_crossing, load
 from weyr.kits import Grid, kit, model_library
 from weyr.spec import corners
 from weyr.spice import run_deck
-from weyr.tables import build_one, noise_points, read_noise, read_sweeps, steps
+from weyr.tables import FORMAT, build_one, noise_points, read_noise, read_sweeps, render, steps
 
 from conftest import CASES, ROOT, require_tool
 
-GRID = Grid(width=5.0, lengths=(0.35, 0.5, 1.0), vgs_step=0.05, vds_step=0.3, vsb=(0.0, 0.3), noise_stride=2)
+# pfet_01v8_lvt on lengths of its own, which begin and end past the common ones
+GRID = Grid(width=5.0, lengths=(0.35, 0.5, 1.0), vgs_step=0.05, vds_step=0.3, vsb=(0.0, 0.3), noise_stride=2,
+            device_lengths={"pfet_01v8_lvt": (0.4, 0.75, 1.5)})
+GRIDS = {"sky130": GRID, "sg13g2": replace(GRID, device_lengths={})}
 
-# a grid point of the pmos and one of the nmos, away from every edge of the grid
+# grid points of each device, by index on the device's own length axis
 POINTS = {
-    "sky130": [("pfet_01v8", 1, 1.1, 1.2, 0.3), ("nfet_01v8", 2, 0.8, 0.6, 0.3)],
+    "sky130": [("pfet_01v8", 1, 1.1, 1.2, 0.3), ("nfet_01v8", 2, 0.8, 0.6, 0.3),
+               ("pfet_01v8_lvt", 1, 0.65, 0.6, 0.3), ("nfet_01v8_lvt", 1, 0.6, 0.6, 0.3)],
     "sg13g2": [("sg13_lv_pmos", 1, 0.6, 0.6, 0.3), ("sg13_lv_nmos", 2, 0.5, 0.6, 0.3)],
 }
 
@@ -30,14 +35,14 @@ def tables(tmp_path_factory):
     built = {}
     for name in ("sky130", "sg13g2"):
         typical = next(corner for corner in corners(name) if corner["name"] == "tt")
-        path = build_one(kit(name), typical, folder / name, GRID)
+        path = build_one(kit(name), typical, folder / name, GRIDS[name])
         built[name] = load(name, "tt", path=path)
     return built
 
 
 def direct_deck(kit_name, device, length, vgs, vds, vsb):
     """One device at one bias: op outputs, gate current in ac and drain noise, written apart from the product's deck."""
-    pmos = device.endswith(("pfet_01v8", "pmos"))
+    pmos = "pfet" in device or "pmos" in device
     sign = -1 if pmos else 1
     lib = model_library(kit(kit_name))
     if kit_name == "sky130":
@@ -89,7 +94,7 @@ def simulate(kit_name, text, folder):
 def test_table_point_matches_a_direct_operating_point(tables, kit_name, tmp_path):
     table = tables[kit_name]
     for device, length_index, vgs, vds, vsb in POINTS[kit_name]:
-        length = GRID.lengths[length_index]
+        length = GRIDS[kit_name].lengths_of(device)[length_index]
         point = table.at(device, length, vgs, vds, vsb)
         direct = simulate(kit_name, direct_deck(kit_name, device, length, vgs, vds, vsb), tmp_path / device)
         width = GRID.width
@@ -108,18 +113,84 @@ def test_lookup_between_vgs_points_follows_the_device(tables, tmp_path):
     assert point.gm_w * GRID.width == pytest.approx(direct["gm"], rel=0.02)
 
 
-@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
-def test_length_column_against_its_neighbour(tables, kit_name):
+@pytest.mark.parametrize("kit_name, device", [("sky130", "nfet_01v8"), ("sky130", "pfet_01v8_lvt"),
+                                              ("sg13g2", "sg13_lv_nmos")])
+def test_length_column_against_its_neighbour(tables, kit_name, device):
     table = tables[kit_name]
-    device = table.devices[0]
     current = table.arrays[f"{device}.id"]
     vgs, vds = table.axes["vgs"][-5], table.axes["vds"][-2]
-    for index, length in enumerate(GRID.lengths):
+    for index, length in enumerate(GRIDS[kit_name].lengths_of(device)):
         looked_up = table.at(device, length, vgs, vds, 0.0).id_w * GRID.width
         assert looked_up == pytest.approx(float(current[index, 0, -2, -5]), rel=1e-6)
     # neighbours differ well beyond the lookup's error, so a column read from the wrong length shows
     column = current[:, 0, -2, -5]
     assert np.all(column[:-1] > 1.2 * column[1:])
+
+
+def test_every_device_keeps_its_own_length_axis(tables, contents):
+    table = tables["sky130"]
+    for device in table.devices:
+        assert list(contents[f"{device}.length"]) == list(GRID.lengths_of(device))
+        assert list(table.lengths[device]) == list(GRID.lengths_of(device))
+    assert list(table.lengths["pfet_01v8_lvt"]) == [0.4, 0.75, 1.5]
+    assert list(table.lengths["nfet_01v8_lvt"]) == list(GRID.lengths)
+    assert list(table.axes["length"]) == list(GRID.lengths)
+
+
+@pytest.mark.parametrize("length, lvt_inside, regular_inside", [
+    (0.4 - 1e-6, False, True),
+    (0.4 + 1e-6, True, True),
+    (1.0 + 1e-6, True, False),
+    (1.5 - 1e-6, True, False),
+    (1.5 + 1e-6, False, False),
+])
+def test_lookup_uses_the_device_length_axis(tables, length, lvt_inside, regular_inside):
+    table = tables["sky130"]
+    for device, inside in (("pfet_01v8_lvt", lvt_inside), ("pfet_01v8", regular_inside)):
+        if inside:
+            assert table.at(device, length, 0.9, 0.9).id_w > 0
+        else:
+            with pytest.raises(WeyrError, match=rf"\({device}\): L = .* outside the table's grid"):
+                table.at(device, length, 0.9, 0.9)
+
+
+def test_deck_places_every_device_at_its_own_lengths():
+    sky130 = kit("sky130")
+    typical = next(corner for corner in corners("sky130") if corner["name"] == "tt")
+    lines = render(sky130, typical).splitlines()
+    placed = [re.match(r"^x\S+ .* sky130_fd_pr__(\w+) w=5.0 l=(\S+)$", line).groups()
+              for line in lines if line.startswith("xd")]
+    wanted = [(device, f"{length:g}") for device in sky130.table_devices for length in sky130.grid.lengths_of(device)]
+    assert placed == wanted
+    assert min(float(length) for device, length in placed if device == "pfet_01v8_lvt") == 0.35
+    assert max(float(length) for device, length in placed) == 8.0
+    control = lines[lines.index(".control") + 1:]
+    assert next(line for line in control if not line.startswith("*")) == "set num_threads=1"
+
+
+@pytest.mark.parametrize("lengths, message", [
+    ({"pfet_01v8_lvts": (0.5,)}, "grid lengths for pfet_01v8_lvts, which kit sky130 does not tabulate"),
+    ({"pfet_01v8_lvt": (0.75, 0.5)}, "grid lengths of pfet_01v8_lvt are not a rising list"),
+    ({"nfet_01v8_lvt": ()}, "grid lengths of nfet_01v8_lvt are not a rising list"),
+    ({"nfet_01v8_lvt": (0.0, 0.5)}, "grid lengths of nfet_01v8_lvt are not a rising list of positive numbers"),
+])
+def test_wrong_device_lengths_fail_before_ngspice_runs(tmp_path, lengths, message):
+    typical = next(corner for corner in corners("sky130") if corner["name"] == "tt")
+    with pytest.raises(WeyrError, match=message):
+        build_one(kit("sky130"), typical, tmp_path, replace(GRID, device_lengths=lengths))
+    assert not (tmp_path / "run" / "tt" / "gmid.sp").exists()
+
+
+def test_length_without_a_model_bin_fails(tmp_path):
+    require_tool("ngspice")
+    typical = next(corner for corner in corners("sky130") if corner["name"] == "tt")
+    coarse = Grid(width=5.0, lengths=(0.5,), vgs_step=0.3, vds_step=0.6, vsb=(0.0,), noise_stride=4)
+    # the shortest pfet_01v8_lvt bin begins at 0.35 um
+    shortest = build_one(kit("sky130"), typical, tmp_path / "inside",
+                         replace(coarse, device_lengths={"pfet_01v8_lvt": (0.35,)}))
+    assert list(load("sky130", "tt", path=shortest).lengths["pfet_01v8_lvt"]) == [0.35]
+    with pytest.raises(WeyrError, match="ngspice failed"):
+        build_one(kit("sky130"), typical, tmp_path / "outside", replace(coarse, device_lengths={"pfet_01v8_lvt": (0.34,)}))
 
 
 def rewrite(contents, path, **changes):
@@ -134,7 +205,7 @@ def contents(tables):
 
 
 def test_swapped_length_columns_are_refused(contents, tmp_path):
-    for device in ("nfet_01v8", "pfet_01v8"):
+    for device in kit("sky130").table_devices:
         swapped = {}
         for key, value in contents.items():
             if key.startswith(device + ".") and value.ndim == 4:
@@ -154,6 +225,35 @@ def test_missing_table_fails(tmp_path):
 def test_garbled_table_fails():
     with pytest.raises(WeyrError, match="not a gm/ID table"):
         load("sky130", "tt", path=CASES / "gmid_garbled.npz")
+
+
+def test_table_of_the_old_format_fails():
+    # written by weyr tables at format 1, with one length axis for nfet_01v8 and pfet_01v8
+    with np.load(CASES / "gmid_format1.npz") as data:
+        assert int(data["format"]) == 1 and "pfet_01v8.length" not in data.files
+    assert FORMAT == 2
+    with pytest.raises(WeyrError, match="table format 1, expected 2; run weyr tables"):
+        load("sky130", "tt", path=CASES / "gmid_format1.npz")
+
+
+@pytest.mark.parametrize("device", ["pfet_01v8_lvt", "nfet_01v8_lvt"])
+def test_wrong_lvt_length_axis_fails(contents, tmp_path, device):
+    key = f"{device}.length"
+    axis = contents[key]
+    cases = [
+        ({key: axis[::-1].copy()}, f"axis {key} is not a rising list"),
+        ({key: axis[[1, 0, 2]].copy()}, f"axis {key} is not a rising list"),
+        ({key: np.append(axis, 2 * axis[-1])}, rf"{device}.id has shape \(3, .*expected \(4, "),
+        ({key: axis[:-1].copy()}, rf"{device}.id has shape \(3, .*expected \(2, "),
+        ({key: np.array(["0.5", "x", "1"])}, "not a gm/ID table"),
+    ]
+    for change, message in cases:
+        with pytest.raises(WeyrError, match=message):
+            load("sky130", "tt", path=rewrite(contents, tmp_path / "tt.npz", **change))
+    data = {name: value for name, value in contents.items() if name != key}
+    np.savez(tmp_path / "short.npz", **data)
+    with pytest.raises(WeyrError, match=f"lacks {key}"):
+        load("sky130", "tt", path=tmp_path / "short.npz")
 
 
 def test_wrong_kit_fails():
@@ -234,8 +334,8 @@ def test_gm_id_lookup_returns_the_asked_gm_id(tables, kit_name, gm_id):
 
 
 def test_unknown_device_fails(tables):
-    with pytest.raises(WeyrError, match="no device nfet_01v8_lvt"):
-        tables["sky130"].at("nfet_01v8_lvt", 0.5, 0.9, 0.9)
+    with pytest.raises(WeyrError, match="no device nfet_g5v0d10v5"):
+        tables["sky130"].at("nfet_g5v0d10v5", 0.5, 0.9, 0.9)
 
 
 @pytest.mark.parametrize("curve, target, index", [

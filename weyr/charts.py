@@ -44,13 +44,12 @@ def draw(kit_name, build=None, corner="tt"):
     table = gmid.load(kit_name, corner, build)
     folder = table.path.parent
 
-    # about five lengths, always the shortest and the longest
-    axis = table.axes["length"]
-    picks = np.unique(np.round(np.linspace(0, len(axis) - 1, min(LENGTHS, len(axis)))).astype(int))
-    lengths = [float(axis[index]) for index in picks]
-
     paths = []
     for device in table.devices:
+        # about five lengths of the device's own axis, always the shortest and the longest
+        axis = table.lengths[device]
+        picks = np.unique(np.round(np.linspace(0, len(axis) - 1, min(LENGTHS, len(axis)))).astype(int))
+        lengths = [float(axis[index]) for index in picks]
         path = folder / f"{corner}_{device}.png"
         chart(table, device, lengths, table.vdd / 2, 0.0, path)
         paths.append(path)

@@ -109,6 +109,66 @@ def highest_crossing(gm_id, target):
     return None
 
 
+def _axis(values, name, where):
+    axis = np.asarray(values, dtype=float)
+    if axis.ndim != 1 or axis.size == 0 or not np.all(np.isfinite(axis)) or np.any(np.diff(axis) <= 0):
+        raise WeyrError(f"{where}: axis {name} is not a rising list of numbers")
+    return axis
+
+
+class DeviceTable:
+    """One device of a table, on its own length axis and the table's voltage axes."""
+
+    def __init__(self, path, device, data, axes):
+        self.path = path
+        self.device = device
+        where = str(path)
+        key = f"{device}.length"
+        if key not in data:
+            raise WeyrError(f"{where}: lacks {key}")
+        self.axes = {**axes, "length": _axis(data[key], key, where)}
+
+        shape = tuple(len(self.axes[name]) for name in ("length", "vsb", "vds", "vgs"))
+        noise_shape = shape[:2] + (len(self.axes["noise_vds"]),) + shape[3:]
+        self.arrays = {}
+        for quantity in QUANTITIES + NOISE:
+            key = f"{device}.{quantity}"
+            if key not in data:
+                raise WeyrError(f"{where}: lacks {key}")
+            array = np.asarray(data[key])
+            wanted = noise_shape if quantity in NOISE else shape
+            if array.shape != wanted:
+                raise WeyrError(f"{where}: {key} has shape {array.shape}, expected {wanted}")
+            if not np.all(np.isfinite(array)):
+                raise WeyrError(f"{where}: {key} holds a value that is not a number")
+            self.arrays[key] = array
+
+        # a longer channel carries less current at full bias; a column out of order breaks this
+        current = self.arrays[f"{device}.id"][:, 0, -1, -1]
+        if np.any(np.diff(current) >= 0):
+            raise WeyrError(f"{where}: {device} current does not fall with length at full bias, "
+                            "so the length columns are out of order")
+
+    def _device(self, device):
+        if device != self.device:
+            raise WeyrError(f"{self.path}: asked the {self.device} columns for {device}")
+
+    # tests/faults/gmid_wrong_length.patch edits the length lookup here, so its context lines must stay as they are
+    def curves(self, device, length, vds, vsb=0.0):
+        """Every quantity over the VGS grid at one length, VDS and VSB."""
+        self._device(device)
+        where = f"{self.path} ({device})"
+        at_length = _position(self.axes["length"], length, "L", where, scale=math.log)
+        at_vsb = _position(self.axes["vsb"], vsb, "VSB", where)
+        at_vds = _position(self.axes["vds"], vds, "VDS", where)
+        at_noise = _position(self.axes["noise_vds"], vds, "VDS", where)
+        curves = {}
+        for quantity in QUANTITIES + NOISE:
+            positions = (at_length, at_vsb, at_noise if quantity in NOISE else at_vds)
+            curves[quantity] = _blend(self.arrays[f"{device}.{quantity}"], positions, quantity in LOG)
+        return curves
+
+
 class Table:
     def __init__(self, path, data, kit_name=None, corner_name=None):
         self.path = Path(path)
@@ -131,35 +191,14 @@ class Table:
         self.section = str(data["section"])
         self.library = str(data["library"])
         self.noise_source = str(data["noise_source"])
-        self.axes = {}
-        for name in ("length", "vsb", "vds", "vgs", "noise_vds"):
-            axis = np.asarray(data[name], dtype=float)
-            if axis.ndim != 1 or axis.size == 0 or not np.all(np.isfinite(axis)) or np.any(np.diff(axis) <= 0):
-                raise WeyrError(f"{where}: axis {name} is not a rising list of numbers")
-            self.axes[name] = axis
+        # length is the grid's common list; every device is looked up on its own DEVICE.length
+        self.axes = {name: _axis(data[name], name, where) for name in ("length", "vsb", "vds", "vgs", "noise_vds")}
         if self.width <= 0 or not math.isfinite(self.width):
             raise WeyrError(f"{where}: width {self.width} is not a positive number")
 
-        shape = tuple(len(self.axes[name]) for name in ("length", "vsb", "vds", "vgs"))
-        noise_shape = shape[:2] + (len(self.axes["noise_vds"]),) + shape[3:]
-        self.arrays = {}
-        for device in self.devices:
-            for quantity in QUANTITIES + NOISE:
-                key = f"{device}.{quantity}"
-                if key not in data:
-                    raise WeyrError(f"{where}: lacks {key}")
-                array = np.asarray(data[key])
-                wanted = noise_shape if quantity in NOISE else shape
-                if array.shape != wanted:
-                    raise WeyrError(f"{where}: {key} has shape {array.shape}, expected {wanted}")
-                if not np.all(np.isfinite(array)):
-                    raise WeyrError(f"{where}: {key} holds a value that is not a number")
-                self.arrays[key] = array
-            # a longer channel carries less current at full bias; a column out of order breaks this
-            current = self.arrays[f"{device}.id"][:, 0, -1, -1]
-            if np.any(np.diff(current) >= 0):
-                raise WeyrError(f"{where}: {device} current does not fall with length at full bias, "
-                                "so the length columns are out of order")
+        self.sweeps = {device: DeviceTable(self.path, device, data, self.axes) for device in self.devices}
+        self.lengths = {device: sweep.axes["length"] for device, sweep in self.sweeps.items()}
+        self.arrays = {key: array for sweep in self.sweeps.values() for key, array in sweep.arrays.items()}
 
     def _device(self, device):
         if device not in self.devices:
@@ -168,16 +207,7 @@ class Table:
     def curves(self, device, length, vds, vsb=0.0):
         """Every quantity over the VGS grid at one length, VDS and VSB."""
         self._device(device)
-        where = f"{self.path} ({device})"
-        at_length = _position(self.axes["length"], length, "L", where, scale=math.log)
-        at_vsb = _position(self.axes["vsb"], vsb, "VSB", where)
-        at_vds = _position(self.axes["vds"], vds, "VDS", where)
-        at_noise = _position(self.axes["noise_vds"], vds, "VDS", where)
-        curves = {}
-        for quantity in QUANTITIES + NOISE:
-            positions = (at_length, at_vsb, at_noise if quantity in NOISE else at_vds)
-            curves[quantity] = _blend(self.arrays[f"{device}.{quantity}"], positions, quantity in LOG)
-        return curves
+        return self.sweeps[device].curves(device, length, vds, vsb)
 
     def at(self, device, length, vgs, vds, vsb=0.0):
         """A device at a given length (um) and terminal voltages (magnitudes, V)."""

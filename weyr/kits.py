@@ -1,5 +1,5 @@
 import os
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import WeyrError
@@ -15,6 +15,12 @@ class Grid:
     vsb: tuple
     # every Nth VDS point and the last one get a noise analysis, where the noise is not a model output
     noise_stride: int = 1
+    # lengths of a device whose model bins do not cover the common list; a dict has no hash, so the
+    # kits stay hashable only with this field left out of theirs
+    device_lengths: dict = field(default_factory=dict, hash=False)
+
+    def lengths_of(self, device):
+        return tuple(self.device_lengths.get(device, self.lengths))
 
 
 @dataclass(frozen=True)
@@ -43,7 +49,7 @@ KITS = {
         vdd=1.8,
         limits="signoff/integrator_sky130.limits.toml",
         library="libs.tech/combined/sky130.lib.spice",
-        table_devices=("nfet_01v8", "pfet_01v8"),
+        table_devices=("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"),
         grid=Grid(
             width=5.0,
             lengths=(0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0),
@@ -51,6 +57,8 @@ KITS = {
             vds_step=0.05,
             vsb=(0.0, 0.2, 0.4, 0.6),
             noise_stride=9,
+            # the kit has no pfet_01v8_lvt model bin below 0.35 um, and ngspice stops on a length without one
+            device_lengths={"pfet_01v8_lvt": (0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)},
         ),
     ),
     "sg13g2": Kit(

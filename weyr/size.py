@@ -467,9 +467,10 @@ class Sizing:
         table = self.tables["tt"]
         current = self.branch_current(chosen)
         # the tables are drawn at 5 um of width, so a narrow diode is lengthened until it is at least 1 um wide
-        lengths = [device["l"]] + [float(value) for value in table.axes["length"] if value > device["l"]]
+        name = table_model(self.kit, device["model"])
+        lengths = [device["l"]] + [float(value) for value in table.lengths[name] if value > device["l"]]
         for length in lengths:
-            found = table.at(table_model(self.kit, device["model"]), length, gate, gate, device.get("vsb", 0))
+            found = table.at(name, length, gate, gate, device.get("vsb", 0))
             width = current / found.id_w
             if width >= DIODE_WIDTH:
                 break
@@ -959,7 +960,7 @@ def report_text(sizing, per_corner, offset, noise_band, types, misses):
             ("in-band noise of the loads with the load chopper", f"{noise_band['chopped_uv']:.2f} uV rms"),
         ]),
         "\n## Input pair\n",
-        f"Both device types at L = {sizing.devices['pair']['l']:g} um, the pair's current and its gm/ID of "
+        f"Every tabulated device at L = {sizing.devices['pair']['l']:g} um, the pair's current and its gm/ID of "
         f"{types[0]:.1f} at tt:\n\n",
         _table(("Device", "gm/ID", "width (um)", "input noise at 1 MHz (nV/rtHz)"),
                [(name, f"{v['gm_id']:.1f}", f"{v['width']:.0f}", f"{v['noise_nv']:.2f}") for name, v in types[1].items()]),

@@ -19,7 +19,7 @@ NOISE = ("sth", "sfl", "ef")
 NOISE_FREQUENCY = 1e6
 OP_NAME = re.compile(r"@\w\.(xd(\d+)l(\d+))\.\w+\[(\w+)\]")
 TIMEOUT_S = 3600
-FORMAT = 1
+FORMAT = 2
 
 # operating-point outputs of each kit's model, and how the table quantities follow from them
 OP_VARS = {
@@ -77,6 +77,24 @@ def instance(device, length):
     return f"xd{device}l{length}"
 
 
+def is_pmos(model):
+    return "pfet" in model or "pmos" in model
+
+
+def device_lengths(kit, grid):
+    """The length axis of every table device of a kit, in the order of the kit's devices."""
+    unknown = sorted(set(grid.device_lengths) - set(kit.table_devices))
+    if unknown:
+        raise WeyrError(f"grid lengths for {', '.join(unknown)}, which kit {kit.name} does not tabulate")
+    axes = []
+    for device in kit.table_devices:
+        lengths = np.asarray(grid.lengths_of(device), dtype=float)
+        if lengths.ndim != 1 or lengths.size == 0 or not np.all(lengths > 0) or np.any(np.diff(lengths) <= 0):
+            raise WeyrError(f"grid lengths of {device} are not a rising list of positive numbers")
+        axes.append(tuple(float(length) for length in lengths))
+    return axes
+
+
 def op_path(kit, device, length, var):
     model = kit.table_devices[device]
     if kit.name == "sky130":
@@ -98,23 +116,27 @@ def _words(values):
 def render(kit, corner, grid=None):
     """The ngspice deck that sweeps every table device of a kit at one corner."""
     grid = grid or kit.grid
+    lengths = device_lengths(kit, grid)
     vgs = steps(corner["vdd"], grid.vgs_step)
     vds = steps(corner["vdd"], grid.vds_step)
+    instances = [{"name": instance(device, index), "model": model, "length": f"{length:g}", "pmos": is_pmos(model)}
+                 for device, model in enumerate(kit.table_devices)
+                 for index, length in enumerate(lengths[device])]
     names = [op_path(kit, device, length, var)
              for device in range(len(kit.table_devices))
-             for length in range(len(grid.lengths))
+             for length in range(len(lengths[device]))
              for var in OP_VARS[kit.name]]
     names.append("v(dn)")
     saves = [" ".join(names[start:start + 8]) for start in range(0, len(names), 8)]
     template = environment().get_template(f"{kit.name}/gmid.sp.j2")
     return template.render(
-        devices=kit.table_devices, corner=corner, grid=grid, instance=instance,
+        devices=kit.table_devices, corner=corner, grid=grid, instances=instances,
         library=model_library(kit), section=kit.section.format(process=corner["process"]),
         saves=saves, grid_vsb=_words(grid.vsb), vgs_max=f"{vgs[-1]:g}", vds_max=f"{vds[-1]:g}",
         vgs_points=_words(vgs), noise_vds=_words(vds[noise_points(vds, grid.noise_stride)]),
         noise_frequency=f"{NOISE_FREQUENCY:g}",
         noise_vectors=" ".join(name for device in range(len(kit.table_devices))
-                               for length in range(len(grid.lengths))
+                               for length in range(len(lengths[device]))
                                for name in noise_names(kit, device, length))
         if kit.noise == "analysis" else "",
     )
@@ -136,12 +158,13 @@ def _read_raw(path, names=None):
 
 def read_sweeps(kit, grid, folder, vgs, vds):
     """Op outputs of every device from the DC sweeps, as arrays over (L, VSB, VDS, VGS)."""
+    lengths = device_lengths(kit, grid)
     plots = _read_raw(folder / "dc.raw")
     if len(plots) != len(grid.vsb):
         raise WeyrError(f"{folder / 'dc.raw'}: {len(plots)} sweeps for {len(grid.vsb)} VSB values")
     devices = len(kit.table_devices)
-    shape = (len(grid.lengths), len(grid.vsb), len(vds), len(vgs))
-    op = [{var: np.empty(shape) for var in OP_VARS[kit.name]} for _ in range(devices)]
+    op = [{var: np.empty((len(lengths[device]), len(grid.vsb), len(vds), len(vgs))) for var in OP_VARS[kit.name]}
+          for device in range(devices)]
     for index, plot in enumerate(plots):
         axis = np.asarray(plot.get_axis(), dtype=float)
         if axis.size != len(vgs) * len(vds):
@@ -162,14 +185,14 @@ def read_sweeps(kit, grid, folder, vgs, vds):
                 continue
             _, device, length, var = match.groups()
             device, length = int(device), int(length)
-            if device >= devices or length >= len(grid.lengths) or var not in op[device]:
+            if device >= devices or length >= len(lengths[device]) or var not in op[device]:
                 raise WeyrError(f"{folder / 'dc.raw'}: unexpected vector {name}")
             wave = np.asarray(plot.get_trace(name).get_wave(), dtype=float)
             if not np.all(np.isfinite(wave)):
                 raise WeyrError(f"{folder / 'dc.raw'}: {name} holds a value that is not a number")
             op[device][var][length, index] = wave.reshape(len(vds), len(vgs))
             found.add((device, length, var))
-        missing = [op_path(kit, d, l, v) for d in range(devices) for l in range(len(grid.lengths))
+        missing = [op_path(kit, d, l, v) for d in range(devices) for l in range(len(lengths[d]))
                    for v in OP_VARS[kit.name] if (d, l, v) not in found]
         if "v(dn)" not in found:
             missing.append("v(dn)")
@@ -181,14 +204,15 @@ def read_sweeps(kit, grid, folder, vgs, vds):
 
 def read_noise(kit, grid, folder, vgs, noise_vds):
     """White and flicker drain noise of every device from the noise analyses of the deck."""
+    lengths = device_lengths(kit, grid)
     devices = len(kit.table_devices)
-    names = {(d, l): noise_names(kit, d, l) for d in range(devices) for l in range(len(grid.lengths))}
+    names = {(d, l): noise_names(kit, d, l) for d in range(devices) for l in range(len(lengths[d]))}
     plots = _read_raw(folder / "noise.raw", [name for pair in names.values() for name in pair])
     expected = len(grid.vsb) * len(noise_vds) * len(vgs)
     if len(plots) != expected:
         raise WeyrError(f"{folder / 'noise.raw'}: {len(plots)} noise analyses, expected {expected}")
-    shape = (len(grid.lengths), len(grid.vsb), len(noise_vds), len(vgs))
-    result = [{key: np.empty(shape) for key in NOISE} for _ in range(devices)]
+    result = [{key: np.empty((len(lengths[device]), len(grid.vsb), len(noise_vds), len(vgs))) for key in NOISE}
+              for device in range(devices)]
     for number, plot in enumerate(plots):
         vsb_index, rest = divmod(number, len(noise_vds) * len(vgs))
         vds_index, vgs_index = divmod(rest, len(vgs))
@@ -235,12 +259,14 @@ def build_one(kit, corner, folder, grid=None):
         noise, noise_vds = None, vds
 
     arrays = {}
+    lengths = device_lengths(kit, grid)
     for index, device in enumerate(kit.table_devices):
         values = COMBINE[kit.name](op[index])
         if noise is not None:
             values.update(noise[index])
         for key in QUANTITIES + NOISE:
             arrays[f"{device}.{key}"] = values[key].astype(np.float32)
+        arrays[f"{device}.length"] = np.array(lengths[index])
     path = folder / f"{corner['name']}.npz"
     np.savez(
         path,

@@ -1,4 +1,4 @@
-* gm/ID sweep of {{ devices | join(" and ") }} at {{ corner.name }}
+* gm/ID sweep of {{ devices | join(", ") }} at {{ corner.name }}
 * written by weyr tables
 .lib {{ library }} {{ section }}
 .temp {{ corner.temp }}
@@ -11,9 +11,8 @@ egp gp 0 g 0 -1
 edp dp 0 dn 0 -1
 ebp bp 0 bn 0 -1
 
-{% for length in grid.lengths %}
-{{ instance(0, loop.index0) }} dn g 0 bn {{ devices[0] }} w={{ grid.width }}u l={{ length }}u
-{{ instance(1, loop.index0) }} dp gp 0 bp {{ devices[1] }} w={{ grid.width }}u l={{ length }}u
+{% for device in instances %}
+{{ device.name }} {{ "dp gp 0 bp" if device.pmos else "dn g 0 bn" }} {{ device.model }} w={{ grid.width }}u l={{ device.length }}u
 {% endfor %}
 
 .control

@@ -1,4 +1,4 @@
-* gm/ID sweep of {{ devices | join(" and ") }} at {{ corner.name }}
+* gm/ID sweep of {{ devices | join(", ") }} at {{ corner.name }}
 * written by weyr tables
 .lib {{ library }} {{ section }}
 .temp {{ corner.temp }}
@@ -12,9 +12,8 @@ edp dpx 0 dn 0 -1
 vdp dpx dp 0
 ebp bp 0 bn 0 -1
 
-{% for length in grid.lengths %}
-{{ instance(0, loop.index0) }} dn g 0 bn sky130_fd_pr__{{ devices[0] }} w={{ grid.width }} l={{ length }}
-{{ instance(1, loop.index0) }} dp gp 0 bp sky130_fd_pr__{{ devices[1] }} w={{ grid.width }} l={{ length }}
+{% for device in instances %}
+{{ device.name }} {{ "dp gp 0 bp" if device.pmos else "dn g 0 bn" }} sky130_fd_pr__{{ device.model }} w={{ grid.width }} l={{ device.length }}
 {% endfor %}
 
 * drain noise of every device, 1 V per A

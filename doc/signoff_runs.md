@@ -18,12 +18,12 @@ Without the limit (8 cores) the same run took 40 s. The spec check takes most of
 |---|---|---|
 | drc, lvs, pex | pass | no layout in this release |
 | rebuilt (committed point equals the one built) | pass | pass |
-| area of ota | 10040 um^2 | |
-| input_noise at 1 MHz, worst corner | 9.98 nV/rtHz at ss_hot (limit 15) | 7.76 nV/rtHz at ss_hot |
-| offset, 40 samples at tt, mean +- 3 sigma | -3.58 to 4.86 mV (limit +-9 mV) | -2.96 to 2.86 mV |
+| area of ota | 12840 um^2 | |
+| input_noise at 1 MHz, worst corner | 9.83 nV/rtHz at ss_hot (limit 15) | 7.76 nV/rtHz at ss_hot |
+| offset, 40 samples at tt, mean +- 3 sigma | -3.37 to 4.90 mV (limit +-9 mV) | -2.96 to 2.86 mV |
 | fault gmid_wrong_length (`make predict KIT=sg13g2`) | | caught |
 
-The SKY130 OTA is larger than the hand point below, because the pair-side cascode grew to 21 fingers of 10/1.5 um for gain.
+The SKY130 OTA is larger than the hand point below, because the pair-side cascode grew to 29 fingers of 10/1.5 um for gain.
 
 ## Results of the hand-sized OTA
 

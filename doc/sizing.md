@@ -16,10 +16,10 @@ vcmi and vcmo are placed on a 10 mV grid so that the smallest of five rooms at t
 
 | Kit | DC gain, predicted and simulated at tt | GBW, predicted and simulated at tt |
 |---|---|---|
-| SKY130 | 67.6 dB, 65.4 dB (ratio 0.771, a miss) | 199 MHz, 182 MHz (0.912) |
+| SKY130 | 64.9 dB, 67.0 dB (ratio 1.265, a miss) | 196 MHz, 179 MHz (0.914) |
 | SG13G2 | 51.4 dB, 51.1 dB (0.975) | 189 MHz, 162 MHz (0.859) |
 
-The figures are from `python -m weyr.cli predict KIT` on the committed points. The SKY130 miss comes from the tables, which hold no low-threshold devices, so the lvt pair cascode is looked up in the table of pfet_01v8. At the same current density pfet_01v8 has a lower gds than pfet_01v8_lvt (8 uS against 29 uS for the 0.75 um cascode of an earlier point), so the gain is predicted high.
+The figures are from `python -m weyr.cli predict KIT` on the committed points. The SKY130 miss comes from the loads' drain-source voltage, which the cascode diode xbnc (0.55/4 um) sets. The tables are drawn 5 um wide and put that narrow diode's gate voltage about 50 mV low, so the loads are predicted at 0.25 V instead of the simulated 0.30 V, close to their vdsat, and their gds three times too high. The diode is kept from the hand point for that reason (the margins check passes with it), and the prediction follows the same tables.
 
 ## SG13G2 headroom
 

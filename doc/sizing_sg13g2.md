@@ -63,7 +63,7 @@ The gain and GBW are those of the ac testbench (the OTA loaded by cload and the 
 
 ## Input pair
 
-Both device types at L = 0.5 um, the pair's current and its gm/ID of 20.5 at tt:
+Every tabulated device at L = 0.5 um, the pair's current and its gm/ID of 20.5 at tt:
 
 | Device | gm/ID | width (um) | input noise at 1 MHz (nV/rtHz) |
 |---|---|---|---|
