@@ -5,8 +5,8 @@ import re
 import pytest
 
 from weyr import WeyrError
-from weyr.kits import kit, model_library
-from weyr.margins import check, evaluate, is_pmos, parse_values, switch_is_on
+from weyr.kits import is_pmos, kit, model_library
+from weyr.margins import check, evaluate, parse_values, switch_is_on
 from weyr.netlist import environment, write
 from weyr.point import load
 from weyr.spice import Device, read_subckt, run_deck

@@ -84,6 +84,12 @@ KITS = {
 }
 
 
+def is_pmos(model):
+    """A PMOS model of either kit: sky130_fd_pr__pfet_* or sg13_lv_pmos."""
+    name = model.lower()
+    return "pfet" in name or "pmos" in name
+
+
 def kit(name):
     try:
         return KITS[name]

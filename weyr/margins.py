@@ -7,7 +7,7 @@ from pathlib import Path
 import jinja2
 
 from . import ROOT, WeyrError, relative
-from .kits import kit as find_kit, model_library
+from .kits import is_pmos, kit as find_kit, model_library
 from .netlist import OP_TOLERANCE, environment
 from .point import load
 from .spec import corners, design_limits
@@ -26,12 +26,6 @@ SWITCH_GATES = ("chop", "chopb")
 VALUE_LINE = re.compile(r"^@[mn]\.xdut\.(\w+)\.[mn](\w+)\[(\w+)\] = (\S+)$")
 NODE_LINE = re.compile(r"^v\(xdut\.(\w+)\) = (\S+)$")
 TIMEOUT_S = 300
-
-
-def is_pmos(model):
-    """A PMOS model of either kit: sky130_fd_pr__pfet_* or sg13_lv_pmos."""
-    name = model.lower()
-    return "pfet" in name or "pmos" in name
 
 
 def classify(devices):

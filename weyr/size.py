@@ -7,7 +7,7 @@ from scipy.optimize import brentq
 
 from . import ROOT, WeyrError, read_toml
 from . import gmid, model
-from .kits import kit as find_kit
+from .kits import is_pmos, kit as find_kit
 from .spec import corners, design_limits, row
 
 BOLTZMANN = 1.380649e-23
@@ -248,7 +248,7 @@ def pick_worst(values):
 # roles of the OTA's devices and the point's names for them, by the type of the input pair
 
 def roles(pair_model):
-    pmos_pair = "pfet" in pair_model or "pmos" in pair_model
+    pmos_pair = is_pmos(pair_model)
     return {
         "pair_cascode": "pcas" if pmos_pair else "ncas",
         "load_cascode": "ncas" if pmos_pair else "pcas",
@@ -261,8 +261,7 @@ def table_model(kit, model_name):
     """The tabulated device that stands for a model: the model itself, or the regular device of its type."""
     if model_name in kit.table_devices:
         return model_name
-    pmos = "pfet" in model_name or "pmos" in model_name
-    return next(name for name in kit.table_devices if ("pfet" in name or "pmos" in name) == pmos)
+    return next(name for name in kit.table_devices if is_pmos(name) == is_pmos(model_name))
 
 
 def _round_width(width):
@@ -360,12 +359,11 @@ class Sizing:
     def switch_resistance(self, role, width):
         """On-resistance of a chopper switch at every corner, from the channel conductance at VDS = 0."""
         device = self.devices[role]
-        pmos = "pfet" in device["model"] or "pmos" in device["model"]
         node = device.get("vsb", 0.0)
         values = {}
         for name, corner in self.corners.items():
             table = self.tables[name]
-            # the switch passes a node node volts from its own rail; its gate is driven to the other rail
+            # the switch passes a node that many volts from its own rail, and its gate is driven to the other rail
             vgs = corner["vdd"] - node
             bias = table.at(table_model(self.kit, device["model"]), device["l"], vgs, 0.0, node)
             values[name] = 1.0 / (bias.gds_w * width)
@@ -593,7 +591,7 @@ class Sizing:
         # misjudge the narrow diodes by tens of millivolts, so weyr margins simulates the result
         return {"vdd": corner["vdd"], "vgs": pair.vgs, "pair_vds": self.devices["pair"]["vds"],
                 "load_vds": self.devices["load"]["vds"], "need": need, "drops": drops,
-                "pmos_pair": "pfet" in chosen["pair"]["model"] or "pmos" in chosen["pair"]["model"]}
+                "pmos_pair": is_pmos(chosen["pair"]["model"])}
 
     def place_common_modes(self):
         """vcmi and vcmo on a 10 mV grid that leave the most room at the worst corner for each of the three."""

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ROOT, WeyrError
-from .kits import kit as find_kit, model_library
+from .kits import is_pmos, kit as find_kit, model_library
 from .netlist import environment
 from .spec import corners
 from .spice import run_deck
@@ -75,10 +75,6 @@ def noise_points(vds, stride):
 
 def instance(device, length):
     return f"xd{device}l{length}"
-
-
-def is_pmos(model):
-    return "pfet" in model or "pmos" in model
 
 
 def device_lengths(kit, grid):
