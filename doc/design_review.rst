@@ -25,7 +25,7 @@ First review
    * - 3
      - Cap-high MIM values and the input pair's gate capacitance at ss_hot stretch the exponential settling past 40 ns.
      - Settling sized at ss_hot with the kit's corner capacitance and the chosen devices.
-     - ``weyr size`` sizes the pair at ss_hot with the cap-high MIM values and the pair's own Cgg (doc/sizing_sky130.md). ``tests/test_size.py``: ``test_settling_gm_by_hand``, ``test_exponential_network_by_hand`` (Ci in place of Cia is caught) and ``test_network_scales_with_the_mim_corner`` (a swapped corner is caught). The settle row itself is pending as ``integrator_sky130:spec:settling``.
+     - ``weyr size`` sizes the pair at ss_hot with the cap-high MIM values and the pair's own Cgg (doc/sizing_sky130.md). ``tests/test_size.py``: ``test_settling_gm_by_hand``, ``test_exponential_network_by_hand`` (Ci in place of Cia is caught) and ``test_network_scales_with_the_mim_corner`` (a swapped corner is caught). The settle row on the SKY130 integrator's schematic gives 37.8 ns at ss_hot, and 41.2 ns with the RC-extracted OTA in its place (doc/integrator.md).
    * - 4
      - The noise budget left out the OTA noise sampled in phi2.
      - Cs sized from kT/C and the sampled OTA noise; targets 95 dB and 92 dB.
@@ -37,11 +37,11 @@ First review
    * - 6
      - A tail fault planted in the netlist generator changes only the schematic, which SKY130 does not simulate.
      - The fault halves the tail width in the committed design point.
-     - Pending ``fault:tail_half_width``.
+     - The ``tail_half_width`` fault of both configurations (tests/faults/tail_half_width.patch halves the tail width in both committed design points, and the build remakes netlist and layout). On SKY130 ``signoff run signoff/integrator_sky130.toml`` catches it by the settle row on the integrator's schematic (101 ns at ss_hot against 40 ns). On SG13G2 the settle row already fails without it, so the fault stays pending as ``integrator_sg13g2:faults:tail_half_width``. One settle transient at ss_hot was timed on the schematic and with the RC-extracted OTA (doc/signoff_runs.md).
    * - 7
      - Servos of 1e15 ohm cannot hold the operating point of the loop testbench.
      - Ideal sources through 1e12 H, attached by hierarchical name.
-     - Pending ``integrator_sky130:spec:dc_gain`` (the loop testbench is not built). The OTA testbenches use the same inductor feedback.
+     - The loop testbench attaches its servos through 1e12 H to xdut.sump, xdut.sumn and xdut.cmfbc (and to the trim's floating bridge nodes), and prints no figure unless the output common mode lies within 10 mV of vcmo, the summing nodes at vcmi and the differential output at its target. ``tests/test_integrator.py``: ``test_loop_prints_every_figure_after_its_op_check`` and ``test_loop_withholds_its_figures_without_the_cmfb_servo`` (a copy without the servo on cmfbc prints nothing). The loop probe was compared once with the time constant of the settle transient (doc/integrator.md).
    * - 8
      - With the cmfbc label on the OTA side of the cut, the CMFB fault is not caught.
      - Label and servo on the capacitor side, vbcm reset switch on the OTA side.
@@ -49,7 +49,7 @@ First review
    * - 9
      - Mid-rail switches and an output chopper at vcmo have almost no overdrive at ss_hot on SKY130.
      - Output chopper inside the OTA at the pair drains, low-threshold transmission gates at mid-rail, on-resistance reported at every corner.
-     - ``weyr margins sky130`` reports the on-resistance and overdrive of every conducting chopper switch at every corner, in both chopper states, and fails above the budgets of design/system.toml (tests/test_margins.py). The mid-rail switches belong to the integrator: pending ``integrator_sky130:spec:settling`` and ``integrator_sky130:spec:phase_margin``.
+     - ``weyr margins sky130`` reports the on-resistance and overdrive of every conducting chopper switch at every corner, in both chopper states, and fails above the budgets of design/system.toml (tests/test_margins.py). The integrator's mid-rail switches are transmission gates of nfet_01v8_lvt and pfet_01v8_lvt (design/system.toml), judged by the settle and phase_margin rows at ss_hot on the integrator's schematic (doc/integrator.md). The on-resistance of the network's switches is not yet reported at every corner.
    * - 10
      - A static trim array beside Ck cannot trim the growth factor.
      - A bipolar trim section of Ci, its range sized from the expected spread.
@@ -57,7 +57,7 @@ First review
    * - 11
      - Shorting Ci in reset asks the PMOS tail node for more than vdd.
      - In reset the summing side of Ci goes to vcmi and the fb side to vcmo.
-     - Pending ``integrator_sky130:spec:settling`` and ``integrator_sky130:spec:supply_current`` (their testbenches start from reset).
+     - The reset switches tie sump and sumn to vcmi and fbp and fbn to vcmo, and hold cmfbc at vbcm. The settle and supply testbenches start with two cycles of reset, and the settle testbench prints U at the end of the cycle after reset as ``reset_u_mv``, which is printed and not gated. On the SKY130 schematic it lies within 1.07 mV of zero (ss_hot, linear), which exceeds the review's 1 mV at that one corner, and on SG13G2 it reaches 156 mV (doc/integrator.md).
    * - 12
      - Unity DC feedback in the OTA testbenches puts the input common mode at vcmo and turns the pair off.
      - Feedback through an ideal level shift of vcmi - vcmo, and an operating-point check before any figure is printed.
@@ -130,3 +130,8 @@ The changed plan was read again with the charge equations of each phase. The loo
      - An input common-mode error shifts the summing nodes by about the same amount.
      - The port table states an input common-mode tolerance, and the cycle testbench prints the summing-node deviation.
      - ``weyr size`` states the tolerance from the input pair's common-mode room at the worst corner (doc/sizing_KIT.md), and ``tests/test_size.py::test_input_tolerance_is_the_least_room`` holds it to the least room. The cycle testbench is pending as ``tests:input_common_mode``.
+
+Fault draws
+-----------
+
+A random fault draw at review halved the width of the input pair, which survived every row of the OTA (10.9 nV/rtHz of noise, 3 sigma of offset 5.4 mV). The same change was run once against the settle row on a copy of the project whose SKY130 design point had the pair at 5 um per finger in place of 10 um (``signoff sim signoff/integrator_sky130.toml settle --schematic``, 2026-12-20). The exponential configuration settled in 43.2 ns at ss_hot against the limit of 40 ns, so the settle row catches it on the integrator's schematic. The other corners stayed within the limit (26.5 ns at tt), and the run was not repeated on SG13G2, whose settle row fails without the change.

@@ -58,7 +58,8 @@ def test_needed_cs_meets_the_target(sizing):
     terms = sizing.noise
     units = sizing.network_units()
     network = Network(cs, cs / (1 + k), k * cs / (1 + k), terms["network"].cp,
-                      cs * units["cc_units"] / units["cs_units"], sizing.corners["tt"]["cload"], terms["network"].cout)
+                      cs * (units["cc_units"] + units["cr_units"]) / units["cs_units"], sizing.corners["tt"]["cload"],
+                      terms["network"].cout)
     beta, cl = network.linear()
     noise = noise_per_cycle(cs, network.ci, beta, cl, terms["gamma"], terms["ratio"], sizing.loop.temperature_c)
     assert snr_db(sizing.scale.value, sizing.osr, noise) == pytest.approx(sizing.given["snr_target_db"], abs=1e-3)
@@ -229,7 +230,7 @@ def test_case_parameters_load():
 
 @pytest.mark.parametrize("old, new, message", [
     ("[size", "[sizing", ": table [size] is missing"),
-    ("[size.sky130]", "[size.sg13g2]", ": table [size.sky130] is missing"),
+    ("[size.sky130", "[size.other", ": table [size.sky130] is missing"),
     ("slew_ns = 2.0\n", "", " [size]: slew_ns is missing"),
     ("slew_ns = 2.0\n", "slew_ns = 2.0\nslow_ns = 2.0\n", " [size]: unknown key slow_ns"),
     ("switch_ns = 1.0", "switch_ns = -1.0", " [size]: switch_ns = -1.0 must be"),

@@ -2,7 +2,7 @@ import math
 from pathlib import Path
 
 from . import WeyrError, read_toml
-from .kits import kit as find_kit
+from .kits import is_pmos, kit as find_kit
 
 OTA_DEVICES = (
     "pair", "tail", "reference", "bias_source", "cm_replica", "ncas_diode",
@@ -22,6 +22,13 @@ LAID_OUT = ("sky130",)
 DEFAULT_PAIR_ROWS = 1
 DEFAULT_PAIR_DUMMIES = 2
 NETWORK_UNITS = ("cs_units", "cia_units", "ck_units", "cc_units", "cr_units")
+TRIM_KEYS = ("trim_bits", "trim_bridge")
+# switches of the integrator's network, by what they join
+SWITCHES = (
+    "sample", "reference", "dac_high", "dac_low", "top_cm", "top_sum", "input_chopper",
+    "ck_sum", "ck_cm", "ck_fb", "ck_out", "reset_sum", "reset_fb", "reset_cmfb",
+    "cmfb_refresh", "cmfb_share", "trim",
+)
 
 
 def _number(where, table, key, positive=True):
@@ -53,6 +60,40 @@ def _table(where, data, key):
     return value
 
 
+def _device(where, kit, entry):
+    model = entry.get("model")
+    if model not in kit.models:
+        raise WeyrError(f"{where}: model = {model!r} is not one of {', '.join(kit.models)}")
+    w = _number(where, entry, "w")
+    l = _number(where, entry, "l")
+    m = _count(where, entry, "m")
+    if w < MIN_WIDTH:
+        raise WeyrError(f"{where}: w = {w} is below the drawn minimum of {MIN_WIDTH} um")
+    if l < MIN_LENGTH[model]:
+        raise WeyrError(f"{where}: l = {l} is below the minimum of {MIN_LENGTH[model]} um for {model}")
+    return {"model": kit.prefix + model, "w": w, "l": l, "m": m}
+
+
+def switch_devices(where, kit, entry):
+    """A switch: its NMOS n, its PMOS p, or both as a transmission gate."""
+    if not isinstance(entry, dict):
+        raise WeyrError(f"{where}: table is missing")
+    for key in entry:
+        if key not in ("n", "p"):
+            raise WeyrError(f"{where}: unknown key {key}, expected n and p")
+    if not entry:
+        raise WeyrError(f"{where}: neither n nor p is given")
+    devices = {}
+    for side, table in entry.items():
+        if not isinstance(table, dict):
+            raise WeyrError(f"{where}: {side} is not a table of model, w, l and m")
+        device = _device(f"{where} {side}", kit, table)
+        if is_pmos(device["model"]) != (side == "p"):
+            raise WeyrError(f"{where}: {side} = {table['model']} is of the other type")
+        devices[side] = device
+    return devices
+
+
 def load(path, kit_name):
     kit = find_kit(kit_name)
     path = Path(path)
@@ -76,18 +117,7 @@ def load(path, kit_name):
         where = f"{path} [ota.{name}]"
         if not isinstance(ota_table.get(name), dict):
             raise WeyrError(f"{where}: table is missing")
-        entry = ota_table[name]
-        model = entry.get("model")
-        if model not in kit.models:
-            raise WeyrError(f"{where}: model = {model!r} is not one of {', '.join(kit.models)}")
-        w = _number(where, entry, "w")
-        l = _number(where, entry, "l")
-        m = _count(where, entry, "m")
-        if w < MIN_WIDTH:
-            raise WeyrError(f"{where}: w = {w} is below the drawn minimum of {MIN_WIDTH} um")
-        if l < MIN_LENGTH[model]:
-            raise WeyrError(f"{where}: l = {l} is below the minimum of {MIN_LENGTH[model]} um for {model}")
-        devices[name] = {"model": kit.prefix + model, "w": w, "l": l, "m": m}
+        devices[name] = _device(where, kit, ota_table[name])
 
     if kit.name in LAID_OUT or "layout" in data:
         layout_table = _table(path, data, "layout")
@@ -108,9 +138,28 @@ def load(path, kit_name):
     if "network" in data:
         network_table = _table(path, data, "network")
         where = f"{path} [network]"
-        network = {"unit_ff": _number(where, network_table, "unit_ff")}
-        for key in NETWORK_UNITS:
+        network = {key: _number(where, network_table, key) for key in ("unit_ff", "unit_side_um", "trim_side_um")}
+        for key in NETWORK_UNITS + TRIM_KEYS:
             network[key] = _count(where, network_table, key)
+
+    # the references of the DAC, which the network's testbenches need
+    if network:
+        for key in ("vrefp", "vrefn"):
+            bias[key] = _number(f"{path} [bias]", bias_table, key)
+        if not 0 < bias["vrefn"] < bias["vrefp"] < kit.vdd:
+            raise WeyrError(f"{path} [bias]: vrefn = {bias['vrefn']} and vrefp = {bias['vrefp']} do not lie in "
+                            f"order between 0 and vdd ({kit.vdd} V)")
+
+    # switches of the network, which come with it
+    switches = None
+    if network or "switch" in data:
+        if network is None:
+            raise WeyrError(f"{path}: [switch] is given without [network]")
+        switch_table = _table(path, data, "switch")
+        for key in switch_table:
+            if key not in SWITCHES:
+                raise WeyrError(f"{path} [switch]: unknown switch {key}")
+        switches = {name: switch_devices(f"{path} [switch.{name}]", kit, switch_table.get(name)) for name in SWITCHES}
 
     return {
         "kit": kit.name,
@@ -118,5 +167,6 @@ def load(path, kit_name):
         "ota": devices,
         "layout": {"pair": {"rows": rows, "dummies": dummies}},
         "network": network,
+        "switches": switches,
         "source": str(path),
     }

@@ -8,6 +8,7 @@ from scipy.optimize import brentq
 from . import ROOT, WeyrError, read_toml
 from . import gmid, model
 from .kits import is_pmos, kit as find_kit
+from .point import SWITCHES, switch_devices
 from .spec import corners, design_limits, row
 
 BOLTZMANN = 1.380649e-23
@@ -86,9 +87,19 @@ def inputs(kit_name, path=None):
         if key not in table:
             raise WeyrError(f"{where}: {key} is missing")
         values[key] = _positive(where, key, table[key], isinstance(sample, int))
+    # the network's switches are chosen whole and copied into the point
+    switch_table = table.get("switch")
+    if not isinstance(switch_table, dict):
+        raise WeyrError(f"{where}: table switch is missing")
+    for name in switch_table:
+        if name not in SWITCHES:
+            raise WeyrError(f"{where}.switch: unknown switch {name}")
+    for name in SWITCHES:
+        switch_devices(f"{where}.switch.{name}", kit, switch_table.get(name))
+    values["switches"] = {name: switch_table[name] for name in SWITCHES}
     devices = {}
     for key, entry in table.items():
-        if key in KIT_KEYS:
+        if key in KIT_KEYS or key == "switch":
             continue
         if not isinstance(entry, dict):
             raise WeyrError(f"{where}: unknown key {key}")
@@ -134,6 +145,7 @@ class Network:
     cia: float
     ck: float
     cp: float
+    # the CMFB's capacitors on fb in phi2, where Cr is shared with Cc
     cc: float
     cload: float
     cout: float
@@ -329,7 +341,7 @@ class Sizing:
         cs = units["cs_units"] * unit
         ci = (units["cia_units"] + units["ck_units"]) * unit
         return Network(cs=cs, cia=ci / (1 + k), ck=k * ci / (1 + k), cp=cp_device + self.given["cp_extra_ff"] * 1e-15,
-                       cc=units["cc_units"] * unit, cload=self.corners[corner]["cload"],
+                       cc=(units["cc_units"] + units["cr_units"]) * unit, cload=self.corners[corner]["cload"],
                        cout=cout_device + self.given["cout_extra_ff"] * 1e-15)
 
     def network_units(self):
@@ -518,7 +530,8 @@ class Sizing:
         for _ in range(60):
             def shortfall(cs):
                 network = Network(cs, cs / (1 + self.loop.k), self.loop.k * cs / (1 + self.loop.k), cp,
-                                  cs * units["cc_units"] / units["cs_units"], self.corners["tt"]["cload"], cout)
+                                  cs * (units["cc_units"] + units["cr_units"]) / units["cs_units"],
+                                  self.corners["tt"]["cload"], cout)
                 beta, cl = network.linear()
                 noise = noise_per_cycle(cs, network.ci, beta, cl, gamma, ratio, self.loop.temperature_c)
                 return snr_db(scale.value, osr, noise) - self.given["snr_target_db"]
@@ -866,6 +879,8 @@ def point_text(sizing):
         f"ibias_ua = {_value(sizing.given['ibias_ua'])}",
         f"vcmi = {_value(sizing.vcmi)}",
         f"vcmo = {_value(sizing.vcmo)}",
+        f"vrefp = {_value(sizing.loop.vrefp)}",
+        f"vrefn = {_value(sizing.loop.vrefn)}",
         "",
         "# w and l in um per finger, m fingers in parallel",
     ]
@@ -880,7 +895,20 @@ def point_text(sizing):
     lines += ["# MIM units of one size: Cs, Cia and Ck per side, and the CMFB's Cc and Cr", "[network]"]
     for key, value in network_table(sizing).items():
         lines.append(f"{key} = {_value(value)}")
-    return "\n".join(lines) + "\n"
+    _, elements = trim_section(sizing)
+    lines += ["# trim of Cia: a binary array of the smallest MIM square behind a bridge of whole elements",
+              f"trim_bits = {sizing.given['trim_bits']}", f"trim_bridge = {elements['bridge_elements']}",
+              f"trim_side_um = {_value(elements['side_um'])}", ""]
+    lines += ["# switches of the network: an NMOS n, a PMOS p, or both as a transmission gate"]
+    for name, entry in sizing.given["switches"].items():
+        lines.append(f"[switch.{name}]")
+        for side in ("n", "p"):
+            if side in entry:
+                device = entry[side]
+                lines.append(f'{side} = {{model = "{device["model"]}", w = {_value(float(device["w"]))}, '
+                             f'l = {_value(float(device["l"]))}, m = {device["m"]}}}')
+        lines.append("")
+    return "\n".join(lines).rstrip("\n") + "\n"
 
 
 def _table(header, rows):
@@ -889,14 +917,20 @@ def _table(header, rows):
     return "\n".join(text) + "\n"
 
 
+def trim_section(sizing):
+    units = sizing.network_units()
+    figures_ = trim(sizing.passives, sizing.unit, units["cia_units"], sizing.given["parasitic_spread_pct"],
+                    sizing.given["trim_bits"])
+    elements = trim_elements(sizing.passives, units["cia_units"] * sizing.unit.capacitance, figures_["range_pct"],
+                             sizing.given["trim_bits"])
+    return figures_, elements
+
+
 def report_text(sizing, per_corner, offset, noise_band, types, misses):
     kit = sizing.kit.name
     unit = sizing.unit
     units = sizing.network_units()
-    trim_figures = trim(sizing.passives, unit, units["cia_units"], sizing.given["parasitic_spread_pct"],
-                        sizing.given["trim_bits"])
-    elements = trim_elements(sizing.passives, units["cia_units"] * unit.capacitance, trim_figures["range_pct"],
-                             sizing.given["trim_bits"])
+    trim_figures, elements = trim_section(sizing)
     settle = sizing.settle
     noise = sizing.noise
     parts = [

@@ -5,6 +5,8 @@ kit = "sky130"
 ibias_ua = 8.0
 vcmi = 0.47
 vcmo = 0.72
+vrefp = 1.35
+vrefn = 0.45
 
 # w and l in um per finger, m fingers in parallel
 [ota.pair]
@@ -90,3 +92,69 @@ cia_units = 8
 ck_units = 8
 cc_units = 2
 cr_units = 2
+unit_side_um = 7.0
+# trim of Cia: a binary array of the smallest MIM square behind a bridge of whole elements
+trim_bits = 4
+trim_bridge = 2
+trim_side_um = 2.0
+
+# switches of the network: an NMOS n, a PMOS p, or both as a transmission gate
+[switch.sample]
+n = {model = "nfet_01v8_lvt", w = 2.0, l = 0.15, m = 1}
+p = {model = "pfet_01v8_lvt", w = 4.0, l = 0.35, m = 1}
+
+[switch.reference]
+n = {model = "nfet_01v8_lvt", w = 2.0, l = 0.15, m = 1}
+p = {model = "pfet_01v8_lvt", w = 8.0, l = 0.35, m = 1}
+
+[switch.dac_high]
+p = {model = "pfet_01v8_lvt", w = 8.0, l = 0.35, m = 1}
+
+[switch.dac_low]
+n = {model = "nfet_01v8_lvt", w = 2.0, l = 0.15, m = 1}
+
+[switch.top_cm]
+n = {model = "nfet_01v8_lvt", w = 4.0, l = 0.15, m = 1}
+
+[switch.top_sum]
+n = {model = "nfet_01v8_lvt", w = 5.0, l = 0.15, m = 2}
+
+[switch.input_chopper]
+n = {model = "nfet_01v8_lvt", w = 5.0, l = 0.15, m = 1}
+
+[switch.ck_sum]
+n = {model = "nfet_01v8_lvt", w = 5.0, l = 0.15, m = 2}
+
+[switch.ck_cm]
+n = {model = "nfet_01v8_lvt", w = 5.0, l = 0.15, m = 1}
+
+[switch.ck_fb]
+n = {model = "nfet_01v8_lvt", w = 5.0, l = 0.15, m = 2}
+p = {model = "pfet_01v8_lvt", w = 10.0, l = 0.35, m = 2}
+
+[switch.ck_out]
+n = {model = "nfet_01v8_lvt", w = 5.0, l = 0.15, m = 2}
+p = {model = "pfet_01v8_lvt", w = 10.0, l = 0.35, m = 2}
+
+[switch.reset_sum]
+n = {model = "nfet_01v8_lvt", w = 2.0, l = 0.15, m = 1}
+
+[switch.reset_fb]
+n = {model = "nfet_01v8_lvt", w = 2.0, l = 0.15, m = 1}
+p = {model = "pfet_01v8_lvt", w = 4.0, l = 0.35, m = 1}
+
+[switch.reset_cmfb]
+n = {model = "nfet_01v8_lvt", w = 1.0, l = 0.15, m = 1}
+p = {model = "pfet_01v8_lvt", w = 2.0, l = 0.35, m = 1}
+
+[switch.cmfb_refresh]
+n = {model = "nfet_01v8_lvt", w = 1.0, l = 0.15, m = 1}
+p = {model = "pfet_01v8_lvt", w = 2.0, l = 0.35, m = 1}
+
+[switch.cmfb_share]
+n = {model = "nfet_01v8_lvt", w = 2.0, l = 0.15, m = 1}
+p = {model = "pfet_01v8_lvt", w = 4.0, l = 0.35, m = 1}
+
+[switch.trim]
+n = {model = "nfet_01v8_lvt", w = 1.0, l = 0.15, m = 1}
+p = {model = "pfet_01v8_lvt", w = 1.0, l = 0.35, m = 1}

@@ -41,3 +41,40 @@ cm_replica = {model = "nfet_01v8"}
 pcas_diode = {model = "pfet_01v8", l = 2.0, vsb = 0.28}
 ncas_diode = {model = "nfet_01v8", l = 4.0}
 
+[size.sky130.switch]
+sample = {n = {model = "nfet_01v8_lvt", w = 2.0, l = 0.15, m = 1}, p = {model = "pfet_01v8_lvt", w = 4.0, l = 0.35, m = 1}}
+reference = {n = {model = "nfet_01v8_lvt", w = 2.0, l = 0.15, m = 1}, p = {model = "pfet_01v8_lvt", w = 8.0, l = 0.35, m = 1}}
+dac_high = {p = {model = "pfet_01v8_lvt", w = 8.0, l = 0.35, m = 1}}
+dac_low = {n = {model = "nfet_01v8_lvt", w = 2.0, l = 0.15, m = 1}}
+top_cm = {n = {model = "nfet_01v8_lvt", w = 4.0, l = 0.15, m = 1}}
+top_sum = {n = {model = "nfet_01v8_lvt", w = 5.0, l = 0.15, m = 2}}
+input_chopper = {n = {model = "nfet_01v8_lvt", w = 5.0, l = 0.15, m = 1}}
+ck_sum = {n = {model = "nfet_01v8_lvt", w = 5.0, l = 0.15, m = 2}}
+ck_cm = {n = {model = "nfet_01v8_lvt", w = 5.0, l = 0.15, m = 1}}
+ck_fb = {n = {model = "nfet_01v8_lvt", w = 5.0, l = 0.15, m = 2}, p = {model = "pfet_01v8_lvt", w = 10.0, l = 0.35, m = 2}}
+ck_out = {n = {model = "nfet_01v8_lvt", w = 5.0, l = 0.15, m = 2}, p = {model = "pfet_01v8_lvt", w = 10.0, l = 0.35, m = 2}}
+reset_sum = {n = {model = "nfet_01v8_lvt", w = 2.0, l = 0.15, m = 1}}
+reset_fb = {n = {model = "nfet_01v8_lvt", w = 2.0, l = 0.15, m = 1}, p = {model = "pfet_01v8_lvt", w = 4.0, l = 0.35, m = 1}}
+reset_cmfb = {n = {model = "nfet_01v8_lvt", w = 1.0, l = 0.15, m = 1}, p = {model = "pfet_01v8_lvt", w = 2.0, l = 0.35, m = 1}}
+cmfb_refresh = {n = {model = "nfet_01v8_lvt", w = 1.0, l = 0.15, m = 1}, p = {model = "pfet_01v8_lvt", w = 2.0, l = 0.35, m = 1}}
+cmfb_share = {n = {model = "nfet_01v8_lvt", w = 2.0, l = 0.15, m = 1}, p = {model = "pfet_01v8_lvt", w = 4.0, l = 0.35, m = 1}}
+trim = {n = {model = "nfet_01v8_lvt", w = 1.0, l = 0.15, m = 1}, p = {model = "pfet_01v8_lvt", w = 1.0, l = 0.35, m = 1}}
+
+[size.sg13g2.switch]
+sample = {n = {model = "sg13_lv_nmos", w = 2.0, l = 0.13, m = 1}, p = {model = "sg13_lv_pmos", w = 4.0, l = 0.13, m = 1}}
+reference = {n = {model = "sg13_lv_nmos", w = 2.0, l = 0.13, m = 1}, p = {model = "sg13_lv_pmos", w = 6.0, l = 0.13, m = 1}}
+dac_high = {n = {model = "sg13_lv_nmos", w = 1.0, l = 0.13, m = 1}, p = {model = "sg13_lv_pmos", w = 6.0, l = 0.13, m = 1}}
+dac_low = {n = {model = "sg13_lv_nmos", w = 2.0, l = 0.13, m = 1}}
+top_cm = {n = {model = "sg13_lv_nmos", w = 4.0, l = 0.13, m = 1}, p = {model = "sg13_lv_pmos", w = 4.0, l = 0.13, m = 1}}
+top_sum = {n = {model = "sg13_lv_nmos", w = 10.0, l = 0.13, m = 2}, p = {model = "sg13_lv_pmos", w = 10.0, l = 0.13, m = 2}}
+input_chopper = {n = {model = "sg13_lv_nmos", w = 10.0, l = 0.13, m = 1}, p = {model = "sg13_lv_pmos", w = 10.0, l = 0.13, m = 1}}
+ck_sum = {n = {model = "sg13_lv_nmos", w = 10.0, l = 0.13, m = 2}, p = {model = "sg13_lv_pmos", w = 10.0, l = 0.13, m = 2}}
+ck_cm = {n = {model = "sg13_lv_nmos", w = 5.0, l = 0.13, m = 1}, p = {model = "sg13_lv_pmos", w = 5.0, l = 0.13, m = 1}}
+ck_fb = {n = {model = "sg13_lv_nmos", w = 10.0, l = 0.13, m = 2}, p = {model = "sg13_lv_pmos", w = 10.0, l = 0.13, m = 2}}
+ck_out = {n = {model = "sg13_lv_nmos", w = 10.0, l = 0.13, m = 2}, p = {model = "sg13_lv_pmos", w = 10.0, l = 0.13, m = 2}}
+reset_sum = {n = {model = "sg13_lv_nmos", w = 2.0, l = 0.13, m = 1}, p = {model = "sg13_lv_pmos", w = 2.0, l = 0.13, m = 1}}
+reset_fb = {n = {model = "sg13_lv_nmos", w = 2.0, l = 0.13, m = 1}, p = {model = "sg13_lv_pmos", w = 4.0, l = 0.13, m = 1}}
+reset_cmfb = {n = {model = "sg13_lv_nmos", w = 1.0, l = 0.13, m = 1}, p = {model = "sg13_lv_pmos", w = 2.0, l = 0.13, m = 1}}
+cmfb_refresh = {n = {model = "sg13_lv_nmos", w = 1.0, l = 0.13, m = 1}, p = {model = "sg13_lv_pmos", w = 2.0, l = 0.13, m = 1}}
+cmfb_share = {n = {model = "sg13_lv_nmos", w = 2.0, l = 0.13, m = 1}, p = {model = "sg13_lv_pmos", w = 4.0, l = 0.13, m = 1}}
+trim = {n = {model = "sg13_lv_nmos", w = 1.0, l = 0.13, m = 1}, p = {model = "sg13_lv_pmos", w = 1.0, l = 0.13, m = 1}}

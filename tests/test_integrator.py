@@ -1,0 +1,217 @@
+import re
+
+import pytest
+
+from weyr import WeyrError, clock
+from weyr.kits import kit, model_library
+from weyr.netlist import write
+from weyr.point import SWITCHES, load
+from weyr.spice import read_subckt, run_deck
+
+from conftest import ROOT, edited_copy, require_tool
+
+# the plan's port table, buses from the high bit down
+PORTS = (["inp", "inn", "outp", "outn", "fbp", "fbn", "vcmi", "vcmo", "vrefp", "vrefn", "ibias",
+          "phi1", "phi1b", "phi1d", "phi1db", "phi2", "phi2b", "phi2d", "phi2db", "chop", "chopb"]
+         + [f"dac{bit}" for bit in range(15, -1, -1)] + [f"dacb{bit}" for bit in range(15, -1, -1)]
+         + ["exp", "expb", "rst", "rstb"]
+         + [f"trim{bit}" for bit in range(3, -1, -1)] + [f"trimb{bit}" for bit in range(3, -1, -1)]
+         + ["vdd", "vss"])
+KITS = ("sky130", "sg13g2")
+MIM = {"sky130": "sky130_fd_pr__cap_mim_m3_1", "sg13g2": "cap_cmim"}
+
+
+def _point(name):
+    return ROOT / "design" / name / "point.toml"
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folders = {}
+    for name in KITS:
+        folder = tmp_path_factory.mktemp(name)
+        write(name, _point(name), folder)
+        folders[name] = folder
+    return folders
+
+
+def _instances(path):
+    """Instance lines of the integrator subcircuit: name, nets and the model or subcircuit."""
+    text = path.read_text()
+    body = text.split(".subckt integrator", 1)[1].split(".ends", 1)[0]
+    lines = [line.split() for line in body.splitlines()[1:] if line.strip() and not line.startswith("*")]
+    return lines
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_integrator_has_the_plan_ports_in_order(built, name):
+    ports, _ = read_subckt(built[name] / "netlist" / "ota.spice", "ota")
+    text = (built[name] / "netlist" / "integrator.spice").read_text()
+    header = re.search(r"^\.subckt integrator (.*)$", text, re.M)
+    assert header.group(1).split() == PORTS
+    assert ports[:4] == ["inp", "inn", "outp", "outn"]
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_integrator_holds_only_kit_devices(built, name):
+    """Every element is a MOS of the kit, a MIM unit of the kit or the OTA: nothing ideal."""
+    models = {kit(name).prefix + model for model in kit(name).models}
+    for words in _instances(built[name] / "netlist" / "integrator.spice"):
+        assert words[0].startswith("x"), words
+        named = [word for word in words if word in models or word in (MIM[name], "ota")]
+        assert len(named) == 1, words
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_named_nets_for_the_servos(built, name):
+    nets = {net for words in _instances(built[name] / "netlist" / "integrator.spice") for net in words[1:]}
+    assert {"sump", "sumn", "cmfbc", "vbcm", "tbp", "tbn", "kbp", "kbn", "kcp", "kcn"} <= nets
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_capacitor_units_follow_the_point(built, name):
+    point = load(_point(name), name)
+    network = point["network"]
+    counts = {}
+    for words in _instances(built[name] / "netlist" / "integrator.spice"):
+        if MIM[name] in words:
+            m = int(next(word for word in words if word.startswith("m="))[2:])
+            counts[words[0][:3]] = counts.get(words[0][:3], 0) + m
+    assert counts["xcs"] == 2 * network["cs_units"]
+    assert counts["xci"] == 2 * network["cia_units"]
+    assert counts["xck"] == 2 * network["ck_units"]
+    assert counts["xcc"] == 2 * network["cc_units"]
+    assert counts["xcr"] == 2 * network["cr_units"]
+    assert counts["xtb"] == counts["xkb"] == 2 * network["trim_bridge"]
+    assert counts["xta"] == counts["xka"] == 2 * (2 ** network["trim_bits"] - 1)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("cia_units = 8\n", "", r"\[network\]: cia_units is missing"),
+    ("trim_bridge", "trim_bridges", r"\[network\]: trim_bridge is missing"),
+    ("[switch.top_sum]", "[switch.top_summing]", r"\[switch\]: unknown switch top_summing"),
+    ("vrefn = 0.45\n", "", r"\[bias\]: vrefn is missing"),
+])
+def test_point_with_an_entry_missing_fails_clearly(tmp_path, old, new, message):
+    with pytest.raises(WeyrError, match=message):
+        load(edited_copy(_point("sky130"), tmp_path, old, new), "sky130")
+
+
+def test_point_with_a_switch_missing_fails_clearly(tmp_path):
+    text = _point("sky130").read_text()
+    start = text.index("[switch.ck_out]")
+    end = text.index("[switch.", start + 1)
+    path = tmp_path / "point.toml"
+    path.write_text(text[:start] + text[end:])
+    with pytest.raises(WeyrError, match=r"\[switch.ck_out\]: table is missing"):
+        load(path, "sky130")
+
+
+def test_switch_of_the_wrong_type_fails(tmp_path):
+    path = edited_copy(_point("sky130"), tmp_path, 'dac_low]\nn = {model = "nfet_01v8_lvt", w = 2.0, l = 0.15',
+                       'dac_low]\nn = {model = "pfet_01v8_lvt", w = 2.0, l = 0.35')
+    with pytest.raises(WeyrError, match=r"\[switch.dac_low\]: n = pfet_01v8_lvt is of the other type"):
+        load(path, "sky130")
+
+
+def test_every_switch_is_in_the_point():
+    for name in KITS:
+        assert set(load(_point(name), name)["switches"]) == set(SWITCHES)
+
+
+def test_nokit_is_refused(tmp_path):
+    with pytest.raises(WeyrError, match="unknown kit 'nokit'"):
+        write("nokit", _point("sky130"), tmp_path)
+
+
+# clocking
+
+def test_phases_never_overlap_and_the_delayed_phases_fall_late():
+    plan = clock.schedule([clock.Cycle(rst=1), clock.Cycle(exp=1, chop=0), clock.Cycle(phi2=400e-9)], 16)
+
+    def high(name):
+        points = plan.levels[name]
+        spans = []
+        for (time, level), (next_time, next_level) in zip(points, points[1:]):
+            if level == 0 and next_level == 1:
+                start = next_time
+            if level == 1 and next_level == 0:
+                spans.append((start, next_time))
+        return spans
+
+    phi1, phi1d, phi2, phi2d = high("phi1"), high("phi1d"), high("phi2"), high("phi2d")
+    assert len(phi1) == len(phi2) == 3
+    for (a_start, a_end), (b_start, b_end) in zip(phi1d, phi2):
+        assert b_start - a_end >= clock.GAP - 1e-15
+    for (a_end, b_end) in zip(phi1, phi1d):
+        assert b_end[1] - a_end[1] == pytest.approx(clock.DELAY)
+    for (start, end), following in zip(phi2d, phi1[1:]):
+        assert following[0] - end >= clock.GAP - 1e-15
+    assert phi2[2][1] - phi2[2][0] == pytest.approx(400e-9)
+    assert phi2[0][0] == pytest.approx(plan.phi2_rise[0] + clock.EDGE)
+    assert plan.cycle_start[1] - plan.cycle_start[0] == pytest.approx(clock.PERIOD)
+
+
+def test_levels_change_only_in_phi1():
+    plan = clock.schedule([clock.Cycle(rst=1), clock.Cycle(exp=1, chop=0, dac=(1,) * 16)], 16)
+    start = plan.cycle_start[1]
+    for name in ("rst", "exp", "chop", "dac15"):
+        edges = [time for time, _ in plan.levels[name][1:]]
+        assert edges and all(start < time < start + clock.PHASE for time in edges), name
+
+
+def test_complements_and_their_levels():
+    plan = clock.schedule([clock.Cycle(exp=1)], 16)
+    text = clock.sources(plan, {"exp": ("0", "{expcfg*vdd}"), "expb": ("{vdd-expcfg*vdd}", "{vdd}")})
+    assert "vdacb3 dacb3 vss" in text and "vdac3b" not in text
+    assert "vexp exp vss pwl(0n {expcfg*vdd})" in text
+    assert "vexpb expb vss pwl(0n {vdd-expcfg*vdd})" in text
+
+
+@pytest.mark.parametrize("cycles, message", [
+    ([], "at least one cycle"),
+    ([clock.Cycle(dac=(1,) * 15)], "15 DAC bits for 16 elements"),
+])
+def test_bad_schedule_fails(cycles, message):
+    with pytest.raises(WeyrError, match=message):
+        clock.schedule(cycles, 16)
+
+
+# the loop testbench's op check
+
+def _run_loop(folder, bench_text):
+    sky130 = kit("sky130")
+    deck = folder / "loop_run.sp"
+    netlists = "".join(f".include {folder / 'netlist' / name}.spice\n" for name in ("ota", "integrator"))
+    header = (f"* loop at tt\n.lib {model_library(sky130)} tt\n.temp 27\n"
+              f".param vdd=1.8 iref_scale=1 cload=5e-13\n{netlists}")
+    deck.write_text(header + bench_text.split("\n", 1)[1])
+    return run_deck(deck, sky130, 600)
+
+
+def _figures(out, name):
+    return [float(line.split("=")[1]) for line in out.splitlines()
+            if re.match(rf"{name}\s+=", line)]
+
+
+def test_loop_prints_every_figure_after_its_op_check(built):
+    require_tool("ngspice")
+    out = _run_loop(built["sky130"], (built["sky130"] / "benches" / "loop.sp").read_text())
+    assert "op check" not in out
+    for name, count in (("dc_gain_db", 2), ("phase_margin_deg", 2), ("cm_phase_margin_deg", 2),
+                        ("swing_gain_db", 2), ("gbw_hz", 2)):
+        assert len(_figures(out, name)) == count, name
+    assert all(60 < value < 80 for value in _figures(out, "dc_gain_db"))
+    assert all(0 < value < 180 for value in _figures(out, "phase_margin_deg"))
+
+
+def test_loop_withholds_its_figures_without_the_cmfb_servo(built):
+    """A copy of the testbench whose servo on cmfbc is removed: the output common mode is undefined."""
+    require_tool("ngspice")
+    text = (built["sky130"] / "benches" / "loop.sp").read_text()
+    cut = "\n".join(line for line in text.splitlines() if not line.startswith(("ecm ", "lcm ")))
+    assert cut != text
+    out = _run_loop(built["sky130"], cut)
+    assert "op check: output common mode" in out
+    for name in ("dc_gain_db", "phase_margin_deg", "cm_phase_margin_deg", "swing_gain_db", "gbw_hz"):
+        assert not _figures(out, name), name

@@ -1,0 +1,39 @@
+* settling of a 0.4 V differential output step from reset, linear and exponential configurations
+* written by weyr netlist from {{ source }}
+{% include "integrator/fixture.j2" %}
+.param expcfg=0
+.param xin={{ '{' }}{{ step_linear }}*(1 - expcfg) + {{ step_exponential }}*expcfg{{ '}' }}
+
+vinp inp vss {vcmin + xin/2}
+vinn inn vss {vcmin - xin/2}
+vjp outp fbp 0
+vjn outn fbn 0
+
+* two cycles of reset, then one cycle whose phi2 is held for {{ hold_ns }} ns
+{{ sources }}
+{% for bit in trim_bits %}
+vtrim{{ bit.index }} trim{{ bit.index }} vss {{ '{vdd}' if bit.on else '0' }}
+vtrimb{{ bit.index }} trimb{{ bit.index }} vss {{ '0' if bit.on else '{vdd}' }}
+{% endfor %}
+
+.control
+set num_threads=1
+{% for name, value in configurations %}
+alterparam expcfg={{ value }}
+reset
+tran {{ step_ps }}p {{ stop_ns }}n 0 {{ max_step_ps }}p
+let vd = v(outp) - v(outn)
+meas tran reset_u find vd at={{ before_ns }}n
+let reset_u_mv = reset_u*1000
+echo "reset_u_mv = $&reset_u_mv"
+meas tran final find vd at={{ final_ns }}n
+* last sample outside the band between the phi2 edge and the end of the hold
+let outside = abs(vd - final) gt {{ band }}
+let held = (time ge {{ edge_ns }}n) and (time le {{ final_ns }}n)
+let last = vecmax(time*outside*held)
+let settle_ns = (last - {{ edge_ns }}n)*1e9
+echo "settle_ns = $&settle_ns"
+{% endfor %}
+.endc
+
+.end

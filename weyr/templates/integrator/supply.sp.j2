@@ -1,0 +1,25 @@
+* mean supply current of the integrator with its clocks running from reset
+* written by weyr netlist from {{ source }}
+{% include "integrator/fixture.j2" %}
+
+vinp inp vss {vcmin}
+vinn inn vss {vcmin}
+vjp outp fbp 0
+vjn outn fbn 0
+
+* two cycles of reset, then DAC codes around the middle through DWA with the chopper toggling
+{{ sources }}
+{% for bit in trim_bits %}
+vtrim{{ bit.index }} trim{{ bit.index }} vss {{ '{vdd}' if bit.on else '0' }}
+vtrimb{{ bit.index }} trimb{{ bit.index }} vss {{ '0' if bit.on else '{vdd}' }}
+{% endfor %}
+
+.control
+set num_threads=1
+tran {{ step_ps }}p {{ stop_ns }}n 0 {{ max_step_ps }}p
+meas tran supply_mean avg i(vdd) from={{ from_ns }}n to={{ to_ns }}n
+let supply_ua = -supply_mean*1e6
+echo "supply_ua = $&supply_ua"
+.endc
+
+.end

@@ -10,20 +10,29 @@ taskset -c 0,1 signoff run signoff/integrator_sky130.toml -v
 
 Without the limit (8 cores) the same run took 40 s. The spec check takes most of it (127 s on two cores), and most of that is the 40 offset samples and the five noise corners. The SG13G2 configuration had nothing built yet then and finished in under a second. The whole of `.ci/run` on a fresh clone with an empty HOME, limited to two cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`), took 11 min 32 s once the gm/ID tables were added. The tables took 143 s of it, the tests 124 s and the spec check of the SKY130 configuration 214 s. With the loop model, the sizing of both kits, the SG13G2 OTA and the low-threshold devices in the SKY130 tables, the same run took 23 min on 2026-12-20 (commit 63174f9): the loop model 65 s, the tables 365 s and the tests 298 s.
 
+## Integrator testbenches
+
+One settle transient of the SKY130 integrator at ss_hot, exponential configuration, 500 ps of longest time step, was timed on one otherwise idle core on 2026-12-20. It took 15.1 s on the schematic and 65.7 s with the RC-extracted OTA (5979 resistors, from `signoff run signoff/integrator_sky130.toml`) in place of the OTA's schematic. The extracted run settled in 41.2 ns against 37.2 ns. A longest step of 50 ps in place of 500 ps moved settle_ns by 0.43 ns and took 2.7 times as long, so the testbench keeps 500 ps.
+
+With the OTA extracted, a settle transient costs about 4.3 times its schematic run. The extracted integrator adds the wiring of the capacitor array and the switches, which is taken here as doubling it again, so about 130 s per transient. The settle testbench runs two transients at each of five corners, and the tail fault runs the settle testbench again on its faulted copy, so settling alone would take about 45 min of one core, 23 min on two, on top of the extraction of the integrator and of the fault's copy (2 to 3 min each by signoff's own figure for 256 MIM units). That does not fit beside the present CI run (below) within 60 minutes. Before the integrator's layout lands, the testbench lengths must come down where the plan leaves them free, for example one cycle of reset in place of two and a longer time step outside the settling window, and the budget must be measured again on the extracted integrator.
+
+The SG13G2 testbenches use PSP, whose operating point took 20 s by source stepping before the testbenches gave it a first guess (a .nodeset of the outputs, summing nodes and OTA inputs), and 1.9 s after. The loop testbench of SG13G2 then took 106 s of CPU over five corners on the schematic.
+
 ## Results of the sized OTAs
 
-`signoff run signoff/integrator_sky130.toml` and `signoff run signoff/integrator_sg13g2.toml` on the points that `weyr size` wrote (design/KIT/point.toml), run on four cores on 2026-12-20:
+`signoff run signoff/integrator_sky130.toml -v` and `signoff run signoff/integrator_sg13g2.toml -v` on the points that `weyr size` wrote (design/KIT/point.toml), run on eight cores on 2026-12-20 (137 s and 178 s). The integrator's rows are in doc/integrator.md.
 
 | Check or row | SKY130 (extracted) | SG13G2 (schematic) |
 |---|---|---|
-| drc, lvs, pex | pass | no layout in this release |
+| drc, lvs, pex of ota | pass | no layout in this release |
 | rebuilt (committed point equals the one built) | pass | pass |
-| area of ota | 12840 um^2 | |
-| input_noise at 1 MHz, worst corner | 9.83 nV/rtHz at ss_hot (limit 15) | 7.76 nV/rtHz at ss_hot |
-| offset, 40 samples at tt, mean +- 3 sigma | -3.37 to 4.90 mV (limit +-9 mV) | -2.96 to 2.86 mV |
+| area of ota | 13892 um^2 | |
+| input_noise at 1 MHz, worst corner | 9.39 nV/rtHz at ss_hot (limit 15) | 7.69 nV/rtHz at ss_hot |
+| offset, 40 samples at tt, mean +- 3 sigma | -2.10 to 3.99 mV (limit +-9 mV) | -2.96 to 2.86 mV |
 | fault gmid_wrong_length (`make predict KIT=sg13g2`) | | caught |
+| fault tail_half_width (settle row) | caught, 101 ns at ss_hot | not run, as the settle row fails without it |
 
-The SKY130 OTA is larger than the hand point below, because the pair-side cascode grew to 29 fingers of 10/1.5 um for gain.
+The SKY130 OTA grew with the tail of 52 fingers and the pair-side cascode of 32 fingers of 10/1.5 um that the sizing chose once Cr and the fb-side switches were counted in the load of phi2.
 
 ## Results of the hand-sized OTA
 

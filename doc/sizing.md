@@ -6,7 +6,7 @@
 
 The supply row sets the tail current first. The tail takes what the row leaves at the largest iref_scale after ibias, the two bias sources and a margin, in whole fingers of the reference. The cascodes are then sized at tt for their gm/ID, and the choppers for their on-resistance budget at the worst corner, where the tables hold the switch's device.
 
-Cs comes from the SNR target at full scale and 85 C, with kT/C of both phases and the OTA noise sampled in phi2 against OSR_eff. The pair is sized at ss_hot for the gm that settles the exponential phase to 0.1% in the time left after slewing and switch RC, with the cap-high MIM values and its own gate capacitance in Cp, which takes a few passes. Where the pair would need more than gm_id_max, Cs is lowered in steps of cs_step and the SNR that remains is reported. The loads follow from gm_load/gm_in, the bias replica from the loads, and the cascode diodes from the drain-source voltage that each should set, unless design/system.toml gives a diode whole. Every capacitor is a whole number of one square MIM unit. The trim of Cia is a binary array of the kit's smallest MIM square behind a bridge of whole elements, with the smallest bridge whose codes span the range that the spread of g_U asks for, and a copy held at the middle code sits in Ck so that the middle code keeps g_U at 1 + k.
+Cs comes from the SNR target at full scale and 85 C, with kT/C of both phases and the OTA noise sampled in phi2 against OSR_eff. The pair is sized at ss_hot for the gm that settles the exponential phase to 0.1% in the time left after slewing and switch RC, with the cap-high MIM values and its own gate capacitance in Cp, which takes a few passes. The load in phi2 holds cload, Cc and Cr (shared with Cc in phi2), the cascodes' drains and an allowance for the junctions of the fb-side switches (cout_extra_ff). Where the pair would need more than gm_id_max, Cs is lowered in steps of cs_step and the SNR that remains is reported. The loads follow from gm_load/gm_in, the bias replica from the loads, and the cascode diodes from the drain-source voltage that each should set, unless design/system.toml gives a diode whole. Every capacitor is a whole number of one square MIM unit. The switches of the network are chosen whole in design/system.toml and copied into the point. The trim of Cia is a binary array of the kit's smallest MIM square behind a bridge of whole elements, with the smallest bridge whose codes span the range that the spread of g_U asks for, and a copy held at the middle code sits in Ck so that the middle code keeps g_U at 1 + k.
 
 vcmi and vcmo are placed on a 10 mV grid so that the smallest of five rooms at the worst corner is largest: the tail's, the pair's and the loads' drain-source room, and the output's room on either side of the swing. The input common-mode tolerance is the smaller of the tail's and the pair side's room. `weyr margins KIT` then simulates every device at every corner and is the check, because the tables are drawn 5 um wide and misjudge the narrow cascode diodes by tens of millivolts.
 
@@ -16,8 +16,8 @@ vcmi and vcmo are placed on a 10 mV grid so that the smallest of five rooms at t
 
 | Kit | DC gain, predicted and simulated at tt | GBW, predicted and simulated at tt |
 |---|---|---|
-| SKY130 | 64.9 dB, 67.0 dB (ratio 1.265, a miss) | 196 MHz, 179 MHz (0.914) |
-| SG13G2 | 51.4 dB, 51.1 dB (0.975) | 189 MHz, 162 MHz (0.859) |
+| SKY130 | 63.5 dB, 66.0 dB (ratio 1.344, a miss) | 235 MHz, 214 MHz (0.911) |
+| SG13G2 | 51.3 dB, 51.1 dB (0.976) | 211 MHz, 181 MHz (0.856) |
 
 The figures are from `python -m weyr.cli predict KIT` on the committed points. The SKY130 miss comes from the loads' drain-source voltage, which the cascode diode xbnc (0.55/4 um) sets. The tables are drawn 5 um wide and put that narrow diode's gate voltage about 50 mV low, so the loads are predicted at 0.25 V instead of the simulated 0.30 V, close to their vdsat, and their gds three times too high. The diode is kept from the hand point for that reason (the margins check passes with it), and the prediction follows the same tables.
 
