@@ -4,7 +4,7 @@ import pytest
 
 from weyr import WeyrError, clock
 from weyr.kits import kit, model_library
-from weyr.netlist import write
+from weyr.netlist import environment, write
 from weyr.point import SWITCHES, load
 from weyr.spice import read_subckt, run_deck
 
@@ -215,3 +215,66 @@ def test_loop_withholds_its_figures_without_the_cmfb_servo(built):
     assert "op check: output common mode" in out
     for name in ("dc_gain_db", "phase_margin_deg", "cm_phase_margin_deg", "swing_gain_db", "gbw_hz"):
         assert not _figures(out, name), name
+
+
+# the testbenches' own measurements, on made-up inputs
+
+def _control(folder, name, lines):
+    """A deck with no circuit but a 0 V source, so that the control lines alone run."""
+    require_tool("ngspice")
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* {name}\nvnone none 0 0\nrnone none 0 1\n.control\nop\n{lines}\n.endc\n.end\n")
+    return run_deck(deck, kit("sky130"), 60)
+
+
+@pytest.mark.parametrize("phase, margin", [
+    (-106.6, 73.4), (-60.0, 120.0), (-200.0, -20.0), (-300.0, -120.0), (-90.0, 90.0), (-270.0, -90.0),
+])
+def test_phase_margin_in_every_quadrant(tmp_path, phase, margin):
+    import math
+    real, imaginary = math.cos(math.radians(phase)), math.sin(math.radians(phase))
+    if abs(real) < 1e-12:
+        real = 0.0
+    snippet = environment().get_template("integrator/phase_margin.j2").render()
+    out = _control(tmp_path, "margin", f"let loop_re = {real!r}\nlet loop_im = {imaginary!r}\n{snippet}\n"
+                                        "echo \"margin = $&margin\"")
+    assert _figures(out, "margin")[0] == pytest.approx(margin, abs=1e-3)
+
+
+def _settle(folder, waveform):
+    """settle_ns of a made-up output: the measure of the settle testbench on a pwl source, edge at 100 ns."""
+    snippet = environment().get_template("integrator/settle_measure.j2").render(
+        final_ns=499, edge_ns=100, band=0.0004)
+    deck = folder / "settle.sp"
+    require_tool("ngspice")
+    deck.write_text(f"* settle\nvout out 0 pwl({waveform})\nrout out 0 1k\n.control\n"
+                    f"tran 0.1n 500n 0 0.1n\nlet vd = v(out)\n{snippet}\n.endc\n.end\n")
+    return _figures(run_deck(deck, kit("sky130"), 60), "settle_ns")
+
+
+@pytest.mark.parametrize("last_out_ns, expected", [(39.9, 39.9), (40.1, 40.1)])
+def test_settle_time_is_the_last_sample_outside_the_band(tmp_path, last_out_ns, expected):
+    """A step to 0.4 V that stays 0.5 mV short until last_out_ns after the edge, then sits at 0.4 V."""
+    edge, late = 100, 100 + last_out_ns
+    waveform = f"0 0 {edge}n 0 {edge + 1}n 0.3995 {late}n 0.3995 {late + 0.1}n 0.4 500n 0.4"
+    assert _settle(tmp_path, waveform)[0] == pytest.approx(expected, abs=0.11)
+
+
+def test_settle_time_counts_a_late_excursion(tmp_path):
+    """Inside the band from 20 ns after the edge, but out again from 60 to 61 ns: the later time counts."""
+    waveform = "0 0 100n 0 101n 0.3995 120n 0.3995 120.1n 0.4 160n 0.4 160.1n 0.401 161n 0.401 161.1n 0.4 500n 0.4"
+    assert _settle(tmp_path, waveform)[0] == pytest.approx(61.0, abs=0.11)
+
+
+@pytest.mark.parametrize("shift_mv, passes", [(9, True), (11, False)])
+def test_loop_op_check_just_inside_and_past_its_tolerance(built, shift_mv, passes):
+    """The op check's vcmo moved by shift_mv in a copy; the ac runs are cut so that only the checks run."""
+    require_tool("ngspice")
+    vcmo = load(_point("sky130"), "sky130")["bias"]["vcmo"]
+    text = (built["sky130"] / "benches" / "loop.sp").read_text()
+    check = f"abs(cm_out - {vcmo}) > 0.01"
+    assert check in text
+    text = text.replace(check, f"abs(cm_out - {vcmo + shift_mv / 1000:.4f}) > 0.01")
+    text = text.replace("if op_ok > 0", "if op_ok > 1")
+    out = _run_loop(built["sky130"], text)
+    assert ("op check: output common mode" not in out) == passes

@@ -48,7 +48,7 @@ In phi1 the bottom plates of Cs follow the inputs through the sample switches, w
 | cmfb_refresh, cmfb_share | Cr and vcmo, vbcm (phi1), fb, cmfbc (phi2) | transmission gates, lvt | transmission gates |
 | trim | trim element and fb or vcmo | transmission gates, lvt | transmission gates |
 
-The widths are in design/KIT/point.toml. The input chopper is straight when chop is high, where sump drives the OTA input that is inverting for outp.
+The widths are in design/KIT/point.toml, chosen in design/system.toml. Their on-resistance at every corner is not reported yet (signoff/pending). The input chopper is straight when chop is high, where sump drives the OTA input that is inverting for outp.
 
 ## Timing
 
