@@ -8,7 +8,7 @@ A whole run of the SKY130 configuration on this machine, with Magic's extraction
 taskset -c 0,1 signoff run signoff/integrator_sky130.toml -v
 ```
 
-Without the limit (8 cores) the same run took 40 s. The spec check takes most of it (127 s on two cores), and most of that is the 40 offset samples and the five noise corners. The SG13G2 configuration had nothing built yet then and finished in under a second. The whole of `.ci/run` on a fresh clone with an empty HOME, limited to two cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`), took 11 min 32 s once the gm/ID tables were added. The tables took 143 s of it, the tests 124 s and the spec check of the SKY130 configuration 214 s. With the loop model, the sizing of both kits, the SG13G2 OTA and the low-threshold devices in the SKY130 tables, the same run took 23 min on 2026-12-20 (commit 63174f9): the loop model 65 s, the tables 365 s and the tests 298 s.
+Without the limit (8 cores) the same run took 40 s. The spec check takes most of it (127 s on two cores), and most of that is the 40 offset samples and the five noise corners. The SG13G2 configuration had nothing built yet then and finished in under a second. The whole of `.ci/run` on a fresh clone with an empty HOME, limited to two cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`), took 11 min 32 s once the gm/ID tables were added. The tables took 143 s of it, the tests 124 s and the spec check of the SKY130 configuration 214 s. With the loop model, the sizing of both kits, the SG13G2 OTA and the low-threshold devices in the SKY130 tables, the same run took 23 min on 2026-12-20 (commit 63174f9): the loop model 65 s, the tables 365 s and the tests 298 s. With the integrators of both kits and their testbenches it took 31.7 min on 2026-12-20 (commit 9068cfd): the loop model 56 s, the tables 380 s, the tests 347 s, the spec check 307 s and the tail fault 64 s of the SKY130 configuration, and the spec check 249 s and the faults 196 s of the SG13G2 configuration.
 
 ## Integrator testbenches
 
