@@ -919,11 +919,11 @@ def _table(header, rows):
 
 def trim_section(sizing):
     units = sizing.network_units()
-    figures_ = trim(sizing.passives, sizing.unit, units["cia_units"], sizing.given["parasitic_spread_pct"],
-                    sizing.given["trim_bits"])
-    elements = trim_elements(sizing.passives, units["cia_units"] * sizing.unit.capacitance, figures_["range_pct"],
+    needed = trim(sizing.passives, sizing.unit, units["cia_units"], sizing.given["parasitic_spread_pct"],
+                  sizing.given["trim_bits"])
+    elements = trim_elements(sizing.passives, units["cia_units"] * sizing.unit.capacitance, needed["range_pct"],
                              sizing.given["trim_bits"])
-    return figures_, elements
+    return needed, elements
 
 
 def report_text(sizing, per_corner, offset, noise_band, types, misses):
@@ -1000,7 +1000,9 @@ def report_text(sizing, per_corner, offset, noise_band, types, misses):
         _table(("Switch", "worst corner", "on-resistance (ohm)", "sizing target (ohm)"),
                [(role.replace("_", " "), v["corner"], "not in the tables" if math.isnan(v["ron"]) else f"{v['ron']:.0f}",
                  f"{v['budget']:.0f}") for role, v in sizing.switches.items()]),
-        "\nThe on-resistance of every switch at every corner is measured by `weyr margins`.\n",
+        "\nThe on-resistance of both choppers at every corner is measured by `weyr margins`. The switches of the "
+        "integrator's network are chosen in design/system.toml and copied into the design point; their "
+        "on-resistance is not reported yet.\n",
         "\n## Common modes\n",
         _table(("Quantity", "Value"), [
             ("vcmi", f"{sizing.vcmi:g} V"), ("vcmo", f"{sizing.vcmo:g} V"),

@@ -77,7 +77,7 @@ Every tabulated device at L = 0.5 um, the pair's current and its gm/ID of 20.3 a
 | pair chopper | ss_hot | 104 | 105 |
 | load chopper | ss_hot | 90 | 105 |
 
-The on-resistance of every switch at every corner is measured by `weyr margins`.
+The on-resistance of both choppers at every corner is measured by `weyr margins`. The switches of the integrator's network are chosen in design/system.toml and copied into the design point; their on-resistance is not reported yet.
 
 ## Common modes
 

@@ -79,7 +79,7 @@ Every tabulated device at L = 0.35 um, the pair's current and its gm/ID of 15.0 
 | pair chopper | ss_hot | 244 | 280 |
 | load chopper | ss_hot | 139 | 175 |
 
-The on-resistance of every switch at every corner is measured by `weyr margins`.
+The on-resistance of both choppers at every corner is measured by `weyr margins`. The switches of the integrator's network are chosen in design/system.toml and copied into the design point; their on-resistance is not reported yet.
 
 ## Common modes
 
