@@ -25,7 +25,7 @@ First review
    * - 3
      - Cap-high MIM values and the input pair's gate capacitance at ss_hot stretch the exponential settling past 40 ns.
      - Settling sized at ss_hot with the kit's corner capacitance and the chosen devices.
-     - ``weyr size`` sizes the pair at ss_hot with the cap-high MIM values and the pair's own Cgg (doc/sizing_sky130.md). ``tests/test_size.py``: ``test_settling_gm_by_hand``, ``test_exponential_network_by_hand`` (Ci in place of Cia is caught) and ``test_network_scales_with_the_mim_corner`` (a swapped corner is caught). The settle row on the SKY130 integrator's schematic gives 37.8 ns at ss_hot, and 41.2 ns with the RC-extracted OTA in its place (doc/integrator.md).
+     - ``weyr size`` sizes the pair at ss_hot with the cap-high MIM values and the pair's own Cgg (doc/sizing_sky130.md). ``tests/test_size.py``: ``test_settling_gm_by_hand``, ``test_exponential_network_by_hand`` (Ci in place of Cia is caught) and ``test_network_scales_with_the_mim_corner`` (a swapped corner is caught). The settle row on the SKY130 integrator's schematic gives 37.7 ns at ss_hot (signoff run, 2026-12-20), and 41.2 ns with the RC-extracted OTA in its place (doc/integrator.md).
    * - 4
      - The noise budget left out the OTA noise sampled in phi2.
      - Cs sized from kT/C and the sampled OTA noise; targets 95 dB and 92 dB.

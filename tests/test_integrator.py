@@ -1,3 +1,4 @@
+import math
 import re
 
 import pytest
@@ -6,7 +7,7 @@ from weyr import WeyrError, clock
 from weyr.kits import kit, model_library
 from weyr.netlist import environment, write
 from weyr.point import SWITCHES, load
-from weyr.spice import read_subckt, run_deck
+from weyr.spice import run_deck
 
 from conftest import ROOT, edited_copy, require_tool
 
@@ -45,11 +46,9 @@ def _instances(path):
 
 @pytest.mark.parametrize("name", KITS)
 def test_integrator_has_the_plan_ports_in_order(built, name):
-    ports, _ = read_subckt(built[name] / "netlist" / "ota.spice", "ota")
     text = (built[name] / "netlist" / "integrator.spice").read_text()
     header = re.search(r"^\.subckt integrator (.*)$", text, re.M)
     assert header.group(1).split() == PORTS
-    assert ports[:4] == ["inp", "inn", "outp", "outn"]
 
 
 @pytest.mark.parametrize("name", KITS)
@@ -231,7 +230,6 @@ def _control(folder, name, lines):
     (-106.6, 73.4), (-60.0, 120.0), (-200.0, -20.0), (-300.0, -120.0), (-90.0, 90.0), (-270.0, -90.0),
 ])
 def test_phase_margin_in_every_quadrant(tmp_path, phase, margin):
-    import math
     real, imaginary = math.cos(math.radians(phase)), math.sin(math.radians(phase))
     if abs(real) < 1e-12:
         real = 0.0

@@ -119,9 +119,6 @@ def integrator_benches(env, values, network):
     for element in range(elements):
         on = element < elements // 2
         held += [(f"dac{element}", "{vdd}" if on else "0"), (f"dacb{element}", "0" if on else "{vdd}")]
-    for bit in _trim_bits(network):
-        held += [(f"trim{bit['index']}", "{vdd}" if bit["on"] else "0"),
-                 (f"trimb{bit['index']}", "0" if bit["on"] else "{vdd}")]
     files["loop"] = env.get_template("integrator/loop.sp.j2").render(
         values, held=held, floating=[(f"{node}{side}", level) for side in "pn"
                                      for node, level in (("tb", "vcmo"), ("kb", "vcmo"), ("kc", "vcmi"))],

@@ -5,7 +5,7 @@
 
 xota ainp ainn outp outn cmfbc chop chopb vbcm ibias vdd vss ota
 
-{% for side, other in (("p", "n"), ("n", "p")) %}
+{% for side in ("p", "n") %}
 {% set sum = "sum" ~ side %}
 {% set fb = "fb" ~ side %}
 * side {{ side }}: Cs as {{ network.cs_units }} DAC units, bottom plates sampled late

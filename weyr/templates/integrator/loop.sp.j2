@@ -10,6 +10,7 @@ vinn inn vss {vcmin}
 {% for name, level in held %}
 v{{ name }} {{ name }} vss {{ level }}
 {% endfor %}
+{% include "integrator/trim.j2" %}
 
 * DC servos through 1e12 H, a short at DC and about 6e13 ohm at 10 Hz: the summing nodes set the
 * differential output to its target, and cmfbc sets the output common mode to vcmo

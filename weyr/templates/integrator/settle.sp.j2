@@ -11,10 +11,7 @@ vjn outn fbn 0
 
 * two cycles of reset, then one cycle whose phi2 is held for {{ hold_ns }} ns
 {{ sources }}
-{% for bit in trim_bits %}
-vtrim{{ bit.index }} trim{{ bit.index }} vss {{ '{vdd}' if bit.on else '0' }}
-vtrimb{{ bit.index }} trimb{{ bit.index }} vss {{ '0' if bit.on else '{vdd}' }}
-{% endfor %}
+{% include "integrator/trim.j2" %}
 
 .control
 set num_threads=1

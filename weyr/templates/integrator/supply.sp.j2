@@ -9,10 +9,7 @@ vjn outn fbn 0
 
 * two cycles of reset, then DAC codes around the middle through DWA with the chopper toggling
 {{ sources }}
-{% for bit in trim_bits %}
-vtrim{{ bit.index }} trim{{ bit.index }} vss {{ '{vdd}' if bit.on else '0' }}
-vtrimb{{ bit.index }} trimb{{ bit.index }} vss {{ '0' if bit.on else '{vdd}' }}
-{% endfor %}
+{% include "integrator/trim.j2" %}
 
 .control
 set num_threads=1
