@@ -3,7 +3,7 @@ VENV ?= .venv
 BIN := $(VENV)/bin
 SIGNOFF ?= signoff
 
-.PHONY: all model tables size rebuilt netlist layout margins test signoff check clean
+.PHONY: all model tables size rebuilt netlist layout margins test signoff check clean mc500
 
 all: model tables layout margins
 
@@ -42,6 +42,10 @@ rebuilt: tables
 .PHONY: predict
 predict: $(BIN)/weyr
 	$(BIN)/python -m weyr.cli predict $(KIT)
+
+# 500 mismatch samples of the offset testbench on each kit, with doc/offset_mc500.md; not part of make check
+mc500: layout
+	$(BIN)/weyr mc500 sky130 sg13g2
 
 test: $(BIN)/weyr
 	$(BIN)/pytest -q

@@ -33,7 +33,7 @@ First review
    * - 5
      - An offset sized at sigma = 3 mV fails the 40-sample 3-sigma row in most draws.
      - Design target sigma <= 2.4 mV.
-     - The offset row of ``signoff run signoff/integrator_sky130.toml`` (40 samples, extracted OTA); the hand calculation in doc/hand_sizing.md. The 500-sample statistics are pending as ``bench:mc500``.
+     - The offset row of ``signoff run signoff/integrator_sky130.toml`` (40 samples, extracted OTA); the hand calculation in doc/hand_sizing.md. ``make mc500`` ran the offset testbench with 500 fixed-seed samples on each kit (doc/offset_mc500.md, 2026-12-20): sigma 1.115 mV on the extracted SKY130 OTA and 0.901 mV on the SG13G2 schematic, mean +- 3 sigma within -2.64 to 4.05 mV and -2.74 to 2.67 mV, and no sample outside +-9 mV. Its first 40 samples give the offset row's figure of the same day's ``signoff run`` to the last printed digit, which checks the statistics. ``tests/test_mc500.py`` holds them to a hand calculation.
    * - 6
      - A tail fault planted in the netlist generator changes only the schematic, which SKY130 does not simulate.
      - The fault halves the tail width in the committed design point.
@@ -74,7 +74,7 @@ First review
 Second review
 -------------
 
-A second reading of the plan found four more cases. None of them can be simulated on the OTA alone, so each stands as a rule for the part that is not built yet and as a ``tests:`` row of ``signoff/pending``.
+A second reading of the plan found four more cases. None of them can be simulated on the OTA alone, so each stood as a rule for the part that was not built yet and as a ``tests:`` row of ``signoff/pending``. The cycle testbench of the integrator (doc/integrator.md, section Cycle testbench) now covers cases 1, 2 and 4.
 
 .. list-table::
    :header-rows: 1
@@ -87,11 +87,11 @@ A second reading of the plan found four more cases. None of them can be simulate
    * - 1
      - An input centred on vcmi moves the summing nodes by Cs/Ci x (reference centre - input centre) every cycle until the PMOS pair turns off.
      - inp/inn and yp/yn are centred on (vrefp + vrefn)/2. Every clocked testbench drives them so, and checks the summing-node level after many cycles.
-     - Not built yet: ``tests:input_common_mode``.
+     - The cycle testbench drives inp and inn centred on (vrefp + vrefn)/2 and prints the largest deviation of the summing nodes' common mode from vcmi at the end of every phase (``sum_cm_mv``), judged by the project's row ``sum_cm`` at every corner. One run centred on vcmi, recorded in doc/integrator.md, shows how far the summing nodes move when the input is centred wrongly. The row misses on both kits for another reason (the common-mode dip after reset, doc/integrator.md) and stays pending with its figures.
    * - 2
      - A swapped dac/dacb pair at Ck, or a chopper crossed the wrong way, passes every listed row.
      - A clocked testbench of the extracted integrator with unequal X, Y and DAC codes, exp low and high and both chopper states, which compares each output change with the loop recursion.
-     - Not built yet: ``tests:charge_per_cycle``. On the OTA alone, ``weyr margins`` already runs both chopper states with the feedback sign of each state, so an OTA chopper wired the wrong way fails its operating-point check.
+     - The cycle testbench runs the integrator from reset over twelve cycles of unequal inputs and DAC codes from the loop model (full scale, codes from -7 to 8, three exponential cycles, both chopper states) and compares every output step with one cycle of the loop model from the output that the last phi2 held (``cycle_error_pct``, the project's row ``cycle_error`` at 2% of delta). The faults ``dac_swapped`` and ``input_chopper_crossed`` of the SKY130 configuration plant a swapped dac/dacb pair at the Cs switches and a crossed input chopper, and ``signoff run`` catches both. ``tests/test_cycle.py`` holds the comparison to three cycles worked by hand. On the OTA alone, ``weyr margins`` already runs both chopper states with the feedback sign of each state, so an OTA chopper wired the wrong way fails its operating-point check.
    * - 3
      - At a full scale of 7.5 delta, an OTA offset of 9 mV (0.08 delta) makes the exponential phase diverge.
      - The sizing uses a full scale of 7 delta, and the loop model is tested at full scale with offset, comparator and ratio errors.
@@ -99,7 +99,7 @@ A second reading of the plan found four more cases. None of them can be simulate
    * - 4
      - Nothing in the plan drives yp/yn, and Ck of 1.4 pF cannot be charged to U + X by a passive adder.
      - The integrator issue decides between an active adder with its own settling and power budget and sampling U and X inside the block, which lowers beta at ss_hot from 0.305 to about 0.234 and raises the gm target to about 1.6 mS.
-     - The plan now forms the NC term in charge with a split Ci, so no yp/yn is driven. The loop model computes that network (``test_exponential_cycle_by_hand``). The circuit is pending as ``tests:nc_path_drive``.
+     - The plan now forms the NC term in charge with a split Ci, so no yp/yn is driven. The loop model computes that network (``test_exponential_cycle_by_hand``), and the exponential cycles of the cycle testbench compare the circuit's charge per cycle with it. It showed that Ck had to be sampled like Cs, its fb side let go after its summing side (doc/integrator.md).
 
 Third review
 ------------
@@ -117,7 +117,7 @@ The changed plan was read again with the charge equations of each phase. The loo
    * - 15
      - The OTA offset enters an exponential cycle as (Cs + Ck)/Cia times the offset, three times and not twice, and seven times after a chopper toggle, which overloads SG13G2 near 7 delta.
      - The chopper holds its last linear state through the exponential phase, and full scale is set per kit by the loop model with the offset terms from the charge equations.
-     - ``tests/test_model.py``: ``test_exponential_cycle_by_hand`` and ``test_exponential_cycle_with_chopper_toggle`` (one cycle against a hand calculation with unequal capacitors), ``test_conversion_offset_by_hand`` (the conversion offset of a held 9 mV), ``test_full_scale_holds_offsets`` and ``test_full_scale_per_kit``. The cycle testbench's 9 mV configuration is pending as ``tests:charge_per_cycle``.
+     - ``tests/test_model.py``: ``test_exponential_cycle_by_hand`` and ``test_exponential_cycle_with_chopper_toggle`` (one cycle against a hand calculation with unequal capacitors), ``test_conversion_offset_by_hand`` (the conversion offset of a held 9 mV), ``test_full_scale_holds_offsets`` and ``test_full_scale_per_kit``. The cycle testbench's offset configuration puts a 9 mV source in series with the OTA's input inp and holds the chopper, and every output step, the exponential ones with (Cs + Ck)/Cia times the offset, is compared with the loop model's (doc/integrator.md). The same testbench with the chopper toggling found that the model counted the input pair's gates on the summing node, where they add to the step of a toggle. They lie beyond the input chopper, which carries their charge across, and the model now keeps them there (``test_capacitance_beyond_the_chopper_travels_with_it``, doc/loop_model.md).
    * - 16
      - Only g_U = (Cia + Ck)/Cia sets the normalised weights, so a rule on both g_U and g_X rejects a trimmable Ck error.
      - Trim and calibration act on g_U alone; g_X is reported for the overload margin.
@@ -129,9 +129,32 @@ The changed plan was read again with the charge equations of each phase. The loo
    * - 18
      - An input common-mode error shifts the summing nodes by about the same amount.
      - The port table states an input common-mode tolerance, and the cycle testbench prints the summing-node deviation.
-     - ``weyr size`` states the tolerance from the input pair's common-mode room at the worst corner (doc/sizing_KIT.md), and ``tests/test_size.py::test_input_tolerance_is_the_least_room`` holds it to the least room. The cycle testbench is pending as ``tests:input_common_mode``.
+     - ``weyr size`` states the tolerance from the input pair's common-mode room at the worst corner (doc/sizing_KIT.md), and ``tests/test_size.py::test_input_tolerance_is_the_least_room`` holds it to the least room, and ``test_input_direction_toward_the_least_room`` the direction of the input's common mode that uses it. The cycle testbench's common-mode configuration runs the sequence with the input's common mode moved by that tolerance toward the least room and prints ``sum_cm_mv``. On SG13G2 the sizing finds no room, so that configuration stays centred.
 
 Fault draws
 -----------
 
 A random fault draw at review halved the width of the input pair, which survived every row of the OTA (10.9 nV/rtHz of noise, 3 sigma of offset 5.4 mV). The same change was run once against the settle row on a copy of the project whose SKY130 design point had the pair at 5 um per finger in place of 10 um (``signoff sim signoff/integrator_sky130.toml settle --schematic``, 2026-12-20). The exponential configuration settled in 43.2 ns at ss_hot against the limit of 40 ns, so the settle row catches it on the integrator's schematic. The other corners stayed within the limit (26.5 ns at tt), and the run was not repeated on SG13G2, whose settle row fails without the change.
+
+A second draw on the SKY130 integrator left three survivors. Each was run once through the cycle testbench at every corner on a copy of the project with its edit in the integrator's template (``signoff sim signoff/integrator_sky130.toml cycle --schematic``, 2026-12-20). Without any edit the same run gives cycle_error_pct from 0.26% to 0.95% of delta and sum_cm_mv from 97 to 131 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 24 24
+
+   * - Survivor
+     - Edit
+     - Cycle testbench
+     - Status
+   * - sample_phase
+     - Cs unit 0 of the p side sampled on phi2d/phi2db instead of phi1d/phi1db
+     - cycle_error_pct 51.2% to 66.1% of delta
+     - caught by the row cycle_error (limit 2%)
+   * - trim_bit_order
+     - trim3 and trim0 swapped in the trim section of both sides
+     - cycle_error_pct 1.00% to 1.85% of delta, at the testbench's trim code 5, which the swap turns into 12
+     - not caught, pending as ``tests:fault_draw_trim_bit_order``
+   * - cmfb_refresh_swap
+     - Cr charged to vbcm on the fb side and to vcmo on the gate side
+     - cycle_error_pct 0.33% to 1.71%, sum_cm_mv 36 to 101 mV
+     - not judged, because sum_cm misses without it; pending as ``tests:fault_draw_cmfb_refresh_swap``

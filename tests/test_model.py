@@ -109,18 +109,17 @@ def test_ideal_overload_edge():
 
 @pytest.fixture
 def network():
-    loop = replace(read("sky130"), cs=1.3 * PICO, cia=0.7 * PICO, ck=0.5 * PICO, cp=0.3 * PICO)
+    loop = replace(read("sky130"), cs=1.3 * PICO, cia=0.7 * PICO, ck=0.5 * PICO, cp=0.3 * PICO, cp_ota=0.0)
     return ideal(loop)
 
 
 def held(loop, u, offset):
     """Output u held by a linear phi2 with the offset at the summing node."""
-    return State(np.array([loop.cia * (offset - u)]), np.array([loop.ck * (offset - u)]),
-                 np.array([loop.cp * offset]), np.array([u]))
+    return model.held(loop, u, False, offset)
 
 
-def cycle(loop, state, x, dac, exponential, offset):
-    sampled = sample(loop, state, np.array([x]), exponential, offset)
+def cycle(loop, state, x, dac, exponential, offset, toggled=False):
+    sampled = sample(loop, state, np.array([x]), exponential, offset, toggled)
     after_sample = float(state.out[0])
     integrate(loop, state, sampled, dac, exponential, offset)
     return after_sample, float(state.out[0])
@@ -138,9 +137,34 @@ def test_exponential_cycle_with_chopper_toggle(network):
     # phi1: 0.2 - 0.02 * (1 + 0.3 / 0.7)
     # phi2: (1.2 * 0.1714285714 + 1.3 * 0.0375 - 1.8 * 0.01) / 0.7
     state = held(network, 0.2, 0.01)
-    after_sample, out = cycle(network, state, 0.15, 0.1125, True, -0.01)
+    after_sample, out = cycle(network, state, 0.15, 0.1125, True, -0.01, toggled=True)
     assert after_sample == pytest.approx(0.1714285714, abs=1e-9)
     assert out == pytest.approx(0.3378061224, abs=1e-9)
+
+
+@pytest.mark.parametrize("toggled, after", [(True, 0.1714285714), (False, 0.16)])
+def test_capacitance_beyond_the_chopper_travels_with_it(network, toggled, after):
+    """0.4 pF at the OTA's inputs: a toggle hands each summing node the other input's charge, so only the summing
+    node's 0.3 pF adds to the step; with no toggle the same 0.4 pF would add as much as Cp does."""
+    # toggled: as with cp_ota = 0, 0.2 - 0.02 * (1 + 0.3 / 0.7)
+    # not toggled, the offset still flips: 0.2 - 0.02 * (0.7 + 0.3 + 0.4) / 0.7
+    loop = replace(network, cp_ota=0.4 * PICO)
+    state = held(loop, 0.2, 0.01)
+    after_sample, _ = cycle(loop, state, 0.15, 0.1125, True, -0.01, toggled=toggled)
+    assert after_sample == pytest.approx(after, abs=1e-9)
+
+
+def test_step_starts_from_the_held_output(network):
+    """model.step is one cycle from the state that held() gives, either phase before it."""
+    loop = replace(network, cp_ota=0.4 * PICO)
+    for before in (False, True):
+        state = model.held(loop, 0.2, before, 0.01)
+        sampled = sample(loop, state, np.array([0.15]), True, -0.01, True)
+        integrate(loop, state, sampled, 0.1125, True, -0.01)
+        assert model.step(loop, 0.2, before, 0.01, 0.15, 0.1125, True, -0.01, True)[0] == pytest.approx(state.out[0])
+    # after an exponential phi2 Ck's fb side sat at vcmo, which a following linear cycle sees
+    linear_after = [model.step(loop, 0.2, before, 0.0, 0.0, 0.0, False, 0.0, False)[0] for before in (False, True)]
+    assert linear_after == pytest.approx([0.2, 0.2 * 0.7 / 1.2], abs=1e-12)
 
 
 def test_linear_cycle_by_hand(network):
@@ -165,7 +189,7 @@ def test_full_scale_holds_offsets(kit, scales):
 
 def test_full_scale_per_kit(scales):
     assert scales["sky130"].steps == 7.0
-    assert scales["sky130"].room == pytest.approx(0.0316, abs=1e-4)
+    assert scales["sky130"].room == pytest.approx(0.0304, abs=1e-4)
     assert scales["sg13g2"].steps < 7.0
 
 
@@ -217,14 +241,17 @@ def test_thermal_noise_by_hand():
 
 
 def test_conversion_offset_by_hand():
-    # a held 9 mV offset: the linear phase leaves -(1 + Cp/Ci) s on U, each exponential cycle adds 3 s' with s' = -s
+    # a held 9 mV offset. The first cycle from reset adds s (1 + (Cp + Cp_ota)/Ci + Cs/Ci), because the summing
+    # node and the OTA's inputs both move from 0 to s; each of the 245 toggles after it adds 2 s_n (1 + Cp/Ci) +
+    # Cs/Ci s_n, where only the summing node's Cp counts, and they sum to -s (2 (1 + Cp/Ci) + Cs/Ci). The linear
+    # phase so leaves s ((Cp_ota - Cp)/Ci - 1) on U, and each exponential cycle adds 3 s' with s' = -s.
     loop = replace(ideal(read("sky130")), ota_offset=0.009)
-    offset = -(1024 * (1 + 0.45 / 1.6) + 3 * 1023) * 0.009
+    offset = -(1024 * (1 - (0.3 - 0.15) / 1.6) + 3 * 1023) * 0.009
     scale = 1.0 * 1024 * 247.998046875
     inputs = np.linspace(-6, 6, 201) * loop.delta
     result = convert(loop, inputs)
     assert np.allclose(result.output - inputs, (offset - result.residue) / scale, rtol=0, atol=1e-12)
-    assert np.mean(result.output - inputs) == pytest.approx(-155e-6, abs=1e-6)
+    assert np.mean(result.output - inputs) == pytest.approx(-141.7e-6, abs=1e-6)
 
 
 # design parameters

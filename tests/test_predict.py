@@ -43,7 +43,8 @@ def _point_with(tmp_path, old, new):
 def test_network_is_read():
     network = load(POINT, "sky130")["network"]
     assert network == {"unit_ff": 100.0, "unit_side_um": 7.0, "cs_units": 16, "cia_units": 8, "ck_units": 8,
-                       "cc_units": 2, "cr_units": 2, "trim_bits": 4, "trim_bridge": 2, "trim_side_um": 2.0}
+                       "cc_units": 2, "cr_units": 2, "trim_bits": 4, "trim_bridge": 2, "trim_side_um": 2.0,
+                       "trim_element_ff": 9.52, "cp_ff": 150.0, "cp_ota_ff": 280.0}
 
 
 def test_network_is_optional(tmp_path):

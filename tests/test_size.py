@@ -5,9 +5,9 @@ import pytest
 
 from weyr import WeyrError
 from weyr.point import OTA_DEVICES, load
-from weyr.size import (PASSIVES, Network, Sizing, checks, corner_figures, inputs, load_noise, noise_per_cycle,
-                       offset_sigma, pick_worst, point_text, predict_figures, settling_gm, snr_db, trim,
-                       trim_elements, unit_capacitor)
+from weyr.size import (PASSIVES, Network, Sizing, checks, corner_figures, input_toward, inputs, load_noise,
+                       noise_per_cycle, offset_sigma, pick_worst, point_text, predict_figures, settling_gm, snr_db,
+                       tolerance_text, trim, trim_elements, unit_capacitor)
 
 from conftest import CASES, edited_copy
 
@@ -374,3 +374,32 @@ def test_trim_elements_by_hand():
     assert elements["step_ff"] == pytest.approx(element * 2 / 17, rel=1e-9)
     assert trim_elements(PASSIVES["sky130"], cia, two * 1.001, 4)["bridge_elements"] == 3
     assert elements["weights"] == [1, 2, 4, 8]
+
+
+@pytest.mark.parametrize("side, pmos_pair, toward", [
+    ("tail", True, "down"), ("pair side", True, "up"), ("tail", False, "up"), ("pair side", False, "down"),
+])
+def test_input_direction_toward_the_least_room(side, pmos_pair, toward):
+    """The summing nodes move against the input's common mode; a PMOS tail loses room as they rise."""
+    assert input_toward(side, pmos_pair) == toward
+
+
+def test_input_direction_of_an_unknown_room_fails():
+    with pytest.raises(WeyrError, match="no input common-mode room is named 'load side'"):
+        input_toward("load side", True)
+
+
+@pytest.mark.parametrize("volts, text", [
+    (0.0241, "+-24 mV, set at ss_hot by the pair side (the input common mode moving up)"),
+    (-0.0233, "none: the pair side lacks 23 mV at ss_hot"),
+    (0.0, "none: the pair side lacks 0 mV at ss_hot"),
+])
+def test_tolerance_text_says_when_there_is_none(volts, text):
+    assert tolerance_text({"volts": volts, "corner": "ss_hot", "side": "pair side", "toward": "up"}) == text
+
+
+def test_committed_point_states_the_direction_of_its_tolerance(sizing):
+    rooms = sizing.rooms(sizing.stack(sizing.tolerance["corner"]), sizing.vcmi, sizing.vcmo)
+    side = min(("tail", "pair side"), key=lambda key: rooms[key])
+    assert sizing.tolerance["side"] == side
+    assert sizing.tolerance["volts"] == pytest.approx(rooms[side], abs=1e-12)

@@ -36,6 +36,20 @@ def _tables(args):
     print(f"tables of {', '.join(kits)} built in {time.monotonic() - started:.0f} s")
 
 
+def _cycle(args):
+    from .cycle import run
+    run(args.kit, args.point, args.bench)
+
+
+def _mc500(args):
+    from .mc500 import run
+    runs, path = run(list(dict.fromkeys(args.kits)), jobs=args.jobs)
+    for stats, *_ in runs:
+        print(f"{stats.kit}: {stats.count} samples, mean {stats.mean:.3f} mV, sigma {stats.sigma:.3f} mV, "
+              f"mean +- 3 sigma {stats.lower:.3f} to {stats.upper:.3f} mV, {stats.outside} outside the limit")
+    print(path)
+
+
 def _margins(args):
     from .margins import check
     report, misses = check(args.kit, args.point, args.build)
@@ -89,6 +103,17 @@ def main(argv=None):
 
     margins = steps.add_parser("margins", help="saturation margins and chopper on-resistance at every corner")
     margins.set_defaults(run=_margins)
+
+    cycle = steps.add_parser("cycle", help="the cycle testbench at one corner, as signoff's command runs it")
+    cycle.add_argument("kit")
+    cycle.add_argument("--point", help="design point (default design/KIT/point.toml)")
+    cycle.add_argument("--bench", help="testbench written by weyr netlist (default build/KIT/benches/cycle.sp)")
+    cycle.set_defaults(run=_cycle)
+
+    mc500 = steps.add_parser("mc500", help="the offset testbench over 500 mismatch samples, with its statistics")
+    mc500.add_argument("kits", nargs="+", metavar="kit")
+    mc500.add_argument("--jobs", type=int, help="cores for signoff sim (default: signoff's choice)")
+    mc500.set_defaults(run=_mc500)
 
     loop = steps.add_parser("model", help="loop model: decimation weights, full scale per kit, SQNR and SNDR study")
     loop.add_argument("kits", nargs="*", metavar="kit", help="kits (default sky130 sg13g2)")

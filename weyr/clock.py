@@ -31,7 +31,7 @@ class Schedule:
     end: float = 0.0
 
 
-def _change(points, time, level):
+def change(points, time, level):
     if points[-1][1] != level:
         points.append((time, points[-1][1]))
         points.append((time + EDGE, level))
@@ -53,20 +53,20 @@ def schedule(cycles, elements):
     start = START
     for cycle in cycles:
         result.cycle_start.append(start)
-        _change(levels["phi1"], start, 1)
-        _change(levels["phi1d"], start, 1)
+        change(levels["phi1"], start, 1)
+        change(levels["phi1d"], start, 1)
         for name in ("rst", "exp", "chop"):
-            _change(levels[name], start + SETUP, getattr(cycle, name))
+            change(levels[name], start + SETUP, getattr(cycle, name))
         for element in range(elements):
-            _change(levels[f"dac{element}"], start + SETUP, cycle.dac[element])
-        _change(levels["phi1"], start + PHASE, 0)
-        _change(levels["phi1d"], start + PHASE + DELAY, 0)
+            change(levels[f"dac{element}"], start + SETUP, cycle.dac[element])
+        change(levels["phi1"], start + PHASE, 0)
+        change(levels["phi1d"], start + PHASE + DELAY, 0)
         rise = start + PHASE + DELAY + GAP
         result.phi2_rise.append(rise)
-        _change(levels["phi2"], rise, 1)
-        _change(levels["phi2d"], rise, 1)
-        _change(levels["phi2"], rise + cycle.phi2, 0)
-        _change(levels["phi2d"], rise + cycle.phi2 + DELAY, 0)
+        change(levels["phi2"], rise, 1)
+        change(levels["phi2d"], rise, 1)
+        change(levels["phi2"], rise + cycle.phi2, 0)
+        change(levels["phi2d"], rise + cycle.phi2 + DELAY, 0)
         start = max(start + PERIOD, rise + cycle.phi2 + DELAY + GAP)
     result.levels = levels
     result.end = start

@@ -35,10 +35,14 @@ COMMON = {
 }
 
 # element_sigma is one unit of Cs (Cs/16) in the kit's MIM mismatch model:
-# 2.8 %um at 2 fF/um2 on cap_mim_m3_1, 1 %um at 1.5 fF/um2 on cap_cmim
+# 2.8 %um at 2 fF/um2 on cap_mim_m3_1, 1 %um at 1.5 fF/um2 on cap_cmim.
+# cp sits on the summing node; cp_ota (the input pair's gates) sits beyond the input chopper, which carries its
+# charge across when it toggles
 KIT_DEFAULTS = {
-    "sky130": {"vrefp": 1.35, "vrefn": 0.45, "cs": 1.6e-12, "ci": 1.6e-12, "cp": 0.45e-12, "element_sigma": 0.0040},
-    "sg13g2": {"vrefp": 0.9, "vrefn": 0.3, "cs": 1.8e-12, "ci": 1.8e-12, "cp": 0.45e-12, "element_sigma": 0.0012},
+    "sky130": {"vrefp": 1.35, "vrefn": 0.45, "cs": 1.6e-12, "ci": 1.6e-12, "cp": 0.15e-12, "cp_ota": 0.3e-12,
+               "element_sigma": 0.0040},
+    "sg13g2": {"vrefp": 0.9, "vrefn": 0.3, "cs": 1.8e-12, "ci": 1.8e-12, "cp": 0.15e-12, "cp_ota": 0.3e-12,
+               "element_sigma": 0.0012},
 }
 
 
@@ -57,6 +61,7 @@ class Loop:
     cia: float
     ck: float
     cp: float
+    cp_ota: float
     element_sigma: float
     ota_gain_db: float
     ota_offset: float
@@ -180,6 +185,7 @@ def read(kit_name, path=None):
         cia=ci / (1 + k),
         ck=k * ci / (1 + k),
         cp=_number(where, "cp", v["cp"], 0),
+        cp_ota=_number(where, "cp_ota", v["cp_ota"], 0),
         element_sigma=_number(where, "element_sigma", v["element_sigma"], 0),
         ota_gain_db=gain,
         ota_offset=_number(where, "ota_offset", v["ota_offset"]),
@@ -219,16 +225,29 @@ def thermal_noise(loop):
 
 @dataclass
 class State:
-    """Charge on the summing-side plates of Cia, Ck and Cp, and the output, after a phase."""
+    """Charge on the summing-side plates of Cia, Ck and Cp, on the OTA's inputs, and the output, after a phase.
+
+    The OTA's inputs lie beyond the input chopper, and their charge is written as the summing side sees it.
+    """
     cia: np.ndarray
     ck: np.ndarray
     cp: np.ndarray
+    ota: np.ndarray
     out: np.ndarray
 
 
 def reset(size):
     zero = np.zeros(size)
-    return State(zero.copy(), zero.copy(), zero.copy(), zero.copy())
+    return State(zero.copy(), zero.copy(), zero.copy(), zero.copy(), zero.copy())
+
+
+def held(loop, outputs, exponential, offset):
+    """The state that a phi2 leaves with its output at outputs and the summing node at the offset, OTA ideal."""
+    outputs = np.atleast_1d(np.asarray(outputs, dtype=float))
+    summing = np.full(outputs.shape, float(offset))
+    # an exponential phi2 leaves Ck's fb side at vcmo
+    ck = loop.ck * summing if exponential else loop.ck * (summing - outputs)
+    return State(loop.cia * (summing - outputs), ck, loop.cp * summing, loop.cp_ota * summing, outputs.copy())
 
 
 def _settle(charge, to_output, to_fixed, fixed_charge, offset, inverse_gain):
@@ -242,13 +261,18 @@ def _settle(charge, to_output, to_fixed, fixed_charge, offset, inverse_gain):
     return offset - inverse_gain * out, out
 
 
-def sample(loop, state, x, exponential, offset):
-    """phi1: Cs samples x against vcmi; in an exponential cycle Ck leaves the summing node and samples the output."""
-    held = state.cia + state.cp + (0.0 if exponential else state.ck)
+def sample(loop, state, x, exponential, offset, toggled=False):
+    """phi1: Cs samples x against vcmi; in an exponential cycle Ck leaves the summing node and samples the output.
+
+    A toggle of the input chopper hands each summing node the OTA input that the other one had.
+    """
+    ota = -state.ota if toggled else state.ota
+    held = state.cia + state.cp + ota + (0.0 if exponential else state.ck)
     to_output = loop.cia + (0.0 if exponential else loop.ck)
-    summing, out = _settle(held, to_output, loop.cp, 0.0, offset, loop.inverse_gain)
+    summing, out = _settle(held, to_output, loop.cp + loop.cp_ota, 0.0, offset, loop.inverse_gain)
     state.cia = loop.cia * (summing - out)
     state.cp = loop.cp * summing
+    state.ota = loop.cp_ota * summing
     state.ck = loop.ck * ((0.0 - out) if exponential else (summing - out))
     state.out = out
     return -loop.cs * x
@@ -256,25 +280,41 @@ def sample(loop, state, x, exponential, offset):
 
 def integrate(loop, state, sampled, dac, exponential, offset):
     """phi2: Cs switches to the DAC; in an exponential cycle Ck joins the summing node with its fb side at vcmo."""
-    held = state.cia + state.ck + state.cp + sampled
+    held = state.cia + state.ck + state.cp + state.ota + sampled
+    parasitic = loop.cp + loop.cp_ota
     if exponential:
-        summing, out = _settle(held, loop.cia, loop.cs + loop.ck + loop.cp, loop.cs * dac, offset, loop.inverse_gain)
+        summing, out = _settle(held, loop.cia, loop.cs + loop.ck + parasitic, loop.cs * dac, offset, loop.inverse_gain)
         state.ck = loop.ck * summing
     else:
-        summing, out = _settle(held, loop.ci, loop.cs + loop.cp, loop.cs * dac, offset, loop.inverse_gain)
+        summing, out = _settle(held, loop.ci, loop.cs + parasitic, loop.cs * dac, offset, loop.inverse_gain)
         state.ck = loop.ck * (summing - out)
     state.cia = loop.cia * (summing - out)
     state.cp = loop.cp * summing
+    state.ota = loop.cp_ota * summing
     state.out = out
 
 
-def chopper(loop):
+def phases(loop):
+    """Whether each cycle of a conversion is exponential."""
+    return np.arange(loop.cycles) >= loop.linear_cycles
+
+
+def step(loop, output, after_exponential, offset_before, x, dac, exponential, offset, toggled):
+    """Output of one cycle that starts from the output held by the last phi2, of either phase."""
+    state = held(loop, output, after_exponential, offset_before)
+    sampled = sample(loop, state, np.asarray(x, dtype=float), exponential, offset, toggled)
+    integrate(loop, state, sampled, dac, exponential, offset)
+    return state.out
+
+
+def chopper(loop, exponential=None):
     """Chopper state of every cycle: toggles each linear cycle, then holds (or keeps toggling) through the exponential phase."""
-    states = np.ones(loop.cycles)
+    exponential = phases(loop) if exponential is None else np.asarray(exponential, dtype=bool)
+    states = np.ones(exponential.size)
     if not loop.chopping:
         return states
-    for n in range(1, loop.cycles):
-        hold = n >= loop.linear_cycles and loop.chop_exponential == "hold"
+    for n in range(1, exponential.size):
+        hold = exponential[n] and loop.chop_exponential == "hold"
         states[n] = states[n - 1] if hold else -states[n - 1]
     return states
 
@@ -339,6 +379,79 @@ def unit_errors(loop):
     return errors - errors.mean()
 
 
+def quantize(loop, y):
+    """Code of the quantizer, clipped to its levels."""
+    top = loop.elements // 2
+    return np.clip(np.floor(y / loop.delta + 0.5), -top, top).astype(int)
+
+
+@dataclass
+class Trace:
+    """Every cycle of a run from reset: codes, DWA elements and the output held by each phi2."""
+    codes: np.ndarray
+    elements: np.ndarray | None
+    outputs: np.ndarray
+    largest_u: np.ndarray
+    largest_y: np.ndarray
+    overload: np.ndarray
+
+
+def run(loop, inputs, exponential, chop, keep_elements=False):
+    """Cycles from reset over inputs of shape (cycles, size), with the phase and chopper state of each cycle given."""
+    inputs = np.asarray(inputs, dtype=float)
+    exponential = np.asarray(exponential, dtype=bool)
+    chop = np.asarray(chop, dtype=float)
+    if inputs.ndim != 2 or not inputs.shape[0] == exponential.size == chop.size:
+        raise WeyrError(f"inputs of shape {inputs.shape} do not match {exponential.size} phases "
+                        f"and {chop.size} chopper states")
+    cycles, size = inputs.shape
+    delta, top = loop.delta, loop.elements // 2
+    errors = unit_errors(loop)
+    rng = np.random.default_rng(loop.seed + 1)
+    sigma = math.sqrt(sum(thermal_noise(loop))) if loop.noise else 0.0
+
+    state = reset(size)
+    pointer = np.zeros(size, dtype=int)
+    codes = np.empty((cycles, size), dtype=int)
+    elements = np.empty((cycles, size, loop.elements), dtype=bool) if keep_elements else None
+    outputs = np.empty((cycles, size))
+    largest_u = np.zeros(size)
+    largest_y = np.zeros(size)
+    overload = np.zeros(size, dtype=bool)
+    for n in range(cycles):
+        offset = chop[n] * loop.ota_offset
+        x = inputs[n]
+
+        # the quantizer adds the output held by the last phi2 to the input sample, so it does not see a chopper toggle
+        y = state.out + x - loop.comparator_offset
+        largest_y = np.maximum(largest_y, np.abs(y))
+        overload |= np.abs(y) > (top + 0.5) * delta
+        code = quantize(loop, y)
+        codes[n] = code
+        if errors.any() or keep_elements:
+            count = code + top
+            if loop.dwa:
+                selected, pointer = dwa(pointer, count, loop.elements)
+            else:
+                selected = np.arange(loop.elements)[None, :] < count[:, None]
+            if keep_elements:
+                elements[n] = selected
+        if errors.any():
+            units = (1 + errors)[None, :] * np.where(selected, 1.0, -1.0)
+            dac = units.sum(axis=1) * delta / 2
+        else:
+            dac = code * delta
+
+        noisy = x + rng.normal(0.0, sigma, size) if sigma else x
+        toggled = n > 0 and chop[n] != chop[n - 1]
+        sampled = sample(loop, state, noisy, exponential[n], offset, toggled)
+        largest_u = np.maximum(largest_u, np.abs(state.out))
+        integrate(loop, state, sampled, dac, exponential[n], offset)
+        largest_u = np.maximum(largest_u, np.abs(state.out))
+        outputs[n] = state.out
+    return Trace(codes, elements, outputs, largest_u, largest_y, overload)
+
+
 @dataclass
 class Conversions:
     codes: np.ndarray
@@ -355,53 +468,15 @@ def convert(loop, inputs, decimation=None):
     if inputs.ndim == 2 and inputs.shape[1] == loop.cycles:
         per_cycle = np.ascontiguousarray(inputs.T)
     elif inputs.ndim == 1:
-        per_cycle = None
+        per_cycle = np.broadcast_to(inputs, (loop.cycles, inputs.size))
     else:
         raise WeyrError(f"inputs of shape {inputs.shape} do not give {loop.cycles} cycles per conversion")
-    size = inputs.shape[0]
-    delta, top = loop.delta, loop.elements // 2
-    chop = chopper(loop)
-    errors = unit_errors(loop)
-    rng = np.random.default_rng(loop.seed + 1)
-    sigma = math.sqrt(sum(thermal_noise(loop))) if loop.noise else 0.0
-
-    state = reset(size)
-    pointer = np.zeros(size, dtype=int)
-    codes = np.empty((loop.cycles, size), dtype=int)
-    largest_u = np.zeros(size)
-    largest_y = np.zeros(size)
-    overload = np.zeros(size, dtype=bool)
-    for n in range(loop.cycles):
-        exponential = n >= loop.linear_cycles
-        offset = chop[n] * loop.ota_offset
-        x = inputs if per_cycle is None else per_cycle[n]
-
-        # the quantizer adds the output held by the last phi2 to the input sample, so it does not see a chopper toggle
-        y = state.out + x - loop.comparator_offset
-        largest_y = np.maximum(largest_y, np.abs(y))
-        overload |= np.abs(y) > (top + 0.5) * delta
-        code = np.clip(np.floor(y / delta + 0.5), -top, top).astype(int)
-        codes[n] = code
-        if errors.any():
-            count = code + top
-            if loop.dwa:
-                selected, pointer = dwa(pointer, count, loop.elements)
-            else:
-                selected = np.arange(loop.elements)[None, :] < count[:, None]
-            units = (1 + errors)[None, :] * np.where(selected, 1.0, -1.0)
-            dac = units.sum(axis=1) * delta / 2
-        else:
-            dac = code * delta
-
-        noisy = x + rng.normal(0.0, sigma, size) if sigma else x
-        sampled = sample(loop, state, noisy, exponential, offset)
-        largest_u = np.maximum(largest_u, np.abs(state.out))
-        integrate(loop, state, sampled, dac, exponential, offset)
-        largest_u = np.maximum(largest_u, np.abs(state.out))
-
+    exponential = phases(loop)
+    trace = run(loop, per_cycle, exponential, chopper(loop, exponential))
     w = weights(loop) if decimation is None else np.asarray(decimation, dtype=float)
-    output = delta * (w @ codes) / w.sum()
-    return Conversions(codes.T, output, largest_u, largest_y, overload, state.out.copy())
+    output = loop.delta * (w @ trace.codes) / w.sum()
+    return Conversions(trace.codes.T, output, trace.largest_u, trace.largest_y, trace.overload,
+                       trace.outputs[-1].copy())
 
 
 # full scale

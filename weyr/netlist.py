@@ -3,7 +3,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import ROOT, WeyrError, clock, relative
+from . import ROOT, WeyrError, clock, cycle, relative
 from .point import load
 
 BENCHES = ("noise", "offset", "ac")
@@ -21,6 +21,8 @@ SWING_TARGETS = (0.3, -0.3)
 SUPPLY_PERIODS = 8
 # longest time step of the settle testbench; 50 ps in its place moved settle_ns by 0.43 ns at ss_hot
 SETTLE_MAX_STEP_PS = 500
+# the cycle testbench reads each phase 1 ns before its end, after the output has settled
+CYCLE_MAX_STEP_PS = 500
 # the supply testbench reads a mean current only
 SUPPLY_MAX_STEP_PS = 1000
 
@@ -69,13 +71,15 @@ def integrator_ports(network):
             + bus("trim", network["trim_bits"]) + bus("trimb", network["trim_bits"]) + ["vdd", "vss"])
 
 
-def _trim_bits(network):
-    """The trim at its middle code, the top bit alone set."""
+def _trim_bits(network, code=None):
+    """The trim at a code, by default its middle code, the top bit alone set."""
     bits = network["trim_bits"]
-    return [{"index": bit, "on": bit == bits - 1} for bit in range(bits)]
+    code = 2 ** (bits - 1) if code is None else code
+    return [{"index": bit, "on": bool(code >> bit & 1)} for bit in range(bits)]
 
 
-def integrator_benches(env, values, network):
+def integrator_benches(env, values, point):
+    network = point["network"]
     elements = network["cs_units"]
     # the clock, DAC, reset and trim ports, which lie between ibias and the supplies
     controls = integrator_ports(network)[11:-2]
@@ -124,6 +128,16 @@ def integrator_benches(env, values, network):
                                      for node, level in (("tb", "vcmo"), ("kb", "vcmo"), ("kc", "vcmi"))],
         configurations=(("linear", 0), ("exponential", 1)), swing=SWING_TARGETS,
         points=LOOP_POINTS, loop_tolerance=LOOP_TOLERANCE)
+
+    # cycle: the sequence of the loop model after one reset cycle, read at the end of every phase
+    sequence = cycle.plan(point)
+    plan = cycle.schedule(sequence)
+    files["cycle"] = env.get_template("integrator/cycle.sp.j2").render(
+        dict(values, trim_bits=_trim_bits(network, sequence.trim_code)), sources=cycle.sources(sequence, plan),
+        cycles=sequence.inputs.size, configurations=[run.configuration for run in sequence.runs],
+        step_ps=TIME_STEP_PS, max_step_ps=CYCLE_MAX_STEP_PS,
+        stop_ns=_number(plan.end * 1e9),
+        reads=[(_number(first * 1e9), _number(second * 1e9)) for first, second in cycle.read_times(plan)])
     return files
 
 
@@ -178,7 +192,7 @@ def render(point):
                 values, kit_title=KIT_TITLES[kit], network=network,
                 ports=integrator_ports(network), unit_cap={"side": network["unit_side_um"]},
                 trim_cap={"side": network["trim_side_um"]})
-            for bench, text in integrator_benches(env, values, network).items():
+            for bench, text in integrator_benches(env, values, point).items():
                 files[f"benches/{bench}.sp"] = text
         for bench in BENCHES:
             if bench == "ac" and not point["network"]:

@@ -138,14 +138,20 @@ def load(path, kit_name):
     if "network" in data:
         network_table = _table(path, data, "network")
         where = f"{path} [network]"
-        network = {key: _number(where, network_table, key) for key in ("unit_ff", "unit_side_um", "trim_side_um")}
+        network = {key: _number(where, network_table, key)
+                   for key in ("unit_ff", "unit_side_um", "trim_side_um", "trim_element_ff", "cp_ff", "cp_ota_ff")}
         for key in NETWORK_UNITS + TRIM_KEYS:
             network[key] = _count(where, network_table, key)
 
-    # the references of the DAC, which the network's testbenches need
+    # the references of the DAC and the input's range, which the network's testbenches need
     if network:
-        for key in ("vrefp", "vrefn"):
+        for key in ("vrefp", "vrefn", "full_scale"):
             bias[key] = _number(f"{path} [bias]", bias_table, key)
+        bias["input_cm_tolerance"] = _number(f"{path} [bias]", bias_table, "input_cm_tolerance", positive=False)
+        toward = bias_table.get("input_cm_toward")
+        if toward not in ("up", "down"):
+            raise WeyrError(f"{path} [bias]: input_cm_toward = {toward!r} must be \"up\" or \"down\"")
+        bias["input_cm_toward"] = toward
         if not 0 < bias["vrefn"] < bias["vrefp"] < kit.vdd:
             raise WeyrError(f"{path} [bias]: vrefn = {bias['vrefn']} and vrefp = {bias['vrefp']} do not lie in "
                             f"order between 0 and vdd ({kit.vdd} V)")

@@ -624,7 +624,10 @@ class Sizing:
         tolerance = {name: min(self.rooms(stacks[name], self.vcmi, self.vcmo)[key] for key in ("tail", "pair side"))
                      for name in self.corners}
         worst = min(tolerance, key=lambda name: (tolerance[name], list(tolerance).index(name)))
-        self.tolerance = {"corner": worst, "volts": tolerance[worst], "per_corner": tolerance}
+        rooms = self.rooms(stacks[worst], self.vcmi, self.vcmo)
+        side = "tail" if rooms["tail"] <= rooms["pair side"] else "pair side"
+        self.tolerance = {"corner": worst, "volts": tolerance[worst], "per_corner": tolerance, "side": side,
+                          "toward": input_toward(side, stacks[worst]["pmos_pair"])}
 
     def rooms(self, s, vcmi, vcmo):
         need, drops = s["need"], s["drops"]
@@ -641,6 +644,17 @@ class Sizing:
         top = s["vdd"] - s["load_vds"] - drops["load_chopper"] - need["load_cascode"]
         return {"tail": tail_node - need["tail"], "pair side": vcmo - swing - bottom, "load side": top - vcmo - swing,
                 **fixed}
+
+def input_toward(side, pmos_pair):
+    """The input common-mode shift that uses the room of the tail or of the pair's side.
+
+    The summing nodes move against the input's common mode, and the tail node follows them: a PMOS pair's
+    tail loses room as they rise, an NMOS pair's as they fall, and the pair's side the other way.
+    """
+    if side not in ("tail", "pair side"):
+        raise WeyrError(f"no input common-mode room is named {side!r}")
+    return "down" if (side == "tail") == pmos_pair else "up"
+
 
 def _bare(kit, model_name):
     return model_name.removeprefix(kit.prefix)
@@ -761,7 +775,9 @@ def _ota(sizing):
 
 def network_table(sizing):
     units = sizing.network_units()
-    return dict(units, unit_ff=round(sizing.unit.capacitance * 1e15, 3), unit_side_um=sizing.unit.side)
+    extra = sizing.given["cp_extra_ff"]
+    return dict(units, unit_ff=round(sizing.unit.capacitance * 1e15, 3), unit_side_um=sizing.unit.side,
+                cp_ff=round(extra, 1), cp_ota_ff=round(sizing.noise["network"].cp * 1e15 - extra, 1))
 
 
 def corner_figures(sizing):
@@ -881,6 +897,11 @@ def point_text(sizing):
         f"vcmo = {_value(sizing.vcmo)}",
         f"vrefp = {_value(sizing.loop.vrefp)}",
         f"vrefn = {_value(sizing.loop.vrefn)}",
+        "# differential peak of the input, and how far its common mode may leave (vrefp + vrefn)/2, negative where",
+        "# the stack has no room; input_cm_toward is the shift that meets the least room",
+        f"full_scale = {_value(round(sizing.scale.value, 6))}",
+        f"input_cm_tolerance = {_value(round(sizing.tolerance['volts'], 4))}",
+        f'input_cm_toward = "{sizing.tolerance["toward"]}"',
         "",
         "# w and l in um per finger, m fingers in parallel",
     ]
@@ -892,13 +913,14 @@ def point_text(sizing):
                   f"l = {_value(float(entry['l']))}", f"m = {entry['m']}", ""]
     pair = sizing.devices["pair"]
     lines += ["[layout.pair]", f"rows = {pair['rows']}", f"dummies = {pair.get('dummies', 1)}", ""]
-    lines += ["# MIM units of one size: Cs, Cia and Ck per side, and the CMFB's Cc and Cr", "[network]"]
+    lines += ["# MIM units of one size: Cs, Cia and Ck per side, and the CMFB's Cc and Cr. cp_ff is counted on the",
+              "# summing node and cp_ota_ff (the pair's gates) beyond the input chopper, as the sizing takes them", "[network]"]
     for key, value in network_table(sizing).items():
         lines.append(f"{key} = {_value(value)}")
     _, elements = trim_section(sizing)
     lines += ["# trim of Cia: a binary array of the smallest MIM square behind a bridge of whole elements",
               f"trim_bits = {sizing.given['trim_bits']}", f"trim_bridge = {elements['bridge_elements']}",
-              f"trim_side_um = {_value(elements['side_um'])}", ""]
+              f"trim_side_um = {_value(elements['side_um'])}", f"trim_element_ff = {_value(round(elements['element_ff'], 3))}", ""]
     lines += ["# switches of the network: an NMOS n, a PMOS p, or both as a transmission gate"]
     for name, entry in sizing.given["switches"].items():
         lines.append(f"[switch.{name}]")
@@ -909,6 +931,14 @@ def point_text(sizing):
                              f'l = {_value(float(device["l"]))}, m = {device["m"]}}}')
         lines.append("")
     return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def tolerance_text(tolerance):
+    volts, corner = tolerance["volts"], tolerance["corner"]
+    if volts <= 0:
+        return f"none: the {tolerance['side']} lacks {abs(volts) * 1e3:.0f} mV at {corner}"
+    return (f"+-{volts * 1e3:.0f} mV, set at {corner} by the {tolerance['side']} "
+            f"(the input common mode moving {tolerance['toward']})")
 
 
 def _table(header, rows):
@@ -1007,7 +1037,7 @@ def report_text(sizing, per_corner, offset, noise_band, types, misses):
         _table(("Quantity", "Value"), [
             ("vcmi", f"{sizing.vcmi:g} V"), ("vcmo", f"{sizing.vcmo:g} V"),
             ("least room of the tail and of both output sides, beyond the swing", f"{sizing.output_room * 1e3:.0f} mV"),
-            ("input common-mode tolerance", f"+-{sizing.tolerance['volts'] * 1e3:.0f} mV, set at {sizing.tolerance['corner']}"),
+            ("input common-mode tolerance", tolerance_text(sizing.tolerance)),
         ]),
         "\n## Trim of Cia\n",
         f"The trim is a bipolar section of Cia with {trim_figures['codes']} codes. Its range covers three sigma of "

@@ -69,10 +69,13 @@ def read_subckt(path, name):
     return ports, devices
 
 
-def run_deck(deck, kit, timeout):
-    """Run one deck in its own folder with the kit's ngspice set-up; an error in the log fails it."""
+def run_deck(deck, kit, timeout, own_setup=True):
+    """Run one deck in its own folder with the kit's ngspice set-up; an error in the log fails it.
+
+    Under signoff the environment already holds its set-up, and own_setup=False keeps it.
+    """
     env = {**os.environ, "OMP_NUM_THREADS": "1"}
-    if kit.spiceinit:
+    if kit.spiceinit and own_setup:
         # the kit's .spiceinit loads the compiled models and finds the model files through PDK
         shutil.copy(kit_file(kit, kit.spiceinit), deck.parent / ".spiceinit")
         env["PDK"] = kit.pdk

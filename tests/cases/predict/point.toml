@@ -7,6 +7,9 @@ vcmi = 0.47
 vcmo = 0.72
 vrefp = 1.35
 vrefn = 0.45
+full_scale = 0.7875
+input_cm_tolerance = 0.02
+input_cm_toward = "down"
 
 # w and l in um per finger, m fingers in parallel
 [ota.pair]
@@ -93,10 +96,13 @@ ck_units = 8
 cc_units = 2
 cr_units = 2
 unit_side_um = 7.0
+cp_ff = 150.0
+cp_ota_ff = 280.0
 # trim of Cia: a binary array of the smallest MIM square behind a bridge of whole elements
 trim_bits = 4
 trim_bridge = 2
 trim_side_um = 2.0
+trim_element_ff = 9.52
 
 # switches of the network: an NMOS n, a PMOS p, or both as a transmission gate
 [switch.sample]

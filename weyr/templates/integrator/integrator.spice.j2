@@ -35,7 +35,8 @@ xta{{ side }}{{ bit }} tb{{ side }} ta{{ side }}{{ bit }} {{ trim_cap | mim(2 **
 {{ switch("zt" ~ side, "reset_fb", "tb" ~ side, "vcmo", "rst", "rstb") }}
 
 * side {{ side }}: Ck, in Ci in linear cycles; in exponential cycles it samples U in phi1 and
-* gives its charge to Cia in phi2, with a copy of the trim section held at its middle code
+* gives its charge to Cia in phi2, with a copy of the trim section held at its middle code.
+* Its fb side lets go on phi1d, after the summing side, so that the fb-side gate's charge stays off Ck
 xck{{ side }} ks{{ side }} kf{{ side }} {{ unit_cap | mim(network.ck_units) }}
 xkb{{ side }} ks{{ side }} kb{{ side }} {{ trim_cap | mim(network.trim_bridge) }}
 {% for bit in range(network.trim_bits) %}
@@ -47,7 +48,7 @@ xka{{ side }}{{ bit }} kb{{ side }} {{ ("kf" ~ side) if bit == network.trim_bits
 {{ switch("kce" ~ side, "ck_cm", "ks" ~ side, "kc" ~ side, "exp", "expb") }}
 {{ switch("kcp" ~ side, "ck_cm", "kc" ~ side, "vcmi", "phi1", "phi1b") }}
 {{ switch("kfs" ~ side, "ck_fb", "kf" ~ side, fb, "expb", "exp") }}
-{{ switch("kfp" ~ side, "ck_fb", "kf" ~ side, fb, "phi1", "phi1b") }}
+{{ switch("kfp" ~ side, "ck_fb", "kf" ~ side, fb, "phi1d", "phi1db") }}
 {{ switch("koe" ~ side, "ck_out", "kf" ~ side, "ko" ~ side, "exp", "expb") }}
 {{ switch("kop" ~ side, "ck_out", "ko" ~ side, "vcmo", "phi2", "phi2b") }}
 

@@ -28,16 +28,20 @@ The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Only a run 
 | `weyr model` | design/system.toml | tables of the loop study on standard output and in build/model/report.md, plots in build/model |
 | `weyr tables sky130 sg13g2` | the kits' models, the corners of the specification | build/KIT/gmid/CORNER.npz, tt_DEVICE.png |
 | `weyr size sky130`, `weyr size sg13g2` | design/system.toml, the loop model, the gm/ID tables, the specification | design/KIT/point.toml, doc/sizing_KIT.md |
-| `weyr netlist KIT` | design/KIT/point.toml | build/KIT/netlist/ota.spice and integrator.spice, build/KIT/benches/noise.sp, offset.sp, ac.sp, loop.sp, settle.sp, supply.sp |
+| `weyr netlist KIT` | design/KIT/point.toml, the loop model | build/KIT/netlist/ota.spice and integrator.spice, build/KIT/benches/noise.sp, offset.sp, ac.sp, loop.sp, settle.sp, supply.sp, cycle.sp |
+| `weyr cycle KIT` | the cycle testbench, the cells and corner that signoff hands it, design/KIT/point.toml | cycle_error_pct and sum_cm_mv on standard output, cycle_table.txt in signoff's run folder |
 | `weyr layout sky130` | point.toml, the netlist | build/sky130/layout/ota.tcl, ota.mag |
 | `weyr margins KIT` | point.toml, the netlist, design/system.toml, the corners of the specification | build/KIT/margins.txt |
 | `weyr predict KIT` | point.toml, the gm/ID tables, `signoff sim` of the ac testbench at tt | predicted and simulated DC gain and GBW |
+| `weyr mc500 KIT ...` | `signoff sim` of the offset testbench with 500 mismatch samples at tt | doc/offset_mc500.md, build/KIT/mc500/offset_histogram.png |
 
 `weyr model` runs the behavioural model of the converter loop for both kits. It derives the decimation weights and OSR_eff from the charge equations of the switched-capacitor network, sets each kit's full scale, and runs the SQNR and SNDR study. doc/loop_model.md describes the model and holds its tables.
 
 `weyr size` sizes the capacitors and the OTA of one kit from the budgets in design/system.toml, the loop model's full scale and OSR_eff, and the gm/ID tables, and writes the design point and the sizing report (doc/sizing.md describes the method). The design point is written only by `weyr size` and is committed. `make size` writes both, and `make check` builds them again under build/ so that signoff can compare them with the committed ones. `make predict KIT=sky130` compares the predicted DC gain and GBW of the OTA with the ac testbench and fails on a miss beyond 20%.
 
-`weyr netlist` writes the OTA and the integrator of one kit with their testbenches. The integrator's switched-capacitor network is built from the capacitor units and the switches of the design point, and its loop, settle and supply testbenches judge the integrator's rows. doc/integrator.md is its datasheet.
+`weyr netlist` writes the OTA and the integrator of one kit with their testbenches. The integrator's switched-capacitor network is built from the capacitor units and the switches of the design point, and its loop, settle and supply testbenches judge the integrator's rows. The cycle testbench clocks the integrator over a sequence of inputs and DAC codes that the loop model chooses, and `weyr cycle`, which signoff runs as the testbench's command at every corner, compares each output step with the loop model's step. doc/integrator.md is its datasheet.
+
+`make mc500` runs the offset testbench with 500 fixed-seed mismatch samples on each kit through `signoff sim` and writes the statistics to doc/offset_mc500.md and the histograms to build/KIT/mc500. It takes several minutes and is not part of `make check`.
 
 `weyr tables` sweeps the table devices of each kit at every corner and writes the lookup tables that the sizing reads. doc/gmid.md describes the grid, the contents and the lookups.
 

@@ -33,7 +33,7 @@ The buses are written as plain names (dac15 for dac[15]), high bit first, becaus
 | copy of the trim in Ck | held at code 8 (the top bit) | held at code 8 |
 | Cc, Cr of the CMFB | 2 units each | 2 units each |
 
-In phi1 the bottom plates of Cs follow the inputs through the sample switches, which open on phi1d, and the top plates sit at vcmi. In phi2 the top plates join the summing node, and each bottom plate goes through the reference switch (phi2d) to vrefp or vrefn as its DAC bit selects. Ck's summing side joins the summing node on expb or phi2 and goes to vcmi through two switches in series on exp and phi1. Its fb side joins fb on expb or phi1 and goes to vcmo through two switches in series on exp and phi2. In a linear cycle Ck is therefore part of Ci, and in an exponential cycle it samples U in phi1 and empties onto Cia in phi2. exp must change only in phi1, like chop and the DAC bits. Cr is charged to vcmo and vbcm in phi1 and placed across Cc in phi2. rst ties the summing nodes to vcmi, fb and the trim's bridge nodes to vcmo, and cmfbc to vbcm, and exp must be low during reset.
+In phi1 the bottom plates of Cs follow the inputs through the sample switches, which open on phi1d, and the top plates sit at vcmi. In phi2 the top plates join the summing node, and each bottom plate goes through the reference switch (phi2d) to vrefp or vrefn as its DAC bit selects. Ck's summing side joins the summing node on expb or phi2 and goes to vcmi through two switches in series on exp and phi1. Its fb side joins fb on expb or phi1d and goes to vcmo through two switches in series on exp and phi2. In a linear cycle Ck is therefore part of Ci, and in an exponential cycle it samples U in phi1 and empties onto Cia in phi2. Ck is sampled like Cs, with its summing side let go on phi1 and its fb side half a nanosecond later on phi1d, so that the charge of the fb-side transmission gate, which depends on U, does not land on Ck. With both sides on phi1 the cycle testbench found the exponential steps up to 1.3% of delta off at ff_cold (2.4% with a 9 mV offset), and 0.4% (0.95%) with the fb side on phi1d. exp must change only in phi1, like chop and the DAC bits. Cr is charged to vcmo and vbcm in phi1 and placed across Cc in phi2. rst ties the summing nodes to vcmi, fb and the trim's bridge nodes to vcmo, and cmfbc to vbcm, and exp must be low during reset.
 
 | Switch | Joins | SKY130 | SG13G2 |
 |---|---|---|---|
@@ -71,8 +71,85 @@ Every edge takes 0.1 ns. The testbenches build these waveforms from a list of cy
 | loop | op and ac in phi2, linear and exponential, DAC at its middle code; servos through 1e12 H on sump, sumn and cmfbc and on the floating bridge nodes; Tian's double injection at fbp/fbn in differential and common mode; the gain again at +-0.3 V of differential output | dc_gain_db, gbw_hz, ugf_hz, phase_margin_deg, cm_ugf_hz, cm_phase_margin_deg, swing_gain_db |
 | settle | two cycles of reset, then a cycle whose phi2 is held for 400 ns, with an input that gives a 0.4 V differential step, linear and exponential | settle_ns, reset_u_mv |
 | supply | two cycles of reset, then eight or more cycles of DAC codes 7 and 9 through DWA with the chopper toggling | supply_ua |
+| cycle | one cycle of reset, then twelve cycles of inputs and DAC codes chosen by the loop model, in three configurations | cycle_error_pct, sum_cm_mv |
 
 The loop testbench checks its operating point before it prints anything: the output common mode within 10 mV of vcmo, the summing nodes' common mode within 10 mV of vcmi and the differential output within 10 mV of its target. The gain is the ratio of the differential output to the differential summing-node voltage at 10 Hz, and gbw_hz is that ratio at 10 MHz times 10 MHz. The phase margin is 180 deg plus the phase of the loop gain at its unity crossing, taken between -360 and 0 deg. settle_ns is the last time after the phi2 edge at which the differential output lies outside +-0.4 mV of its value 1 ns before the end of the 400 ns phase. reset_u_mv is the differential output 1 ns before that edge, after one cycle out of reset, and is printed but not judged.
+
+## Cycle testbench
+
+The cycle testbench clocks the integrator as the converter would and checks its function: every output step must follow the loop recursion of its phase, U + Cs/Ci (X - D) in a linear cycle and g_U U + g_X (X - D) in an exponential one, for the capacitors of the design point. `weyr netlist KIT` writes it to build/KIT/benches/cycle.sp, and signoff runs it at every corner through its command, `weyr cycle KIT`, which adds the corner's header and the cells to the testbench, runs ngspice, and compares the lines that it prints with the loop model.
+
+After one cycle of reset the testbench runs the twelve cycles below. weyr/cycle.py gives the inputs in units of delta, and the loop model chooses each code D by its quantizer, each DAC element by DWA and the chopper state by the converter's rule (a toggle in every linear cycle, held through the exponential cycles). The inputs change 2 ns into phi1 together with exp and the DAC bits. The trim stands at code 5, away from its middle code, so that its wiring shows in every step.
+
+| Cycle | Phase | X (delta) | Chopper | D, SKY130 | D, SG13G2 | D with 9 mV, SKY130 | D with 9 mV, SG13G2 |
+|---|---|---|---|---|---|---|---|
+| 1 | linear | 3.1 | + | 3 | 3 | 3 | 3 |
+| 2 | linear | -5.3 | - | -5 | -5 | -5 | -5 |
+| 3 | linear | -2.4 | + | -3 | -3 | -2 | -2 |
+| 4 | linear | 1.0 | - | 1 | 1 | 1 | 1 |
+| 5 | linear | -full scale | + | -7 | -6 | -7 | -7 |
+| 6 | linear | full scale | - | 7 | 6 | 7 | 7 |
+| 7 | linear | -3.4 | + | -3 | -3 | -3 | -3 |
+| 8 | linear | -2.1 | - | -2 | -2 | -2 | -2 |
+| 9 | linear | -0.1 | + | 0 | 0 | 0 | 0 |
+| 10 | exponential | -1.7 | + | -2 | -2 | -2 | -2 |
+| 11 | exponential | 3.2 | + | 3 | 3 | 3 | 4 |
+| 12 | exponential | full scale | + | 8 | 8 | 8 | 8 |
+
+Both signs of full scale pass through the linear cycles, so that the two kits, whose full scales differ by delta/4, reach the exponential cycles alike and both take code 8 in the last one. No linear cycle follows an exponential one, as in a conversion. A linear cycle after an exponential one would start with 2 ns in which exp is still high in phi1, which samples part of U onto Ck.
+
+The testbench runs three configurations in one transient, each with its own DAC bits and chopper states.
+
+| Configuration | Input common mode | OTA input | Chopper |
+|---|---|---|---|
+| centred | (vrefp + vrefn)/2 | as drawn | toggling |
+| common_mode | moved by the input common-mode tolerance of the sizing toward the least room: up 24.1 mV on SKY130; centred on SG13G2, whose sizing finds no room | as drawn | toggling |
+| offset | (vrefp + vrefn)/2 | a 9 mV source in series with the OTA's input inp | held in its first state |
+
+For the offset configuration `weyr cycle` puts the source (voffset) between ainp and the OTA's inp inside the integrator of its copy of the cells. It is 0 V in the other two configurations. Its chopper is held so that every step carries the offset at the gain of its phase, Cs/Ci in a linear cycle and (Cs + Ck)/Cia in an exponential one, which is the offset gain that the loop model uses (third review, finding 15). A toggle's step also depends on the summing node's own capacitance, which the point only estimates. With the chopper toggling, that configuration missed the model by about 6% of delta in every linear cycle at tt while the model counted the pair's gates on the summing node, and by 1.2% to 1.5% once they were counted beyond the input chopper (weyr/model.py, doc/loop_model.md). The rest came from the summing node's 150 fF of switches and wiring, which the schematic does not hold in full. The quantizer of the loop model sees the offset build up in that configuration, so its codes are its own.
+
+The output is read 1 ns before the end of every phi2, and the summing nodes' common mode (v(xdut.sump) + v(xdut.sumn))/2 - vcmi 1 ns before the end of every phi1 and phi2. The output of the reset cycle is read just before rst falls, because the OTA pushes against the reset switches until then, and with the 9 mV source it holds the output 21 mV from zero at ss_hot. Each cycle is then compared with one cycle of the loop model (weyr.model.step, an ideal OTA) that starts from the output measured at the end of the cycle before. cycle_error_pct is the largest difference in percent of delta, and sum_cm_mv the largest common-mode deviation of the summing nodes outside the reset cycle. `weyr cycle` prints both once for each configuration, writes the whole comparison to cycle_table.txt in signoff's run folder, and fails on a missing, repeated or garbled line of the testbench.
+
+| Row | Figure | Limit | Reason |
+|---|---|---|---|
+| cycle_error | cycle.cycle_error_pct | at most 2% of delta | The dc_gain row's 60 dB leaves 0.5% of an exponential step at its feedback factor of about 0.2, and a step reaches 2 delta, so 1% of delta. The limit doubles that for charge injection and settling. A wiring fault moves a step by far more. |
+| sum_cm | cycle.sum_cm_mv | at most 24 mV | The input pair's common-mode room at ss_hot on SKY130, beyond the 25 mV saturation floor and the 0.2 V swing, which the sizing states as the input common-mode tolerance. SG13G2 has no room of its own and is held to the same figure. |
+
+Both rows are the project's own, written in signoff/integrator_KIT.toml with their reasons beside them.
+
+### Figures per corner
+
+The figures are from `signoff run signoff/integrator_sky130.toml -v` and `signoff run signoff/integrator_sg13g2.toml -v` on 2026-12-20, read from the cycle_table.txt of each corner under build/signoff/integrator_KIT/spec/cycle. Both integrators are judged on their schematics.
+
+SKY130, cycle_error_pct (% of delta) and sum_cm_mv (mV) of the three configurations:
+
+| Corner | centred | common_mode | offset | sum_cm_mv, centred / common_mode / offset |
+|---|---|---|---|---|
+| tt | 0.42 | 0.44 | 0.77 | 113.6 / 113.7 / 113.8 |
+| ss_hot | 0.51 | 0.52 | 0.66 | 109.4 / 109.4 / 109.2 |
+| ff_cold | 0.42 | 0.40 | 0.95 | 114.8 / 114.8 / 115.0 |
+| sf | 0.26 | 0.27 | 0.46 | 96.6 / 96.6 / 96.7 |
+| fs | 0.50 | 0.51 | 0.67 | 130.5 / 130.5 / 130.5 |
+
+SG13G2:
+
+| Corner | centred | common_mode | offset | sum_cm_mv, centred / common_mode / offset |
+|---|---|---|---|---|
+| tt | 4.41 | 4.41 | 16.31 | 203.0 / 203.0 / 201.0 |
+| ss_hot | 438 | 438 | 600 | 119.3 / 119.3 / 114.2 |
+| ff_cold | 1.50 | 1.50 | 2.10 | 281.0 / 281.0 / 279.1 |
+| sf | 4.44 | 4.44 | 10.46 | 223.4 / 223.4 / 220.8 |
+| fs | 3.96 | 3.96 | 21.94 | 182.9 / 182.9 / 181.0 |
+
+On SKY130 every step follows the loop model within 0.95% of delta. The largest errors fall in the exponential cycles at ff_cold and in the first cycle after reset at ss_hot. They were larger before Ck was sampled like Cs (section Network), up to 1.3% of delta in the centred configuration and 2.4% in the offset one at ff_cold, and larger again (2.0% at ss_hot) while the reset cycle's output was read 2 ns before the reset let go. The offset configuration's exponential steps carry 3 times the offset, as the model says, within the same figures.
+
+The summing nodes miss sum_cm on SKY130 at 97 to 131 mV against 24 mV, and the whole of that comes from the first phi1 after reset. When reset lets go, the output common mode falls about 0.1 V below vcmo, because vbcm lies 22 to 34 mV from the gate that the loads need, and the summing nodes float in phi1 and follow it through Ci. They return within about five cycles and then stay within -32 to +18 mV of vcmi, the most negative in phi1 of the exponential cycles, when Ck leaves the summing node. A copy of the SKY130 point with vbcm moved 30 mV toward the needed gate (a -30 mV source in series with the vbcm side of the CMFB's reset and refresh switches, ngspice on a copy of the ss_hot testbench of one `signoff sim` run) gave 15.3 mV centred and 14.8 mV with the offset, but 41.1 mV in the common_mode configuration, whose input common mode adds its 24 mV to the summing nodes' own deviation. The input common-mode tolerance, which the plan sets equal to the whole room, therefore leaves nothing for that deviation.
+
+On SG13G2 the integrator does not settle within a phase at any corner but ff_cold, where the centred configuration meets cycle_error at 1.50% and the offset one misses it at 2.10%, and the summing nodes leave vcmi by 114 to 281 mV. Both rows stay pending with the SG13G2 integrator's other rows.
+
+A sequence centred on vcmi in place of (vrefp + vrefn)/2 was run once on each kit at tt (`signoff sim signoff/integrator_sky130.toml cycle --schematic --corner tt --at input_centre=0.54` and `signoff sim signoff/integrator_sg13g2.toml cycle --corner tt --at input_centre=0.47`, 2026-12-20). On SKY130 the summing nodes stood 0.12 V above vcmi at the end of the first cycle and 367 mV above it after nine, close to the 0.36 V between the two centres, and the steps missed the model by up to 2.6% of delta (cycle 10, the first exponential one). On SG13G2 the summing nodes, which already rise by 0.2 V after reset, stayed 51 to 113 mV above vcmi after the first cycles instead of returning to it, and the steps missed the model by up to 24.5% of delta.
+
+The faults dac_swapped (dac and dacb swapped at the DAC switches of every Cs unit) and input_chopper_crossed (the input chopper on the other phase) are [[fault]] entries of the SKY130 configuration, and the run above caught both by cycle_error on the schematic, at 2711% to 2902% and 3862% to 4709% of delta. They are not planted on SG13G2, whose cycle_error row fails without them.
 
 ## Results
 

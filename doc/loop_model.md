@@ -6,7 +6,7 @@ The loop model is the behavioural model of the linear-exponential incremental co
 
 Every conversion starts from reset and runs 256 cycles, 246 linear and 10 exponential, with k = 1 and input feedforward. The 17-level quantizer adds the integrator output to the input sample and compares it with thresholds that share one common comparator offset. Its code drives a 16-element unit DAC through data-weighted averaging (DWA), and every unit capacitor of Cs carries its own mismatch. The DWA pointer starts at element 0 in every conversion, like the rest of the loop.
 
-Each cycle is solved from the charge equations of the network per side (Cs, Cia, Ck and the summing-node parasitic Cp), with an OTA of finite gain whose offset sits at the summing node. In phi1 Cs samples the input against vcmi while the summing node floats. In an exponential cycle Ck leaves the summing node, its summing-side plate goes to vcmi and its fb side samples the output. In phi2 Cs switches to the DAC and, in an exponential cycle, Ck rejoins the summing node with its fb side at vcmo. Reset leaves every plate of Cia, Ck and Cp without charge. The OTA offset enters an exponential cycle as (Cs + Ck)/Cia times the offset, three times for the plan's capacitors, and a chopper toggle moves the output by twice the offset times (Cia + Cp)/Cia while the summing node floats in phi1.
+Each cycle is solved from the charge equations of the network per side (Cs, Cia, Ck, the summing node's own parasitic Cp and the capacitance at the OTA's inputs Cp_ota), with an OTA of finite gain whose offset sits at its inputs. Cp_ota, mostly the input pair's gates, lies beyond the input chopper, so a toggle hands each summing node the charge that the other one held there. In phi1 Cs samples the input against vcmi while the summing node floats. In an exponential cycle Ck leaves the summing node, its summing-side plate goes to vcmi and its fb side samples the output. In phi2 Cs switches to the DAC and, in an exponential cycle, Ck rejoins the summing node with its fb side at vcmo. Reset leaves every plate of Cia, Ck and Cp without charge. The OTA offset enters an exponential cycle as (Cs + Ck)/Cia times the offset, three times for the plan's capacitors, and a chopper toggle moves the output by twice the offset times (Cia + Cp)/Cia while the summing node floats in phi1. Cp_ota does not add to that step, because the pair's gates keep their own voltage across the toggle. The cycle testbench showed it (doc/integrator.md): with all of the pair's gates counted on the summing node, the offset configuration's toggled linear cycles missed the model by 6% of delta on the SKY130 schematic, and by 1.2% to 2.2% with them counted beyond the chopper, the rest being the summing node's own capacitance.
 
 The quantizer takes the output held by the last phi2, so it does not see a chopper toggle of the following phi1. A toggle inside the exponential phase then adds seven times the offset in one cycle (with Cp = 0), which the plan uses to keep the chopper in its last linear state through the exponential phase. The chopper toggles in every linear cycle and holds through the exponential phase by default (`chop_exponential = "hold"`), and `"toggle"` keeps it toggling for the study.
 
@@ -23,7 +23,7 @@ The parameters come from the [model], [model.sky130] and [model.sg13g2] tables o
 | levels | 17 | quantizer levels; the DAC has levels - 1 units |
 | clock_hz | 10.24 MHz | clock, 40 kS/s with 256 cycles |
 | vrefp, vrefn | 1.35, 0.45 V (SKY130); 0.9, 0.3 V (SG13G2) | DAC references; delta = 2 (vrefp - vrefn)/16 |
-| cs, ci, cp | 1.6, 1.6, 0.45 pF (SKY130); 1.8, 1.8, 0.45 pF (SG13G2) | per side; Ci is split into Cia = Ci/(1 + k) and Ck |
+| cs, ci, cp, cp_ota | 1.6, 1.6, 0.15, 0.3 pF (SKY130); 1.8, 1.8, 0.15, 0.3 pF (SG13G2) | per side; Ci is split into Cia = Ci/(1 + k) and Ck; cp on the summing node, cp_ota at the OTA's inputs beyond the input chopper |
 | element_sigma | 0.40% (SKY130), 0.12% (SG13G2) | mismatch of one Cs unit, from the kit's MIM mismatch model for a unit of Cs/16 |
 | ota_gain_db, ota_offset, comparator_offset | 60 dB, 0, 0 | OTA and quantizer errors |
 | chopping, chop_exponential, dwa, noise | true, "hold", true, true | switches of the study |
@@ -31,7 +31,7 @@ The parameters come from the [model], [model.sky130] and [model.sg13g2] tables o
 | seed | 1 | seed of the mismatch draw (the noise uses seed + 1) |
 | full_scale_offset, full_scale_room, full_scale_step, full_scale_max | 9 mV, 0.25, 0.25, 7 | the full-scale rule, in volts and in delta |
 
-The capacitors, the noise factors and Cp are the plan's estimates. The sizing replaces the noise budget with its own figures from the gm/ID tables.
+The capacitors, the noise factors and Cp are the plan's estimates, with its 0.45 pF of Cp split into 0.15 pF of switches and wiring on the summing node and 0.3 pF of the pair's gates. The sizing replaces the noise budget with its own figures from the gm/ID tables.
 
 ## Decimation weights
 
@@ -53,10 +53,10 @@ Full scale is the largest input, in steps of delta/4 and at most 7 delta, for wh
 
 | Kit | delta (mV) | Full scale (delta) | Full scale (V) | Room (mV) | Room (delta) | Room at 7 delta (mV) | First overload, chopper toggling (delta) | g_U | g_X |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130 | 112.5 | 7 | 0.7875 | 31.6 | 0.281 | 31.6 | 6.778 | 2.000 | 2.000 |
-| sg13g2 | 75.0 | 6.75 | 0.5063 | 30.4 | 0.406 | 12.0 | 6.439 | 2.000 | 2.000 |
+| sky130 | 112.5 | 7 | 0.7875 | 30.4 | 0.270 | 30.4 | 6.892 | 2.000 | 2.000 |
+| sg13g2 | 75.0 | 6.75 | 0.5063 | 31.3 | 0.417 | 11.9 | 6.611 | 2.000 | 2.000 |
 
-SKY130 keeps 7 delta. On SG13G2 the same 9 mV is a larger part of delta, and 7 delta leaves only 12 mV for the comparators, so full scale falls to 6.75 delta (0.506 V). A chopper that kept toggling through the exponential phase would overload both kits inside their full scale even without comparator offset (the column "first overload"). The sizing takes the full scale from `weyr.model.full_scale`.
+SKY130 keeps 7 delta. On SG13G2 the same 9 mV is a larger part of delta, and 7 delta leaves only 11.9 mV for the comparators, so full scale falls to 6.75 delta (0.506 V). A chopper that kept toggling through the exponential phase would overload both kits inside their full scale even without comparator offset (the column "first overload"). The sizing takes the full scale from `weyr.model.full_scale`.
 
 ## Thermal noise
 
@@ -80,9 +80,9 @@ SKY130:
 | unit mismatch 0.40%, DWA | 119.3 | -0.90 | 1.05 | 1.013 | 0 |
 | unit mismatch 0.40%, no DWA | 70.7 | -257.81 | 313.62 | 1.010 | 0 |
 | mismatch, DWA, kT/C and OTA noise | 93.7 | -0.65 | 10.65 | 1.013 | 0 |
-| mismatch, DWA, noise, OTA gain 60 dB | 93.5 | -0.67 | 10.81 | 1.012 | 0 |
-| mismatch, DWA, noise, 60 dB, 9 mV offset, chopper held in exponential phase | 93.5 | -155.29 | 155.67 | 1.252 | 0 |
-| mismatch, DWA, noise, 60 dB, 9 mV offset, chopper toggling in exponential phase | 93.5 | 64.59 | 65.49 | 1.746 | 14 |
+| mismatch, DWA, noise, OTA gain 60 dB | 93.4 | -0.60 | 11.02 | 1.014 | 0 |
+| mismatch, DWA, noise, 60 dB, 9 mV offset, chopper held in exponential phase | 93.4 | -141.67 | 142.09 | 1.245 | 0 |
+| mismatch, DWA, noise, 60 dB, 9 mV offset, chopper toggling in exponential phase | 93.4 | 60.12 | 61.12 | 1.629 | 6 |
 
 SG13G2:
 
@@ -93,13 +93,13 @@ SG13G2:
 | unit mismatch 0.12%, DWA | 124.3 | -0.18 | 0.27 | 1.003 | 0 |
 | unit mismatch 0.12%, no DWA | 81.0 | -53.63 | 63.58 | 1.003 | 0 |
 | mismatch, DWA, kT/C and OTA noise | 90.1 | 0.07 | 10.33 | 1.010 | 0 |
-| mismatch, DWA, noise, OTA gain 60 dB | 90.0 | 0.09 | 10.45 | 1.006 | 0 |
-| mismatch, DWA, noise, 60 dB, 9 mV offset, chopper held in exponential phase | 90.0 | -153.45 | 153.80 | 1.363 | 0 |
-| mismatch, DWA, noise, 60 dB, 9 mV offset, chopper toggling in exponential phase | 90.0 | 63.43 | 64.28 | 2.079 | 32 |
+| mismatch, DWA, noise, OTA gain 60 dB | 90.0 | 0.10 | 10.52 | 1.005 | 0 |
+| mismatch, DWA, noise, 60 dB, 9 mV offset, chopper held in exponential phase | 90.0 | -141.41 | 141.80 | 1.364 | 0 |
+| mismatch, DWA, noise, 60 dB, 9 mV offset, chopper toggling in exponential phase | 90.0 | 59.40 | 60.31 | 1.921 | 14 |
 
 The exponential phase raises the SQNR from 72 dB to 126 dB, against the paper's measured 73.0 dB to 100.8 dB of SNDR, which includes its noise. The noiseless error of 0.26 uV rms on SKY130 is the last quantization error alone. DWA gains 49 dB on SKY130 and 43 dB on SG13G2 for one mismatch draw each (the paper measured 28 dB). With noise the SNDR lies within 0.1 dB of the thermal SNR at -0.9 dB of full scale, so the converter is thermal-noise limited.
 
-A held offset leaves a conversion offset, because the chopper does not cancel the exponential phase. For 9 mV it is 155 uV on SKY130. A hand calculation with an ideal OTA gives the same figure: the linear phase leaves -(1 + Cp/Ci) s = -1.28 s on U after its 245 toggles (the first cycle adds 2.28 s, each later pair cancels, and the last toggle leaves -3.56 s), each exponential cycle adds -3 s, so U[256] holds -(1024 * 1.28 + 3 * 1023) s, and dividing by the code weight Cs/Ci * 2^10 * sum(w) = 253952 gives -0.01725 s, or -155 uV. `tests/test_model.py::test_conversion_offset_by_hand` holds the model to this calculation. With a toggling chopper the offset falls to about 65 uV, but the quantizer overloads near full scale on both kits, which is why the chopper holds. The plot largest_u_KIT.png shows both modes against the DC input.
+A held offset leaves a conversion offset, because the chopper does not cancel the exponential phase. For 9 mV it is 142 uV on SKY130. A hand calculation with an ideal OTA gives the same figure. The first cycle from reset adds s (1 + (Cp + Cp_ota)/Ci + Cs/Ci), because the summing node and the OTA's inputs both move from zero to s, and the 245 toggles after it add -s (2 (1 + Cp/Ci) + Cs/Ci) between them, so the linear phase leaves s ((Cp_ota - Cp)/Ci - 1) = -0.906 s on U. Each exponential cycle adds -3 s, so U[256] holds -(1024 * 0.906 + 3 * 1023) s, and dividing by the code weight Cs/Ci * 2^10 * sum(w) = 253952 gives -0.01574 s, or -142 uV. `tests/test_model.py::test_conversion_offset_by_hand` holds the model to this calculation. With a toggling chopper the offset falls to about 60 uV, but the quantizer overloads near full scale on both kits, which is why the chopper holds. The plot largest_u_KIT.png shows both modes against the DC input.
 
 ## OTA gain
 
@@ -107,14 +107,14 @@ The DC error of noiseless conversions against the OTA's gain, with the weights o
 
 | OTA gain (dB) | SKY130 error (uV rms) | SG13G2 error (uV rms) | SKY130 noise (uV rms) | SG13G2 noise (uV rms) |
 |---|---|---|---|---|
-| 40 | 37.50 | 24.31 | 10.42 | 10.16 |
-| 50 | 7.58 | 5.06 | 10.42 | 10.16 |
-| 60 | 2.21 | 1.42 | 10.42 | 10.16 |
-| 70 | 0.77 | 0.49 | 10.42 | 10.16 |
-| 80 | 0.35 | 0.23 | 10.42 | 10.16 |
+| 40 | 60.63 | 37.32 | 10.42 | 10.16 |
+| 50 | 10.97 | 7.08 | 10.42 | 10.16 |
+| 60 | 2.97 | 1.88 | 10.42 | 10.16 |
+| 70 | 1.00 | 0.63 | 10.42 | 10.16 |
+| 80 | 0.40 | 0.25 | 10.42 | 10.16 |
 | inf | 0.26 | 0.17 | 10.42 | 10.16 |
 
-A gain of 60 dB keeps the conversion error a factor of five or more below the thermal noise on both kits. A straight-line fit removes almost nothing of it, so the error is a pattern over the input and not a gain error.
+A gain of 60 dB keeps the conversion error a factor of 3.5 (SKY130) and 5.4 (SG13G2) below the thermal noise. With finite gain the OTA's inputs carry U/A, and every toggle of the input chopper hands that charge on the pair's gates to the other summing node, so the error grows faster with falling gain than it would without the chopper. A straight-line fit removes almost nothing of it, so the error is a pattern over the input and not a gain error.
 
 ## Plots
 
@@ -127,4 +127,4 @@ A gain of 60 dB keeps the conversion error a factor of five or more below the th
 
 ## Run
 
-The tables above are from `taskset -c 2,3 .venv/bin/weyr model` on 2026-12-20, which took 53 s on two cores. The tables are also written to build/model/report.md by every run. The calibration of k from a calibration conversion is not part of the model yet and stays pending as model:calibration:k.
+The tables above are from `.venv/bin/weyr model` on 2026-12-20, after the capacitance at the OTA's inputs was moved beyond the input chopper, which took 63 s. The tables are also written to build/model/report.md by every run. The calibration of k from a calibration conversion is not part of the model yet and stays pending as model:calibration:k.

@@ -50,3 +50,7 @@ From the two-core run above, on the hand-sized point that design/sky130/point.to
 The extracted OTA has a systematic offset of 0.59 mV with no mismatch (`signoff sim signoff/integrator_sky130.toml offset --corner tt --samples 0`), against 0.00 mV on the schematic. It comes from the layout and moves the mean of the 40 samples; its source in the layout has not been traced yet. In the converter the choppers remove it.
 
 The schematic figures of the hand point are in doc/hand_sizing.md.
+
+## Cycle testbench
+
+The cycle testbench runs three configurations of thirteen cycles in one transient of 1.27 us. On the schematics of 2026-12-20 (`signoff sim ... cycle -j 5`) the five corners took 5 min 52 s of CPU on SKY130, about 70 s a corner, and 10 min 58 s on SG13G2, whose PSP models take about twice as long. The two faults of the cycle_error row (dac_swapped, input_chopper_crossed) run it again on SKY130, and with the tail fault the faults check took 166 s on eight cores. The whole `signoff run` took 4 min 47 s on SKY130 and 3 min 55 s on SG13G2 on eight cores. The faults are not planted on SG13G2, where the row fails without them and they would add about 22 min of CPU to CI to show nothing.

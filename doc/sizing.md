@@ -8,7 +8,9 @@ The supply row sets the tail current first. The tail takes what the row leaves a
 
 Cs comes from the SNR target at full scale and 85 C, with kT/C of both phases and the OTA noise sampled in phi2 against OSR_eff. The pair is sized at ss_hot for the gm that settles the exponential phase to 0.1% in the time left after slewing and switch RC, with the cap-high MIM values and its own gate capacitance in Cp, which takes a few passes. The load in phi2 holds cload, Cc and Cr (shared with Cc in phi2), the cascodes' drains and an allowance for the junctions of the fb-side switches (cout_extra_ff). Where the pair would need more than gm_id_max, Cs is lowered in steps of cs_step and the SNR that remains is reported. The loads follow from gm_load/gm_in, the bias replica from the loads, and the cascode diodes from the drain-source voltage that each should set, unless design/system.toml gives a diode whole. Every capacitor is a whole number of one square MIM unit. The switches of the network are chosen whole in design/system.toml and copied into the point. The trim of Cia is a binary array of the kit's smallest MIM square behind a bridge of whole elements, with the smallest bridge whose codes span the range that the spread of g_U asks for, and a copy held at the middle code sits in Ck so that the middle code keeps g_U at 1 + k.
 
-vcmi and vcmo are placed on a 10 mV grid so that the smallest of five rooms at the worst corner is largest: the tail's, the pair's and the loads' drain-source room, and the output's room on either side of the swing. The input common-mode tolerance is the smaller of the tail's and the pair side's room. `weyr margins KIT` then simulates every device at every corner and is the check, because the tables are drawn 5 um wide and misjudge the narrow cascode diodes by tens of millivolts.
+vcmi and vcmo are placed on a 10 mV grid so that the smallest of five rooms at the worst corner is largest: the tail's, the pair's and the loads' drain-source room, and the output's room on either side of the swing. The input common-mode tolerance is the smaller of the tail's and the pair side's room at the worst corner, and the point names the direction of the input's common mode that uses it (input_cm_toward), because the summing nodes move against the input and the tail node follows them. A tolerance of zero or below means that the stack has no room, which the report says as such. `weyr margins KIT` then simulates every device at every corner and is the check, because the tables are drawn 5 um wide and misjudge the narrow cascode diodes by tens of millivolts.
+
+The point also carries what the cycle testbench takes from the sizing: the full scale of the loop model, the tolerance above, and the summing node's parasitic capacitance in two parts, cp_ff (cp_extra_ff, the switches and wiring on the summing node) and cp_ota_ff (the pair's gate capacitance, beyond the input chopper).
 
 ## Prediction
 

@@ -86,7 +86,7 @@ The on-resistance of both choppers at every corner is measured by `weyr margins`
 | vcmi | 0.47 V |
 | vcmo | 0.55 V |
 | least room of the tail and of both output sides, beyond the swing | -28 mV |
-| input common-mode tolerance | +--23 mV, set at fs |
+| input common-mode tolerance | none: the pair side lacks 23 mV at fs |
 
 ## Trim of Cia
 

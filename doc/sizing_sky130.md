@@ -88,7 +88,7 @@ The on-resistance of both choppers at every corner is measured by `weyr margins`
 | vcmi | 0.54 V |
 | vcmo | 0.77 V |
 | least room of the tail and of both output sides, beyond the swing | 17 mV |
-| input common-mode tolerance | +-24 mV, set at ss_hot |
+| input common-mode tolerance | +-24 mV, set at ss_hot by the pair side (the input common mode moving up) |
 
 ## Trim of Cia
 
