@@ -90,6 +90,10 @@ def test_capacitor_units_follow_the_point(built, name):
     ("trim_bridge", "trim_bridges", r"\[network\]: trim_bridge is missing"),
     ("[switch.top_sum]", "[switch.top_summing]", r"\[switch\]: unknown switch top_summing"),
     ("vrefn = 0.45\n", "", r"\[bias\]: vrefn is missing"),
+    ("full_scale = 0.7875\n", "", r"\[bias\]: full_scale is missing"),
+    ("input_cm_tolerance = 0.0241\n", "", r"\[bias\]: input_cm_tolerance is missing"),
+    ("cp_ota_ff = 277.2\n", "", r"\[network\]: cp_ota_ff is missing"),
+    ("trim_element_ff = 9.52\n", "trim_element_ff = -9.52\n", r"\[network\]: trim_element_ff = -9.52 must be positive"),
 ])
 def test_point_with_an_entry_missing_fails_clearly(tmp_path, old, new, message):
     with pytest.raises(WeyrError, match=message):

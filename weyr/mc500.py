@@ -146,7 +146,7 @@ def report(runs, day):
               "| Kit | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) |", "|---|---|---|"]
     for stats, _, _, _, _, first in runs:
         lines.append(f"| {stats.kit} | {first.lower:.4f} | {first.upper:.4f} |")
-    lines += ["", f"| Kit | Command | Wall time on {os.cpu_count()} cores |", "|---|---|---|"]
+    lines += ["", f"| Kit | Command | Wall time on {len(os.sched_getaffinity(0))} cores |", "|---|---|---|"]
     for stats, _, command, _, seconds, _ in runs:
         lines.append(f"| {stats.kit} | `{command}` | {seconds:.0f} s |")
     return "\n".join(lines) + "\n"

@@ -21,7 +21,7 @@ SWING_TARGETS = (0.3, -0.3)
 SUPPLY_PERIODS = 8
 # longest time step of the settle testbench; 50 ps in its place moved settle_ns by 0.43 ns at ss_hot
 SETTLE_MAX_STEP_PS = 500
-# the cycle testbench reads each phase 1 ns before its end, after the output has settled
+# longest time step of the cycle testbench, as of the settle testbench
 CYCLE_MAX_STEP_PS = 500
 # the supply testbench reads a mean current only
 SUPPLY_MAX_STEP_PS = 1000

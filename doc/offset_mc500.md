@@ -14,7 +14,7 @@ The offset row takes seeds 1 to 40, the first samples of these runs, which give:
 | sky130 | -2.0983 | 3.9930 |
 | sg13g2 | -2.9605 | 2.8588 |
 
-| Kit | Command | Wall time on 8 cores |
+| Kit | Command | Wall time on 6 cores |
 |---|---|---|
-| sky130 | `signoff sim signoff/integrator_sky130.toml offset --corner tt --samples 500 --out build/sky130/mc500` | 470 s |
-| sg13g2 | `signoff sim signoff/integrator_sg13g2.toml offset --corner tt --samples 500 --out build/sg13g2/mc500` | 34 s |
+| sky130 | `signoff sim signoff/integrator_sky130.toml offset --corner tt --samples 500 --out build/sky130/mc500` | 581 s |
+| sg13g2 | `signoff sim signoff/integrator_sg13g2.toml offset --corner tt --samples 500 --out build/sg13g2/mc500` | 37 s |

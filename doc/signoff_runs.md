@@ -54,3 +54,5 @@ The schematic figures of the hand point are in doc/hand_sizing.md.
 ## Cycle testbench
 
 The cycle testbench runs three configurations of thirteen cycles in one transient of 1.27 us. On the schematics of 2026-12-20 (`signoff sim ... cycle -j 5`) the five corners took 5 min 52 s of CPU on SKY130, about 70 s a corner, and 10 min 58 s on SG13G2, whose PSP models take about twice as long. The two faults of the cycle_error row (dac_swapped, input_chopper_crossed) run it again on SKY130, and with the tail fault the faults check took 166 s on eight cores. The whole `signoff run` took 4 min 47 s on SKY130 and 3 min 55 s on SG13G2 on eight cores. The faults are not planted on SG13G2, where the row fails without them and they would add about 22 min of CPU to CI to show nothing.
+
+`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of main at commit 3fff76a, which adds the cycle testbench, took 36 min 20 s on 2026-12-20: the loop model 66 s, the tables 346 s, the tests 326 s, the spec check 345 s and the faults 284 s of the SKY130 configuration, and the spec check 451 s and the faults 135 s of the SG13G2 configuration. Both configurations ended SIGNOFF OPEN with every open item on the pending list.
