@@ -23,9 +23,9 @@ def test_samples_in_order(tmp_path):
 
 @pytest.mark.parametrize("values, samples, message", [
     ([1.0, 2.0], 3, "no log of sample 3"),
-    ([1.0, None, 2.0], 3, "sample 2 printed 0 finite values"),
+    ([1.0, None, 2.0], 3, "sample 2 printed 0 values of offset_mv, 0 of them finite"),
     ([1.0, "x2", 2.0], 3, "offset_mv is not a number"),
-    ([1.0, "nan", 2.0], 3, "sample 2 printed 1 finite values"),
+    ([1.0, "nan", 2.0], 3, "sample 2 printed 1 values of offset_mv, 0 of them finite"),
     ([1.0, 2.0, 3.0, 4.0], 3, "more samples than the 3 asked for"),
 ])
 def test_missing_or_garbled_sample_fails(tmp_path, values, samples, message):
@@ -37,7 +37,7 @@ def test_two_values_in_one_sample_fail(tmp_path):
     folder = _logs(tmp_path, [1.0, 2.0])
     log = folder / "offset" / "tt_sample_2" / "run.log"
     log.write_text(log.read_text() + "offset_mv = 2.5\n")
-    with pytest.raises(WeyrError, match="sample 2 printed 2 finite values"):
+    with pytest.raises(WeyrError, match="sample 2 printed 2 values of offset_mv, 2 of them finite"):
         read_samples(folder, samples=2)
 
 

@@ -84,8 +84,10 @@ def read_samples(folder, samples=SAMPLES):
                     found.append(float(match.group(1)))
                 except ValueError:
                     raise WeyrError(f"{log}: {FIGURE} is not a number in {line.strip()!r}") from None
-        if len(found) != 1 or not math.isfinite(found[0]):
-            raise WeyrError(f"{log}: sample {number} printed {len(found)} finite values of {FIGURE}, expected one")
+        finite = [value for value in found if math.isfinite(value)]
+        if len(found) != 1 or len(finite) != 1:
+            raise WeyrError(f"{log}: sample {number} printed {len(found)} values of {FIGURE}, {len(finite)} of them "
+                            "finite, where one finite value belongs")
         values.append(found[0])
     extra = Path(folder) / BENCH / f"{CORNER}_sample_{samples + 1}"
     if extra.exists():
