@@ -156,7 +156,7 @@ def test_failing_signoff_run_fails(monkeypatch, returned, message):
         if isinstance(returned, Exception):
             raise returned
         return returned
-    monkeypatch.setattr("weyr.predict.subprocess.run", run)
+    monkeypatch.setattr("weyr.spice.subprocess.run", run)
     with pytest.raises(WeyrError, match=message):
         run_signoff(ROOT / "signoff" / "integrator_sky130.toml")
 

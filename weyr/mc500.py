@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 import time
 from dataclasses import dataclass
 from datetime import date
@@ -12,6 +11,7 @@ import numpy as np
 from . import ROOT, WeyrError, relative
 from .kits import kit as find_kit
 from .spec import row
+from .spice import signoff_sim
 
 SAMPLES = 500
 # the offset row of the specification takes the first samples of the same seeds
@@ -19,7 +19,6 @@ ROW_SAMPLES = 40
 BENCH = "offset"
 FIGURE = "offset_mv"
 CORNER = "tt"
-SIGNOFF = "signoff"
 LINE = re.compile(rf"^{FIGURE}\s*=\s*(\S+)\s*$")
 
 
@@ -45,17 +44,9 @@ class Statistics:
 
 def simulate(config, out, samples=SAMPLES, jobs=None):
     """signoff sim of the offset testbench with fixed-seed mismatch samples at the typical corner."""
-    command = [SIGNOFF, "sim", str(config), BENCH, "--corner", CORNER, "--samples", str(samples), "--out", str(out)]
-    if jobs:
-        command += ["-j", str(jobs)]
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise WeyrError(f"{SIGNOFF} is not on PATH") from None
-    if result.returncode != 0:
-        last = (result.stdout + result.stderr).strip().splitlines()[-3:]
-        raise WeyrError(f"{' '.join(command)} failed (exit {result.returncode}): " + " | ".join(last))
-    return " ".join(command), netlist_kind(result.stdout)
+    arguments = [config, BENCH, "--corner", CORNER, "--samples", samples, "--out", out]
+    command, text = signoff_sim(arguments + (["-j", jobs] if jobs else []))
+    return command, netlist_kind(text)
 
 
 def netlist_kind(text):

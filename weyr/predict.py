@@ -1,18 +1,17 @@
 import math
-import subprocess
 from pathlib import Path
 
 from . import ROOT, WeyrError, relative
 from .kits import kit as find_kit
 from .netlist import write
 from .point import load
+from .spice import signoff_sim
 
 BENCH = "ac"
 CORNER = "tt"
 FIGURES = ("dc_gain_db", "gbw_hz")
 # a miss is |simulated/predicted - 1| > TOLERANCE, the gain taken as a linear voltage ratio
 TOLERANCE = 0.2
-SIGNOFF = "signoff"
 TIMEOUT_S = 600
 
 
@@ -32,17 +31,7 @@ def predicted_figures(kit_name, point):
 
 
 def run_signoff(config, timeout=TIMEOUT_S):
-    command = [SIGNOFF, "sim", str(config), BENCH, "--corner", CORNER, "--schematic"]
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise WeyrError(f"{SIGNOFF} is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise WeyrError(f"{' '.join(command)} took longer than {timeout} s") from None
-    if result.returncode != 0:
-        last = (result.stdout + result.stderr).strip().splitlines()[-3:]
-        raise WeyrError(f"{' '.join(command)} failed (exit {result.returncode}): " + " | ".join(last))
-    return result.stdout
+    return signoff_sim([config, BENCH, "--corner", CORNER, "--schematic"], timeout)[1]
 
 
 def parse(text):

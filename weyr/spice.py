@@ -4,8 +4,10 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import WeyrError
+from . import ROOT, WeyrError
 from .kits import kit_file
+
+SIGNOFF = "signoff"
 
 
 @dataclass
@@ -94,3 +96,18 @@ def run_deck(deck, kit, timeout, own_setup=True):
         raise WeyrError(f"{deck}: ngspice failed ({'; '.join(errors[:2]) or 'exit ' + str(result.returncode)}); "
                         f"see {log}")
     return result.stdout
+
+
+def signoff_sim(arguments, timeout=None):
+    """signoff sim with these arguments, run from the project's root: the command line and what it printed."""
+    command = [SIGNOFF, "sim", *(str(argument) for argument in arguments)]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise WeyrError(f"{SIGNOFF} is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise WeyrError(f"{' '.join(command)} took longer than {timeout} s") from None
+    if result.returncode != 0:
+        last = (result.stdout + result.stderr).strip().splitlines()[-3:]
+        raise WeyrError(f"{' '.join(command)} failed (exit {result.returncode}): " + " | ".join(last))
+    return " ".join(command), result.stdout
