@@ -131,6 +131,40 @@ The changed plan was read again with the charge equations of each phase. The loo
      - The port table states an input common-mode tolerance, and the cycle testbench prints the summing-node deviation.
      - ``weyr size`` states the tolerance from the input pair's common-mode room at the worst corner (doc/sizing_KIT.md), and ``tests/test_size.py::test_input_tolerance_is_the_least_room`` holds it to the least room, and ``test_input_direction_toward_the_least_room`` the direction of the input's common mode that uses it. The cycle testbench's common-mode configuration runs the sequence with the input's common mode moved by that tolerance toward the least room and prints ``sum_cm_mv``. On SG13G2 the sizing finds no room, so that configuration stays centred.
 
+Fourth review
+-------------
+
+Runs of edited copies of the design points showed vbcm 22 to 34 mV from the gate that the loads need, the outputs' common mode 0.1 V (SKY130) to 0.3 V (SG13G2) from vcmo after reset, and 48 to 54 dB from the SG13G2 telescopic stage. The plan now takes vbcm from a replica of the load's own finger, chooses Cc and Cr against the gate divider, sizes the reset switches, boosts the SG13G2 cascodes and gives the tables a width axis. Findings 19 to 21 belong to parts that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 19
+     - The boosters of the SG13G2 OTA had no line in the supply, load or settling budgets.
+     - Boosters sized by ``weyr size``, with their current, capacitance and bandwidth in the budgets.
+     - Not built yet; the SG13G2 rows stay pending (``integrator_sg13g2:spec:dc_gain*``, ``settling*``).
+   * - 20
+     - Neither the sizing nor the prediction knew the boosters.
+     - Boosters in the point and the boosted gain in ``weyr predict``.
+     - Not built yet, as finding 19.
+   * - 21
+     - Reset was sized and tested only from a quiet start, with two cycles of it.
+     - Reset switches sized by the larger of the IR and the time-constant rule; one phase of reset, from an overloaded start.
+     - Not built yet. The settle testbench prints ``reset_u_mv`` after two cycles of reset, which is not gated.
+   * - 22
+     - The replica's random gap, multiplied by 1 + Cgate/(Cc + Cr), leaves a three-sigma die 35 to 70 mV off after reset.
+     - The sizing adds three sigma of the random gap and chooses the replica and Cc + Cr against an allowance from the output sides' room.
+     - ``weyr size`` reports the gap at every corner, the random gap and the divider, and picks the fewest CMFB units within the allowance (doc/sizing.md, section CMFB reference). ``tests/test_size.py``: ``test_gap_and_divider_by_hand``, ``test_random_gap_by_hand`` and ``test_fewest_cmfb_units_within_the_allowance``. On SKY130 no count within the cap meets the allowance (three sigma gives about 90 mV against 16.7 mV), which the sizing reports as a miss, and the fewest units are kept for the settling row. The out_cm row of the settle testbench holds the nominal figure at every corner, and a 40-sample run at tt records the spread (doc/integrator.md).
+   * - 23
+     - The tables held one width, and the SKY130 threshold depends on the finger width.
+     - The SKY130 tables hold each device at the finger widths that the design draws, and every lookup uses its device's own finger.
+     - ``tests/test_tables.py`` compares lookups at two widths with one-device decks (doc/gmid.md). ``weyr predict sky130`` now lies within 20% (doc/sizing.md).
+
 Fault draws
 -----------
 

@@ -1,11 +1,15 @@
 import math
 import re
+import shutil
+import subprocess
+import tomllib
 
+import jinja2
 import pytest
 
-from weyr import WeyrError, clock
+from weyr import WeyrError, clock, netlist
 from weyr.kits import kit, model_library
-from weyr.netlist import environment, write
+from weyr.netlist import environment, render, write
 from weyr.point import SWITCHES, load
 from weyr.spice import run_deck
 
@@ -91,8 +95,8 @@ def test_capacitor_units_follow_the_point(built, name):
     ("[switch.top_sum]", "[switch.top_summing]", r"\[switch\]: unknown switch top_summing"),
     ("vrefn = 0.45\n", "", r"\[bias\]: vrefn is missing"),
     ("full_scale = 0.7875\n", "", r"\[bias\]: full_scale is missing"),
-    ("input_cm_tolerance = 0.0241\n", "", r"\[bias\]: input_cm_tolerance is missing"),
-    ("cp_ota_ff = 277.2\n", "", r"\[network\]: cp_ota_ff is missing"),
+    ("input_cm_tolerance = ", "input_cm_tolerances = ", r"\[bias\]: input_cm_tolerance is missing"),
+    ("cp_ota_ff = ", "cp_ota_fF = ", r"\[network\]: cp_ota_ff is missing"),
     ("trim_element_ff = 9.52\n", "trim_element_ff = -9.52\n", r"\[network\]: trim_element_ff = -9.52 must be positive"),
 ])
 def test_point_with_an_entry_missing_fails_clearly(tmp_path, old, new, message):
@@ -202,10 +206,11 @@ def test_loop_prints_every_figure_after_its_op_check(built):
     out = _run_loop(built["sky130"], (built["sky130"] / "benches" / "loop.sp").read_text())
     assert "op check" not in out
     for name, count in (("dc_gain_db", 2), ("phase_margin_deg", 2), ("cm_phase_margin_deg", 2),
-                        ("swing_gain_db", 2), ("gbw_hz", 2)):
+                        ("swing_gain_db", 2), ("gbw_hz", 2), ("cmfb_gap_mv", 2)):
         assert len(_figures(out, name)) == count, name
     assert all(60 < value < 80 for value in _figures(out, "dc_gain_db"))
     assert all(0 < value < 180 for value in _figures(out, "phase_margin_deg"))
+    assert all(0 < abs(value) < 100 for value in _figures(out, "cmfb_gap_mv"))
 
 
 def test_loop_withholds_its_figures_without_the_cmfb_servo(built):
@@ -216,7 +221,7 @@ def test_loop_withholds_its_figures_without_the_cmfb_servo(built):
     assert cut != text
     out = _run_loop(built["sky130"], cut)
     assert "op check: output common mode" in out
-    for name in ("dc_gain_db", "phase_margin_deg", "cm_phase_margin_deg", "swing_gain_db", "gbw_hz"):
+    for name in ("dc_gain_db", "phase_margin_deg", "cm_phase_margin_deg", "swing_gain_db", "gbw_hz", "cmfb_gap_mv"):
         assert not _figures(out, name), name
 
 
@@ -243,15 +248,22 @@ def test_phase_margin_in_every_quadrant(tmp_path, phase, margin):
     assert _figures(out, "margin")[0] == pytest.approx(margin, abs=1e-3)
 
 
-def _settle(folder, waveform):
-    """settle_ns of a made-up output: the measure of the settle testbench on a pwl source, edge at 100 ns."""
+def _settle_run(folder, nodes):
+    """The measures of the settle testbench on made-up pwl sources of outp, outn and vcmo, edge at 100 ns."""
     snippet = environment().get_template("integrator/settle_measure.j2").render(
         final_ns=499, edge_ns=100, band=0.0004)
     deck = folder / "settle.sp"
     require_tool("ngspice")
-    deck.write_text(f"* settle\nvout out 0 pwl({waveform})\nrout out 0 1k\n.control\n"
-                    f"tran 0.1n 500n 0 0.1n\nlet vd = v(out)\n{snippet}\n.endc\n.end\n")
-    return _figures(run_deck(deck, kit("sky130"), 60), "settle_ns")
+    sources = "".join(f"v{node} {node} 0 pwl({waveform})\nr{node} {node} 0 1k\n" for node, waveform in nodes.items())
+    deck.write_text(f"* settle\n{sources}.control\n"
+                    f"tran 0.1n 500n 0 0.1n\nlet vd = v(outp) - v(outn)\n{snippet}\n.endc\n.end\n")
+    return run_deck(deck, kit("sky130"), 60)
+
+
+def _settle(folder, waveform):
+    """settle_ns of a made-up differential output, outn and vcmo at 0 V."""
+    out = _settle_run(folder, {"outp": waveform, "outn": "0 0 500n 0", "vcmo": "0 0 500n 0"})
+    return _figures(out, "settle_ns")
 
 
 @pytest.mark.parametrize("last_out_ns, expected", [(39.9, 39.9), (40.1, 40.1)])
@@ -280,3 +292,96 @@ def test_loop_op_check_just_inside_and_past_its_tolerance(built, shift_mv, passe
     text = text.replace("if op_ok > 0", "if op_ok > 1")
     out = _run_loop(built["sky130"], text)
     assert ("op check: output common mode" not in out) == passes
+
+
+# the outputs' common mode and the CMFB's gap
+
+def _pwl_edges(text, source):
+    """(time in ns, level) of a pwl source of a deck, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    words = re.search(rf"^{source} \S+ \S+ pwl\((.*?)\)", joined, re.M).group(1).split()
+    return [(float(time[:-1]), level) for time, level in zip(words[::2], words[1::2])]
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_loop_prints_the_cmfb_gap_once_its_op_check_passes(built, name):
+    text = (built[name] / "benches" / "loop.sp").read_text()
+    gap = "let cmfb_gap_mv = (v(xdut.cmfbc) - v(xdut.vbcm))*1000"
+    assert text.count(gap) == 2
+    for block in text.split("if op_ok > 0")[1:3]:
+        assert block.index(gap) < block.index('echo "cmfb_gap_mv = $&cmfb_gap_mv"') < block.index("ac dec")
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_settle_reads_the_output_common_mode_just_before_phi2_falls(built, name):
+    text = (built[name] / "benches" / "settle.sp").read_text()
+    assert text.count("let vc = (v(outp) + v(outn))/2 - v(vcmo)") == 2
+    assert text.count('echo "out_cm_mv = $&out_cm_mv"') == 2
+    edges = _pwl_edges(text, "vphi2")
+    fall = [time for (time, level), (_, after) in zip(edges, edges[1:]) if level == "{vdd}" and after == "0"][-1]
+    reads = re.findall(r"meas tran out_cm find vc at=(\S+)n", text)
+    assert reads == re.findall(r"meas tran final find vd at=(\S+)n", text)
+    assert [float(at) for at in reads] == [pytest.approx(fall - 1, abs=1e-3)] * 2
+
+
+@pytest.mark.parametrize("shift_mv", [-16.1, -15.9, 15.9, 16.1])
+def test_output_common_mode_is_read_at_the_held_instant(tmp_path, shift_mv):
+    """0.4 V differential about vcmo, the common mode 0.1 V low before the read and 50 mV high after it."""
+    shift = shift_mv / 1000
+    waves = {}
+    for node, centre in (("outp", 0.97), ("outn", 0.57)):
+        waves[node] = (f"0 {centre - 0.1} 490n {centre - 0.1} 491n {centre + shift} 499.5n {centre + shift} "
+                       f"499.6n {centre + 0.05} 500n {centre + 0.05}")
+    out = _settle_run(tmp_path, dict(waves, vcmo="0 0.77 500n 0.77"))
+    [value] = _figures(out, "out_cm_mv")
+    assert value == pytest.approx(shift_mv, abs=0.01)
+
+
+def test_output_common_mode_without_vcmo_voids_the_run(tmp_path):
+    """ngspice still echoes the name, with no value after it, so the error in the log is what fails the run."""
+    waveform = "0 0 100n 0 101n 0.4 500n 0.4"
+    with pytest.raises(WeyrError, match="ngspice failed"):
+        _settle_run(tmp_path, {"outp": waveform, "outn": "0 0 500n 0"})
+    assert not re.search(r"^out_cm_mv *= *\S", (tmp_path / "run.out").read_text(), re.M)
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_out_cm_is_printed_without_a_row_yet(built, name):
+    """The locked pending list has no row to carry out_cm while the integrator has no layout."""
+    config = tomllib.loads((ROOT / "signoff" / f"integrator_{name}.toml").read_text())
+    assert "out_cm" not in [spec["name"] for spec in config["spec"]]
+    assert "cmfb_refresh_swap" not in [fault["name"] for fault in config.get("fault", [])]
+    assert 'echo "out_cm_mv = ' in (built[name] / "benches" / "settle.sp").read_text()
+
+
+def _refresh_references(path):
+    """The nets that the CMFB refresh switches join to Cr's gate side (xrt) and fb side (xrb)."""
+    nets = {"xrt": set(), "xrb": set()}
+    for words in _instances(path):
+        if words[0][:3] in nets:
+            nets[words[0][:3]].add(words[3])
+    return nets
+
+
+def test_cmfb_refresh_swap_fault_swaps_the_references(built, tmp_path, monkeypatch):
+    require_tool("patch")
+    # not a [[fault]] entry yet, for want of its out_cm row
+    patch = ROOT / "tests" / "faults" / "cmfb_refresh_swap.patch"
+    assert patch.read_text().startswith("deliberate test bug")
+
+    shutil.copytree(ROOT / "weyr" / "templates", tmp_path / "weyr" / "templates")
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
+    original = netlist.environment
+
+    def patched():
+        env = original()
+        env.loader = jinja2.FileSystemLoader(tmp_path / "weyr" / "templates")
+        return env
+
+    monkeypatch.setattr(netlist, "environment", patched)
+    text = render(load(_point("sky130"), "sky130"))["netlist/integrator.spice"]
+    (tmp_path / "integrator.spice").write_text(text)
+    clean = _refresh_references(built["sky130"] / "netlist" / "integrator.spice")
+    swapped = _refresh_references(tmp_path / "integrator.spice")
+    assert clean == {"xrt": {"vbcm"}, "xrb": {"vcmo"}}
+    assert swapped == {"xrt": {"vcmo"}, "xrb": {"vbcm"}}

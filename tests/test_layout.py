@@ -4,14 +4,25 @@ import pytest
 
 from weyr import WeyrError
 from weyr.cli import main
-from weyr.layout import PAIR_DEVICES, _pair_entry, build, pair_order, read_netlist
+from weyr.layout import PAIR, PAIR_DEVICES, _entry, _pair_entry, _places, build, pair_order, read_netlist
 from weyr.netlist import write
 from weyr.point import load
 
-from conftest import require_tool
+from conftest import CASES, require_tool
 
 OTA_PORTS = ["inp", "inn", "outp", "outn", "cmfb", "chop", "chopb", "vbcm", "ibias", "vdd", "vss"]
 SWAP = {"A": "B", "B": "A", "D": "D"}
+
+
+@pytest.fixture
+def point_path():
+    return CASES / "point_replica_bias.toml"
+
+
+@pytest.fixture
+def devices(tmp_path, point_path):
+    write("sky130", point_path, tmp_path)
+    return read_netlist(tmp_path / "netlist" / "ota.spice")[1]
 
 
 def centroid(order, side):
@@ -39,10 +50,8 @@ def test_pair_order_refuses_odd_rows():
         pair_order(2, 6, 1)
 
 
-def test_pair_is_drawn_in_that_order(tmp_path, sky130_point):
-    write("sky130", sky130_point, tmp_path)
-    point = load(sky130_point, "sky130")
-    _, devices = read_netlist(tmp_path / "netlist" / "ota.spice")
+def test_pair_is_drawn_in_that_order(point_path, devices):
+    point = load(point_path, "sky130")
     a, b, dummy = (devices[name] for name in PAIR_DEVICES)
     layout = point["layout"]["pair"]
     order = pair_order(layout["rows"], a.m, layout["dummies"])
@@ -58,11 +67,27 @@ def test_pair_is_drawn_in_that_order(tmp_path, sky130_point):
         assert all(set(piece.strips) | set(piece.top) == {dummy.d} for piece in ends)
 
 
-def test_layout_labels_every_port(tmp_path, sky130_point):
+def test_floorplan_places_every_device_once(point_path, devices):
+    _, places, _ = _places(load(point_path, "sky130"), devices, {})
+    names = [entry.name for place in places for column in place.island.columns for tier in column
+             for entry in tier]
+    placed = [name for entry in names for name in (PAIR_DEVICES if entry == PAIR else (entry,))]
+    assert sorted(placed) == sorted(devices)
+
+
+def test_odd_tall_device_takes_two_rows(devices):
+    load_device = devices["xl1"]
+    assert load_device.m % 2
+    entry = _entry("xl1", devices, tall=True)
+    assert [unit.pieces[0].mos.nf for unit in entry.units] == [load_device.m // 2 + 1, load_device.m // 2]
+    assert entry.pitch == entry.units[0].mos.dy
+
+
+def test_layout_labels_every_port(tmp_path, point_path):
     """Needs Magic and the kit: a missing one fails the test."""
     require_tool("magic")
-    write("sky130", sky130_point, tmp_path)
-    paths = build("sky130", sky130_point, tmp_path)
+    write("sky130", point_path, tmp_path)
+    paths = build("sky130", point_path, tmp_path)
     mag = tmp_path / "layout" / "ota.mag"
     assert mag in paths and (tmp_path / "layout" / "ota.tcl") in paths
     text = mag.read_text()
@@ -73,9 +98,9 @@ def test_layout_labels_every_port(tmp_path, sky130_point):
         assert re.search(rf"^use {path.stem} ", text, re.M)
 
 
-def test_missing_netlist_is_refused(tmp_path, sky130_point):
+def test_missing_netlist_is_refused(tmp_path, point_path):
     with pytest.raises(WeyrError, match=r"no netlist; run 'weyr netlist sky130' first"):
-        build("sky130", sky130_point, tmp_path)
+        build("sky130", point_path, tmp_path)
 
 
 def test_nokit_is_refused(tmp_path, sky130_point, capsys):

@@ -246,7 +246,7 @@ def test_predict_runs_signoff_on_the_ac_bench(tmp_path, monkeypatch):
     """One real signoff sim of the ac bench, on a configuration that reads the bench from tmp_path."""
     require_tool("signoff")
     require_tool("ngspice")
-    _fake_size(monkeypatch, {"dc_gain_db": 60.0, "gbw_hz": 1.0e8})
+    _fake_size(monkeypatch, {"dc_gain_db": 40.0, "gbw_hz": 1.0e8})
     config = tmp_path / "predict_test.toml"
     config.write_text(
         'include = "signoff/integrator_sky130.limits.toml"\n\n'

@@ -11,7 +11,7 @@ from weyr.netlist import environment, write
 from weyr.point import load
 from weyr.spice import Device, read_subckt, run_deck
 
-from conftest import CASES, ROOT, require_tool
+from conftest import CASES, ROOT, edited_copy, require_tool
 
 SG13G2 = CASES / "sg13g2"
 POINT = SG13G2 / "point.toml"
@@ -52,12 +52,14 @@ def test_topology_is_the_mirror_of_sky130(devices):
     # bias: the NMOS diode of the pair-side cascodes hangs from vbnc to the tail node
     assert by["xbnc"].nets == ("vbnc", "vbnc", "tail", "vss")
     assert by["xbsk"].nets == ("vbnc", "vbcm", "vdd", "vdd")
-    assert by["xbpc"].nets == ("vbpc", "vbpc", "vdd", "vdd") and by["xbcm"].nets == ("vbcm", "vbcm", "vdd", "vdd")
-    assert by["xbsp"].nets == ("vbpc", "ibias", "vss", "vss") and by["xbsm"].nets == ("vbcm", "ibias", "vss", "vss")
+    assert by["xbpc"].nets == ("vbpc", "vbpc", "vdd", "vdd") and by["xbsp"].nets == ("vbpc", "ibias", "vss", "vss")
+    # the CMFB's replica: a load finger under a PMOS cascode copy, fed by a tail finger held at the tail's voltage
+    assert by["xbcm"].nets == ("vru", "vbcm", "vdd", "vdd") and by["xbcc"].nets == ("vbcm", "vbpc", "vru", "vdd")
+    assert by["xbsm"].nets == ("vtr", "ibias", "vss", "vss") and by["xbtl"].nets == ("vbcm", "vbnc", "vtr", "vss")
     # cascodes and PMOS loads on cmfb
     assert {by["xnc1"].gate, by["xnc2"].gate} == {"vbnc"} and {by["xpc1"].gate, by["xpc2"].gate} == {"vbpc"}
     assert by["xl1"].nets == ("d2a", "cmfb", "vdd", "vdd") and by["xl2"].nets == ("d2b", "cmfb", "vdd", "vdd")
-    assert {"xp1", "xp2", "xtail", "xref", "xnc1", "xnc2", "xbnc", "xbsp", "xbsm"} <= nmos
+    assert {"xp1", "xp2", "xtail", "xref", "xnc1", "xnc2", "xbnc", "xbsp", "xbsm", "xbtl"} <= nmos
     assert {"xl1", "xl2", "xpc1", "xpc2", "xbpc", "xbcm", "xbsk"} <= pmos
     # NMOS chopper at the pair drains, PMOS chopper at the load drains
     pair_chopper = {name for name, d in by.items() if d.gate in ("chop", "chopb") and {"d1p", "d1n"} & set(d.nets)}
@@ -213,18 +215,18 @@ def test_psp_outputs_are_read_as_the_quantities():
         parse_values(text.rsplit("\n", 1)[0], [device])
 
 
-@pytest.mark.parametrize("case, passes", [("point.toml", True), ("point_tail_margin.toml", False)])
-def test_margins_just_inside_and_just_past_the_floor(tmp_path, case, passes):
-    """The provisional point holds 28.8 mV at its worst (xtail at ss_hot) with the outputs at vcmo +-0.1 V;
-    the case with vcmi 6 mV lower holds 23.8 mV."""
+@pytest.mark.parametrize("floor, passes", [(17.6, True), (18.6, False)])
+def test_margins_just_inside_and_just_past_the_floor(tmp_path, floor, passes):
+    """The provisional point holds 18.1 mV at its worst (xnc1 at ss_hot) with the outputs at vcmo +-0.1 V."""
     require_tool("ngspice")
-    write("sg13g2", SG13G2 / case, tmp_path)
-    report, misses = check("sg13g2", SG13G2 / case, tmp_path, SG13G2 / "system.toml", jobs=2)
+    system = edited_copy(SG13G2 / "system.toml", tmp_path, "saturation_margin_mv = 25", f"saturation_margin_mv = {floor}")
+    write("sg13g2", SG13G2 / "point.toml", tmp_path)
+    report, misses = check("sg13g2", SG13G2 / "point.toml", tmp_path, system, jobs=2)
     # five corners, two chopper states, outputs at vcmo and vcmo +-0.1 V
     assert len([line for line in report.splitlines() if re.match(r"\w+ chop [01] swing ", line)]) == 30
     assert (misses == []) == passes
     if not passes:
-        assert len(misses) == 1 and re.match(r"saturation margin 2\d\.\d mV of xtail at ss_hot", misses[0])
+        assert len(misses) == 1 and re.match(r"saturation margin 18\.1 mV of xnc1 at ss_hot", misses[0])
     assert (tmp_path / "margins.txt").read_text() == report
 
 

@@ -5,7 +5,7 @@ import pytest
 
 from weyr import WeyrError
 from weyr.point import OTA_DEVICES, load
-from weyr.size import (PASSIVES, Network, Sizing, checks, corner_figures, input_toward, inputs, load_noise,
+from weyr.size import (PASSIVES, Network, Sizing, at_current, checks, corner_figures, input_toward, inputs, load_noise,
                        noise_per_cycle, offset_sigma, pick_worst, point_text, predict_figures, settling_gm, snr_db,
                        tolerance_text, trim, trim_elements, unit_capacitor)
 
@@ -28,6 +28,14 @@ def per_corner(sizing):
 @pytest.fixture(scope="module")
 def offset(sizing):
     return offset_sigma(sizing)
+
+
+@pytest.fixture(scope="module")
+def quiet(sizing):
+    """The sizing with its output common mode after reset just inside the allowance, so that other misses stand alone."""
+    moved = copy.copy(sizing)
+    moved.reference = dict(sizing.reference, out_cm_mv=sizing.reference["allowance_mv"] * 0.999)
+    return moved
 
 
 def _system_with(tmp_path, old, new):
@@ -128,40 +136,49 @@ def test_network_takes_the_corner_load(corner, cload):
     ("noise_nv", 15.0, "input noise"),
 ])
 @pytest.mark.parametrize("corner", ["ss_hot", "sf"])
-def test_figure_above_its_limit_is_a_miss(sizing, per_corner, offset, key, limit, word, corner):
+def test_figure_above_its_limit_is_a_miss(quiet, per_corner, offset, key, limit, word, corner):
     moved = copy.deepcopy(per_corner)
     moved[corner][key] = limit * 1.001
-    misses = checks(sizing, moved, offset)
+    misses = checks(quiet, moved, offset)
     assert len(misses) == 1 and word in misses[0] and corner in misses[0]
     moved[corner][key] = limit * 0.999
-    assert checks(sizing, moved, offset) == []
+    assert checks(quiet, moved, offset) == []
 
 
 @pytest.mark.parametrize("corner", ["ss_hot", "sf"])
-def test_gain_below_its_limit_is_a_miss(sizing, per_corner, offset, corner):
+def test_gain_below_its_limit_is_a_miss(quiet, per_corner, offset, corner):
     moved = copy.deepcopy(per_corner)
     moved[corner]["dc_gain_db"] = 59.99
-    misses = checks(sizing, moved, offset)
+    misses = checks(quiet, moved, offset)
     assert len(misses) == 1 and "gain" in misses[0] and corner in misses[0]
     moved[corner]["dc_gain_db"] = 60.01
-    assert checks(sizing, moved, offset) == []
+    assert checks(quiet, moved, offset) == []
 
 
-def test_offset_above_its_limit_is_a_miss(sizing, per_corner, offset):
-    misses = checks(sizing, per_corner, dict(offset, sigma_mv=2.41))
+def test_offset_above_its_limit_is_a_miss(quiet, per_corner, offset):
+    misses = checks(quiet, per_corner, dict(offset, sigma_mv=2.41))
     assert len(misses) == 1 and "offset" in misses[0]
-    assert checks(sizing, per_corner, dict(offset, sigma_mv=2.39)) == []
+    assert checks(quiet, per_corner, dict(offset, sigma_mv=2.39)) == []
 
 
-def test_supply_above_its_limit_is_a_miss(sizing, per_corner, offset):
+def test_supply_above_its_limit_is_a_miss(quiet, per_corner, offset):
     # the check takes the tt supply at the largest iref_scale
-    limit = sizing.rows["supply_current"]["max"] * 1e-6 / max(c["iref_scale"] for c in sizing.corners.values())
-    moved = copy.copy(sizing)
-    moved.current = dict(sizing.current, supply_tt=limit * 1.001)
+    limit = quiet.rows["supply_current"]["max"] * 1e-6 / max(c["iref_scale"] for c in quiet.corners.values())
+    moved = copy.copy(quiet)
+    moved.current = dict(quiet.current, supply_tt=limit * 1.001)
     misses = checks(moved, per_corner, offset)
     assert len(misses) == 1 and "supply" in misses[0]
-    moved.current = dict(sizing.current, supply_tt=limit * 0.999)
+    moved.current = dict(quiet.current, supply_tt=limit * 0.999)
     assert checks(moved, per_corner, offset) == []
+
+
+@pytest.mark.parametrize("factor, missed", [(1.001, True), (0.999, False)])
+def test_output_common_mode_beyond_the_allowance_is_a_miss(quiet, per_corner, offset, factor, missed):
+    moved = copy.copy(quiet)
+    moved.reference = dict(quiet.reference, out_cm_mv=quiet.reference["allowance_mv"] * factor)
+    misses = checks(moved, per_corner, offset)
+    assert len(misses) == int(missed)
+    assert not missed or "output common mode one cycle after reset" in misses[0]
 
 
 def test_supply_without_tail_current_fails():
@@ -235,12 +252,12 @@ def test_case_parameters_load():
     ("slew_ns = 2.0\n", "slew_ns = 2.0\nslow_ns = 2.0\n", " [size]: unknown key slow_ns"),
     ("switch_ns = 1.0", "switch_ns = -1.0", " [size]: switch_ns = -1.0 must be"),
     ("trim_bits = 4", "trim_bits = 4.5", " [size]: trim_bits = 4.5 must be"),
-    ("cmfb_units = 2\n", "", " [size.sky130]: cmfb_units is missing"),
+    ("cmfb_units_max = 2\n", "", " [size.sky130]: cmfb_units_max is missing"),
     ("ibias_ua = 8.0", "ibias_ua = -8.0", " [size.sky130]: ibias_ua = -8.0 must be"),
     ('load = {model = "nfet_01v8"', 'load = {model = "nokit_fet"', " [size.sky130].load: model = 'nokit_fet'"),
     ('tail = {model = "pfet_01v8",', 'tail = {model = "pfet_01v8", width = 8.0,', " [size.sky130].tail: unknown key width"),
-    ('cm_replica = {model = "nfet_01v8"}', 'cm_replica = "nfet_01v8"', " [size.sky130]: unknown key cm_replica"),
-    ("l = 3.0, w = 8.0", "l = -3.0, w = 8.0", " [size.sky130].load: l = -3.0 must be"),
+    ("branch_sink = {m = 2}", 'branch_sink = "nfet_01v8"', " [size.sky130]: unknown key branch_sink"),
+    ("l = 3.0, vds = 0.3", "l = -3.0, vds = 0.3", " [size.sky130].load: l = -3.0 must be"),
 ], ids=["no_size", "no_kit", "no_common_key", "unknown_common_key", "negative_common", "fractional_bits",
         "no_kit_key", "negative_kit", "nokit_model", "unknown_device_key", "device_not_table", "negative_length"])
 def test_garbled_parameters_fail(tmp_path, old, new, message):
@@ -403,3 +420,90 @@ def test_committed_point_states_the_direction_of_its_tolerance(sizing):
     side = min(("tail", "pair side"), key=lambda key: rooms[key])
     assert sizing.tolerance["side"] == side
     assert sizing.tolerance["volts"] == pytest.approx(rooms[side], abs=1e-12)
+
+
+# CMFB reference
+
+def test_load_fingers_carry_one_tail_finger_each(sizing):
+    current = sizing.current
+    load = sizing.chosen["load"]
+    assert load["m"] * current["finger"] == pytest.approx(current["side"], rel=1e-12)
+    assert 2 * load["m"] + sizing.chosen["branch_sink"]["m"] == sizing.chosen["tail"]["m"]
+    assert load["w"] in sizing.tables["tt"].widths[load["model"]]
+    for role in ("cm_replica", "branch_sink"):
+        assert (sizing.chosen[role]["w"], sizing.chosen[role]["l"]) == (load["w"], load["l"])
+    assert sizing.chosen["cm_source"]["w"] == sizing.chosen["tail"]["w"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('load = {model = "nfet_01v8", l = 3.0,', 'load = {model = "nfet_01v8", w = 8.0, l = 3.0,',
+     "load: w is set by the sizing and cannot be given"),
+    ("branch_sink = {m = 2}", 'branch_sink = {m = 2, model = "nfet_01v8"}',
+     "branch_sink: model is set by the sizing and cannot be given"),
+])
+def test_derived_keys_cannot_be_given(tmp_path, old, new, message):
+    with pytest.raises(WeyrError, match=message):
+        Sizing("sky130", system=_system_with(tmp_path, old, new))
+
+
+def test_tail_diode_without_a_finger_for_each_sink_finger_fails(tmp_path):
+    path = _system_with(tmp_path, "w = 1.3, l = 1.3, m = 2,", "w = 1.3, l = 1.3, m = 3,")
+    with pytest.raises(WeyrError, match="pcas_diode: m = 3 is not a whole number of fingers"):
+        Sizing("sky130", system=path).run()
+
+
+def test_odd_sink_leaves_no_whole_load_fingers(tmp_path):
+    # with tail fingers in fours, a sink of one finger always leaves an odd count to split in two
+    path = _system_with(tmp_path, "branch_sink = {m = 2}", "branch_sink = {m = 1}")
+    with pytest.raises(WeyrError, match="splits into whole load fingers"):
+        Sizing("sky130", system=path).currents()
+
+
+def test_gap_and_divider_by_hand(sizing):
+    """At tt the needed gate and vbcm come straight from the table; the divider from the units and Cgate."""
+    table = sizing.tables["tt"]
+    load, tail = sizing.chosen["load"], sizing.chosen["tail"]
+    gap = sizing.cm_gap("tt")
+    finger = gap["finger_ua"] * 1e-6
+    # the replica's finger at one tail finger's current and its own drain voltage
+    vbcm = at_current(table, "nfet_01v8", load["l"], finger / load["w"], gap["replica_vds"], 0, load["w"]).vgs
+    side = (tail["m"] * finger - gap["sink_ua"] * 1e-6) / 2
+    needed = at_current(table, "nfet_01v8", load["l"], side / (load["w"] * load["m"]), 0.36, 0, load["w"])
+    assert gap["vbcm_vgs"] == pytest.approx(vbcm, abs=1e-6)
+    assert gap["gap_mv"] == pytest.approx((needed.vgs - vbcm) * 1e3, abs=1e-3)
+    # one unit of Cc and one of Cr on each side of cmfbc, against the gates of both loads
+    shared = 4 * sizing.unit.capacitance
+    cgate = 2 * needed.cgg_w * load["w"] * load["m"]
+    assert gap["divider"] == pytest.approx(shared / (shared + cgate), rel=1e-6)
+    assert gap["cc_divider"] == pytest.approx(shared / 2 / (shared / 2 + cgate), rel=1e-6)
+    assert 0.1 < gap["divider"] < 0.5
+
+
+def test_random_gap_by_hand(sizing):
+    random = sizing.cm_random()
+    load, tail = sizing.chosen["load"], sizing.chosen["tail"]
+    # 3.356 and 5.856 mV um over the root of one finger's area, the source's scaled by the gm/ID ratio
+    per_load = 3.356 / math.sqrt(load["w"] * load["l"])
+    per_tail = 5.856 / math.sqrt(8.0 * 1.0) * random["ratio"]
+    sigma = math.sqrt(per_load ** 2 + per_tail ** 2 + per_tail ** 2 / tail["m"] + per_load ** 2 / (2 * load["m"]))
+    assert random["three_sigma_mv"] == pytest.approx(3 * sigma, rel=1e-9)
+    assert 1.0 < random["ratio"] < 4.0
+
+
+@pytest.mark.parametrize("out_cm, taken", [
+    ((30.0, 12.0), 2), ((12.0, 30.0), 1), ((30.0, 25.0), 1), ((25.0, 30.0), 1), ((17.0, 16.0), 2),
+])
+def test_fewest_cmfb_units_within_the_allowance(monkeypatch, out_cm, taken):
+    """The first count within 16.9 mV is taken, the fewest where none is."""
+    import weyr.size as size
+
+    def fake_run(self):
+        self.current = {"spare": 0.0, "finger": 4e-6}
+        self.reference = {"out_cm_mv": out_cm[self.cmfb_units - 1], "allowance_mv": 16.9}
+        self.unit, self.snr = size.Unit(5.4, 58e-15), 90.0
+        return self
+
+    monkeypatch.setattr(size.Sizing, "run", fake_run)
+    chosen = size.choose("sky130", system=SYSTEM)
+    assert chosen.cmfb_units == taken
+    assert [entry[0] for entry in chosen.tried] == list(range(1, len(chosen.tried) + 1))

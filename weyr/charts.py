@@ -20,10 +20,10 @@ def _panel(axes, curves, value, label):
     axes.grid(True, which="both", alpha=0.3)
 
 
-def chart(table, device, lengths, vds, vsb, path):
+def chart(table, device, width, lengths, vds, vsb, path):
     curves = {}
     for length in lengths:
-        biases = table.along_vgs(device, length, vds, vsb)
+        biases = table.along_vgs(device, length, vds, vsb, width)
         curves[length] = [bias for bias in biases if bias.gm_id > 0 and bias.id_w >= CURRENT_FLOOR]
 
     figure = Figure(figsize=(10, 8), dpi=100, layout="constrained")
@@ -33,10 +33,12 @@ def chart(table, device, lengths, vds, vsb, path):
     _panel(grid[1, 0], curves, lambda bias: bias.ft, "fT (Hz)")
     _panel(grid[1, 1], curves, lambda bias: bias.input_noise(NOISE_WIDTH, NOISE_FREQUENCY),
            f"input noise at {NOISE_FREQUENCY / 1e6:g} MHz, W = {NOISE_WIDTH:g} µm (V/√Hz)")
-    figure.suptitle(f"{table.kit} {device}, corner {table.corner}, VDS = {vds:g} V, VSB = {vsb:g} V")
+    title = (f"{table.kit} {device}, W = {width:g} µm per finger, corner {table.corner}, "
+             f"VDS = {vds:g} V, VSB = {vsb:g} V")
+    figure.suptitle(title)
     handles, labels = grid[0, 0].get_legend_handles_labels()
     figure.legend(handles, labels, loc="outside lower center", ncols=len(lengths))
-    figure.savefig(path)
+    figure.savefig(path, metadata={"Title": title})
 
 
 def draw(kit_name, build=None, corner="tt"):
@@ -46,11 +48,12 @@ def draw(kit_name, build=None, corner="tt"):
 
     paths = []
     for device in table.devices:
-        # about five lengths of the device's own axis, always the shortest and the longest
+        # the widest finger of the device, and about five lengths of its own axis, always the shortest and the longest
+        width = float(table.widths[device][-1])
         axis = table.lengths[device]
         picks = np.unique(np.round(np.linspace(0, len(axis) - 1, min(LENGTHS, len(axis)))).astype(int))
         lengths = [float(axis[index]) for index in picks]
         path = folder / f"{corner}_{device}.png"
-        chart(table, device, lengths, table.vdd / 2, 0.0, path)
+        chart(table, device, width, lengths, table.vdd / 2, 0.0, path)
         paths.append(path)
     return paths

@@ -13,15 +13,18 @@ from .tables import FORMAT, NOISE, QUANTITIES
 
 # interpolated on a log scale, because they vary by decades over the grid
 LOG = {"id", "gm", "gds", "gmb", "sth", "sfl"}
+# quantities that grow with the finger width, looked up per um of width
+EXTENSIVE = {"id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "sth", "sfl"}
 META = ("format", "kit", "corner", "process", "temp", "vdd", "library", "section", "devices",
-        "width", "length", "vsb", "vds", "vgs", "noise_vds", "noise_source")
+        "width", "any_width", "length", "vsb", "vds", "vgs", "noise_vds", "noise_source")
 EDGE = 1e-9
 
 
 @dataclass(frozen=True)
 class Bias:
-    """One device at one bias; densities are per um of gate width."""
+    """One device at one bias; densities are per um of gate width, at the finger width of the lookup."""
     device: str
+    width: float
     length: float
     vgs: float
     vds: float
@@ -57,7 +60,7 @@ def _position(axis, value, name, where, scale=None):
     if not math.isfinite(value):
         raise WeyrError(f"{where}: {name} = {value} is not a number")
     if value < axis[0] - EDGE or value > axis[-1] + EDGE:
-        raise WeyrError(f"{where}: {name} = {value:g} lies outside the table's grid "
+        raise WeyrError(f"{where}: {name} = {value:.9g} lies outside the table's grid "
                         f"({axis[0]:g} to {axis[-1]:g})")
     if len(axis) == 1:
         return 0, 0.0
@@ -69,7 +72,7 @@ def _position(axis, value, name, where, scale=None):
 
 
 def _blend(array, positions, log):
-    """Multilinear blend over the first three axes; the last axis (VGS) is kept whole."""
+    """Multilinear blend over the leading axes, one position each; the last axis (VGS) is kept whole."""
     block = array
     weights = np.ones(1)
     for axis, (index, weight) in enumerate(positions):
@@ -77,13 +80,14 @@ def _blend(array, positions, log):
         block = np.take(block, range(index, index + span), axis=axis)
         step = np.array([1.0]) if span == 1 else np.array([1.0 - weight, weight])
         weights = np.multiply.outer(weights, step)
-    weights = weights.reshape(block.shape[:3])
+    count = len(positions)
+    weights = weights.reshape(block.shape[:count])
     block = block.astype(float)
-    linear = np.tensordot(weights, block, axes=3)
+    linear = np.tensordot(weights, block, axes=count)
     if not log:
         return linear
-    positive = np.all(block > 0, axis=(0, 1, 2))
-    logged = np.exp(np.tensordot(weights, np.log(np.where(block > 0, block, 1.0)), axes=3))
+    positive = np.all(block > 0, axis=tuple(range(count)))
+    logged = np.exp(np.tensordot(weights, np.log(np.where(block > 0, block, 1.0)), axes=count))
     return np.where(positive, logged, linear)
 
 
@@ -109,27 +113,35 @@ def highest_crossing(gm_id, target):
     return None
 
 
-def _axis(values, name, where):
+def _axis(values, name, where, positive=False):
     axis = np.asarray(values, dtype=float)
     if axis.ndim != 1 or axis.size == 0 or not np.all(np.isfinite(axis)) or np.any(np.diff(axis) <= 0):
         raise WeyrError(f"{where}: axis {name} is not a rising list of numbers")
+    if positive and axis[0] <= 0:
+        raise WeyrError(f"{where}: axis {name} holds a value that is not positive")
     return axis
 
 
 class DeviceTable:
-    """One device of a table, on its own length axis and the table's voltage axes."""
+    """One device of a table, on its own width and length axes and the table's voltage axes."""
 
-    def __init__(self, path, device, data, axes):
+    def __init__(self, path, device, data, axes, any_width=False):
         self.path = path
         self.device = device
+        self.any_width = any_width
         where = str(path)
-        key = f"{device}.length"
-        if key not in data:
-            raise WeyrError(f"{where}: lacks {key}")
-        self.axes = {**axes, "length": _axis(data[key], key, where)}
+        self.axes = dict(axes)
+        for name in ("width", "length"):
+            key = f"{device}.{name}"
+            if key not in data:
+                raise WeyrError(f"{where}: lacks {key}")
+            self.axes[name] = _axis(data[key], key, where, positive=True)
+        if any_width and len(self.axes["width"]) != 1:
+            raise WeyrError(f"{where}: {device}.width holds {len(self.axes['width'])} widths, but the table's "
+                            "one width stands for every width")
 
-        shape = tuple(len(self.axes[name]) for name in ("length", "vsb", "vds", "vgs"))
-        noise_shape = shape[:2] + (len(self.axes["noise_vds"]),) + shape[3:]
+        shape = tuple(len(self.axes[name]) for name in ("width", "length", "vsb", "vds", "vgs"))
+        noise_shape = shape[:3] + (len(self.axes["noise_vds"]),) + shape[4:]
         self.arrays = {}
         for quantity in QUANTITIES + NOISE:
             key = f"{device}.{quantity}"
@@ -143,29 +155,57 @@ class DeviceTable:
                 raise WeyrError(f"{where}: {key} holds a value that is not a number")
             self.arrays[key] = array
 
-        # a longer channel carries less current at full bias; a column out of order breaks this
-        current = self.arrays[f"{device}.id"][:, 0, -1, -1]
-        if np.any(np.diff(current) >= 0):
+        # at full bias a longer channel carries less current and a wider finger more, so a column out of order shows
+        current = self.arrays[f"{device}.id"][:, :, 0, -1, -1]
+        if np.any(np.diff(current, axis=1) >= 0):
             raise WeyrError(f"{where}: {device} current does not fall with length at full bias, "
                             "so the length columns are out of order")
+        if np.any(np.diff(current, axis=0) <= 0):
+            raise WeyrError(f"{where}: {device} current does not grow with width at full bias, "
+                            "so the width columns are out of order")
+
+        # every width column per um of its own width
+        per_um = (1.0 / self.axes["width"]).astype(np.float32)[:, None, None, None, None]
+        self.densities = {key: array * per_um if key.rsplit(".", 1)[1] in EXTENSIVE else array
+                          for key, array in self.arrays.items()}
 
     def _device(self, device):
         if device != self.device:
             raise WeyrError(f"{self.path}: asked the {self.device} columns for {device}")
 
+    def finger_width(self, width):
+        """The finger width a lookup stands for, the one width of the axis when none is given."""
+        axis = self.axes["width"]
+        if width is None:
+            if len(axis) > 1:
+                raise WeyrError(f"{self.path} ({self.device}): give the finger width; the table holds "
+                                f"{self.device} at W = {', '.join(f'{value:g}' for value in axis)} um")
+            return float(axis[0])
+        if self.any_width and not (math.isfinite(width) and width > 0):
+            raise WeyrError(f"{self.path} ({self.device}): W = {width:g} is not a positive number")
+        return float(width)
+
+    def _width_position(self, width, where):
+        finger = self.finger_width(width)
+        # a model that scales with W has one width, and it stands for every width
+        if self.any_width:
+            return 0, 0.0
+        return _position(self.axes["width"], finger, "W", where, scale=lambda value: 1.0 / value)
+
     # tests/faults/gmid_wrong_length.patch edits the length lookup here, so its context lines must stay as they are
-    def curves(self, device, length, vds, vsb=0.0):
-        """Every quantity over the VGS grid at one length, VDS and VSB."""
+    def curves(self, device, length, vds, vsb=0.0, width=None):
+        """Every quantity over the VGS grid at one finger width, length, VDS and VSB, extensive ones per um."""
         self._device(device)
         where = f"{self.path} ({device})"
+        at_width = self._width_position(width, where)
         at_length = _position(self.axes["length"], length, "L", where, scale=math.log)
         at_vsb = _position(self.axes["vsb"], vsb, "VSB", where)
         at_vds = _position(self.axes["vds"], vds, "VDS", where)
         at_noise = _position(self.axes["noise_vds"], vds, "VDS", where)
         curves = {}
         for quantity in QUANTITIES + NOISE:
-            positions = (at_length, at_vsb, at_noise if quantity in NOISE else at_vds)
-            curves[quantity] = _blend(self.arrays[f"{device}.{quantity}"], positions, quantity in LOG)
+            positions = (at_width, at_length, at_vsb, at_noise if quantity in NOISE else at_vds)
+            curves[quantity] = _blend(self.densities[f"{device}.{quantity}"], positions, quantity in LOG)
         return curves
 
 
@@ -173,11 +213,12 @@ class Table:
     def __init__(self, path, data, kit_name=None, corner_name=None):
         self.path = Path(path)
         where = str(self.path)
+        # an older format lacks keys of this one, so the format is read first
+        if "format" in data and int(data["format"]) != FORMAT:
+            raise WeyrError(f"{where}: table format {int(data['format'])}, expected {FORMAT}; run weyr tables")
         missing = [key for key in META if key not in data]
         if missing:
             raise WeyrError(f"{where}: not a gm/ID table (lacks {', '.join(missing)})")
-        if int(data["format"]) != FORMAT:
-            raise WeyrError(f"{where}: table format {int(data['format'])}, expected {FORMAT}; run weyr tables")
         self.kit = str(data["kit"])
         self.corner = str(data["corner"])
         if kit_name is not None and self.kit != kit_name:
@@ -185,18 +226,23 @@ class Table:
         if corner_name is not None and self.corner != corner_name:
             raise WeyrError(f"{where}: table of corner {self.corner}, expected {corner_name}")
         self.devices = tuple(str(name) for name in data["devices"])
-        self.width = float(data["width"])
+        any_width = np.asarray(data["any_width"])
+        if any_width.dtype != bool or any_width.shape != ():
+            raise WeyrError(f"{where}: any_width is not true or false")
+        self.any_width = bool(any_width)
         self.temp = float(data["temp"])
         self.vdd = float(data["vdd"])
         self.section = str(data["section"])
         self.library = str(data["library"])
         self.noise_source = str(data["noise_source"])
-        # length is the grid's common list; every device is looked up on its own DEVICE.length
-        self.axes = {name: _axis(data[name], name, where) for name in ("length", "vsb", "vds", "vgs", "noise_vds")}
-        if self.width <= 0 or not math.isfinite(self.width):
-            raise WeyrError(f"{where}: width {self.width} is not a positive number")
+        # width and length are the grid's common lists; every device is looked up on its own DEVICE.width
+        # and DEVICE.length
+        self.axes = {name: _axis(data[name], name, where, positive=name in ("width", "length"))
+                     for name in ("width", "length", "vsb", "vds", "vgs", "noise_vds")}
 
-        self.sweeps = {device: DeviceTable(self.path, device, data, self.axes) for device in self.devices}
+        self.sweeps = {device: DeviceTable(self.path, device, data, self.axes, self.any_width)
+                       for device in self.devices}
+        self.widths = {device: sweep.axes["width"] for device, sweep in self.sweeps.items()}
         self.lengths = {device: sweep.axes["length"] for device, sweep in self.sweeps.items()}
         self.arrays = {key: array for sweep in self.sweeps.values() for key, array in sweep.arrays.items()}
 
@@ -204,28 +250,29 @@ class Table:
         if device not in self.devices:
             raise WeyrError(f"{self.path}: no device {device} (the table holds {', '.join(self.devices)})")
 
-    def curves(self, device, length, vds, vsb=0.0):
-        """Every quantity over the VGS grid at one length, VDS and VSB."""
+    def curves(self, device, length, vds, vsb=0.0, width=None):
+        """Every quantity over the VGS grid at one finger width (um), length, VDS and VSB, extensive ones per um."""
         self._device(device)
-        return self.sweeps[device].curves(device, length, vds, vsb)
+        return self.sweeps[device].curves(device, length, vds, vsb, width)
 
-    def at(self, device, length, vgs, vds, vsb=0.0):
-        """A device at a given length (um) and terminal voltages (magnitudes, V)."""
-        curves = self.curves(device, length, vds, vsb)
+    def at(self, device, length, vgs, vds, vsb=0.0, width=None):
+        """A device at a given length (um), terminal voltages (magnitudes, V) and finger width (um)."""
+        curves = self.curves(device, length, vds, vsb, width)
         _position(self.axes["vgs"], vgs, "VGS", f"{self.path} ({device})")
-        return self._at_vgs(device, length, vgs, vds, vsb, curves)
+        return self._at_vgs(device, width, length, vgs, vds, vsb, curves)
 
-    def at_gm_id(self, device, length, gm_id, vds, vsb=0.0):
-        """A device at a given length (um), gm/ID (S/A), VDS and VSB."""
-        curves = self.curves(device, length, vds, vsb)
+    def at_gm_id(self, device, length, gm_id, vds, vsb=0.0, width=None):
+        """A device at a given length (um), gm/ID (S/A), VDS, VSB and finger width (um)."""
+        curves = self.curves(device, length, vds, vsb, width)
         vgs_axis = self.axes["vgs"]
         with np.errstate(divide="ignore", invalid="ignore"):
             ratio = np.where(curves["id"] > 0, curves["gm"] / curves["id"], 0.0)
         peak = int(np.argmax(ratio))
         highest, lowest = float(ratio[peak]), float(ratio[-1])
         if not math.isfinite(gm_id) or gm_id > highest + EDGE or gm_id < lowest - EDGE:
-            raise WeyrError(f"{self.path}: {device} at L = {length:g} um, VDS = {vds:g} V, VSB = {vsb:g} V: "
-                            f"gm/ID = {gm_id:g} S/A lies outside the table's range "
+            finger = self.sweeps[device].finger_width(width)
+            raise WeyrError(f"{self.path}: {device} at W = {finger:g} um, L = {length:g} um, VDS = {vds:g} V, "
+                            f"VSB = {vsb:g} V: gm/ID = {gm_id:g} S/A lies outside the table's range "
                             f"({lowest:.4g} to {highest:.4g} S/A)")
         if gm_id >= highest:
             vgs = float(vgs_axis[peak])
@@ -237,34 +284,32 @@ class Table:
             current = _interpolant(vgs_axis, curves["id"], True)
             vgs = brentq(lambda value: gm(value) / current(value) - gm_id,
                          vgs_axis[index], vgs_axis[index + 1], xtol=1e-7)
-        return self._at_vgs(device, length, vgs, vds, vsb, curves)
+        return self._at_vgs(device, width, length, vgs, vds, vsb, curves)
 
-    def _at_vgs(self, device, length, vgs, vds, vsb, curves):
+    def _at_vgs(self, device, width, length, vgs, vds, vsb, curves):
         values = {quantity: _interpolant(self.axes["vgs"], curve, quantity in LOG)(vgs)
                   for quantity, curve in curves.items()}
-        return self._bias(device, length, vgs, vds, vsb, values)
+        return self._bias(device, width, length, vgs, vds, vsb, values)
 
-    def along_vgs(self, device, length, vds, vsb=0.0):
-        """The device at every VGS point of the grid, at one length, VDS and VSB."""
-        curves = self.curves(device, length, vds, vsb)
-        return [self._bias(device, length, float(vgs), vds, vsb,
+    def along_vgs(self, device, length, vds, vsb=0.0, width=None):
+        """The device at every VGS point of the grid, at one finger width, length, VDS and VSB."""
+        curves = self.curves(device, length, vds, vsb, width)
+        return [self._bias(device, width, length, float(vgs), vds, vsb,
                            {quantity: float(curve[index]) for quantity, curve in curves.items()})
                 for index, vgs in enumerate(self.axes["vgs"])]
 
-    def _bias(self, device, length, vgs, vds, vsb, values):
-        per_um = 1.0 / self.width
+    def _bias(self, device, width, length, vgs, vds, vsb, values):
         gm, current = values["gm"], values["id"]
         return Bias(
-            device=device, length=length, vgs=vgs, vds=vds, vsb=vsb,
+            device=device, width=self.sweeps[device].finger_width(width), length=length,
+            vgs=vgs, vds=vds, vsb=vsb,
             gm_id=gm / current if current > 0 else 0.0,
-            id_w=current * per_um, gm_w=gm * per_um, gds_w=values["gds"] * per_um,
-            gmb_w=values["gmb"] * per_um,
+            id_w=current, gm_w=gm, gds_w=values["gds"], gmb_w=values["gmb"],
             gain=gm / values["gds"] if values["gds"] > 0 else math.inf,
             ft=gm / (2 * math.pi * values["cgg"]) if values["cgg"] > 0 else 0.0,
-            cgg_w=values["cgg"] * per_um, cgs_w=values["cgs"] * per_um,
-            cgd_w=values["cgd"] * per_um, cdd_w=values["cdd"] * per_um,
+            cgg_w=values["cgg"], cgs_w=values["cgs"], cgd_w=values["cgd"], cdd_w=values["cdd"],
             vth=values["vth"], vdsat=values["vdsat"],
-            sth_w=values["sth"] * per_um, sfl_w=values["sfl"] * per_um, ef=values["ef"],
+            sth_w=values["sth"], sfl_w=values["sfl"], ef=values["ef"],
         )
 
 
@@ -290,4 +335,6 @@ def load(kit_name, corner_name, build=None, path=None):
         raise WeyrError(f"{path}: not a gm/ID table ({error})") from None
     if table.devices != kit.table_devices:
         raise WeyrError(f"{path}: devices {', '.join(table.devices)}, expected {', '.join(kit.table_devices)}")
+    if table.any_width != kit.any_width:
+        raise WeyrError(f"{path}: any_width is {table.any_width}, but kit {kit.name} has {kit.any_width}")
     return table

@@ -8,7 +8,7 @@ from . import WeyrError
 @dataclass(frozen=True)
 class Grid:
     """Bias grid of the gm/ID tables; voltages are magnitudes, so one grid serves both device types."""
-    width: float
+    widths: tuple
     lengths: tuple
     vgs_step: float
     vds_step: float
@@ -18,9 +18,14 @@ class Grid:
     # lengths of a device whose model bins do not cover the common list; a dict has no hash, so the
     # kits stay hashable only with this field left out of theirs
     device_lengths: dict = field(default_factory=dict, hash=False)
+    # finger widths of a device that the design draws, in place of the common list
+    device_widths: dict = field(default_factory=dict, hash=False)
 
     def lengths_of(self, device):
         return tuple(self.device_lengths.get(device, self.lengths))
+
+    def widths_of(self, device):
+        return tuple(self.device_widths.get(device, self.widths))
 
 
 @dataclass(frozen=True)
@@ -38,6 +43,8 @@ class Kit:
     # "analysis": ngspice noise analyses; "model": the model's own noise outputs in the DC sweep
     noise: str = "analysis"
     spiceinit: str = ""
+    # models that are not binned in W and scale with it physically, so one width stands for every width
+    any_width: bool = False
 
 
 KITS = {
@@ -51,7 +58,7 @@ KITS = {
         library="libs.tech/combined/sky130.lib.spice",
         table_devices=("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"),
         grid=Grid(
-            width=5.0,
+            widths=(5.0,),
             lengths=(0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0),
             vgs_step=0.025,
             vds_step=0.05,
@@ -59,6 +66,8 @@ KITS = {
             noise_stride=9,
             # the kit has no pfet_01v8_lvt model bin below 0.35 um, and ngspice stops on a length without one
             device_lengths={"pfet_01v8_lvt": (0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)},
+            # the models are binned in W, so every finger width the design draws gets its own column
+            device_widths={"nfet_01v8": (0.55, 1.26, 10.0), "pfet_01v8": (8.0, 10.0), "pfet_01v8_lvt": (1.3, 10.0)},
         ),
     ),
     "sg13g2": Kit(
@@ -72,7 +81,7 @@ KITS = {
         section="mos_{process}",
         table_devices=("sg13_lv_nmos", "sg13_lv_pmos"),
         grid=Grid(
-            width=5.0,
+            widths=(5.0,),
             lengths=(0.13, 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0),
             vgs_step=0.025,
             vds_step=0.05,
@@ -80,6 +89,7 @@ KITS = {
         ),
         noise="model",
         spiceinit="libs.tech/ngspice/.spiceinit",
+        any_width=True,
     ),
 }
 

@@ -431,7 +431,8 @@ class Entry:
 
 @dataclass(frozen=True)
 class Stack:
-    """A column of an island: devices side by side on top, and more below them."""
+    """A column of an island: devices side by side on top, and more below them. A tier may hold
+    Tall devices, whose top rows line up with the other devices of the tier."""
 
     top: tuple
     bottom: tuple = ()
@@ -466,13 +467,16 @@ PAIR_DEVICES = ("xp1", "xp2", "xpd")
 SUPPLY_TOP, SUPPLY_BOTTOM = "vdd", "vss"
 
 # Rows of islands, top to bottom. Matched devices sit side by side, mirrored about their
-# middle: xc1a xc1d | xc1c xc1b, xpc1 | xpc2, xbcm | xbsk, xnc1 | xnc2,
-# xc2a xc2c | xc2d xc2b, xl1 | xl2.
+# middle: xc1a xc1d | xc1c xc1b, xpc1 | xpc2, xnc1 | xnc2, xc2a xc2c | xc2d xc2b, xl1 | xl2.
+# The mirrors of ibias flank the tail, the replica's level shifter sits beside the pcas diode,
+# and the replica xbcm and the sink xbsk flank the loads on the loads' top row, with the
+# replica's cascode below it.
 FLOORPLAN = (
-    (Isle("bias", (Stack(("xbsn",), ("xref",)), Tall("xtail"), Stack(("xbsm",), ("xbpc",)))),),
+    (Isle("bias", (Stack(("xbsn",), ("xref",)), Tall("xtail"), Stack(("xbsm",), ("xbpc", "xbtl")))),),
     (Over(Isle("cascode", (Stack(("xc1a", "xc1d", "xc1c", "xc1b"), ("xpc1", "xpc2")),)),
-          Isle("nmos", (Stack(("xl1", "xl2"),
-                              ("xbnc", "xbcm", "xbsk", "xnc1", "xnc2", "xc2a", "xc2c", "xc2d", "xc2b")),))),
+          Isle("nmos", (Stack(("xbcm",), ("xbcc",)),
+                        Stack((Tall("xl1"), Tall("xl2")), ("xnc1", "xnc2", "xc2a", "xc2c", "xc2d", "xc2b")),
+                        Stack(("xbsk",), ("xbnc",))))),
      Isle("pair", (Tall(PAIR),))),
 )
 
@@ -487,8 +491,8 @@ class Island:
 
     @staticmethod
     def _tier(tier):
-        """(top, bottom) of a tier's one-row entries about their shared centre line."""
-        return max(entry.top for entry in tier), max(entry.units[0].bottom for entry in tier)
+        """(top, bottom) of a tier about the centre line of its entries' top rows."""
+        return max(entry.top for entry in tier), max(entry.height - entry.top for entry in tier)
 
     def _height(self, column):
         if len(column) == 1 and len(column[0]) == 1:
@@ -517,7 +521,7 @@ class Island:
                     entry_shapes, entry_pins, entry_cells = entry.draw(tier_x, entry.width, y)
                     shapes.rects += entry_shapes.rects
                     for pin in entry_pins:
-                        if len(entry.units) == 1:
+                        if len(entry.units) == 1 or len(column) > 1:
                             pin.prefer = prefer
                     pins += entry_pins
                     cells += entry_cells
@@ -614,7 +618,8 @@ def _pair_entry(point, devices):
 
 
 def _entry(name, devices, tall=False):
-    """A device as one generated cell: in two rows of fingers if tall and the count is even."""
+    """A device as generated cells: in two rows of fingers if tall, the upper row a finger longer
+    where the count is odd."""
     device = devices[name]
     if device.m > 1 and device.l < MIN_ALLC:
         # one cell per finger, since the generator would alternate such short fingers' gate contacts
@@ -623,30 +628,41 @@ def _entry(name, devices, tall=False):
         pieces = [Piece(f"{name}_{k}", mos, (2 * k - device.m + 1) * pitch // 2, 0, [device.d, device.s],
                         [device.g], [None]) for k in range(device.m)]
         return Entry(name, [Unit(pieces, name)], 0, device.b)
-    rows = 2 if tall and device.m % 2 == 0 else 1
+    rows = 2 if tall and device.m > 1 else 1
+    if device.m % rows:
+        # the generator draws rows of one finger count only, so each row is a cell of its own
+        cells = [Mos(device.model, device.w, device.l, count) for count in (device.m - device.m // 2, device.m // 2)]
+        units = [_device_unit(f"{name}_{k}", device, mos, 0) for k, mos in enumerate(cells)]
+        return Entry(name, units, cells[0].dy, device.b)
     mos = Mos(device.model, device.w, device.l, device.m // rows, rows)
     units = [_device_unit(name, device, mos, r) for r in reversed(range(rows))]
     return Entry(name, units, mos.dy, device.b)
 
 
+def _item_entry(item, point, devices, placed):
+    """The entry of a floorplan item (a device's name, or Tall of a device or of the pair)."""
+    tall = isinstance(item, Tall)
+    name = item.name if tall else item
+    names = PAIR_DEVICES if name == PAIR else (name,)
+    for device in names:
+        if device not in devices:
+            raise WeyrError(f"the floorplan places {device}, which the netlist lacks")
+        if device in placed:
+            raise WeyrError(f"the floorplan places {device} twice")
+        placed.add(device)
+    if name == PAIR:
+        if not tall:
+            raise WeyrError("the floorplan must place the pair as Tall, in its rows")
+        return _pair_entry(point, devices)
+    return _entry(name, devices, tall)
+
+
 def _island(spec, point, devices, extra, placed):
     columns = []
     for column in spec.columns:
-        if isinstance(column, Tall):
-            pair = column.name == PAIR
-            entry = _pair_entry(point, devices) if pair else _entry(column.name, devices, True)
-            names = PAIR_DEVICES if pair else (column.name,)
-            columns.append(((entry,),))
-        else:
-            names = column.top + column.bottom
-            columns.append(tuple(tuple(_entry(name, devices) for name in tier)
-                                 for tier in (column.top, column.bottom) if tier))
-        for name in names:
-            if name not in devices:
-                raise WeyrError(f"the floorplan places {name}, which the netlist lacks")
-            if name in placed:
-                raise WeyrError(f"the floorplan places {name} twice")
-            placed.add(name)
+        tiers = ((column,),) if isinstance(column, Tall) else tuple(
+            tier for tier in (column.top, column.bottom) if tier)
+        columns.append(tuple(tuple(_item_entry(item, point, devices, placed) for item in tier) for tier in tiers))
     entries = [entry for column in columns for tier in column for entry in tier]
     for entry in entries:
         entry.extra = extra.get(entry.name, 0)

@@ -5,8 +5,8 @@ from . import WeyrError, read_toml
 from .kits import is_pmos, kit as find_kit
 
 OTA_DEVICES = (
-    "pair", "tail", "reference", "bias_source", "cm_replica", "ncas_diode",
-    "pcas_diode", "pcas", "ncas", "load", "pchop", "nchop",
+    "pair", "tail", "reference", "bias_source", "ncas_diode", "pcas_diode", "branch_sink",
+    "cm_source", "cm_level", "cm_cascode", "cm_replica", "pcas", "ncas", "load", "pchop", "nchop",
 )
 
 # shortest drawn length of each model, um

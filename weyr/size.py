@@ -41,18 +41,20 @@ VTH_MATCH = {"nfet_01v8": 3.356, "pfet_01v8": 5.856, "sg13_lv_nmos": 3.9, "sg13_
 COMMON_KEYS = {
     "slew_ns": 0.0, "switch_ns": 0.0, "settle_error": 1e-9, "step_v": 0.0, "offset_sigma_mv": 0.0,
     "band_low_hz": 0.0, "band_high_hz": 0.0, "noise_frequency_hz": 0.0, "parasitic_spread_pct": 0.0,
-    "trim_bits": 1, "gm_id_max": 0.0, "cs_step": 0.0, "supply_margin_ua": 0.0, "ron_fraction": 0.0,
+    "trim_bits": 1, "gm_id_max": 0.0, "cs_step": 0.0, "supply_margin_ua": 0.0, "ron_fraction": 0.0, "layout_ns": 0.0,
 }
 KIT_KEYS = {
-    "snr_target_db": 0.0, "ibias_ua": 0.0, "cp_extra_ff": 0.0, "cout_extra_ff": 0.0, "cmfb_units": 1,
+    "snr_target_db": 0.0, "ibias_ua": 0.0, "cp_extra_ff": 0.0, "cout_extra_ff": 0.0, "cmfb_units_max": 1,
     "tail_finger_multiple": 1, "mim_side_step": 0.0,
 }
 NEEDED = {
     "pair": ("l", "w", "rows", "vds"), "tail": ("l", "w", "vds"), "reference": ("m",), "bias_source": ("m",),
-    "load": ("l", "w", "vds", "gm_ratio"), "pair_cascode": ("l", "w", "gm_id", "vds"),
+    "load": ("l", "vds", "gm_ratio"), "pair_cascode": ("l", "w", "gm_id", "vds"),
     "load_cascode": ("l", "w", "gm_id", "vds"), "pair_chopper": ("l", "w"), "load_chopper": ("l", "w"),
-    "cm_replica": (), "pcas_diode": ("l",), "ncas_diode": ("l",),
+    "branch_sink": ("m",), "pcas_diode": ("l",), "ncas_diode": ("l",),
 }
+# finger widths that the sizing sets itself
+DERIVED = {"load": ("w", "m"), "branch_sink": ("model", "w", "l")}
 DEVICE_KEYS = ("model", "l", "w", "vds", "vsb", "gm_id", "gm_ratio", "m", "rows", "dummies")
 
 
@@ -106,9 +108,13 @@ def inputs(kit_name, path=None):
         for name in entry:
             if name not in DEVICE_KEYS:
                 raise WeyrError(f"{where}.{key}: unknown key {name}")
-        if entry.get("model") not in kit.models:
+        # the sink is built of the load's finger, so only its count is given
+        if key == "branch_sink" and "model" not in entry:
+            device = {}
+        elif entry.get("model") not in kit.models:
             raise WeyrError(f"{where}.{key}: model = {entry.get('model')!r} is not one of {', '.join(kit.models)}")
-        device = {"model": entry["model"]}
+        else:
+            device = {"model": entry["model"]}
         for name in DEVICE_KEYS[1:]:
             if name in entry:
                 integer = name in ("m", "rows", "dummies")
@@ -220,17 +226,17 @@ def trim_elements(passives, cia, range_pct, bits):
 
 # devices
 
-def at_current(table, device, length, current_w, vds, vsb):
-    """The device at the gate voltage that gives the asked current per um."""
-    curves = table.curves(device, length, vds, vsb)
+def at_current(table, device, length, current_w, vds, vsb, width=None):
+    """The device at the gate voltage that gives the asked current per um of a finger width um wide."""
+    curves = table.curves(device, length, vds, vsb, width=width)
     vgs_axis = table.axes["vgs"]
-    currents = curves["id"] / table.width
+    currents = curves["id"]
     if not currents[0] < current_w < currents[-1]:
         raise WeyrError(f"{table.path}: {device} at L = {length:g} um cannot carry {current_w * 1e6:.3g} uA/um "
                         f"at VDS = {vds:g} V (range {currents[0] * 1e6:.3g} to {currents[-1] * 1e6:.3g})")
-    vgs = brentq(lambda value: table.at(device, length, value, vds, vsb).id_w - current_w,
+    vgs = brentq(lambda value: table.at(device, length, value, vds, vsb, width=width).id_w - current_w,
                  vgs_axis[0], vgs_axis[-1], xtol=1e-6)
-    return table.at(device, length, vgs, vds, vsb)
+    return table.at(device, length, vgs, vds, vsb, width=width)
 
 
 def mirrored(table, model_name, length, width, reference_current, count, drain):
@@ -241,8 +247,8 @@ def mirrored(table, model_name, length, width, reference_current, count, drain):
     """
     vds = 0.5
     for _ in range(3):
-        vds = at_current(table, model_name, length, reference_current / width, vds, 0.0).vgs
-    return table.at(model_name, length, vds, drain, 0.0).id_w * width * count
+        vds = at_current(table, model_name, length, reference_current / width, vds, 0.0, width).vgs
+    return table.at(model_name, length, vds, drain, 0.0, width=width).id_w * width * count
 
 
 def fingers(width, finger_w, multiple):
@@ -283,13 +289,16 @@ def _round_width(width):
 class Sizing:
     """The sizing of one kit, step by step; every figure it reports is kept on the object."""
 
-    def __init__(self, kit_name, system=None, build=None, limits=None):
+    def __init__(self, kit_name, system=None, build=None, limits=None, cmfb_units=1, replica=1, tables=None):
         self.kit = find_kit(kit_name)
         self.given = inputs(kit_name, system)
         self.limits = design_limits(kit_name, system)
         self.loop = model.read(kit_name, system)
         self.corners = {corner["name"]: corner for corner in corners(kit_name, limits)}
-        self.tables = {name: gmid.load(kit_name, name, build) for name in self.corners}
+        self.tables = tables or {name: gmid.load(kit_name, name, build) for name in self.corners}
+        self.cmfb_units = cmfb_units
+        self.replica = replica
+        self.chosen = {}
         self.worst = next(name for name, corner in self.corners.items() if corner["process"] == "ss")
         self.passives = PASSIVES[self.kit.name]
         self.rows = {name: row(kit_name, name, limits) for name in
@@ -302,32 +311,69 @@ class Sizing:
             for key in keys:
                 if key not in self.devices[name]:
                     raise WeyrError(f"{where}.{name}: {key} is missing")
+        for name, keys in DERIVED.items():
+            for key in keys:
+                if key in self.devices[name]:
+                    raise WeyrError(f"{where}.{name}: {key} is set by the sizing and cannot be given")
 
-    def lookup(self, corner, role, current, width, vds=None, vsb=None):
+    def lookup(self, corner, role, current, width, vds=None, vsb=None, finger=None):
+        """A device of the role at the current over width um in all, at its own finger width."""
         device = self.devices[role]
         table = self.tables[corner]
         vds = device.get("vds", 0.2) if vds is None else vds
         vsb = device.get("vsb", 0) if vsb is None else vsb
-        return at_current(table, table_model(self.kit, device["model"]), device["l"], current / width, vds, vsb)
+        finger = self.finger(role) if finger is None else finger
+        return at_current(table, table_model(self.kit, device["model"]), device["l"], current / width, vds, vsb,
+                          finger)
+
+    def settle_target(self):
+        """The settling row less the time kept for the integrator's layout."""
+        return self.rows["settling"]["max"] - self.given["layout_ns"]
+
+    def finger(self, role):
+        if role in self.chosen:
+            return self.chosen[role]["w"]
+        if "w" not in self.devices[role]:
+            raise WeyrError(f"{self.kit.name}: the finger width of the {role} is not chosen yet")
+        return self.devices[role]["w"]
+
+    def axis_width(self, model_name, width):
+        """The tabulated finger width nearest to width, or width itself where one width stands for all."""
+        table = self.tables["tt"]
+        name = table_model(self.kit, model_name)
+        axis = table.widths[name]
+        if table.any_width:
+            return _round_width(width)
+        return float(min(axis, key=lambda value: (abs(math.log(value / width)), value)))
 
     # currents
 
     def currents(self):
+        """Branch currents at tt; every load finger carries the current of one finger of the tail's mirror."""
         ibias = self.given["ibias_ua"] * 1e-6
         per_finger = ibias / self.devices["reference"]["m"]
         branch = per_finger * self.devices["bias_source"]["m"]
+        source = per_finger * self.replica
+        sink = self.devices["branch_sink"]["m"]
         spread = max(corner["iref_scale"] for corner in self.corners.values())
         budget = self.rows["supply_current"]["max"] * 1e-6 / spread - self.given["supply_margin_ua"] * 1e-6
-        # ibias, two bias sources from the rail; the third branch hangs from the tail
-        left = budget - ibias - 2 * branch
+
+        # ibias, the cascode diode's source and the replica's source from the rail; the sink's branch hangs
+        # from the tail, and what is left of the tail splits into whole load fingers on each side
+        left = budget - ibias - branch - source
         multiple = self.given["tail_finger_multiple"]
         tail_fingers = int(left / per_finger // multiple * multiple)
-        if tail_fingers < multiple:
-            raise WeyrError(f"{self.kit.name}: the supply limit leaves no tail current after the bias branches")
+        while tail_fingers >= multiple and (tail_fingers - sink) % 2:
+            tail_fingers -= multiple
+        if tail_fingers - sink < 2:
+            raise WeyrError(f"{self.kit.name}: the supply limit leaves no tail current after the bias branches "
+                            f"that splits into whole load fingers")
         tail = tail_fingers * per_finger
         self.current = {
-            "ibias": ibias, "branch": branch, "tail": tail, "tail_fingers": tail_fingers,
-            "side": (tail - branch) / 2, "supply_tt": ibias + 2 * branch + tail, "budget": budget,
+            "ibias": ibias, "branch": branch, "source": source, "sink": sink * per_finger, "finger": per_finger,
+            "tail": tail, "tail_fingers": tail_fingers, "load_fingers": (tail_fingers - sink) // 2,
+            "side": (tail_fingers - sink) / 2 * per_finger, "supply_tt": ibias + branch + source + tail,
+            "budget": budget, "spare": budget - (ibias + branch + source + tail),
         }
         return self.current
 
@@ -351,7 +397,7 @@ class Sizing:
         if abs(cia - round(cia)) > 1e-9 or abs(k * cia - round(k * cia)) > 1e-9:
             raise WeyrError(f"{self.kit.name}: k = {k:g} does not split {elements} units of Ci into whole units")
         return {"cs_units": elements, "cia_units": int(round(cia)), "ck_units": int(round(k * cia)),
-                "cc_units": self.given["cmfb_units"], "cr_units": self.given["cmfb_units"]}
+                "cc_units": self.cmfb_units, "cr_units": self.cmfb_units}
 
     # devices
 
@@ -365,7 +411,7 @@ class Sizing:
         device = self.devices[role]
         table = self.tables[corner]
         bias = table.at_gm_id(table_model(self.kit, device["model"]), device["l"], gm_id,
-                              device.get("vds", 0.2), device.get("vsb", 0))
+                              device.get("vds", 0.2), device.get("vsb", 0), width=device["w"])
         return self.fingered(role, current / bias.id_w)
 
     def switch_resistance(self, role, width):
@@ -377,7 +423,7 @@ class Sizing:
             table = self.tables[name]
             # the switch passes a node that many volts from its own rail, and its gate is driven to the other rail
             vgs = corner["vdd"] - node
-            bias = table.at(table_model(self.kit, device["model"]), device["l"], vgs, 0.0, node)
+            bias = table.at(table_model(self.kit, device["model"]), device["l"], vgs, 0.0, node, width=device["w"])
             values[name] = 1.0 / (bias.gds_w * width)
         return values
 
@@ -420,18 +466,18 @@ class Sizing:
         cp, entry = 0.0, None
         for _ in range(40):
             network = self.network(unit_f, worst, cp, cout)
-            gm, beta, load, tau = settling_gm(network, self.rows["settling"]["max"], self.given["slew_ns"],
+            gm, beta, load, tau = settling_gm(network, self.settle_target(), self.given["slew_ns"],
                                               self.given["switch_ns"], self.given["settle_error"])
             gm_id = gm / side
             if gm_id > self.given["gm_id_max"]:
                 return None, {"gm": gm, "gm_id": gm_id, "beta": beta, "load": load, "tau": tau}
             try:
-                bias = table.at_gm_id(name, pair["l"], gm_id, pair["vds"], pair.get("vsb", 0))
+                bias = table.at_gm_id(name, pair["l"], gm_id, pair["vds"], pair.get("vsb", 0), width=pair["w"])
             except WeyrError:
                 return None, {"gm": gm, "gm_id": gm_id, "beta": beta, "load": load, "tau": tau}
             new = self.fingered("pair", side / bias.id_w)
             width = new["w"] * new["m"]
-            op = at_current(table, name, pair["l"], side / width, pair["vds"], pair.get("vsb", 0))
+            op = at_current(table, name, pair["l"], side / width, pair["vds"], pair.get("vsb", 0), pair["w"])
             cp = op.cgg_w * width
             if entry == new:
                 break
@@ -468,36 +514,74 @@ class Sizing:
         return mirrored(table, table_model(self.kit, tail["model"]), tail["l"], tail["w"], per_finger,
                         self.devices["bias_source"]["m"], self.corners["tt"]["vdd"] - gate)
 
-    def size_diode(self, role, cascode, below, chosen):
-        """The diode that biases a cascode's gate, sized so that the device below the cascode gets its VDS."""
+    def size_diode(self, role, cascode, below, chosen, fingers):
+        """The diode that biases a cascode's gate, sized so that the device below the cascode gets its VDS.
+
+        Each of its fingers carries the current of one bias source finger.
+        """
         device = self.devices[role]
         entry = chosen[cascode]
         width = entry["w"] * entry["m"]
         gate = self.lookup("tt", cascode, self.current["side"], width).vgs + self.devices[below]["vds"]
         table = self.tables["tt"]
-        current = self.branch_current(chosen)
-        # the tables are drawn at 5 um of width, so a narrow diode is lengthened until it is at least 1 um wide
+        current = self.branch_current(chosen) / self.devices["bias_source"]["m"]
+        # a narrow diode is lengthened until it is at least 1 um wide
         name = table_model(self.kit, device["model"])
         lengths = [device["l"]] + [float(value) for value in table.lengths[name] if value > device["l"]]
         for length in lengths:
-            found = table.at(name, length, gate, gate, device.get("vsb", 0))
+            found = table.at(name, length, gate, gate, device.get("vsb", 0), width=device.get("w"))
             width = current / found.id_w
             if width >= DIODE_WIDTH:
                 break
-        return {"model": device["model"], "w": _round_width(width), "l": length, "m": 1}
+        return {"model": device["model"], "w": _round_width(width), "l": length, "m": fingers}
 
     def size_load(self, chosen):
+        """Loads of whole fingers that each carry one tail finger's current, at the gm/ID of the asked gm.
+
+        The finger is the tabulated width nearest to the width that gm/ID asks, so that the CMFB's replica,
+        built of the same finger, is looked up where it is drawn.
+        """
         side = self.current["side"]
+        count = self.current["load_fingers"]
         pair = chosen["pair"]
         width = pair["w"] * pair["m"]
         gm_in = self.lookup("tt", "pair", side, width).gm_w * width
-        gm_load = self.devices["load"]["gm_ratio"] * gm_in
-        return self.by_gm_id("tt", "load", side, gm_load / side)
+        device = self.devices["load"]
+        gm_id = device["gm_ratio"] * gm_in / side
+        table = self.tables["tt"]
+        name = table_model(self.kit, device["model"])
+        finger = float(max(table.widths[name]))
+        for _ in range(10):
+            bias = table.at_gm_id(name, device["l"], gm_id, device["vds"], device.get("vsb", 0), width=finger)
+            new = self.axis_width(device["model"], side / bias.id_w / count)
+            if new == finger:
+                break
+            finger = new
+        return {"model": device["model"], "w": finger, "l": device["l"], "m": count}
+
+    def reference_branch(self, chosen, tail_diode):
+        """The CMFB's reference: the replica of the load's finger, its source, cascode and level shift, and the
+        sink of the tail-side diode's branch, all of whole fingers of devices already chosen."""
+        load, tail, diode = chosen["load"], chosen["tail"], chosen[tail_diode]
+        sink = self.devices["branch_sink"]["m"]
+        per_diode_finger, spare = divmod(diode["m"] * self.replica, sink)
+        if spare:
+            raise WeyrError(f"{self.kit.name}: the {tail_diode} has {diode['m']} fingers for a sink of {sink}, so "
+                            f"{self.replica} replica fingers find no whole number of level fingers")
+        # the replica's cascode at the load cascode's current density, so that the two drains sit alike
+        cascode = chosen["load_cascode"]
+        width = cascode["w"] * self.replica * self.current["finger"] / (self.current["side"] / cascode["m"])
+        count = max(1, math.ceil(width / cascode["w"] - 1e-9))
+        chosen["cm_source"] = dict(tail, m=self.replica)
+        chosen["cm_level"] = dict(diode, m=per_diode_finger)
+        chosen["cm_cascode"] = dict(cascode, w=self.axis_width(cascode["model"], width / count), m=count)
+        chosen["cm_replica"] = dict(load, m=self.replica)
+        chosen["branch_sink"] = dict(load, m=sink)
 
     def run(self):
         self.currents()
         side = self.current["side"]
-        chosen = {}
+        self.chosen = chosen = {}
         for role in ("pair_cascode", "load_cascode"):
             chosen[role] = self.by_gm_id("tt", role, side, self.devices[role]["gm_id"])
         self.switches = {}
@@ -564,21 +648,26 @@ class Sizing:
         chosen["tail"] = {"model": tail["model"], "w": tail["w"], "l": tail["l"], "m": self.current["tail_fingers"]}
         for role in ("reference", "bias_source"):
             chosen[role] = {"model": tail["model"], "w": tail["w"], "l": tail["l"], "m": self.devices[role]["m"]}
-        load = chosen["load"]
-        replica = load["w"] * load["m"] * self.current["branch"] / side
-        chosen["cm_replica"] = {"model": load["model"], "w": _round_width(replica), "l": load["l"], "m": 1}
         pmos_pair = roles(chosen["pair"]["model"])["pair_cascode"] == "pcas"
         sides = {"pcas_diode": ("pair_cascode", "pair") if pmos_pair else ("load_cascode", "load"),
                  "ncas_diode": ("load_cascode", "load") if pmos_pair else ("pair_cascode", "pair")}
+        # the diode on the pair's side hangs from the tail and carries the sink's fingers
+        tail_diode = "pcas_diode" if pmos_pair else "ncas_diode"
+        sink = self.devices["branch_sink"]["m"]
         for role, (cascode, below) in sides.items():
             device = self.devices[role]
+            fingers = sink if role == tail_diode else self.devices["bias_source"]["m"]
             if "w" in device and "m" in device:
-                # a diode given whole is kept, because the tables, drawn 5 um wide, misjudge a narrow one
                 chosen[role] = {key: device[key] for key in ("model", "w", "l", "m")}
+                if role == tail_diode and device["m"] % sink:
+                    raise WeyrError(f"{self.given['path']} [size.{self.kit.name}].{role}: m = {device['m']} is "
+                                    f"not a whole number of fingers for each of the sink's {sink}")
             else:
-                chosen[role] = self.size_diode(role, cascode, below, chosen)
-        self.chosen = chosen
+                chosen[role] = self.size_diode(role, cascode, below, chosen, fingers)
+        self.tail_diode = tail_diode
+        self.reference_branch(chosen, tail_diode)
         self.place_common_modes()
+        self.reference = self.cm_reference()
         return self
 
     # common modes
@@ -600,8 +689,8 @@ class Sizing:
         drops = {role: self.switch_drop(role, corner_name, side) for role in ("pair_chopper", "load_chopper")}
         need = {role: op(role).vdsat + margin for role in ("pair_cascode", "load_cascode", "load", "pair")}
         need["tail"] = tail.vdsat + margin
-        # the drain-source voltages that the cascode diodes are meant to set; the tables, drawn 5 um wide,
-        # misjudge the narrow diodes by tens of millivolts, so weyr margins simulates the result
+        # the drain-source voltages that the cascode diodes are meant to set, not those they give; weyr margins
+        # simulates the result
         return {"vdd": corner["vdd"], "vgs": pair.vgs, "pair_vds": self.devices["pair"]["vds"],
                 "load_vds": self.devices["load"]["vds"], "need": need, "drops": drops,
                 "pmos_pair": is_pmos(chosen["pair"]["model"])}
@@ -645,6 +734,106 @@ class Sizing:
         return {"tail": tail_node - need["tail"], "pair side": vcmo - swing - bottom, "load side": top - vcmo - swing,
                 **fixed}
 
+    # the CMFB's reference
+
+    def diode_vgs(self, corner_name, role, current, entry):
+        """Gate-source voltage of a diode-connected device of the role carrying current."""
+        width = entry["w"] * entry["m"]
+        vgs = 0.5
+        for _ in range(4):
+            vgs = self.lookup(corner_name, role, current, width, vds=vgs, finger=entry["w"]).vgs
+        return vgs
+
+    def cm_gap(self, corner_name):
+        """vbcm against the gate that the loads need at one corner, both as node voltages.
+
+        The replica's source fingers sit at the tail's drain voltage, so they carry the tail's finger current.
+        The replica's drain sits where its cascode copy puts it, which differs from the loads' drain by the
+        two cascodes' gate voltages and the load chopper's drop. The sink's fingers share the replica's gate
+        at their own drain voltage, and what they take leaves the tail before it splits.
+        """
+        corner = self.corners[corner_name]
+        chosen = self.chosen
+        stack = self.stack(corner_name)
+        table = self.tables[corner_name]
+        tail = chosen["tail"]
+        pmos_pair = stack["pmos_pair"]
+        tail_node = self.vcmi + stack["vgs"] if pmos_pair else self.vcmi - stack["vgs"]
+        tail_vds = corner["vdd"] - tail_node if pmos_pair else tail_node
+        finger = mirrored(table, table_model(self.kit, tail["model"]), tail["l"], tail["w"],
+                          self.current["finger"] * corner["iref_scale"], 1, tail_vds)
+
+        load, replica, copy = chosen["load"], chosen["cm_replica"], chosen["cm_cascode"]
+        cascode = chosen["load_cascode"]
+        nominal = (tail["m"] - chosen["branch_sink"]["m"]) / 2 * finger
+        cascode_vgs = self.lookup(corner_name, "load_cascode", nominal, cascode["w"] * cascode["m"]).vgs
+        copy_vgs = self.lookup(corner_name, "load_cascode", self.replica * finger, copy["w"] * copy["m"],
+                               finger=copy["w"]).vgs
+        drop = self.switch_drop("load_chopper", corner_name, nominal)
+        replica_vds = self.devices["load"]["vds"] + cascode_vgs - copy_vgs + drop
+        vbcm = self.lookup(corner_name, "load", self.replica * finger, replica["w"] * replica["m"],
+                           vds=replica_vds).vgs
+
+        diode = chosen[self.tail_diode]
+        sink_entry = chosen["branch_sink"]
+        diode_vgs = self.diode_vgs(corner_name, self.tail_diode, sink_entry["m"] * finger, diode)
+        sink_vds = tail_node - diode_vgs if pmos_pair else corner["vdd"] - tail_node - diode_vgs
+        sink = table.at(table_model(self.kit, load["model"]), load["l"], vbcm, sink_vds,
+                        self.devices["load"].get("vsb", 0), width=load["w"]).id_w * load["w"] * sink_entry["m"]
+        side = (tail["m"] * finger - sink) / 2
+        needed = self.lookup(corner_name, "load", side, load["w"] * load["m"])
+        # as node voltages: an NMOS load's gate rises with its vgs, a PMOS load's falls
+        gap = (needed.vgs - vbcm) if not is_pmos(load["model"]) else (vbcm - needed.vgs)
+        cgate = 2 * needed.cgg_w * load["w"] * load["m"]
+        unit = self.unit.capacitance * self.passives.density[corner["cap"]] / self.passives.density["typical"]
+        shared = 2 * (self.cmfb_units + self.cmfb_units) * unit
+        return {"finger_ua": finger * 1e6, "vbcm_vgs": vbcm, "needed_vgs": needed.vgs, "gap_mv": gap * 1e3,
+                "replica_vds": replica_vds, "sink_ua": sink * 1e6, "side_ua": side * 1e6, "cgate_pf": cgate * 1e12,
+                "shared_pf": shared * 1e12, "divider": shared / (shared + cgate),
+                "cc_divider": shared / 2 / (shared / 2 + cgate)}
+
+    def cm_random(self):
+        """Three sigma of the random gap at tt, from the kits' threshold mismatch and the finger areas.
+
+        A source finger's threshold moves its current by gm/ID times itself, and the replica turns that into
+        a gate voltage by its own gm/ID, so the source's part is scaled by the ratio of the two.
+        """
+        chosen = self.chosen
+        load, tail = chosen["load"], chosen["tail"]
+        finger = self.current["finger"]
+        source = self.lookup("tt", "tail", finger, tail["w"]).gm_id
+        replica = self.lookup("tt", "load", self.replica * finger, load["w"] * self.replica).gm_id
+        ratio = source / replica
+        per_load = VTH_MATCH[load["model"]] / math.sqrt(load["w"] * load["l"])
+        per_tail = VTH_MATCH[tail["model"]] / math.sqrt(tail["w"] * tail["l"])
+        terms = {
+            "replica": per_load / math.sqrt(self.replica),
+            "source": ratio * per_tail / math.sqrt(self.replica),
+            "tail": ratio * per_tail / math.sqrt(tail["m"]),
+            "loads": per_load / math.sqrt(2 * load["m"]),
+        }
+        sigma = math.sqrt(sum(value ** 2 for value in terms.values()))
+        return {"terms_mv": terms, "ratio": ratio, "sigma_mv": sigma, "three_sigma_mv": 3 * sigma}
+
+    def cm_reference(self):
+        """Gap, divider and the output common mode one cycle after reset against the stack's allowance."""
+        stacks = {name: self.stack(name) for name in self.corners}
+        rooms = {name: self.rooms(stacks[name], self.vcmi, self.vcmo) for name in self.corners}
+        allowance = {name: min(room["load side"], room["pair side"]) for name, room in rooms.items()}
+        allowance_corner = min(allowance, key=lambda name: (allowance[name], list(allowance).index(name)))
+        random = self.cm_random()
+        per_corner = {}
+        for name in self.corners:
+            gap = self.cm_gap(name)
+            factor = 1 / gap["divider"]
+            gap["out_cm_mv"] = gap["gap_mv"] * factor
+            gap["out_cm_3sigma_mv"] = (abs(gap["gap_mv"]) + random["three_sigma_mv"]) * factor
+            per_corner[name] = gap
+        worst, out_cm = pick_worst({name: value["out_cm_3sigma_mv"] for name, value in per_corner.items()})
+        return {"per_corner": per_corner, "random": random, "worst": worst, "out_cm_mv": out_cm,
+                "allowance_mv": allowance[allowance_corner] * 1e3, "allowance_corner": allowance_corner,
+                "cmfb_units": self.cmfb_units, "replica": self.replica}
+
 def input_toward(side, pmos_pair):
     """The input common-mode shift that uses the room of the tail or of the pair's side.
 
@@ -672,8 +861,8 @@ def figures(kit_name, ota, bias, network, corner, table, given):
     pmos_pair = names["pair_cascode"] == "pcas"
     ibias = bias["ibias_ua"] * 1e-6 * corner["iref_scale"]
     per_finger = ibias / ota["reference"]["m"]
-    branch = per_finger * ota["bias_source"]["m"]
-    side = (per_finger * ota["tail"]["m"] - branch) / 2
+    sink = per_finger * ota["branch_sink"]["m"]
+    side = (per_finger * ota["tail"]["m"] - sink) / 2
 
     def op(role, key, vds=None, current=side):
         entry = ota[key]
@@ -681,12 +870,17 @@ def figures(kit_name, ota, bias, network, corner, table, given):
         device = devices[role]
         vds = device.get("vds", 0.2) if vds is None else vds
         found = at_current(table, table_model(kit, _bare(kit, entry["model"])), entry["l"], current / width,
-                           vds, device.get("vsb", 0))
+                           vds, device.get("vsb", 0), entry["w"])
         return found, width
 
+    # the diode on the pair's side carries the sink's fingers, the other one the bias source's
     def diode(role, key):
-        found, _ = op(role, key, 0.6, mirror)
-        return op(role, key, found.vgs, mirror)[0]
+        current = mirror / ota["bias_source"]["m"] * (ota["branch_sink"]["m"] if key == tail_diode else
+                                                      ota["bias_source"]["m"])
+        found, _ = op(role, key, 0.6, current)
+        return op(role, key, found.vgs, current)[0]
+
+    tail_diode = "pcas_diode" if pmos_pair else "ncas_diode"
 
     # the cascode diodes set the pair's and the loads' drain-source voltages, less the cascodes' own vgs
     pair, pair_w = op("pair", "pair")
@@ -720,7 +914,7 @@ def figures(kit_name, ota, bias, network, corner, table, given):
             # in series with a cascode's source its few hundred ohms change the gain by well under 1%
             return 0.0
         node = devices[role].get("vsb", 0.0)
-        found = table.at(model_name, entry["l"], corner["vdd"] - node, 0.0, node)
+        found = table.at(model_name, entry["l"], corner["vdd"] - node, 0.0, node, width=entry["w"])
         return 1.0 / (found.gds_w * entry["w"] * entry["m"])
 
     gm_in = pair.gm_w * pair_w
@@ -841,10 +1035,12 @@ def pair_types(sizing):
     frequency = sizing.given["noise_frequency_hz"]
     result = {}
     for name in sizing.kit.table_devices:
-        # a type that cannot reach the pair's gm/ID is compared at the highest gm/ID it reaches
-        curve = table.along_vgs(name, pair["l"], pair["vds"], pair.get("vsb", 0))
+        # each type at its tabulated finger width nearest the pair's; a type that cannot reach the pair's
+        # gm/ID is compared at the highest gm/ID it reaches
+        finger = sizing.axis_width(name, chosen["w"])
+        curve = table.along_vgs(name, pair["l"], pair["vds"], pair.get("vsb", 0), width=finger)
         reached = min(gm_id, max(point.gm_id for point in curve) * (1 - 1e-6))
-        bias = table.at_gm_id(name, pair["l"], reached, pair["vds"], pair.get("vsb", 0))
+        bias = table.at_gm_id(name, pair["l"], reached, pair["vds"], pair.get("vsb", 0), width=finger)
         device_w = side / bias.id_w
         result[name] = {"gm_id": reached, "width": device_w,
                         "noise_nv": math.sqrt(2) * bias.input_noise(device_w, frequency) * 1e9}
@@ -871,7 +1067,19 @@ def checks(sizing, per_corner, offset):
     name, slowest = pick_worst({corner: figures_at["settle_ns"] for corner, figures_at in per_corner.items()})
     if slowest > settle:
         misses.append(f"predicted settling {slowest:.1f} ns at {name} above {settle:g} ns")
+    reference = sizing.reference
+    if reference["out_cm_mv"] > reference["allowance_mv"]:
+        misses.append(f"output common mode one cycle after reset {reference['out_cm_mv']:.0f} mV at "
+                      f"{reference['worst']} with three sigma of the reference's random gap, against "
+                      f"{allowance_text(reference)}, with up to {sizing.given['cmfb_units_max']} CMFB units")
     return misses
+
+
+def allowance_text(reference):
+    if reference["allowance_mv"] <= 0:
+        return (f"no allowance (the output sides lack {abs(reference['allowance_mv']):.0f} mV at "
+                f"{reference['allowance_corner']})")
+    return f"an allowance of {reference['allowance_mv']:.1f} mV ({reference['allowance_corner']})"
 
 
 def _value(value):
@@ -905,8 +1113,8 @@ def point_text(sizing):
         "",
         "# w and l in um per finger, m fingers in parallel",
     ]
-    order = ("pair", "tail", "reference", "bias_source", "cm_replica", "ncas_diode", "pcas_diode", "pcas", "ncas",
-             "load", "pchop", "nchop")
+    order = ("pair", "tail", "reference", "bias_source", "ncas_diode", "pcas_diode", "branch_sink", "cm_source",
+             "cm_level", "cm_cascode", "cm_replica", "pcas", "ncas", "load", "pchop", "nchop")
     for name in order:
         entry = ota[name]
         lines += [f"[ota.{name}]", f'model = "{entry["model"]}"', f"w = {_value(float(entry['w']))}",
@@ -992,6 +1200,8 @@ def report_text(sizing, per_corner, offset, noise_band, types, misses):
             ("Cp: pair Cgg and the summing node's switches and wiring", f"{settle['cp'] * 1e12:.3f} pF"),
             ("feedback factor of the exponential phase", f"{settle['beta']:.3f}"),
             ("load of the exponential phase", f"{settle['load'] * 1e12:.3f} pF"),
+            ("settling target", f"{sizing.settle_target():g} ns, the row's {sizing.rows['settling']['max']:g} ns "
+                                f"less {sizing.given['layout_ns']:g} ns kept for the layout"),
             ("time constant for 0.1% in the time left", f"{settle['tau'] * 1e9:.2f} ns"),
             ("gm needed", f"{settle['gm'] * 1e3:.3f} mS (gm/ID {settle['gm_id']:.1f})"),
             ("gm of the sized pair", f"{settle['gm_reached'] * 1e3:.3f} mS"),
@@ -1001,6 +1211,8 @@ def report_text(sizing, per_corner, offset, noise_band, types, misses):
             ("ibias", f"{sizing.current['ibias'] * 1e6:g} uA"),
             ("tail", f"{sizing.current['tail'] * 1e6:.1f} uA ({sizing.current['tail_fingers']} fingers)"),
             ("each input device", f"{sizing.current['side'] * 1e6:.1f} uA"),
+            ("cascode diode's source, replica's source, sink from the tail",
+             f"{sizing.current['branch'] * 1e6:g}, {sizing.current['source'] * 1e6:g}, {sizing.current['sink'] * 1e6:g} uA"),
             ("supply at tt, and at the largest iref_scale", f"{sizing.current['supply_tt'] * 1e6:.1f} uA, "
              f"{sizing.current['supply_tt'] * 1e6 * max(c['iref_scale'] for c in sizing.corners.values()):.1f} uA"),
         ]),
@@ -1033,6 +1245,39 @@ def report_text(sizing, per_corner, offset, noise_band, types, misses):
         "\nThe on-resistance of both choppers at every corner is measured by `weyr margins`. The switches of the "
         "integrator's network are chosen in design/system.toml and copied into the design point; their "
         "on-resistance is not reported yet.\n",
+        "\n## CMFB reference\n",
+        "vbcm comes from a replica of the load's own finger that carries the load's current density at about the "
+        "load's drain voltage, fed by fingers of the tail's mirror whose drains sit at the tail's drain voltage. "
+        "After reset cmfbc starts at vbcm, and the CMFB capacitors move the load gates through the divider "
+        "(Cc + Cr)/(Cc + Cr + Cgate) in phi2, so the outputs' common mode leaves vcmo by the gap divided by it. "
+        "Gaps are node voltages, the needed gate less vbcm, as the loop testbench prints cmfb_gap_mv.\n\n",
+        _table(("Quantity", "Value"), [
+            ("load", f"{sizing.chosen['load']['m']} fingers of {sizing.chosen['load']['w']:g} / "
+                     f"{sizing.chosen['load']['l']:g} um per side, one tail finger's current each"),
+            ("replica and its source", f"{sizing.replica} finger(s) of the load and of the tail"),
+            ("sink of the tail-side diode's branch", f"{sizing.chosen['branch_sink']['m']} fingers of the load"),
+            ("Cc and Cr per side", f"{sizing.cmfb_units} unit(s) each, {sizing.cmfb_units * 2 * unit.capacitance * 1e12:.3f} pF "
+                                   "on fb in phi2, counted in the settling load"),
+            ("three sigma of the random gap", f"{sizing.reference['random']['three_sigma_mv']:.2f} mV ("
+             + ", ".join(f"{name} {value:.2f}" for name, value in sizing.reference["random"]["terms_mv"].items())
+             + f" mV per sigma; the source's threshold scaled by the gm/ID ratio {sizing.reference['random']['ratio']:.2f})"),
+            ("allowance: least room of the output sides beyond the swing", allowance_text(sizing.reference)),
+            ("output common mode one cycle after reset, gap and three sigma", f"{sizing.reference['out_cm_mv']:.1f} mV at "
+             f"{sizing.reference['worst']}"),
+        ]),
+        "\n",
+        _table(("Corner", "tail finger (uA)", "vbcm vgs (V)", "needed vgs (V)", "gap (mV)", "replica vds (V)",
+                "Cgate (pF)", "Cc/(Cc + Cgate)", "(Cc + Cr)/(Cc + Cr + Cgate)", "out_cm (mV)", "with 3 sigma (mV)"),
+               [(name, f"{g['finger_ua']:.2f}", f"{g['vbcm_vgs']:.4f}", f"{g['needed_vgs']:.4f}", f"{g['gap_mv']:.2f}",
+                 f"{g['replica_vds']:.3f}", f"{g['cgate_pf']:.3f}", f"{g['cc_divider']:.3f}", f"{g['divider']:.3f}",
+                 f"{g['out_cm_mv']:.1f}", f"{g['out_cm_3sigma_mv']:.1f}")
+                for name, g in sizing.reference["per_corner"].items()]),
+        "\nCMFB units tried, fewest first; the first that keeps within the allowance is taken, or else the fewest. "
+        "Each count is sized whole, and the settling load it adds is paid for in Cs:\n\n",
+        _table(("Cc = Cr (units)", "replica fingers", "out_cm with 3 sigma (mV)", "allowance (mV)", "MIM unit (fF)",
+                "thermal SNR (dB)"),
+               [(units, replica, f"{out_cm:.1f}", f"{allowance:.1f}", f"{unit * 1e15:.1f}", f"{snr:.1f}")
+                for units, replica, out_cm, allowance, unit, snr in getattr(sizing, "tried", [])]),
         "\n## Common modes\n",
         _table(("Quantity", "Value"), [
             ("vcmi", f"{sizing.vcmi:g} V"), ("vcmo", f"{sizing.vcmo:g} V"),
@@ -1065,8 +1310,32 @@ def report_text(sizing, per_corner, offset, noise_band, types, misses):
     return re.sub(r"^(#+ .*)\n(?!\n)", r"\1\n\n", text, flags=re.MULTILINE)
 
 
+def choose(kit_name, system=None, build=None, limits=None):
+    """The sizing with the fewest CMFB units whose output common mode after reset keeps within the allowance.
+
+    The replica takes as many source fingers as the supply leaves beside the tail. Where no count up to
+    cmfb_units_max keeps within the allowance, the fewest are kept and the miss is reported, because
+    every unit adds to the settling load of every die.
+    """
+    first = Sizing(kit_name, system, build, limits).run()
+    replica = 1 + int(first.current["spare"] / first.current["finger"] + 1e-9)
+    tables = first.tables
+    tried = []
+    for units in range(1, first.given["cmfb_units_max"] + 1):
+        sizing = first if (units, replica) == (1, 1) else Sizing(kit_name, system, build, limits, units, replica,
+                                                                 tables).run()
+        tried.append(sizing)
+        if sizing.reference["out_cm_mv"] <= sizing.reference["allowance_mv"]:
+            break
+    else:
+        sizing = tried[0]
+    sizing.tried = [(entry.cmfb_units, entry.replica, entry.reference["out_cm_mv"], entry.reference["allowance_mv"],
+                     entry.unit.capacitance, entry.snr) for entry in tried]
+    return sizing
+
+
 def size(kit_name, system=None, build=None, out=None, report=None):
-    sizing = Sizing(kit_name, system, build).run()
+    sizing = choose(kit_name, system, build)
     per_corner = corner_figures(sizing)
     offset = offset_sigma(sizing)
     noise_band = load_noise(sizing)

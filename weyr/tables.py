@@ -17,9 +17,9 @@ from .spice import run_deck
 QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat")
 NOISE = ("sth", "sfl", "ef")
 NOISE_FREQUENCY = 1e6
-OP_NAME = re.compile(r"@\w\.(xd(\d+)l(\d+))\.\w+\[(\w+)\]")
+OP_NAME = re.compile(r"@\w\.(xd(\d+)w(\d+)l(\d+))\.\w+\[(\w+)\]")
 TIMEOUT_S = 3600
-FORMAT = 2
+FORMAT = 3
 
 # operating-point outputs of each kit's model, and how the table quantities follow from them
 OP_VARS = {
@@ -73,35 +73,57 @@ def noise_points(vds, stride):
     return picked
 
 
-def instance(device, length):
-    return f"xd{device}l{length}"
+def instance(device, width, length):
+    return f"xd{device}w{width}l{length}"
+
+
+def _device_axes(kit, name, own, axis_of):
+    unknown = sorted(set(own) - set(kit.table_devices))
+    if unknown:
+        raise WeyrError(f"grid {name} for {', '.join(unknown)}, which kit {kit.name} does not tabulate")
+    axes = []
+    for device in kit.table_devices:
+        values = np.asarray(axis_of(device), dtype=float)
+        if values.ndim != 1 or values.size == 0 or not np.all(values > 0) or np.any(np.diff(values) <= 0):
+            raise WeyrError(f"grid {name} of {device} are not a rising list of positive numbers")
+        axes.append(tuple(float(value) for value in values))
+    return axes
 
 
 def device_lengths(kit, grid):
     """The length axis of every table device of a kit, in the order of the kit's devices."""
-    unknown = sorted(set(grid.device_lengths) - set(kit.table_devices))
-    if unknown:
-        raise WeyrError(f"grid lengths for {', '.join(unknown)}, which kit {kit.name} does not tabulate")
-    axes = []
-    for device in kit.table_devices:
-        lengths = np.asarray(grid.lengths_of(device), dtype=float)
-        if lengths.ndim != 1 or lengths.size == 0 or not np.all(lengths > 0) or np.any(np.diff(lengths) <= 0):
-            raise WeyrError(f"grid lengths of {device} are not a rising list of positive numbers")
-        axes.append(tuple(float(length) for length in lengths))
+    return _device_axes(kit, "lengths", grid.device_lengths, grid.lengths_of)
+
+
+def device_widths(kit, grid):
+    """The finger width axis of every table device of a kit, in the order of the kit's devices."""
+    axes = _device_axes(kit, "widths", grid.device_widths, grid.widths_of)
+    if kit.any_width:
+        wide = [device for device, widths in zip(kit.table_devices, axes) if len(widths) > 1]
+        if wide:
+            raise WeyrError(f"grid widths of {', '.join(wide)}: the {kit.name} models scale with W, "
+                            "so the table holds one width per device")
     return axes
 
 
-def op_path(kit, device, length, var):
+def columns(kit, grid):
+    """Every (device, width, length) index of the deck, in the order of the instances."""
+    widths, lengths = device_widths(kit, grid), device_lengths(kit, grid)
+    return [(device, width, length) for device in range(len(kit.table_devices))
+            for width in range(len(widths[device])) for length in range(len(lengths[device]))]
+
+
+def op_path(kit, device, width, length, var):
     model = kit.table_devices[device]
     if kit.name == "sky130":
-        return f"@m.{instance(device, length)}.m{kit.prefix}{model}[{var}]"
-    return f"@n.{instance(device, length)}.n{model}[{var}]"
+        return f"@m.{instance(device, width, length)}.m{kit.prefix}{model}[{var}]"
+    return f"@n.{instance(device, width, length)}.n{model}[{var}]"
 
 
-def noise_names(kit, device, length):
+def noise_names(kit, device, width, length):
     """Noise vectors of one device: its whole drain noise and its flicker part."""
     model = kit.table_devices[device]
-    total = f"onoise.m.{instance(device, length)}.m{kit.prefix}{model}"
+    total = f"onoise.m.{instance(device, width, length)}.m{kit.prefix}{model}"
     return total, total + ".1overf"
 
 
@@ -112,16 +134,16 @@ def _words(values):
 def render(kit, corner, grid=None):
     """The ngspice deck that sweeps every table device of a kit at one corner."""
     grid = grid or kit.grid
-    lengths = device_lengths(kit, grid)
+    widths, lengths = device_widths(kit, grid), device_lengths(kit, grid)
+    placed = columns(kit, grid)
     vgs = steps(corner["vdd"], grid.vgs_step)
     vds = steps(corner["vdd"], grid.vds_step)
-    instances = [{"name": instance(device, index), "model": model, "length": f"{length:g}", "pmos": is_pmos(model)}
-                 for device, model in enumerate(kit.table_devices)
-                 for index, length in enumerate(lengths[device])]
-    names = [op_path(kit, device, length, var)
-             for device in range(len(kit.table_devices))
-             for length in range(len(lengths[device]))
-             for var in OP_VARS[kit.name]]
+    instances = [{"name": instance(device, width, length), "model": kit.table_devices[device],
+                  "width": f"{widths[device][width]:g}", "length": f"{lengths[device][length]:g}",
+                  "pmos": is_pmos(kit.table_devices[device])}
+                 for device, width, length in placed]
+    names = [op_path(kit, device, width, length, var)
+             for device, width, length in placed for var in OP_VARS[kit.name]]
     names.append("v(dn)")
     saves = [" ".join(names[start:start + 8]) for start in range(0, len(names), 8)]
     template = environment().get_template(f"{kit.name}/gmid.sp.j2")
@@ -131,9 +153,7 @@ def render(kit, corner, grid=None):
         saves=saves, grid_vsb=_words(grid.vsb), vgs_max=f"{vgs[-1]:g}", vds_max=f"{vds[-1]:g}",
         vgs_points=_words(vgs), noise_vds=_words(vds[noise_points(vds, grid.noise_stride)]),
         noise_frequency=f"{NOISE_FREQUENCY:g}",
-        noise_vectors=" ".join(name for device in range(len(kit.table_devices))
-                               for length in range(len(lengths[device]))
-                               for name in noise_names(kit, device, length))
+        noise_vectors=" ".join(name for place in placed for name in noise_names(kit, *place))
         if kit.noise == "analysis" else "",
     )
 
@@ -153,13 +173,15 @@ def _read_raw(path, names=None):
 
 
 def read_sweeps(kit, grid, folder, vgs, vds):
-    """Op outputs of every device from the DC sweeps, as arrays over (L, VSB, VDS, VGS)."""
-    lengths = device_lengths(kit, grid)
+    """Op outputs of every device from the DC sweeps, as arrays over (W, L, VSB, VDS, VGS)."""
+    widths, lengths = device_widths(kit, grid), device_lengths(kit, grid)
+    placed = columns(kit, grid)
     plots = _read_raw(folder / "dc.raw")
     if len(plots) != len(grid.vsb):
         raise WeyrError(f"{folder / 'dc.raw'}: {len(plots)} sweeps for {len(grid.vsb)} VSB values")
     devices = len(kit.table_devices)
-    op = [{var: np.empty((len(lengths[device]), len(grid.vsb), len(vds), len(vgs))) for var in OP_VARS[kit.name]}
+    op = [{var: np.empty((len(widths[device]), len(lengths[device]), len(grid.vsb), len(vds), len(vgs)))
+           for var in OP_VARS[kit.name]}
           for device in range(devices)]
     for index, plot in enumerate(plots):
         axis = np.asarray(plot.get_axis(), dtype=float)
@@ -179,17 +201,18 @@ def read_sweeps(kit, grid, folder, vgs, vds):
             match = OP_NAME.search(name)
             if not match:
                 continue
-            _, device, length, var = match.groups()
-            device, length = int(device), int(length)
-            if device >= devices or length >= len(lengths[device]) or var not in op[device]:
+            _, device, width, length, var = match.groups()
+            device, width, length = int(device), int(width), int(length)
+            if (device >= devices or width >= len(widths[device]) or length >= len(lengths[device])
+                    or var not in op[device]):
                 raise WeyrError(f"{folder / 'dc.raw'}: unexpected vector {name}")
             wave = np.asarray(plot.get_trace(name).get_wave(), dtype=float)
             if not np.all(np.isfinite(wave)):
                 raise WeyrError(f"{folder / 'dc.raw'}: {name} holds a value that is not a number")
-            op[device][var][length, index] = wave.reshape(len(vds), len(vgs))
-            found.add((device, length, var))
-        missing = [op_path(kit, d, l, v) for d in range(devices) for l in range(len(lengths[d]))
-                   for v in OP_VARS[kit.name] if (d, l, v) not in found]
+            op[device][var][width, length, index] = wave.reshape(len(vds), len(vgs))
+            found.add((device, width, length, var))
+        missing = [op_path(kit, *place, var) for place in placed
+                   for var in OP_VARS[kit.name] if (*place, var) not in found]
         if "v(dn)" not in found:
             missing.append("v(dn)")
         if missing:
@@ -200,22 +223,22 @@ def read_sweeps(kit, grid, folder, vgs, vds):
 
 def read_noise(kit, grid, folder, vgs, noise_vds):
     """White and flicker drain noise of every device from the noise analyses of the deck."""
-    lengths = device_lengths(kit, grid)
-    devices = len(kit.table_devices)
-    names = {(d, l): noise_names(kit, d, l) for d in range(devices) for l in range(len(lengths[d]))}
+    widths, lengths = device_widths(kit, grid), device_lengths(kit, grid)
+    names = {place: noise_names(kit, *place) for place in columns(kit, grid)}
     plots = _read_raw(folder / "noise.raw", [name for pair in names.values() for name in pair])
     expected = len(grid.vsb) * len(noise_vds) * len(vgs)
     if len(plots) != expected:
         raise WeyrError(f"{folder / 'noise.raw'}: {len(plots)} noise analyses, expected {expected}")
-    result = [{key: np.empty((len(lengths[device]), len(grid.vsb), len(noise_vds), len(vgs))) for key in NOISE}
-              for device in range(devices)]
+    result = [{key: np.empty((len(widths[device]), len(lengths[device]), len(grid.vsb), len(noise_vds), len(vgs)))
+               for key in NOISE}
+              for device in range(len(kit.table_devices))]
     for number, plot in enumerate(plots):
         vsb_index, rest = divmod(number, len(noise_vds) * len(vgs))
         vds_index, vgs_index = divmod(rest, len(vgs))
         frequency = np.asarray(plot.get_axis(), dtype=float)
         if frequency.size != 2 or not np.allclose(frequency, [1.0, NOISE_FREQUENCY]):
             raise WeyrError(f"{folder / 'noise.raw'}: analysis {number} is not at 1 Hz and {NOISE_FREQUENCY:g} Hz")
-        for (device, length), (total_name, flicker_name) in names.items():
+        for (device, width, length), (total_name, flicker_name) in names.items():
             try:
                 total = np.asarray(plot.get_trace(total_name).get_wave(), dtype=float) ** 2
                 flicker = np.asarray(plot.get_trace(flicker_name).get_wave(), dtype=float) ** 2
@@ -223,7 +246,7 @@ def read_noise(kit, grid, folder, vgs, noise_vds):
                 raise WeyrError(f"{folder / 'noise.raw'}: analysis {number} lacks {total_name}") from None
             if not (np.all(np.isfinite(total)) and np.all(np.isfinite(flicker))):
                 raise WeyrError(f"{folder / 'noise.raw'}: analysis {number} holds a value that is not a number")
-            where = (length, vsb_index, vds_index, vgs_index)
+            where = (width, length, vsb_index, vds_index, vgs_index)
             result[device]["sth"][where] = max(total[1] - flicker[1], 0.0)
             result[device]["sfl"][where] = flicker[0]
             # a flicker part of zero has no slope, and any exponent gives the same zero
@@ -255,13 +278,14 @@ def build_one(kit, corner, folder, grid=None):
         noise, noise_vds = None, vds
 
     arrays = {}
-    lengths = device_lengths(kit, grid)
+    widths, lengths = device_widths(kit, grid), device_lengths(kit, grid)
     for index, device in enumerate(kit.table_devices):
         values = COMBINE[kit.name](op[index])
         if noise is not None:
             values.update(noise[index])
         for key in QUANTITIES + NOISE:
             arrays[f"{device}.{key}"] = values[key].astype(np.float32)
+        arrays[f"{device}.width"] = np.array(widths[index])
         arrays[f"{device}.length"] = np.array(lengths[index])
     path = folder / f"{corner['name']}.npz"
     np.savez(
@@ -269,8 +293,9 @@ def build_one(kit, corner, folder, grid=None):
         format=FORMAT, kit=kit.name, corner=corner["name"], process=corner["process"],
         temp=corner["temp"], vdd=corner["vdd"], library=f"{kit.pdk}/{kit.library}",
         section=kit.section.format(process=corner["process"]), devices=np.array(kit.table_devices),
-        width=grid.width, length=np.array(grid.lengths), vsb=np.array(grid.vsb), vds=vds, vgs=vgs,
-        noise_vds=noise_vds, noise_source=kit.noise, seconds=time.monotonic() - started, **arrays,
+        width=np.array(grid.widths), any_width=kit.any_width, length=np.array(grid.lengths),
+        vsb=np.array(grid.vsb), vds=vds, vgs=vgs, noise_vds=noise_vds, noise_source=kit.noise,
+        seconds=time.monotonic() - started, **arrays,
     )
     for raw in run.glob("*.raw"):
         raw.unlink()

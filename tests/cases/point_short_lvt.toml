@@ -39,6 +39,30 @@ w = 1.33
 l = 3.0
 m = 1
 
+[ota.branch_sink]
+model = "nfet_01v8"
+w = 1.33
+l = 3.0
+m = 2
+
+[ota.cm_source]
+model = "pfet_01v8"
+w = 8.0
+l = 1.0
+m = 1
+
+[ota.cm_level]
+model = "pfet_01v8_lvt"
+w = 1.3
+l = 1.3
+m = 1
+
+[ota.cm_cascode]
+model = "nfet_01v8"
+w = 10.0
+l = 0.5
+m = 1
+
 [ota.ncas_diode]
 model = "nfet_01v8"
 w = 0.55

@@ -19,27 +19,28 @@ gm_id_max = 18.0
 cs_step = 0.05
 supply_margin_ua = 10.0
 ron_fraction = 0.7
+layout_ns = 6.0
 
 [size.sky130]
 snr_target_db = 95.0
 ibias_ua = 8.0
 cp_extra_ff = 150.0
 cout_extra_ff = 50.0
-cmfb_units = 2
+cmfb_units_max = 2
 tail_finger_multiple = 4
 mim_side_step = 0.05
 pair = {model = "pfet_01v8", l = 0.35, w = 10.0, rows = 4, dummies = 1, vds = 0.25, vsb = 0}
 tail = {model = "pfet_01v8", l = 1.0, w = 8.0, vds = 0.25}
 reference = {model = "pfet_01v8", m = 2}
 bias_source = {model = "pfet_01v8", m = 1}
-load = {model = "nfet_01v8", l = 3.0, w = 8.0, vds = 0.3, gm_ratio = 0.45}
+load = {model = "nfet_01v8", l = 3.0, vds = 0.3, gm_ratio = 0.45}
 pair_cascode = {model = "pfet_01v8", l = 0.75, w = 10.0, gm_id = 12.0, vds = 0.3, vsb = 0.45}
 load_cascode = {model = "nfet_01v8", l = 0.75, w = 10.0, gm_id = 12.0, vds = 0.3, vsb = 0.3}
 pair_chopper = {model = "pfet_01v8_lvt", l = 0.35, w = 10.0, m = 4, vsb = 0.5}
 load_chopper = {model = "nfet_01v8", l = 0.15, w = 10.0, vsb = 0.3}
-cm_replica = {model = "nfet_01v8"}
-pcas_diode = {model = "pfet_01v8", l = 2.0, vsb = 0.28}
-ncas_diode = {model = "nfet_01v8", l = 4.0}
+branch_sink = {m = 2}
+pcas_diode = {model = "pfet_01v8_lvt", w = 1.3, l = 1.3, m = 2, vsb = 0.28}
+ncas_diode = {model = "nfet_01v8", w = 0.55, l = 4.0, m = 1}
 
 [size.sky130.switch]
 sample = {n = {model = "nfet_01v8_lvt", w = 2.0, l = 0.15, m = 1}, p = {model = "pfet_01v8_lvt", w = 4.0, l = 0.35, m = 1}}

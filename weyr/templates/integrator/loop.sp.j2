@@ -46,6 +46,9 @@ reset
 op
 {% with target = 0 %}{% include "integrator/loop_op_check.j2" %}{% endwith %}
 if op_ok > 0
+  * offset of the servo's cmfbc from the bias that the OTA makes for it
+  let cmfb_gap_mv = (v(xdut.cmfbc) - v(xdut.vbcm))*1000
+  echo "cmfb_gap_mv = $&cmfb_gap_mv"
 {% for mode, sign in (("dm", -1), ("cm", 1)) %}
   alter vtp acmag=1
   alter vtn acmag={{ sign }}

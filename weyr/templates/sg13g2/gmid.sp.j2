@@ -12,7 +12,7 @@ edp dp 0 dn 0 -1
 ebp bp 0 bn 0 -1
 
 {% for device in instances %}
-{{ device.name }} {{ "dp gp 0 bp" if device.pmos else "dn g 0 bn" }} {{ device.model }} w={{ grid.width }}u l={{ device.length }}u
+{{ device.name }} {{ "dp gp 0 bp" if device.pmos else "dn g 0 bn" }} {{ device.model }} w={{ device.width }}u l={{ device.length }}u
 {% endfor %}
 
 .control

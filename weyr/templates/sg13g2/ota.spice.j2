@@ -7,11 +7,16 @@
 xref ibias ibias vss vss {{ ota.reference | device }}
 xtail tail ibias vss vss {{ ota.tail | device }}
 xbsp vbpc ibias vss vss {{ ota.bias_source | device }}
-xbsm vbcm ibias vss vss {{ ota.bias_source | device }}
 xbpc vbpc vbpc vdd vdd {{ ota.pcas_diode | device }}
-xbcm vbcm vbcm vdd vdd {{ ota.cm_replica | device }}
-xbsk vbnc vbcm vdd vdd {{ ota.cm_replica | device }}
 xbnc vbnc vbnc tail vss {{ ota.ncas_diode | device }}
+xbsk vbnc vbcm vdd vdd {{ ota.branch_sink | device }}
+
+* CMFB reference: the load's own finger at the load's current density and drain voltage, fed by
+* fingers of the tail's mirror whose drains sit at the tail's drain voltage
+xbsm vtr ibias vss vss {{ ota.cm_source | device }}
+xbtl vbcm vbnc vtr vss {{ ota.cm_level | device }}
+xbcc vbcm vbpc vru vdd {{ ota.cm_cascode | device }}
+xbcm vru vbcm vdd vdd {{ ota.cm_replica | device }}
 
 * input pair on the substrate, so its body sits at vss, with dummies on the tail node
 xp1 d1p inp tail vss {{ ota.pair | device }}

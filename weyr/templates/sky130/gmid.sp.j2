@@ -13,7 +13,7 @@ vdp dpx dp 0
 ebp bp 0 bn 0 -1
 
 {% for device in instances %}
-{{ device.name }} {{ "dp gp 0 bp" if device.pmos else "dn g 0 bn" }} sky130_fd_pr__{{ device.model }} w={{ grid.width }} l={{ device.length }}
+{{ device.name }} {{ "dp gp 0 bp" if device.pmos else "dn g 0 bn" }} sky130_fd_pr__{{ device.model }} w={{ device.width }} l={{ device.length }}
 {% endfor %}
 
 * drain noise of every device, 1 V per A

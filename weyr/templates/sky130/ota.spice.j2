@@ -7,11 +7,16 @@
 xref ibias ibias vdd vdd {{ ota.reference | device }}
 xtail tail ibias vdd vdd {{ ota.tail | device }}
 xbsn vbnc ibias vdd vdd {{ ota.bias_source | device }}
-xbsm vbcm ibias vdd vdd {{ ota.bias_source | device }}
-xbcm vbcm vbcm vss vss {{ ota.cm_replica | device }}
 xbnc vbnc vbnc vss vss {{ ota.ncas_diode | device }}
-xbsk vbpc vbcm vss vss {{ ota.cm_replica | device }}
 xbpc vbpc vbpc tail vdd {{ ota.pcas_diode | device }}
+xbsk vbpc vbcm vss vss {{ ota.branch_sink | device }}
+
+* CMFB reference: the load's own finger at the load's current density and drain voltage, fed by
+* fingers of the tail's mirror whose drains sit at the tail's drain voltage
+xbsm vtr ibias vdd vdd {{ ota.cm_source | device }}
+xbtl vbcm vbpc vtr vdd {{ ota.cm_level | device }}
+xbcc vbcm vbnc vrd vss {{ ota.cm_cascode | device }}
+xbcm vrd vbcm vss vss {{ ota.cm_replica | device }}
 
 * input pair in its own well, with dummies
 xp1 d1p inp tail tail {{ ota.pair | device }}

@@ -45,6 +45,8 @@ The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Only a run 
 
 `weyr tables` sweeps the table devices of each kit at every corner and writes the lookup tables that the sizing reads. doc/gmid.md describes the grid, the contents and the lookups.
 
+`weyr layout sky130` draws the OTA as Magic Tcl with the kit's device generators and runs Magic on it. doc/layout.md describes the floorplan.
+
 `weyr margins` runs the OTA's operating point at every corner, in both chopper states and with the outputs at vcmo and at vcmo +-0.2 V. It fails when a device's saturation margin (vds - vdsat) falls below the floor in design/system.toml or when a chopper switch's on-resistance exceeds its budget.
 
 ## Layout of the repository

@@ -68,12 +68,36 @@ Every edge takes 0.1 ns. The testbenches build these waveforms from a list of cy
 
 | Testbench | What it runs | Figures |
 |---|---|---|
-| loop | op and ac in phi2, linear and exponential, DAC at its middle code; servos through 1e12 H on sump, sumn and cmfbc and on the floating bridge nodes; Tian's double injection at fbp/fbn in differential and common mode; the gain again at +-0.3 V of differential output | dc_gain_db, gbw_hz, ugf_hz, phase_margin_deg, cm_ugf_hz, cm_phase_margin_deg, swing_gain_db |
-| settle | two cycles of reset, then a cycle whose phi2 is held for 400 ns, with an input that gives a 0.4 V differential step, linear and exponential | settle_ns, reset_u_mv |
+| loop | op and ac in phi2, linear and exponential, DAC at its middle code; servos through 1e12 H on sump, sumn and cmfbc and on the floating bridge nodes; Tian's double injection at fbp/fbn in differential and common mode; the gain again at +-0.3 V of differential output | dc_gain_db, gbw_hz, ugf_hz, phase_margin_deg, cm_ugf_hz, cm_phase_margin_deg, swing_gain_db, cmfb_gap_mv |
+| settle | two cycles of reset, then a cycle whose phi2 is held for 400 ns, with an input that gives a 0.4 V differential step, linear and exponential | settle_ns, reset_u_mv, out_cm_mv |
 | supply | two cycles of reset, then eight or more cycles of DAC codes 7 and 9 through DWA with the chopper toggling | supply_ua |
 | cycle | one cycle of reset, then twelve cycles of inputs and DAC codes chosen by the loop model, in three configurations | cycle_error_pct, sum_cm_mv |
 
 The loop testbench checks its operating point before it prints anything: the output common mode within 10 mV of vcmo, the summing nodes' common mode within 10 mV of vcmi and the differential output within 10 mV of its target. The gain is the ratio of the differential output to the differential summing-node voltage at 10 Hz, and gbw_hz is that ratio at 10 MHz times 10 MHz. The phase margin is 180 deg plus the phase of the loop gain at its unity crossing, taken between -360 and 0 deg. settle_ns is the last time after the phi2 edge at which the differential output lies outside +-0.4 mV of its value 1 ns before the end of the 400 ns phase. reset_u_mv is the differential output 1 ns before that edge, after one cycle out of reset, and is printed but not judged.
+
+### Output common mode
+
+After reset cmfbc starts at vbcm, the bias that the OTA makes for the load gates. Where vbcm misses the gate that the loads need, the CMFB can move the gates only by moving the outputs, through the divider (Cc + Cr)/(Cc + Cr + Cgate), so the outputs' common mode leaves vcmo by several times that gap. vbcm therefore comes from a replica of the load's own finger at the load's current density and drain voltage (section CMFB reference of doc/sizing.md). Two figures show how well it sits, each printed once for every configuration.
+
+| Figure | Testbench | Measured |
+|---|---|---|
+| cmfb_gap_mv | loop | (v(xdut.cmfbc) - v(xdut.vbcm)) x 1000 at the operating point, after the op check, where the servo has set cmfbc to the gate that the loads need |
+| out_cm_mv | settle | ((v(outp) + v(outn))/2 - v(vcmo)) x 1000, signed, 1 ns before phi2 of the step cycle falls, the instant at which settle_ns takes the final value |
+
+The plan makes out_cm a row of the project's own, with the sizing's allowance as its limit: the least room that the output sides of the stack leave beyond the 0.2 V swing at the worst corner, 16.7 mV on SKY130 (Sizing of the sky130 integrator, section CMFB reference), on both sides of vcmo. Neither configuration carries the row yet. The integrator has no layout, so signoff fails every row of it that is not on the pending list, and the locked pending list holds no row for out_cm. Until it does, out_cm_mv is printed at every corner and the figures below are read from the runs.
+
+| Kit, at tt | cmfb_gap_mv | out_cm_mv, linear / exponential |
+|---|---|---|
+| SKY130, vbcm from a width-scaled diode (before) | -26.3 | -100.1 / -103.4 |
+| SKY130, vbcm from the load's finger | -0.20 | 0.4 / 1.1 |
+| SG13G2, vbcm from a width-scaled diode (before) | 31.0 | 336.1 / 381.6 |
+| SG13G2, vbcm from the load's finger | 0.60 | 39.1 / 58.0 |
+
+The figures before are from `signoff sim signoff/integrator_KIT.toml loop --corner tt --schematic` and the same with settle on the design points of the previous commit, and the figures after from the `signoff run` of section Results. The sizing predicted a gap of -0.19 mV at tt on SKY130, against -0.20 mV in the loop testbench, and -0.03 to -0.35 mV over the corners against 0.02 to -0.45 mV. On SG13G2 the divider is 0.03, because the loads' gates hold 11 pF, so even 0.6 mV of gap moves the outputs by tens of mV.
+
+The gap has a random part, from the threshold mismatch of the replica and of the tail-mirror finger that feeds it. The settle testbench was run at tt with 40 fixed-seed mismatch samples on the SKY130 schematic (`signoff sim signoff/integrator_sky130.toml settle --corner tt --schematic --samples 40`, 2026-12-20). out_cm_mv had a mean of -8.2 mV and a sigma of 34.8 mV in the linear configuration (-7.9 and 36.9 mV in the exponential one), from -102 to +52 mV, and 27 of the 40 samples lay outside 16.7 mV. The sizing's three sigma of 81 mV at tt is about three quarters of the 105 to 110 mV that these samples give. settle_ns of the exponential configuration stayed within 20.2 to 23.7 ns (21.3 ns without mismatch), so at tt the spread costs little settling, but a die three sigma out starts about 0.1 V from vcmo, as the whole design did before the replica, and the sizing reports it as a miss.
+
+The fault cmfb_refresh_swap (tests/faults/cmfb_refresh_swap.patch) charges Cr to vbcm on its fb side and to vcmo on its gate side. In a run of the configuration with the out_cm row and the fault listed, signoff caught it by the row on the schematic at 78 to 267 mV against 0.4 to 9.7 mV without it (doc/signoff_runs.md). With the row, the fault waits for the locked pending list (signoff/pending, tests:fault_draw_cmfb_refresh_swap).
 
 ## Cycle testbench
 
@@ -125,61 +149,61 @@ SKY130, cycle_error_pct (% of delta) and sum_cm_mv (mV) of the three configurati
 
 | Corner | centred | common_mode | offset | sum_cm_mv, centred / common_mode / offset |
 |---|---|---|---|---|
-| tt | 0.42 | 0.44 | 0.77 | 113.6 / 113.7 / 113.8 |
-| ss_hot | 0.51 | 0.52 | 0.66 | 109.4 / 109.4 / 109.2 |
-| ff_cold | 0.42 | 0.40 | 0.95 | 114.8 / 114.8 / 115.0 |
-| sf | 0.26 | 0.27 | 0.46 | 96.6 / 96.6 / 96.7 |
-| fs | 0.50 | 0.51 | 0.67 | 130.5 / 130.5 / 130.5 |
+| tt | 0.44 | 0.44 | 0.80 | 23.4 / 40.4 / 23.2 |
+| ss_hot | 0.57 | 0.58 | 0.53 | 14.0 / 32.4 / 13.4 |
+| ff_cold | 0.47 | 0.45 | 1.05 | 29.6 / 47.0 / 30.5 |
+| sf | 0.27 | 0.27 | 0.47 | 12.5 / 29.9 / 12.2 |
+| fs | 0.52 | 0.53 | 0.67 | 36.8 / 53.9 / 37.3 |
 
 SG13G2:
 
 | Corner | centred | common_mode | offset | sum_cm_mv, centred / common_mode / offset |
 |---|---|---|---|---|
-| tt | 4.41 | 4.41 | 16.31 | 203.0 / 203.0 / 201.0 |
-| ss_hot | 438 | 438 | 600 | 119.3 / 119.3 / 114.2 |
-| ff_cold | 1.50 | 1.50 | 2.10 | 281.0 / 281.0 / 279.1 |
-| sf | 4.44 | 4.44 | 10.46 | 223.4 / 223.4 / 220.8 |
-| fs | 3.96 | 3.96 | 21.94 | 182.9 / 182.9 / 181.0 |
+| tt | 5.45 | 5.45 | 14.06 | 18.1 / 18.1 / 17.9 |
+| ss_hot | 588 | 588 | 696 | 11.0 / 11.0 / 10.2 |
+| ff_cold | 1.57 | 1.57 | 2.65 | 31.5 / 31.5 / 31.5 |
+| sf | 7.54 | 7.54 | 16.70 | 19.8 / 19.8 / 19.7 |
+| fs | 3.42 | 3.42 | 9.27 | 16.6 / 16.6 / 16.4 |
 
-On SKY130 every step follows the loop model within 0.95% of delta. The largest errors fall in the exponential cycles at ff_cold and in the first cycle after reset at ss_hot. They were larger before Ck was sampled like Cs (section Network), up to 1.3% of delta in the centred configuration and 2.4% in the offset one at ff_cold, and larger again (2.0% at ss_hot) while the reset cycle's output was read 2 ns before the reset let go. The offset configuration's exponential steps carry 3 times the offset, as the model says, within the same figures.
+On SKY130 every step follows the loop model within 1.05% of delta, the largest in the offset configuration at ff_cold. The largest errors fall in the exponential cycles at ff_cold and in the first cycle after reset at ss_hot. They were larger before Ck was sampled like Cs (section Network), up to 1.3% of delta in the centred configuration and 2.4% in the offset one at ff_cold, and larger again (2.0% at ss_hot) while the reset cycle's output was read 2 ns before the reset let go. The offset configuration's exponential steps carry 3 times the offset, as the model says, within the same figures.
 
-The summing nodes miss sum_cm on SKY130 at 97 to 131 mV against 24 mV, and the whole of that comes from the first phi1 after reset. When reset lets go, the output common mode falls about 0.1 V below vcmo, because vbcm lies 22 to 34 mV from the gate that the loads need, and the summing nodes float in phi1 and follow it through Ci. They return within about five cycles and then stay within -32 to +18 mV of vcmi, the most negative in phi1 of the exponential cycles, when Ck leaves the summing node. A copy of the SKY130 point with vbcm moved 30 mV toward the needed gate (a -30 mV source in series with the vbcm side of the CMFB's reset and refresh switches, ngspice on a copy of the ss_hot testbench of one `signoff sim` run) gave 15.3 mV centred and 14.8 mV with the offset, but 41.1 mV in the common_mode configuration, whose input common mode adds its 24 mV to the summing nodes' own deviation. The input common-mode tolerance, which the plan sets equal to the whole room, therefore leaves nothing for that deviation.
+The summing nodes still miss sum_cm on SKY130, at 12 to 37 mV in the centred configuration and up to 54 mV with the input's common mode moved by the tolerance, against 17 mV. Before vbcm came from the load's finger they missed it at 97 to 131 mV, nearly all from the first phi1 after reset, when the outputs' common mode fell about 0.1 V below vcmo and the floating summing nodes followed it through Ci. The outputs now hold vcmo within 10 mV after reset, and what is left is the summing nodes' own deviation: at fs they stand 25 to 37 mV below vcmi at the end of every phi1, the most in the first exponential cycle, when Ck leaves the summing node, and up to 20 mV above it at the end of phi2 (the cycle lines of the fs run). The common_mode configuration adds the 17 mV by which it moves the input. The input common-mode tolerance, which the plan sets equal to the whole room, leaves nothing for that deviation, and the row stays pending.
 
-On SG13G2 the integrator does not settle within a phase at any corner but ff_cold, where the centred configuration meets cycle_error at 1.50% and the offset one misses it at 2.10%, and the summing nodes leave vcmi by 114 to 281 mV. Both rows stay pending with the SG13G2 integrator's other rows.
+On SG13G2 the integrator settles within a phase only at ff_cold, where the centred configuration meets cycle_error at 1.57% and the offset one misses it at 2.65%, and the summing nodes leave vcmi by 10 to 32 mV. Both rows stay pending with the SG13G2 integrator's other rows.
 
 A sequence centred on vcmi in place of (vrefp + vrefn)/2 was run once on each kit at tt (`signoff sim signoff/integrator_sky130.toml cycle --schematic --corner tt --at input_centre=0.54` and `signoff sim signoff/integrator_sg13g2.toml cycle --corner tt --at input_centre=0.47`, 2026-12-20). On SKY130 the summing nodes stood 0.12 V above vcmi at the end of the first cycle and 367 mV above it after nine, close to the 0.36 V between the two centres, and the steps missed the model by up to 2.6% of delta (cycle 10, the first exponential one). On SG13G2 the summing nodes, which already rise by 0.2 V after reset, stayed 51 to 113 mV above vcmi after the first cycles instead of returning to it, and the steps missed the model by up to 24.5% of delta.
 
-The faults dac_swapped (dac and dacb swapped at the DAC switches of every Cs unit) and input_chopper_crossed (the input chopper on the other phase) are [[fault]] entries of the SKY130 configuration, and the run above caught both by cycle_error on the schematic, at 2711% to 2902% and 3862% to 4709% of delta. They are not planted on SG13G2, whose cycle_error row fails without them.
+The faults dac_swapped (dac and dacb swapped at the DAC switches of every Cs unit) and input_chopper_crossed (the input chopper on the other phase) are [[fault]] entries of the SKY130 configuration, and the run above caught both by cycle_error on the schematic, at 2713% to 2907% and 3547% to 4946% of delta. They are not planted on SG13G2, whose cycle_error row fails without them.
 
 ## Results
 
-The figures below are from `signoff run signoff/integrator_sky130.toml -v` and `signoff run signoff/integrator_sg13g2.toml -v` on 2026-12-20, on the design points of the commit that adds this datasheet, read from build/signoff/integrator_KIT/spec/values.csv and the testbench logs. Both integrators are judged on their schematics, with the OTA's schematic inside. SG13G2 has no layout in this release, and the SKY130 integrator has none yet, so signoff holds its rows to the schematic (the items ROW/schematic) and the rows themselves stay pending. The OTA's own rows (input_noise and offset) are judged on the RC-extracted OTA on SKY130.
+The figures below are from `signoff run signoff/integrator_sky130.toml -v` and `signoff run signoff/integrator_sg13g2.toml -v` on 2026-12-20, on the design points whose vbcm comes from the load's own finger, read from build/signoff/integrator_KIT/spec/values.csv and the testbench logs. Both integrators are judged on their schematics, with the OTA's schematic inside. SG13G2 has no layout in this release, and the SKY130 integrator has none yet, so signoff holds its rows to the schematic (the items ROW/schematic) and the rows themselves stay pending. The OTA's own rows (input_noise and offset) are judged on the RC-extracted OTA on SKY130.
 
-SKY130, against limits of 60 dB, 55 deg, 45 deg, 40 ns and 250 uA (cm_phase_margin and swing_gain give the lesser of the two configurations):
+SKY130, against limits of 60 dB, 55 deg, 45 deg, 40 ns and 250 uA (cm_phase_margin and swing_gain give the lesser of the two configurations, cmfb_gap_mv is the same in both):
 
-| Corner | dc_gain (dB) | phase_margin, linear / exponential (deg) | cm_phase_margin (deg) | settle_ns, linear / exponential | supply_ua | swing_gain (dB) | reset_u_mv, linear / exponential |
-|---|---|---|---|---|---|---|---|
-| tt | 66.0 | 70.6 / 78.7 | 84.9 | 10.8 / 23.8 | 215.8 | 65.1 | 0.00 / 0.00 |
-| ss_hot | 65.4 | 73.1 / 81.4 | 84.4 | 18.6 / 37.7 | 191.2 | 62.9 | 1.07 / 0.55 |
-| ff_cold | 66.5 | 69.0 / 77.4 | 85.0 | 10.2 / 16.2 | 237.9 | 66.0 | 0.00 / 0.00 |
-| sf | 65.3 | 72.1 / 79.9 | 85.3 | 12.2 / 24.8 | 213.7 | 64.6 | 0.00 / -0.00 |
-| fs | 66.7 | 68.0 / 77.1 | 84.7 | 13.7 / 23.2 | 217.2 | 65.2 | 0.00 / 0.00 |
+| Corner | dc_gain (dB) | phase_margin, linear / exponential (deg) | cm_phase_margin (deg) | settle_ns, linear / exponential | supply_ua | swing_gain (dB) | reset_u_mv, linear / exponential | cmfb_gap_mv | out_cm_mv, linear / exponential |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 65.2 | 69.4 / 77.7 | 89.2 | 12.7 / 21.3 | 215.6 | 64.2 | 0.00 / 0.00 | -0.20 | 0.4 / 1.1 |
+| ss_hot | 64.3 | 71.9 / 80.4 | 89.0 | 15.1 / 31.5 | 190.9 | 61.9 | 1.91 / 1.03 | 0.02 | 3.5 / 5.5 |
+| ff_cold | 65.6 | 67.9 / 76.4 | 89.7 | 9.7 / 14.2 | 237.6 | 65.2 | 0.00 / 0.00 | -0.39 | -4.1 / -3.9 |
+| sf | 64.3 | 71.0 / 79.0 | 90.0 | 10.2 / 22.3 | 213.3 | 63.5 | 0.00 / 0.00 | 0.09 | -5.9 / -4.5 |
+| fs | 66.0 | 66.7 / 75.9 | 88.7 | 13.5 / 19.7 | 217.1 | 64.5 | 0.00 / 0.00 | -0.45 | 9.2 / 9.7 |
 
-Every row is met on the SKY130 schematic. The settle row has 2.3 ns of margin at ss_hot in the exponential configuration, which the split Ci makes the slowest, and the supply row 12 uA at ff_cold. The CMFB holds the output common mode only to the accuracy of the bias replica. In the loop testbench the servo sets cmfbc 22 to 34 mV below vbcm (at ff_cold, tt and ss_hot), and after reset the output common mode of the settle testbench falls further below vcmo (about 0.66 V against 0.77 V during the 400 ns phase at ss_hot). U one cycle after reset lies within 1.07 mV of zero, the largest value being at ss_hot in the linear configuration.
+Every row is met on the SKY130 schematic. The settle row has 8.5 ns of margin at ss_hot in the exponential configuration, which the split Ci makes the slowest, and the supply row 12 uA at ff_cold. Before vbcm came from the load's finger the same row had 2.3 ns of margin (37.7 ns), and the outputs' common mode fell about 0.1 V below vcmo after reset. Now the servo of the loop testbench holds cmfbc within 0.45 mV of vbcm, and the outputs stand within 10 mV of vcmo at the end of the step cycle. The CMFB's capacitors went from two units each to one, and the sizing spent the settling load that this freed on Cs, down to 3 ns of its own settling estimate that it keeps for the layout (doc/sizing.md). U one cycle after reset lies within 1.91 mV of zero, the largest value being at ss_hot in the linear configuration.
 
 SG13G2, against the same limits:
 
-| Corner | dc_gain (dB) | phase_margin, linear / exponential (deg) | cm_phase_margin (deg) | settle_ns, linear / exponential | supply_ua | swing_gain (dB) | reset_u_mv, linear / exponential |
-|---|---|---|---|---|---|---|---|
-| tt | 51.1 | 84.4 / 88.5 | 101.0 | 246.9 / 317.4 | 212.5 | 38.0 | 18.45 / 9.90 |
-| ss_hot | 48.3 | 86.7 / 92.8 | 101.1 | 306.1 / 352.5 | 188.8 | 34.9 | 156.29 / 77.48 |
-| ff_cold | 53.9 | 82.9 / 86.8 | 101.9 | 177.2 / 265.7 | 235.9 | 44.8 | 0.20 / 0.11 |
-| sf | 51.4 | 84.3 / 88.5 | 100.3 | 261.8 / 323.4 | 203.5 | 40.4 | 17.98 / 9.55 |
-| fs | 50.8 | 84.5 / 88.4 | 101.8 | 225.8 / 308.6 | 220.5 | 36.2 | 17.62 / 9.61 |
+| Corner | dc_gain (dB) | phase_margin, linear / exponential (deg) | cm_phase_margin (deg) | settle_ns, linear / exponential | supply_ua | swing_gain (dB) | reset_u_mv, linear / exponential | cmfb_gap_mv | out_cm_mv, linear / exponential |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 51.0 | 83.4 / 87.7 | 110.7 | 22.3 / 43.3 | 209.6 | 44.2 | 16.64 / 8.85 | 0.60 | 39.1 / 58.0 |
+| ss_hot | 48.6 | 85.1 / 91.4 | 110.8 | 189.0 / 272.9 | 187.9 | 38.5 | 229.16 / 135.72 | 0.14 | 6.3 / 9.3 |
+| ff_cold | 53.7 | 82.1 / 86.2 | 111.7 | 15.4 / 23.9 | 229.6 | 52.4 | 0.07 / 0.04 | 0.89 | 54.9 / 85.8 |
+| sf | 51.2 | 83.3 / 87.7 | 109.8 | 22.1 / 36.7 | 201.0 | 47.9 | 22.41 / 12.02 | 0.72 | 43.6 / 64.7 |
+| fs | 50.8 | 83.4 / 87.6 | 111.7 | 22.3 / 68.3 | 217.6 | 40.7 | 10.31 / 5.43 | 0.51 | 34.0 / 51.0 |
 
-On SG13G2 the phase margins and the supply current are met, and the gain misses by 6 to 12 dB as the sizing predicts (doc/sizing.md). The integrator does not settle. U leaves zero by up to 156 mV within one cycle after reset, and a 0.4 V step still moves 177 to 352 ns after the phi2 edge. A transient at tt shows why. During reset the reset switches of fb cannot hold the outputs at vcmo (0.65 V against 0.55 V) against the common-mode current of the OTA, whose load gates are held at a vbcm 27 to 34 mV below the voltage they need (the loop testbench's servo at tt, ss_hot and ff_cold). After reset the summing nodes rise by about 0.2 V within a cycle, and the outputs leave the narrow saturated range that five stacked devices leave at 1.08 V (doc/sizing.md). The settle row, the tail fault and the gain stay pending.
+On SG13G2 the phase margins and the supply current are met, and the gain misses by 6 to 11 dB as the sizing predicts (doc/sizing.md). With vbcm from the load's finger the integrator now settles within 40 ns at ff_cold and sf, and in the linear configuration at every corner but ss_hot, against 177 ns at best before, but at ss_hot the step still moves 273 ns after the phi2 edge and U leaves zero by up to 229 mV within one cycle after reset. The loads' gates hold 11 pF against 0.2 pF of Cc and Cr, so the 0.1 to 0.9 mV of gap still moves the outputs by tens of mV, and at 1.08 V the outputs have only a few tens of mV of saturated swing (doc/sizing.md). The settle row, the tail fault and the gain stay pending.
 
-For one settle transient at ss_hot in the exponential configuration, the RC-extracted OTA was put in place of the OTA's schematic in the SKY130 integrator (doc/signoff_runs.md). It settled in 41.2 ns against 37.2 ns for the schematic in the same comparison, so the settle row is expected to miss by about 1 ns once the integrator is extracted, before the wiring of the capacitor array and the switches is counted.
+For one settle transient at ss_hot, the RC-extracted OTA of the same signoff run was put in place of the OTA's schematic in the SKY130 integrator (`signoff sim signoff/integrator_sky130.toml settle --corner ss_hot --schematic` in a copy of the project whose build/sky130/netlist/ota.spice was the extracted netlist, 2026-12-20). It settled in 33.1 ns against 31.5 ns for the schematic, 1.5 ns of the 8.5 ns margin, and out_cm_mv was -4.9 mV. Before the CMFB's reference and capacitors were changed the same comparison gave 41.2 ns against 37.2 ns.
 
 ## Loop probe and settling
 

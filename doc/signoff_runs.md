@@ -26,7 +26,7 @@ The SG13G2 testbenches use PSP, whose operating point took 20 s by source steppi
 |---|---|---|
 | drc, lvs, pex of ota | pass | no layout in this release |
 | rebuilt (committed point equals the one built) | pass | pass |
-| area of ota | 13892 um^2 | |
+| area of ota | 13892 um^2 (12236 um^2 with the CMFB reference from the load's finger) | |
 | input_noise at 1 MHz, worst corner | 9.39 nV/rtHz at ss_hot (limit 15) | 7.69 nV/rtHz at ss_hot |
 | offset, 40 samples at tt, mean +- 3 sigma | -2.10 to 3.99 mV (limit +-9 mV) | -2.96 to 2.86 mV |
 | fault gmid_wrong_length (`make predict KIT=sg13g2`) | | caught |
@@ -56,3 +56,9 @@ The schematic figures of the hand point are in doc/hand_sizing.md.
 The cycle testbench runs three configurations of thirteen cycles in one transient of 1.27 us. On the schematics of 2026-12-20 (`signoff sim ... cycle -j 5`) the five corners took 5 min 52 s of CPU on SKY130, about 70 s a corner, and 10 min 58 s on SG13G2, whose PSP models take about twice as long. The two faults of the cycle_error row (dac_swapped, input_chopper_crossed) run it again on SKY130, and with the tail fault the faults check took 166 s on eight cores. The whole `signoff run` took 4 min 47 s on SKY130 and 3 min 55 s on SG13G2 on eight cores. The faults are not planted on SG13G2, where the row fails without them and they would add about 22 min of CPU to CI to show nothing.
 
 `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of main at commit 3fff76a, which adds the cycle testbench, took 36 min 20 s on 2026-12-20: the loop model 66 s, the tables 346 s, the tests 326 s, the spec check 345 s and the faults 284 s of the SKY130 configuration, and the spec check 451 s and the faults 135 s of the SG13G2 configuration. Both configurations ended SIGNOFF OPEN with every open item on the pending list.
+
+## CMFB reference from the load's finger
+
+`signoff run signoff/integrator_sky130.toml -v` and `signoff run signoff/integrator_sg13g2.toml -v` on eight cores on 2026-12-20, on the design points whose vbcm comes from a replica of the load's own finger, with tables of a width axis. The SKY130 configuration of that run still carried the out_cm row (limit +-16 mV) and the fault cmfb_refresh_swap, which the committed configuration leaves out because the locked pending list holds no row for out_cm (doc/integrator.md). The run ended SIGNOFF FAIL for that reason alone: the row out_cm failed as a row of an integrator without layout, while out_cm/schematic passed at every corner (-5.9 to 9.7 mV). The fault was caught by spec:out_cm/schematic at 78.5 to 267.2 mV. The drc, lvs and pex checks of the OTA passed (27 devices and 11 ports, 1365 fF and 8114 resistors of wiring, 12236 um^2), and the three other faults were caught as before. The SG13G2 configuration ended SIGNOFF OPEN.
+
+The settle testbench at ss_hot with the RC-extracted OTA of that run in place of the OTA's schematic settled in 33.1 ns, against 31.5 ns on the schematic. The 40-sample settle run at tt (doc/integrator.md) took about 5 min on four cores.

@@ -4,11 +4,19 @@
 
 ## Method
 
-The supply row sets the tail current first. The tail takes what the row leaves at the largest iref_scale after ibias, the two bias sources and a margin, in whole fingers of the reference. The cascodes are then sized at tt for their gm/ID, and the choppers for their on-resistance budget at the worst corner, where the tables hold the switch's device.
+The supply row sets the tail current first. The tail takes what the row leaves at the largest iref_scale after ibias, the cascode diode's bias source, the CMFB replica's source and a margin, in whole fingers of the reference. The tail-side cascode diode's branch is sunk from the tail, and the tail's finger count is chosen so that what is left splits into whole load fingers on each side. The cascodes are then sized at tt for their gm/ID, and the choppers for their on-resistance budget at the worst corner, where the tables hold the switch's device.
 
-Cs comes from the SNR target at full scale and 85 C, with kT/C of both phases and the OTA noise sampled in phi2 against OSR_eff. The pair is sized at ss_hot for the gm that settles the exponential phase to 0.1% in the time left after slewing and switch RC, with the cap-high MIM values and its own gate capacitance in Cp, which takes a few passes. The load in phi2 holds cload, Cc and Cr (shared with Cc in phi2), the cascodes' drains and an allowance for the junctions of the fb-side switches (cout_extra_ff). Where the pair would need more than gm_id_max, Cs is lowered in steps of cs_step and the SNR that remains is reported. The loads follow from gm_load/gm_in, the bias replica from the loads, and the cascode diodes from the drain-source voltage that each should set, unless design/system.toml gives a diode whole. Every capacitor is a whole number of one square MIM unit. The switches of the network are chosen whole in design/system.toml and copied into the point. The trim of Cia is a binary array of the kit's smallest MIM square behind a bridge of whole elements, with the smallest bridge whose codes span the range that the spread of g_U asks for, and a copy held at the middle code sits in Ck so that the middle code keeps g_U at 1 + k.
+Cs comes from the SNR target at full scale and 85 C, with kT/C of both phases and the OTA noise sampled in phi2 against OSR_eff. The pair is sized at ss_hot for the gm that settles the exponential phase to 0.1% in the time left after slewing and switch RC, with the cap-high MIM values and its own gate capacitance in Cp, which takes a few passes. The load in phi2 holds cload, Cc and Cr (shared with Cc in phi2), the cascodes' drains and an allowance for the junctions of the fb-side switches (cout_extra_ff). The pair is sized for the settling row less layout_ns, the time kept for the integrator's layout. The sizing's estimate of the settling runs about 5 ns above the SKY130 schematic at ss_hot, so layout_ns is set in its terms (3 ns left 8.5 ns on the schematic, doc/integrator.md). Where the pair would need more than gm_id_max, Cs is lowered in steps of cs_step and the SNR that remains is reported. The loads follow from gm_load/gm_in, in whole fingers that each carry one tail finger's current. Their finger width is the tabulated width nearest to the one that gm/ID asks, so that every device built of that finger is looked up where it is drawn. The cascode diodes follow from the drain-source voltage that each should set, unless design/system.toml gives a diode whole, which it must on SKY130, where a diode's threshold depends on the width that is being sized. Every capacitor is a whole number of one square MIM unit. The switches of the network are chosen whole in design/system.toml and copied into the point. The trim of Cia is a binary array of the kit's smallest MIM square behind a bridge of whole elements, with the smallest bridge whose codes span the range that the spread of g_U asks for, and a copy held at the middle code sits in Ck so that the middle code keeps g_U at 1 + k.
 
-vcmi and vcmo are placed on a 10 mV grid so that the smallest of five rooms at the worst corner is largest: the tail's, the pair's and the loads' drain-source room, and the output's room on either side of the swing. The input common-mode tolerance is the smaller of the tail's and the pair side's room at the worst corner, and the point names the direction of the input's common mode that uses it (input_cm_toward), because the summing nodes move against the input and the tail node follows them. A tolerance of zero or below means that the stack has no room, which the report says as such. `weyr margins KIT` then simulates every device at every corner and is the check, because the tables are drawn 5 um wide and misjudge the narrow cascode diodes by tens of millivolts.
+vcmi and vcmo are placed on a 10 mV grid so that the smallest of five rooms at the worst corner is largest: the tail's, the pair's and the loads' drain-source room, and the output's room on either side of the swing. The input common-mode tolerance is the smaller of the tail's and the pair side's room at the worst corner, and the point names the direction of the input's common mode that uses it (input_cm_toward), because the summing nodes move against the input and the tail node follows them. A tolerance of zero or below means that the stack has no room, which the report says as such. `weyr margins KIT` then simulates every device at every corner and is the check.
+
+## CMFB reference
+
+vbcm is the gate voltage at which the loads carry the pair's current with the outputs at vcmo, and the CMFB restores cmfbc to it after every reset. It comes from a replica of r fingers of the load's own finger, fed by r fingers of the tail's mirror. A copy of the tail-side cascode diode's finger, on the same gate, holds the sources' drains at the tail's drain voltage, so that they carry the tail's finger current. A copy of the load cascode at its current density puts the replica's drain near the loads' drain voltage. The sink of the tail-side diode's branch is built of load fingers on the replica's gate.
+
+The report gives, at every corner, vbcm and the gate that the loads need, both from the tables at the load finger's own width, and their gap as the loop testbench prints it (cmfb_gap_mv, the needed gate less vbcm). The random gap is three sigma of the replica's and the sources' threshold mismatch over their finger areas, with the source's scaled by the ratio of its gm/ID to the replica's, and the smaller terms of the tail and the loads. After reset cmfbc starts at vbcm, and the CMFB capacitors move the load gates through the divider (Cc + Cr)/(Cc + Cr + Cgate) in phi2, so the outputs' common mode one cycle after reset is the gap divided by the divider. The allowance is the least room that the two output sides of the stack leave beyond the swing at the worst corner. Cc = Cr is the fewest units, up to cmfb_units_max, whose common mode with the systematic and three sigma of the random gap keeps within it, and the replica takes as many source fingers as the supply leaves beside the tail. Where no count keeps within the allowance the fewest units are kept and the miss is reported, because every unit adds to the settling load of every die.
+
+On SKY130 no count does. A source finger of the tail's mirror runs at gm/ID 13 against the replica's 6.4, so its threshold mismatch reaches the replica's gate doubled, and three sigma of the random gap is about 14 mV against a systematic gap of 0.2 mV. With one unit each the divider is 0.19 at ss_hot, and a three-sigma die would start about 80 mV from vcmo. Meeting the 16.7 mV allowance would take about 20 source fingers (80 uA) or a divider near 0.9, and either costs the settling row more than the layout's margin. The nominal figure is held by the out_cm row of the settle testbench, and the spread over mismatch is recorded in doc/integrator.md.
 
 The point also carries what the cycle testbench takes from the sizing: the full scale of the loop model, the tolerance above, and the summing node's parasitic capacitance in two parts, cp_ff (cp_extra_ff, the switches and wiring on the summing node) and cp_ota_ff (the pair's gate capacitance, beyond the input chopper).
 
@@ -18,10 +26,10 @@ The point also carries what the cycle testbench takes from the sizing: the full 
 
 | Kit | DC gain, predicted and simulated at tt | GBW, predicted and simulated at tt |
 |---|---|---|
-| SKY130 | 63.5 dB, 66.0 dB (ratio 1.344, a miss) | 235 MHz, 214 MHz (0.911) |
-| SG13G2 | 51.3 dB, 51.1 dB (0.976) | 211 MHz, 181 MHz (0.856) |
+| SKY130 | 65.5 dB, 65.2 dB (ratio 0.968) | 232 MHz, 211 MHz (0.909) |
+| SG13G2 | 51.3 dB, 51.0 dB (0.956) | 208 MHz, 177 MHz (0.855) |
 
-The figures are from `python -m weyr.cli predict KIT` on the committed points. The SKY130 miss comes from the loads' drain-source voltage, which the cascode diode xbnc (0.55/4 um) sets. The tables are drawn 5 um wide and put that narrow diode's gate voltage about 50 mV low, so the loads are predicted at 0.25 V instead of the simulated 0.30 V, close to their vdsat, and their gds three times too high. The diode is kept from the hand point for that reason (the margins check passes with it), and the prediction follows the same tables.
+The figures are from `python -m weyr.cli predict KIT` on the committed points of 2026-12-20. Before the tables had a width axis, the SKY130 gain was predicted at 63.5 dB against 66.0 dB (ratio 1.344, a miss). The cascode diode xbnc (0.55/4 um) sets the loads' drain-source voltage, and a table drawn 5 um wide put that narrow diode's gate about 50 mV low, so the loads were predicted at 0.25 V instead of 0.30 V, close to their vdsat, with three times their gds. Looked up at its own width, the diode puts the gain prediction within 4% of the simulation.
 
 ## SG13G2 headroom
 
