@@ -62,3 +62,5 @@ The cycle testbench runs three configurations of thirteen cycles in one transien
 `signoff run signoff/integrator_sky130.toml -v` and `signoff run signoff/integrator_sg13g2.toml -v` on eight cores on 2026-12-20, on the design points whose vbcm comes from a replica of the load's own finger, with tables of a width axis. The SKY130 configuration of that run still carried the out_cm row (limit +-16 mV) and the fault cmfb_refresh_swap, which the committed configuration leaves out because the locked pending list holds no row for out_cm (doc/integrator.md). The run ended SIGNOFF FAIL for that reason alone: the row out_cm failed as a row of an integrator without layout, while out_cm/schematic passed at every corner (-5.9 to 9.7 mV). The fault was caught by spec:out_cm/schematic at 78.5 to 267.2 mV. The drc, lvs and pex checks of the OTA passed (27 devices and 11 ports, 1365 fF and 8114 resistors of wiring, 12236 um^2), and the three other faults were caught as before. The SG13G2 configuration ended SIGNOFF OPEN.
 
 The settle testbench at ss_hot with the RC-extracted OTA of that run in place of the OTA's schematic settled in 33.1 ns, against 31.5 ns on the schematic. The 40-sample settle run at tt (doc/integrator.md) took about 5 min on four cores.
+
+`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of main at commit 2c32577, which adds the CMFB reference from the load's finger and the width axis of the tables, took 51 min 33 s on 2026-12-20: the loop model 50 s, the tables 742 s, the tests 504 s, the spec check 500 s and the faults 329 s of the SKY130 configuration, and the spec check 529 s and the faults 114 s of the SG13G2 configuration. Both configurations ended SIGNOFF OPEN with every open item on the pending list. The tables grew from 346 s with the width axis, whose SKY130 deck holds 98 devices in place of 49, and 8.5 min of the 60-minute budget are left. The extracted integrator and its layout fault, which the settle testbench's budget above already did not fit beside the CI run, will not fit beside this one without shorter testbenches or cheaper tables.
