@@ -53,7 +53,7 @@ NEEDED = {
     "load_cascode": ("l", "w", "gm_id", "vds"), "pair_chopper": ("l", "w"), "load_chopper": ("l", "w"),
     "branch_sink": ("m",), "pcas_diode": ("l",), "ncas_diode": ("l",),
 }
-# finger widths that the sizing sets itself
+# keys of a device that the sizing sets itself
 DERIVED = {"load": ("w", "m"), "branch_sink": ("model", "w", "l")}
 DEVICE_KEYS = ("model", "l", "w", "vds", "vsb", "gm_id", "gm_ratio", "m", "rows", "dummies")
 

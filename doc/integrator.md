@@ -127,7 +127,7 @@ The testbench runs three configurations in one transient, each with its own DAC 
 | Configuration | Input common mode | OTA input | Chopper |
 |---|---|---|---|
 | centred | (vrefp + vrefn)/2 | as drawn | toggling |
-| common_mode | moved by the input common-mode tolerance of the sizing toward the least room: up 24.1 mV on SKY130; centred on SG13G2, whose sizing finds no room | as drawn | toggling |
+| common_mode | moved by the input common-mode tolerance of the sizing toward the least room: up 17.1 mV on SKY130; centred on SG13G2, whose sizing finds no room | as drawn | toggling |
 | offset | (vrefp + vrefn)/2 | a 9 mV source in series with the OTA's input inp | held in its first state |
 
 For the offset configuration `weyr cycle` puts the source (voffset) between ainp and the OTA's inp inside the integrator of its copy of the cells. It is 0 V in the other two configurations. Its chopper is held so that every step carries the offset at the gain of its phase, Cs/Ci in a linear cycle and (Cs + Ck)/Cia in an exponential one, which is the offset gain that the loop model uses (third review, finding 15). A toggle's step also depends on the summing node's own capacitance, which the point only estimates. With the chopper toggling, that configuration missed the model by about 6% of delta in every linear cycle at tt while the model counted the pair's gates on the summing node, and by 1.2% to 1.5% once they were counted beyond the input chopper (weyr/model.py, doc/loop_model.md). The rest came from the summing node's 150 fF of switches and wiring, which the schematic does not hold in full. The quantizer of the loop model sees the offset build up in that configuration, so its codes are its own.
@@ -137,7 +137,7 @@ The output is read 1 ns before the end of every phi2, and the summing nodes' com
 | Row | Figure | Limit | Reason |
 |---|---|---|---|
 | cycle_error | cycle.cycle_error_pct | at most 2% of delta | The dc_gain row's 60 dB leaves 0.5% of an exponential step at its feedback factor of about 0.2, and a step reaches 2 delta, so 1% of delta. The limit doubles that for charge injection and settling. A wiring fault moves a step by far more. |
-| sum_cm | cycle.sum_cm_mv | at most 24 mV | The input pair's common-mode room at ss_hot on SKY130, beyond the 25 mV saturation floor and the 0.2 V swing, which the sizing states as the input common-mode tolerance. SG13G2 has no room of its own and is held to the same figure. |
+| sum_cm | cycle.sum_cm_mv | at most 17 mV | The input pair's common-mode room at ss_hot on SKY130, beyond the 25 mV saturation floor and the 0.2 V swing, which the sizing states as the input common-mode tolerance. SG13G2 has no room of its own and is held to the same figure. The row held 24 mV until the tables gave every device its own finger width. |
 
 Both rows are the project's own, written in signoff/integrator_KIT.toml with their reasons beside them.
 
