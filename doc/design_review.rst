@@ -49,7 +49,7 @@ First review
    * - 9
      - Mid-rail switches and an output chopper at vcmo have almost no overdrive at ss_hot on SKY130.
      - Output chopper inside the OTA at the pair drains, low-threshold transmission gates at mid-rail, on-resistance reported at every corner.
-     - ``weyr margins sky130`` reports the on-resistance and overdrive of every conducting chopper switch at every corner, in both chopper states, and fails above the budgets of design/system.toml (tests/test_margins.py). The integrator's mid-rail switches are transmission gates of nfet_01v8_lvt and pfet_01v8_lvt (design/system.toml), judged by the settle and phase_margin rows at ss_hot on the integrator's schematic (doc/integrator.md). The on-resistance of the network's switches is not yet reported at every corner.
+     - ``weyr margins sky130`` reports the on-resistance and overdrive of every conducting chopper switch at every corner, in both chopper states, and fails above the budgets of design/system.toml (tests/test_margins.py). The integrator's mid-rail switches are transmission gates of nfet_01v8_lvt and pfet_01v8_lvt (design/system.toml), judged by the settle and phase_margin rows at ss_hot on the integrator's schematic (doc/integrator.md). The on-resistance of every switch role of the network at every corner, from an ngspice operating point of its unit, is in the sizing report of each kit, and ``weyr size`` takes as many units as the role's time constant asks (doc/sizing.md, section Switches).
    * - 10
      - A static trim array beside Ck cannot trim the growth factor.
      - A bipolar trim section of Ci, its range sized from the expected spread.
@@ -57,7 +57,7 @@ First review
    * - 11
      - Shorting Ci in reset asks the PMOS tail node for more than vdd.
      - In reset the summing side of Ci goes to vcmi and the fb side to vcmo.
-     - The reset switches tie sump and sumn to vcmi and fbp and fbn to vcmo, and hold cmfbc at vbcm. The settle and supply testbenches start with two cycles of reset, and the settle testbench prints U at the end of the cycle after reset as ``reset_u_mv``, which is printed and not gated. On the SKY130 schematic it lies within 1.07 mV of zero (ss_hot, linear), which exceeds the review's 1 mV at that one corner, and on SG13G2 it reaches 156 mV (doc/integrator.md).
+     - The reset switches tie sump and sumn to vcmi and fbp and fbn to vcmo, and hold cmfbc at vbcm, in phi1 of a conversion's first cycle. The cycle testbench's overload configuration judges U after that reset from a clipped output by the row ``cycle_reset_u`` at 1 mV (finding 21).
    * - 12
      - Unity DC feedback in the OTA testbenches puts the input common mode at vcmo and turns the pair off.
      - Feedback through an ideal level shift of vcmi - vcmo, and an operating-point check before any figure is printed.
@@ -155,7 +155,7 @@ Runs of edited copies of the design points showed vbcm 22 to 34 mV from the gate
    * - 21
      - Reset was sized and tested only from a quiet start, with two cycles of it.
      - Reset switches sized by the larger of the IR and the time-constant rule; one phase of reset, from an overloaded start.
-     - Not built yet. The settle testbench prints ``reset_u_mv`` after two cycles of reset, which is not gated.
+     - ``weyr size`` sizes the summing-node and fb reset switches together against the time that takes U from the supply to 1 mV within phi1, from a model that counts Cp, the fb node's load, Ck behind its switches and the OTA's gm, and applies the drop rule with the gap's three-sigma current where the stack leaves an allowance (doc/sizing.md, section Switches). Every testbench resets in phi1 of the first cycle only, and the cycle testbench's overload configuration clips U and resets it, judged by ``cycle_reset_u`` at 1 mV: 0.062 mV on SKY130 and 0.064 mV on SG13G2 at ss_hot (``signoff run`` of 2026-12-21, doc/integrator.md). ``tests/test_switches.py`` holds the rules against hand calculations. The time-constant rule alone binds on both kits, and the model ran 15 to 18% faster than the testbench, which ``reset_fraction`` covers.
    * - 22
      - The replica's random gap, multiplied by 1 + Cgate/(Cc + Cr), leaves a three-sigma die 35 to 70 mV off after reset.
      - The sizing adds three sigma of the random gap and chooses the replica and Cc + Cr against an allowance from the output sides' room.

@@ -5,6 +5,7 @@ import subprocess
 import tomllib
 
 import jinja2
+import numpy as np
 import pytest
 
 from weyr import WeyrError, clock, netlist
@@ -162,9 +163,45 @@ def test_phases_never_overlap_and_the_delayed_phases_fall_late():
 def test_levels_change_only_in_phi1():
     plan = clock.schedule([clock.Cycle(rst=1), clock.Cycle(exp=1, chop=0, dac=(1,) * 16)], 16)
     start = plan.cycle_start[1]
-    for name in ("rst", "exp", "chop", "dac15"):
+    for name in ("exp", "chop", "dac15"):
         edges = [time for time, _ in plan.levels[name][1:]]
         assert edges and all(start < time < start + clock.PHASE for time in edges), name
+
+
+def _edges(points):
+    """(time, level) where a signal starts to change, and the level it goes to."""
+    return [(time, after) for (time, before), (_, after) in zip(points, points[1:]) if before != after]
+
+
+def _level(points, times):
+    return np.interp(times, [time for time, _ in points], [level for _, level in points])
+
+
+RESETS = [clock.Cycle(rst=1), clock.Cycle(exp=1, chop=0), clock.Cycle(rst=1, phi2=400e-9), clock.Cycle()]
+
+
+def test_reset_rises_and_falls_with_phi1_of_its_cycles():
+    plan = clock.schedule(RESETS, 16)
+    start = plan.cycle_start
+    # high from t = 0, so that the operating point is the reset state
+    assert plan.levels["rst"][0] == (0.0, 1)
+    assert _edges(plan.levels["rst"]) == [(start[0] + clock.PHASE, 0), (start[2], 1), (start[2] + clock.PHASE, 0)]
+    assert set(_edges(plan.levels["rst"])) <= set(_edges(plan.levels["phi1"]))
+
+
+def test_reset_is_low_whenever_phi2_is_high():
+    plan = clock.schedule(RESETS, 16)
+    times = np.linspace(0.0, plan.end, 200001)
+    phi2 = _level(plan.levels["phi2"], times)
+    rst = _level(plan.levels["rst"], times)
+    assert (phi2 > 0).sum() > times.size / 3
+    assert not ((phi2 > 0) & (rst > 0)).any()
+    # and high through the phi1 of each reset cycle
+    phi1 = _level(plan.levels["phi1"], times)
+    for number, cycle in enumerate(RESETS):
+        inside = (phi1 == 1) & (times >= plan.cycle_start[number]) & (times < plan.phi2_rise[number])
+        assert inside.any()
+        assert (rst[inside] == cycle.rst).all(), number
 
 
 def test_complements_and_their_levels():
@@ -322,6 +359,42 @@ def test_settle_reads_the_output_common_mode_just_before_phi2_falls(built, name)
     reads = re.findall(r"meas tran out_cm find vc at=(\S+)n", text)
     assert reads == re.findall(r"meas tran final find vd at=(\S+)n", text)
     assert [float(at) for at in reads] == [pytest.approx(fall - 1, abs=1e-3)] * 2
+
+
+def _transitions(text, source):
+    """(time in ns, level) where a pwl source of a deck starts to change, and the level it goes to."""
+    return _edges(_pwl_edges(text, source))
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_settle_resets_in_the_phi1_of_its_one_cycle(built, name):
+    text = (built[name] / "benches" / "settle.sp").read_text()
+    phi1, phi2 = _transitions(text, "vphi1"), _transitions(text, "vphi2")
+    assert [level for _, level in phi1] == ["{vdd}", "0"]
+    assert [level for _, level in phi2] == ["{vdd}", "0"]
+    assert phi2[1][0] - phi2[0][0] == pytest.approx(netlist.SETTLE_HOLD * 1e9, abs=1e-3)
+    assert _pwl_edges(text, "vrst")[0] == (0.0, "{vdd}")
+    assert _transitions(text, "vrst") == [(phi1[1][0], "0")]
+    assert _transitions(text, "vrstb") == [(phi1[1][0], "{vdd}")]
+    # U after the reset, 1 ns before the step's phi2 rises
+    reads = re.findall(r"meas tran reset_u find vd at=(\S+)n", text)
+    assert [float(at) for at in reads] == [pytest.approx(phi2[0][0] - 1, abs=1e-3)] * 2
+    assert text.count('echo "reset_u_mv = $&reset_u_mv"') == 2
+    assert text.count('echo "settle_ns = $&settle_ns"') == 2
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_supply_averages_the_periods_after_its_reset_cycle(built, name):
+    text = (built[name] / "benches" / "supply.sp").read_text()
+    starts = [time for time, level in _transitions(text, "vphi1") if level == "{vdd}"]
+    assert len(starts) == 1 + netlist.SUPPLY_PERIODS + 1
+    first_fall = next(time for time, level in _transitions(text, "vphi1") if level == "0")
+    assert _transitions(text, "vrst") == [(first_fall, "0")]
+    window = re.search(r"avg i\(vdd\) from=(\S+)n to=(\S+)n", text).groups()
+    assert [float(at) for at in window] == [pytest.approx(starts[1], abs=1e-3),
+                                            pytest.approx(starts[1 + netlist.SUPPLY_PERIODS], abs=1e-3)]
+    assert float(window[1]) - float(window[0]) == pytest.approx(netlist.SUPPLY_PERIODS * clock.PERIOD * 1e9,
+                                                                abs=1e-3)
 
 
 @pytest.mark.parametrize("shift_mv", [-16.1, -15.9, 15.9, 16.1])

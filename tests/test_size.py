@@ -4,10 +4,10 @@ import math
 import pytest
 
 from weyr import WeyrError
-from weyr.point import OTA_DEVICES, load
+from weyr.point import OTA_DEVICES, SWITCHES, load
 from weyr.size import (PASSIVES, Network, Sizing, at_current, checks, corner_figures, input_toward, inputs, load_noise,
-                       noise_per_cycle, offset_sigma, pick_worst, point_text, predict_figures, settling_gm, snr_db,
-                       tolerance_text, trim, trim_elements, unit_capacitor)
+                       network_switches, noise_per_cycle, offset_sigma, pick_worst, point_text, predict_figures,
+                       settling_gm, snr_db, switch_section, tolerance_text, trim, trim_elements, unit_capacitor)
 
 from conftest import CASES, edited_copy
 
@@ -507,3 +507,33 @@ def test_fewest_cmfb_units_within_the_allowance(monkeypatch, out_cm, taken):
     chosen = size.choose("sky130", system=SYSTEM)
     assert chosen.cmfb_units == taken
     assert [entry[0] for entry in chosen.tried] == list(range(1, len(chosen.tried) + 1))
+
+
+# network switches of the sized point, with every finger at one conductance
+
+class Uniform(dict):
+    """Every finger at one conductance, whatever the role, side or voltage."""
+    def __missing__(self, key):
+        return 1 / 4000.0
+
+
+def test_reset_of_the_sized_point_by_hand(sizing, per_corner):
+    moved = copy.copy(sizing)
+    result = network_switches(moved, per_corner, conductance={name: Uniform() for name in sizing.corners})
+    corner = sizing.corners["ss_hot"]
+    figures_at = per_corner["ss_hot"]
+    network = sizing.network(sizing.unit.capacitance, "ss_hot", figures_at["cgg_ff"] * 1e-15,
+                             figures_at["cout_ff"] * 1e-15)
+    # 0.7 of 46.8 ns / ln(1.62 V / 1 mV) at ss_hot
+    limit = 0.7 * 46.8e-9 / math.log(corner["vdd"] / 1e-3)
+    assert moved.reset["limits"]["limit"]["ss_hot"] == pytest.approx(limit)
+    assert moved.reset["loads"]["ss_hot"]["sum"] == pytest.approx(network.ci + network.cp)
+    assert moved.reset["limits"]["gm"]["ss_hot"] == pytest.approx(figures_at["gm_ms"] * 1e-3)
+    for role in ("reset_sum", "reset_fb", "reset_cmfb"):
+        entry = result[role]
+        assert entry["tau"] <= entry["allowed_tau"]
+        assert entry["per_corner"]["ss_hot"] == pytest.approx(4000.0 / sum(
+            device["m"] for device in entry["entry"].values()))
+    text = switch_section(moved)
+    for role in SWITCHES:
+        assert f"| {role.replace('_', ' ')} |" in text

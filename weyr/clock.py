@@ -8,13 +8,14 @@ PHASE = 46.8e-9
 DELAY = 0.5e-9
 GAP = 1.0e-9
 EDGE = 0.1e-9
-# exp, chop, rst and the DAC bits change this long after phi1 rises
+# exp, chop and the DAC bits change this long after phi1 rises
 SETUP = 2e-9
 START = 1e-9
 
 
 @dataclass(frozen=True)
 class Cycle:
+    # rst = 1 resets through this cycle's phi1 only, on phi1's own edges, and its phi2 integrates as any other
     rst: int = 0
     exp: int = 0
     chop: int = 1
@@ -55,11 +56,13 @@ def schedule(cycles, elements):
         result.cycle_start.append(start)
         change(levels["phi1"], start, 1)
         change(levels["phi1d"], start, 1)
-        for name in ("rst", "exp", "chop"):
+        change(levels["rst"], start, cycle.rst)
+        for name in ("exp", "chop"):
             change(levels[name], start + SETUP, getattr(cycle, name))
         for element in range(elements):
             change(levels[f"dac{element}"], start + SETUP, cycle.dac[element])
         change(levels["phi1"], start + PHASE, 0)
+        change(levels["rst"], start + PHASE, 0)
         change(levels["phi1d"], start + PHASE + DELAY, 0)
         rise = start + PHASE + DELAY + GAP
         result.phi2_rise.append(rise)

@@ -87,8 +87,8 @@ def integrator_benches(env, values, point):
     exponential = {"exp": ("0", "{expcfg*vdd}"), "expb": ("{vdd-expcfg*vdd}", "{vdd}")}
     files = {}
 
-    # settle: two reset cycles, then the step with phi2 held
-    cycles = [clock.Cycle(rst=1), clock.Cycle(rst=1), clock.Cycle(exp=1, phi2=SETTLE_HOLD)]
+    # settle: one cycle, reset in its phi1 and the step in its held phi2
+    cycles = [clock.Cycle(rst=1, exp=1, phi2=SETTLE_HOLD)]
     plan = clock.schedule(cycles, elements)
     edge = plan.phi2_rise[-1]
     ci = network["cia_units"] + network["ck_units"]
@@ -101,7 +101,7 @@ def integrator_benches(env, values, point):
         final_ns=_number((edge + SETTLE_HOLD - 1e-9) * 1e9), band=SETTLE_BAND)
 
     # supply: DWA moves a pointer by each code, so every element is used in turn
-    cycles = [clock.Cycle(rst=1), clock.Cycle(rst=1)]
+    cycles = [clock.Cycle(rst=1)]
     pointer = 0
     for number in range(SUPPLY_PERIODS + 1):
         code = elements // 2 + (1 if number % 2 else -1)
@@ -113,8 +113,8 @@ def integrator_benches(env, values, point):
     plan = clock.schedule(cycles, elements)
     files["supply"] = env.get_template("integrator/supply.sp.j2").render(
         values, sources=clock.sources(plan), step_ps=TIME_STEP_PS, max_step_ps=SUPPLY_MAX_STEP_PS,
-        stop_ns=_number(plan.end * 1e9), from_ns=_number(plan.cycle_start[2] * 1e9),
-        to_ns=_number(plan.cycle_start[2 + SUPPLY_PERIODS] * 1e9))
+        stop_ns=_number(plan.end * 1e9), from_ns=_number(plan.cycle_start[1] * 1e9),
+        to_ns=_number(plan.cycle_start[1 + SUPPLY_PERIODS] * 1e9))
 
     # loop: phi2 held, DAC at its middle code
     held = [("phi1", "0"), ("phi1b", "{vdd}"), ("phi1d", "0"), ("phi1db", "{vdd}"), ("phi2", "{vdd}"),
@@ -129,15 +129,18 @@ def integrator_benches(env, values, point):
         configurations=(("linear", 0), ("exponential", 1)), swing=SWING_TARGETS,
         points=LOOP_POINTS, loop_tolerance=LOOP_TOLERANCE)
 
-    # cycle: the sequence of the loop model after one reset cycle, read at the end of every phase
+    # cycle: the sequence of the loop model after one reset cycle, read at the end of every phase, and the
+    # reset that follows an overload
     sequence = cycle.plan(point)
     plan = cycle.schedule(sequence)
+    clip, after, stop = cycle.overload_times(plan)
     files["cycle"] = env.get_template("integrator/cycle.sp.j2").render(
         dict(values, trim_bits=_trim_bits(network, sequence.trim_code)), sources=cycle.sources(sequence, plan),
         cycles=sequence.inputs.size, configurations=[run.configuration for run in sequence.runs],
-        step_ps=TIME_STEP_PS, max_step_ps=CYCLE_MAX_STEP_PS,
+        overload=sequence.overload.configuration, step_ps=TIME_STEP_PS, max_step_ps=CYCLE_MAX_STEP_PS,
         stop_ns=_number(plan.end * 1e9),
-        reads=[(_number(first * 1e9), _number(second * 1e9)) for first, second in cycle.read_times(plan)])
+        reads=[(_number(first * 1e9), _number(second * 1e9)) for first, second in cycle.read_times(plan)],
+        clip_ns=_number(clip * 1e9), after_ns=_number(after * 1e9), overload_stop_ns=_number(stop * 1e9))
     return files
 
 

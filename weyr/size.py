@@ -5,8 +5,8 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from . import ROOT, WeyrError, read_toml
-from . import gmid, model
+from . import ROOT, WeyrError, clock, read_toml
+from . import gmid, model, switches
 from .kits import is_pmos, kit as find_kit
 from .point import SWITCHES, switch_devices
 from .spec import corners, design_limits, row
@@ -42,6 +42,7 @@ COMMON_KEYS = {
     "slew_ns": 0.0, "switch_ns": 0.0, "settle_error": 1e-9, "step_v": 0.0, "offset_sigma_mv": 0.0,
     "band_low_hz": 0.0, "band_high_hz": 0.0, "noise_frequency_hz": 0.0, "parasitic_spread_pct": 0.0,
     "trim_bits": 1, "gm_id_max": 0.0, "cs_step": 0.0, "supply_margin_ua": 0.0, "ron_fraction": 0.0, "layout_ns": 0.0,
+    "reset_residual_mv": 0.0, "reset_fraction": 0.0,
 }
 KIT_KEYS = {
     "snr_target_db": 0.0, "ibias_ua": 0.0, "cp_extra_ff": 0.0, "cout_extra_ff": 0.0, "cmfb_units_max": 1,
@@ -1130,7 +1131,9 @@ def point_text(sizing):
               f"trim_bits = {sizing.given['trim_bits']}", f"trim_bridge = {elements['bridge_elements']}",
               f"trim_side_um = {_value(elements['side_um'])}", f"trim_element_ff = {_value(round(elements['element_ff'], 3))}", ""]
     lines += ["# switches of the network: an NMOS n, a PMOS p, or both as a transmission gate"]
+    sized = getattr(sizing, "network_switches", None)
     for name, entry in sizing.given["switches"].items():
+        entry = sized[name]["entry"] if sized else entry
         lines.append(f"[switch.{name}]")
         for side in ("n", "p"):
             if side in entry:
@@ -1162,6 +1165,70 @@ def trim_section(sizing):
     elements = trim_elements(sizing.passives, units["cia_units"] * sizing.unit.capacitance, needed["range_pct"],
                              sizing.given["trim_bits"])
     return needed, elements
+
+
+def _unit_text(entry):
+    parts = []
+    for side in ("n", "p"):
+        if side in entry:
+            device = entry[side]
+            count = f"{device['m']} x " if device["m"] > 1 else ""
+            parts.append(f"{side} {count}{device['w']:g}/{device['l']:g}")
+    return ", ".join(parts)
+
+
+def switch_section(sizing):
+    sized = getattr(sizing, "network_switches", None)
+    if not sized:
+        return "\nThe switches of the integrator's network were not measured in this run.\n"
+    reset = sizing.reset
+    names = list(sizing.corners)
+    window = clock.PHASE
+    given = sizing.given
+    worst, left = switches.pick_worst(reset["residual_mv"])
+    rows = []
+    for role, entry in sized.items():
+        rows.append([role.replace("_", " "), _unit_text(given["switches"][role]), entry["count"],
+                     f"{switches.LOAD_NAMES[entry['load']]}, {entry['capacitance'] * 1e15:.0f} fF"]
+                    + [f"{entry['per_corner'][name]:.0f}" for name in names]
+                    + [f"{entry['tau'] * 1e9:.2f} of {entry['allowed_tau'] * 1e9:.2f} ({entry['corner']})"])
+    drop = reset["limits"]["drop"]
+    currents = ", ".join(f"{reset['currents'][name] * 1e6:.1f}" for name in names)
+    fb = sized["reset_fb"]["per_corner"]
+    text = [
+        "\n### Network switches\n",
+        "Every role of the network is built of copies of the unit that design/system.toml gives, and `weyr size` "
+        "takes the fewest copies that meet the role's rule at every corner. The on-resistance is the channel's, "
+        "measured by an ngspice operating point of one finger of each device with 1 mV across it at every "
+        "voltage that the role passes (build/KIT/switches), and a transmission gate's two devices are taken in "
+        "parallel at the same voltage. A role that charges its capacitor in phi1 must reach the settling error "
+        f"within the phase ({window * 1e9:.1f} ns), and one in phi2 shares the {given['switch_ns']:g} ns of switch "
+        "time in the settling budget with the switches in series with it. The last column gives the time "
+        "constant at the corner with the least margin and what the rule allows there.\n\n",
+        _table(["Switch", "unit (um)", "copies", "charges"] + [f"R_on {name} (ohm)" for name in names]
+               + ["tau of allowed (ns)"], rows),
+        "\n### Reset\n",
+        f"The reset lasts phi1 of a conversion's first cycle ({window * 1e9:.1f} ns) and must take U from the "
+        f"clipped output to within {given['reset_residual_mv']:g} mV. The outputs cannot leave the supply, so "
+        "U_clip is taken as the supply at each corner, and the time constant of U may be "
+        f"{given['reset_fraction']:g} of window / ln(U_clip / residual). Its model is a half circuit of the "
+        "summing node (Cp) and fb (cload, the output drains and Cc) joined by Cia and by Ck behind its switches, "
+        "each held by its reset switch, with the OTA's gm driving fb from the summing node in the sense that "
+        "opposes the reset, as one chopper state does. The summing-node and fb switches are sized together for "
+        "the least width. The fb switches also carry the loads' common-mode current in reset, gm_load times the "
+        "gap of vbcm with three sigma of its random part, and their drop must stay within the output allowance "
+        "of the CMFB reference. The cmfb switch takes the load gates and both Cc to vbcm within the same time "
+        "constant.\n\n",
+        _table(("Quantity", "Value"), [
+            ("loads' common-mode current in reset per side, " + ", ".join(names), f"{currents} uA"),
+            ("drop rule", (f"allowance {sizing.reference['allowance_mv']:.1f} mV, fb switch at most "
+                           + ", ".join(f"{drop[name]:.0f}" for name in names) + " ohm") if drop else
+             "not applied: the output sides have no allowance left"),
+            ("fb switch", ", ".join(f"{fb[name]:.0f}" for name in names) + " ohm"),
+            ("U left after the window from U_clip at the model's time constant", f"{left * 1e3:.3g} uV at {worst}"),
+        ]),
+    ]
+    return "".join(text)
 
 
 def report_text(sizing, per_corner, offset, noise_band, types, misses):
@@ -1242,9 +1309,8 @@ def report_text(sizing, per_corner, offset, noise_band, types, misses):
         _table(("Switch", "worst corner", "on-resistance (ohm)", "sizing target (ohm)"),
                [(role.replace("_", " "), v["corner"], "not in the tables" if math.isnan(v["ron"]) else f"{v['ron']:.0f}",
                  f"{v['budget']:.0f}") for role, v in sizing.switches.items()]),
-        "\nThe on-resistance of both choppers at every corner is measured by `weyr margins`. The switches of the "
-        "integrator's network are chosen in design/system.toml and copied into the design point; their "
-        "on-resistance is not reported yet.\n",
+        "\nThe on-resistance of both choppers at every corner is measured by `weyr margins`.\n",
+        switch_section(sizing),
         "\n## CMFB reference\n",
         "vbcm comes from a replica of the load's own finger that carries the load's current density at about the "
         "load's drain voltage, fed by fingers of the tail's mirror whose drains sit at the tail's drain voltage. "
@@ -1334,9 +1400,66 @@ def choose(kit_name, system=None, build=None, limits=None):
     return sizing
 
 
-def size(kit_name, system=None, build=None, out=None, report=None):
+def series(first, second):
+    return first * second / (first + second)
+
+
+def network_switches(sizing, per_corner, build=None, conductance=None):
+    """Every switch role's on-resistance at every corner, each role sized by its rule.
+
+    conductance, {corner: {(role, side, volts): S per finger}}, is measured in ngspice when not given.
+    """
+    given = sizing.given
+    reference = sizing.reference
+    units = sizing.network_units()
+    _, elements = trim_section(sizing)
+    bias = {"vcmi": sizing.vcmi, "vcmo": sizing.vcmo, "vrefp": sizing.loop.vrefp, "vrefn": sizing.loop.vrefn,
+            "full_scale": sizing.scale.value}
+    load = sizing.chosen["load"]
+    width = load["w"] * load["m"]
+    allowance = reference["allowance_mv"] * 1e-3
+    residual = given["reset_residual_mv"] * 1e-3
+    nodes, loads, currents = {}, {}, {}
+    reset = {"gm": {}, "limit": {}, "drop": {} if allowance > 0 else None}
+    for name, corner in sizing.corners.items():
+        gap = reference["per_corner"][name]
+        vbcm = corner["vdd"] - gap["vbcm_vgs"] if is_pmos(load["model"]) else gap["vbcm_vgs"]
+        nodes[name] = switches.role_nodes(bias, sizing.limits["swing_v"], vbcm)
+        cgg = per_corner[name]["cgg_ff"] * 1e-15
+        network = sizing.network(sizing.unit.capacitance, name, cgg, per_corner[name]["cout_ff"] * 1e-15)
+        unit = network.cs / units["cs_units"]
+        scale = per_corner[name]["cap_scale"]
+        cc = units["cc_units"] * unit
+        # the trim's largest element reaches the summing node through the bridge in series
+        element = elements["element_ff"] * 1e-15 * scale
+        largest = 2 ** (given["trim_bits"] - 1) * element
+        loads[name] = {"unit": unit, "cs": network.cs, "cp_ota": cgg, "ck": network.ck, "cr": units["cr_units"] * unit,
+                       "trim": series(largest, elements["bridge_elements"] * element),
+                       **switches.reset_loads(network, cc, gap["cgate_pf"] * 1e-12)}
+        reset["gm"][name] = per_corner[name]["gm_ms"] * 1e-3
+        reset["limit"][name] = given["reset_fraction"] * switches.reset_time(clock.PHASE, residual, corner["vdd"])
+        # the loads' current in reset leaves the pair's by gm times the gap, three sigma of it random
+        gm = sizing.lookup(name, "load", gap["side_ua"] * 1e-6, width).gm_w * width
+        currents[name] = gm * (abs(gap["gap_mv"]) + reference["random"]["three_sigma_mv"]) * 1e-3
+        if reset["drop"] is not None:
+            reset["drop"][name] = allowance / currents[name]
+    if conductance is None:
+        folder = Path(build or ROOT / "build") / sizing.kit.name / "switches"
+        conductance = switches.measure(sizing.kit, sizing.corners, given["switches"], nodes, folder)
+    result = switches.size_switches(given["switches"], sizing.corners, conductance, nodes, loads, reset, given)
+
+    # U left after the window from the clipped output at the model's time constant
+    left = {name: corner["vdd"] * math.exp(-clock.PHASE / result["reset_sum"]["taus"][name]) * 1e3
+            for name, corner in sizing.corners.items()}
+    sizing.network_switches = result
+    sizing.reset = {"residual_mv": left, "currents": currents, "loads": loads, "nodes": nodes, "limits": reset}
+    return result
+
+
+def size(kit_name, system=None, build=None, out=None, report=None, conductance=None):
     sizing = choose(kit_name, system, build)
     per_corner = corner_figures(sizing)
+    network_switches(sizing, per_corner, build, conductance)
     offset = offset_sigma(sizing)
     noise_band = load_noise(sizing)
     types = pair_types(sizing)

@@ -7,7 +7,7 @@
 vjp outp fbp 0
 vjn outn fbn 0
 
-* one cycle of reset, then {{ cycles }} cycles of the sequence; the DAC bits follow the configuration
+* a cycle reset in its phi1, then {{ cycles }} cycles of the sequence, with rst, chop and the DAC bits per configuration
 {{ sources }}
 {% include "integrator/trim.j2" %}
 
@@ -29,6 +29,16 @@ meas tran b{{ loop.index0 }} find sumcm at={{ second }}n
 echo "cycle {{ configuration.name }} {{ loop.index0 }} u = $&u{{ loop.index0 }} cm1 = $&a{{ loop.index0 }} cm2 = $&b{{ loop.index0 }}"
 {% endfor %}
 {% endfor %}
+* {{ overload.name }}, which stops once its reset has let go
+alterparam configuration={{ configurations | length }}
+alterparam cmshift={{ overload.shift }}
+alterparam vos={{ overload.offset }}
+reset
+tran {{ step_ps }}p {{ overload_stop_ns }}n 0 {{ max_step_ps }}p
+let vd = v(outp) - v(outn)
+meas tran clip find vd at={{ clip_ns }}n
+meas tran after find vd at={{ after_ns }}n
+echo "reset {{ overload.name }} clip = $&clip u = $&after"
 .endc
 
 .end

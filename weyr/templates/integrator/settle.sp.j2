@@ -9,7 +9,7 @@ vinn inn vss {vcmin - xin/2}
 vjp outp fbp 0
 vjn outn fbn 0
 
-* two cycles of reset, then one cycle whose phi2 is held for {{ hold_ns }} ns
+* one cycle, reset through its phi1, then the step integrated in its phi2, held for {{ hold_ns }} ns
 {{ sources }}
 {% include "integrator/trim.j2" %}
 

@@ -7,7 +7,7 @@ vinn inn vss {vcmin}
 vjp outp fbp 0
 vjn outn fbn 0
 
-* two cycles of reset, then DAC codes around the middle through DWA with the chopper toggling
+* a cycle reset through its phi1, then DAC codes around the middle through DWA with the chopper toggling
 {{ sources }}
 {% include "integrator/trim.j2" %}
 

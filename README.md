@@ -37,9 +37,9 @@ The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Only a run 
 
 `weyr model` runs the behavioural model of the converter loop for both kits. It derives the decimation weights and OSR_eff from the charge equations of the switched-capacitor network, sets each kit's full scale, and runs the SQNR and SNDR study. doc/loop_model.md describes the model and holds its tables.
 
-`weyr size` sizes the capacitors and the OTA of one kit from the budgets in design/system.toml, the loop model's full scale and OSR_eff, and the gm/ID tables, and writes the design point and the sizing report (doc/sizing.md describes the method). The design point is written only by `weyr size` and is committed. `make size` writes both, and `make check` builds them again under build/ so that signoff can compare them with the committed ones. `make predict KIT=sky130` compares the predicted DC gain and GBW of the OTA with the ac testbench and fails on a miss beyond 20%.
+`weyr size` sizes the capacitors and the OTA of one kit from the budgets in design/system.toml, the loop model's full scale and OSR_eff, and the gm/ID tables, sizes every switch of the network from an ngspice operating point of its unit at every corner, and writes the design point and the sizing report (doc/sizing.md describes the method). The design point is written only by `weyr size` and is committed. `make size` writes both, and `make check` builds them again under build/ so that signoff can compare them with the committed ones. `make predict KIT=sky130` compares the predicted DC gain and GBW of the OTA with the ac testbench and fails on a miss beyond 20%.
 
-`weyr netlist` writes the OTA and the integrator of one kit with their testbenches. The integrator's switched-capacitor network is built from the capacitor units and the switches of the design point, and its loop, settle and supply testbenches judge the integrator's rows. The cycle testbench clocks the integrator over a sequence of inputs and DAC codes that the loop model chooses, and `weyr cycle`, which signoff runs as the testbench's command at every corner, compares each output step with the loop model's step. doc/integrator.md is its datasheet.
+`weyr netlist` writes the OTA and the integrator of one kit with their testbenches. The integrator's switched-capacitor network is built from the capacitor units and the switches of the design point, and its loop, settle and supply testbenches judge the integrator's rows. The cycle testbench clocks the integrator over a sequence of inputs and DAC codes that the loop model chooses, and `weyr cycle`, which signoff runs as the testbench's command at every corner, compares each output step with the loop model's step. A fourth configuration of it clips U and checks what the next conversion's reset leaves. doc/integrator.md is its datasheet.
 
 `make mc500` runs the offset testbench with 500 fixed-seed mismatch samples on each kit through `signoff sim` and writes the statistics to doc/offset_mc500.md and the histograms to build/KIT/mc500. It takes several minutes and is not part of `make check`.
 

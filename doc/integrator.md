@@ -33,7 +33,7 @@ The buses are written as plain names (dac15 for dac[15]), high bit first, becaus
 | copy of the trim in Ck | held at code 8 (the top bit) | held at code 8 |
 | Cc, Cr of the CMFB | 2 units each | 2 units each |
 
-In phi1 the bottom plates of Cs follow the inputs through the sample switches, which open on phi1d, and the top plates sit at vcmi. In phi2 the top plates join the summing node, and each bottom plate goes through the reference switch (phi2d) to vrefp or vrefn as its DAC bit selects. Ck's summing side joins the summing node on expb or phi2 and goes to vcmi through two switches in series on exp and phi1. Its fb side joins fb on expb or phi1d and goes to vcmo through two switches in series on exp and phi2. In a linear cycle Ck is therefore part of Ci, and in an exponential cycle it samples U in phi1 and empties onto Cia in phi2. Ck is sampled like Cs, with its summing side let go on phi1 and its fb side half a nanosecond later on phi1d, so that the charge of the fb-side transmission gate, which depends on U, does not land on Ck. With both sides on phi1 the cycle testbench found the exponential steps up to 1.3% of delta off at ff_cold (2.4% with a 9 mV offset), and 0.4% (0.95%) with the fb side on phi1d. exp must change only in phi1, like chop and the DAC bits. Cr is charged to vcmo and vbcm in phi1 and placed across Cc in phi2. rst ties the summing nodes to vcmi, fb and the trim's bridge nodes to vcmo, and cmfbc to vbcm, and exp must be low during reset.
+In phi1 the bottom plates of Cs follow the inputs through the sample switches, which open on phi1d, and the top plates sit at vcmi. In phi2 the top plates join the summing node, and each bottom plate goes through the reference switch (phi2d) to vrefp or vrefn as its DAC bit selects. Ck's summing side joins the summing node on expb or phi2 and goes to vcmi through two switches in series on exp and phi1. Its fb side joins fb on expb or phi1d and goes to vcmo through two switches in series on exp and phi2. In a linear cycle Ck is therefore part of Ci, and in an exponential cycle it samples U in phi1 and empties onto Cia in phi2. Ck is sampled like Cs, with its summing side let go on phi1 and its fb side half a nanosecond later on phi1d, so that the charge of the fb-side transmission gate, which depends on U, does not land on Ck. With both sides on phi1 the cycle testbench found the exponential steps up to 1.3% of delta off at ff_cold (2.4% with a 9 mV offset), and 0.4% (0.95%) with the fb side on phi1d. exp must change only in phi1, like chop and the DAC bits. Cr is charged to vcmo and vbcm in phi1 and placed across Cc in phi2. rst is high in phi1 of a conversion's first cycle and ties the summing nodes to vcmi, fb and the trim's bridge nodes to vcmo, and cmfbc to vbcm. Ck then holds vcmo - vcmi on its two sides whether exp is high or low, so it moves no charge in the phi2 that follows in either kind of cycle.
 
 | Switch | Joins | SKY130 | SG13G2 |
 |---|---|---|---|
@@ -48,14 +48,16 @@ In phi1 the bottom plates of Cs follow the inputs through the sample switches, w
 | cmfb_refresh, cmfb_share | Cr and vcmo, vbcm (phi1), fb, cmfbc (phi2) | transmission gates, lvt | transmission gates |
 | trim | trim element and fb or vcmo | transmission gates, lvt | transmission gates |
 
-The widths are in design/KIT/point.toml, chosen in design/system.toml. Their on-resistance at every corner is not reported yet (signoff/pending). The input chopper is straight when chop is high, where sump drives the OTA input that is inverting for outp.
+Each role is built of copies of a unit given in design/system.toml, and `weyr size` takes the fewest copies that meet the role's rule at every corner (doc/sizing.md, section Switches). Their counts are in design/KIT/point.toml and the on-resistance of every role at every corner in the sizing report of each kit. The input chopper is straight when chop is high, where sump drives the OTA input that is inverting for outp.
 
 ## Timing
 
 | Event in a cycle of 97.66 ns | Time from the start of the cycle |
 |---|---|
 | phi1 rises | 0 |
-| exp, chop, rst and the DAC bits change | 2 ns |
+| rst rises, in the first cycle of a conversion | 0 |
+| exp, chop and the DAC bits change | 2 ns |
+| rst falls | 46.8 ns |
 | phi1 falls | 46.8 ns |
 | phi1d falls | 47.3 ns |
 | phi2 and phi2d rise | 48.3 ns |
@@ -69,11 +71,11 @@ Every edge takes 0.1 ns. The testbenches build these waveforms from a list of cy
 | Testbench | What it runs | Figures |
 |---|---|---|
 | loop | op and ac in phi2, linear and exponential, DAC at its middle code; servos through 1e12 H on sump, sumn and cmfbc and on the floating bridge nodes; Tian's double injection at fbp/fbn in differential and common mode; the gain again at +-0.3 V of differential output | dc_gain_db, gbw_hz, ugf_hz, phase_margin_deg, cm_ugf_hz, cm_phase_margin_deg, swing_gain_db, cmfb_gap_mv |
-| settle | two cycles of reset, then a cycle whose phi2 is held for 400 ns, with an input that gives a 0.4 V differential step, linear and exponential | settle_ns, reset_u_mv, out_cm_mv |
-| supply | two cycles of reset, then eight or more cycles of DAC codes 7 and 9 through DWA with the chopper toggling | supply_ua |
-| cycle | one cycle of reset, then twelve cycles of inputs and DAC codes chosen by the loop model, in three configurations | cycle_error_pct, sum_cm_mv |
+| settle | one cycle, reset in its phi1, whose phi2 is held for 400 ns, with an input that gives a 0.4 V differential step, linear and exponential | settle_ns, reset_u_mv, out_cm_mv |
+| supply | a cycle reset in its phi1, then eight or more cycles of DAC codes 7 and 9 through DWA with the chopper toggling, averaged from the first of them | supply_ua |
+| cycle | a cycle reset in its phi1, then twelve cycles of inputs and DAC codes chosen by the loop model, in three configurations, and a fourth that clips U and then resets it | cycle_error_pct, sum_cm_mv, reset_u_mv, overload_u_mv |
 
-The loop testbench checks its operating point before it prints anything: the output common mode within 10 mV of vcmo, the summing nodes' common mode within 10 mV of vcmi and the differential output within 10 mV of its target. The gain is the ratio of the differential output to the differential summing-node voltage at 10 Hz, and gbw_hz is that ratio at 10 MHz times 10 MHz. The phase margin is 180 deg plus the phase of the loop gain at its unity crossing, taken between -360 and 0 deg. settle_ns is the last time after the phi2 edge at which the differential output lies outside +-0.4 mV of its value 1 ns before the end of the 400 ns phase. reset_u_mv is the differential output 1 ns before that edge, after one cycle out of reset, and is printed but not judged.
+The loop testbench checks its operating point before it prints anything: the output common mode within 10 mV of vcmo, the summing nodes' common mode within 10 mV of vcmi and the differential output within 10 mV of its target. The gain is the ratio of the differential output to the differential summing-node voltage at 10 Hz, and gbw_hz is that ratio at 10 MHz times 10 MHz. The phase margin is 180 deg plus the phase of the loop gain at its unity crossing, taken between -360 and 0 deg. settle_ns is the last time after the phi2 edge at which the differential output lies outside +-0.4 mV of its value 1 ns before the end of the 400 ns phase. The settle testbench's reset_u_mv is the differential output 1 ns before that edge, after a reset from a quiet start, and is printed but not judged. The reset from a clipped output is judged in the cycle testbench (section Cycle testbench).
 
 ### Output common mode
 
@@ -93,7 +95,7 @@ The plan makes out_cm a row of the project's own, with the sizing's allowance as
 | SG13G2, vbcm from a width-scaled diode (before) | 31.0 | 336.1 / 381.6 |
 | SG13G2, vbcm from the load's finger | 0.60 | 39.1 / 58.0 |
 
-The figures before are from `signoff sim signoff/integrator_KIT.toml loop --corner tt --schematic` and the same with settle on the design points of the previous commit, and the figures after from the `signoff run` of section Results. The sizing predicted a gap of -0.19 mV at tt on SKY130, against -0.20 mV in the loop testbench, and -0.03 to -0.35 mV over the corners against 0.02 to -0.45 mV. On SG13G2 the divider is 0.03, because the loads' gates hold 11 pF, so even 0.6 mV of gap moves the outputs by tens of mV.
+The figures before are from `signoff sim signoff/integrator_KIT.toml loop --corner tt --schematic` and the same with settle on the design points of the previous commit, and the figures after from the `signoff run` of both configurations on 2026-12-20, whose settle testbench reset for two whole cycles. With the one-phase reset out_cm_mv is larger (section Results). The sizing predicted a gap of -0.19 mV at tt on SKY130, against -0.20 mV in the loop testbench, and -0.03 to -0.35 mV over the corners against 0.02 to -0.45 mV. On SG13G2 the divider is 0.03, because the loads' gates hold 11 pF, so even 0.6 mV of gap moves the outputs by tens of mV.
 
 The gap has a random part, from the threshold mismatch of the replica and of the tail-mirror finger that feeds it. The settle testbench was run at tt with 40 fixed-seed mismatch samples on the SKY130 schematic (`signoff sim signoff/integrator_sky130.toml settle --corner tt --schematic --samples 40`, 2026-12-20). out_cm_mv had a mean of -8.2 mV and a sigma of 34.8 mV in the linear configuration (-7.9 and 36.9 mV in the exponential one), from -102 to +52 mV, and 27 of the 40 samples lay outside 16.7 mV. The sizing's three sigma of 81 mV at tt is about three quarters of the 105 to 110 mV that these samples give. settle_ns of the exponential configuration stayed within 20.2 to 23.7 ns (21.3 ns without mismatch), so at tt the spread costs little settling, but a die three sigma out starts about 0.1 V from vcmo, as the whole design did before the replica, and the sizing reports it as a miss.
 
@@ -103,7 +105,7 @@ The fault cmfb_refresh_swap (tests/faults/cmfb_refresh_swap.patch) charges Cr to
 
 The cycle testbench clocks the integrator as the converter would and checks its function: every output step must follow the loop recursion of its phase, U + Cs/Ci (X - D) in a linear cycle and g_U U + g_X (X - D) in an exponential one, for the capacitors of the design point. `weyr netlist KIT` writes it to build/KIT/benches/cycle.sp, and signoff runs it at every corner through its command, `weyr cycle KIT`, which adds the corner's header and the cells to the testbench, runs ngspice, and compares the lines that it prints with the loop model.
 
-After one cycle of reset the testbench runs the twelve cycles below. weyr/cycle.py gives the inputs in units of delta, and the loop model chooses each code D by its quantizer, each DAC element by DWA and the chopper state by the converter's rule (a toggle in every linear cycle, held through the exponential cycles). The inputs change 2 ns into phi1 together with exp and the DAC bits. The trim stands at code 5, away from its middle code, so that its wiring shows in every step.
+A conversion resets only in the phi1 of its first cycle, as its 256 cycles fill the whole conversion, and the testbenches reset the same way: rst rises and falls with phi1 (weyr/clock.py). The cycle testbench's reset cycle integrates nothing in its phi2, with the input at its centre and the DAC at its middle code, and then runs the twelve cycles below. weyr/cycle.py gives the inputs in units of delta, and the loop model chooses each code D by its quantizer, each DAC element by DWA and the chopper state by the converter's rule (a toggle in every linear cycle, held through the exponential cycles). The inputs change 2 ns into phi1 together with exp and the DAC bits. The trim stands at code 5, away from its middle code, so that its wiring shows in every step.
 
 | Cycle | Phase | X (delta) | Chopper | D, SKY130 | D, SG13G2 | D with 9 mV, SKY130 | D with 9 mV, SG13G2 |
 |---|---|---|---|---|---|---|---|
@@ -122,88 +124,94 @@ After one cycle of reset the testbench runs the twelve cycles below. weyr/cycle.
 
 Both signs of full scale pass through the linear cycles, so that the two kits, whose full scales differ by delta/4, reach the exponential cycles alike and both take code 8 in the last one. No linear cycle follows an exponential one, as in a conversion. A linear cycle after an exponential one would start with 2 ns in which exp is still high in phi1, which samples part of U onto Ck.
 
-The testbench runs three configurations in one transient, each with its own DAC bits and chopper states.
+The testbench runs four configurations, one transient each, with their own DAC bits and chopper states.
 
 | Configuration | Input common mode | OTA input | Chopper |
 |---|---|---|---|
 | centred | (vrefp + vrefn)/2 | as drawn | toggling |
 | common_mode | moved by the input common-mode tolerance of the sizing toward the least room: up 17.1 mV on SKY130; centred on SG13G2, whose sizing finds no room | as drawn | toggling |
 | offset | (vrefp + vrefn)/2 | a 9 mV source in series with the OTA's input inp | held in its first state |
+| overload | (vrefp + vrefn)/2, full scale in cycles 1 and 2 | as drawn | toggling |
 
 For the offset configuration `weyr cycle` puts the source (voffset) between ainp and the OTA's inp inside the integrator of its copy of the cells. It is 0 V in the other two configurations. Its chopper is held so that every step carries the offset at the gain of its phase, Cs/Ci in a linear cycle and (Cs + Ck)/Cia in an exponential one, which is the offset gain that the loop model uses (third review, finding 15). A toggle's step also depends on the summing node's own capacitance, which the point only estimates. With the chopper toggling, that configuration missed the model by about 6% of delta in every linear cycle at tt while the model counted the pair's gates on the summing node, and by 1.2% to 1.5% once they were counted beyond the input chopper (weyr/model.py, doc/loop_model.md). The rest came from the summing node's 150 fF of switches and wiring, which the schematic does not hold in full. The quantizer of the loop model sees the offset build up in that configuration, so its codes are its own.
 
-The output is read 1 ns before the end of every phi2, and the summing nodes' common mode (v(xdut.sump) + v(xdut.sumn))/2 - vcmi 1 ns before the end of every phi1 and phi2. The output of the reset cycle is read just before rst falls, because the OTA pushes against the reset switches until then, and with the 9 mV source it holds the output 21 mV from zero at ss_hot. Each cycle is then compared with one cycle of the loop model (weyr.model.step, an ideal OTA) that starts from the output measured at the end of the cycle before. cycle_error_pct is the largest difference in percent of delta, and sum_cm_mv the largest common-mode deviation of the summing nodes outside the reset cycle. `weyr cycle` prints both once for each configuration, writes the whole comparison to cycle_table.txt in signoff's run folder, and fails on a missing, repeated or garbled line of the testbench.
+The output is read 1 ns before the end of every phi2, and the summing nodes' common mode (v(xdut.sump) + v(xdut.sumn))/2 - vcmi 1 ns before the end of every phi1 and phi2. The reset cycle is read like the others, and its phi2 leaves the summing node at the offset in the first cycle's chopper state. Each cycle is then compared with one cycle of the loop model (weyr.model.step, an ideal OTA) that starts from the output measured at the end of the cycle before. cycle_error_pct is the largest difference in percent of delta, and sum_cm_mv the largest common-mode deviation of the summing nodes outside the reset cycle. `weyr cycle` prints both once for each configuration, writes the whole comparison to cycle_table.txt in signoff's run folder, and fails on a missing, repeated or garbled line of the testbench.
+
+The overload configuration checks the reset that follows an overloaded conversion. In cycles 1 and 2 it drives +full scale against every DAC element low (D = -8 delta), which clips U, and in cycle 3 rst is high in its phi1, with the input at its centre and the DAC at its middle code. Its transient stops as phi2 of cycle 3 rises, and the loop model, which would refuse the overload, does not run it. U is read 1 ns before rst rises (overload_u_mv) and 0.2 ns before phi2 rises (reset_u_mv). `weyr cycle` prints both after the other figures, and refuses the run when U before the reset lies below half the kit's nominal supply, because the configuration then did not overload.
 
 | Row | Figure | Limit | Reason |
 |---|---|---|---|
 | cycle_error | cycle.cycle_error_pct | at most 2% of delta | The dc_gain row's 60 dB leaves 0.5% of an exponential step at its feedback factor of about 0.2, and a step reaches 2 delta, so 1% of delta. The limit doubles that for charge injection and settling. A wiring fault moves a step by far more. |
+| cycle_reset_u | cycle.reset_u_mv | within 1 mV of zero | The reset must bring U back from the clipped output of an overloaded conversion within the phi1 of the next conversion's first cycle. 1 mV is 0.9% of delta on SKY130 and 1.3% on SG13G2, inside the 2% of the cycle_error row. |
 | sum_cm | cycle.sum_cm_mv | at most 17 mV | The input pair's common-mode room at ss_hot on SKY130, beyond the 25 mV saturation floor and the 0.2 V swing, which the sizing states as the input common-mode tolerance. SG13G2 has no room of its own and is held to the same figure. The row held 24 mV until the tables gave every device its own finger width. |
 
 Both rows are the project's own, written in signoff/integrator_KIT.toml with their reasons beside them.
 
 ### Figures per corner
 
-The figures are from `signoff run signoff/integrator_sky130.toml -v` and `signoff run signoff/integrator_sg13g2.toml -v` on 2026-12-20, read from the cycle_table.txt of each corner under build/signoff/integrator_KIT/spec/cycle. Both integrators are judged on their schematics.
+The figures are from `signoff run signoff/integrator_sky130.toml -v -j 4` and `signoff run signoff/integrator_sg13g2.toml -v -j 4` on 2026-12-21, read from the command.log and cycle_table.txt of each corner under build/signoff/integrator_KIT/spec/cycle. Both integrators are judged on their schematics.
 
-SKY130, cycle_error_pct (% of delta) and sum_cm_mv (mV) of the three configurations:
+SKY130, cycle_error_pct (% of delta) and sum_cm_mv (mV) of the three configurations, and U before and after the reset of the overload configuration:
 
-| Corner | centred | common_mode | offset | sum_cm_mv, centred / common_mode / offset |
-|---|---|---|---|---|
-| tt | 0.44 | 0.44 | 0.80 | 23.4 / 40.4 / 23.2 |
-| ss_hot | 0.57 | 0.58 | 0.53 | 14.0 / 32.4 / 13.4 |
-| ff_cold | 0.47 | 0.45 | 1.05 | 29.6 / 47.0 / 30.5 |
-| sf | 0.27 | 0.27 | 0.47 | 12.5 / 29.9 / 12.2 |
-| fs | 0.52 | 0.53 | 0.67 | 36.8 / 53.9 / 37.3 |
+| Corner | centred | common_mode | offset | sum_cm_mv, centred / common_mode / offset | overload_u_mv | reset_u_mv |
+|---|---|---|---|---|---|---|
+| tt | 0.45 | 0.45 | 0.74 | 23.4 / 40.4 / 23.2 | 1690 | -0.0001 |
+| ss_hot | 0.54 | 0.54 | 0.25 | 14.0 / 32.3 / 13.4 | 1533 | 0.0617 |
+| ff_cold | 0.47 | 0.46 | 0.94 | 29.6 / 47.0 / 30.5 | 1856 | 0.0001 |
+| sf | 0.27 | 0.33 | 0.44 | 12.5 / 30.1 / 12.2 | 1710 | -0.0000 |
+| fs | 0.52 | 0.53 | 0.64 | 36.8 / 53.7 / 36.6 | 1650 | -0.0001 |
 
 SG13G2:
 
-| Corner | centred | common_mode | offset | sum_cm_mv, centred / common_mode / offset |
-|---|---|---|---|---|
-| tt | 5.45 | 5.45 | 14.06 | 18.1 / 18.1 / 17.9 |
-| ss_hot | 588 | 588 | 696 | 11.0 / 11.0 / 10.2 |
-| ff_cold | 1.57 | 1.57 | 2.65 | 31.5 / 31.5 / 31.5 |
-| sf | 7.54 | 7.54 | 16.70 | 19.8 / 19.8 / 19.7 |
-| fs | 3.42 | 3.42 | 9.27 | 16.6 / 16.6 / 16.4 |
+| Corner | centred | common_mode | offset | sum_cm_mv, centred / common_mode / offset | overload_u_mv | reset_u_mv |
+|---|---|---|---|---|---|---|
+| tt | 1.33 | 1.33 | 0.58 | 18.3 / 18.3 / 18.3 | 1111 | -0.0000 |
+| ss_hot | 2.07 | 2.07 | 1.08 | 4.1 / 4.1 / 4.1 | 1002 | 0.0641 |
+| ff_cold | 0.88 | 0.88 | 0.98 | 30.7 / 30.7 / 30.7 | 1214 | -0.0000 |
+| sf | 1.28 | 1.28 | 0.59 | 19.4 / 19.4 / 19.4 | 1130 | 0.0000 |
+| fs | 1.37 | 1.37 | 0.61 | 16.9 / 16.9 / 16.9 | 1091 | 0.0000 |
 
-On SKY130 every step follows the loop model within 1.05% of delta, the largest in the offset configuration at ff_cold. The largest errors fall in the exponential cycles at ff_cold and in the first cycle after reset at ss_hot. They were larger before Ck was sampled like Cs (section Network), up to 1.3% of delta in the centred configuration and 2.4% in the offset one at ff_cold, and larger again (2.0% at ss_hot) while the reset cycle's output was read 2 ns before the reset let go. The offset configuration's exponential steps carry 3 times the offset, as the model says, within the same figures.
+On SKY130 every step follows the loop model within 0.94% of delta, the largest in the offset configuration at ff_cold. The largest errors fall in the exponential cycles at ff_cold. They were larger before Ck was sampled like Cs (section Network), up to 1.3% of delta in the centred configuration and 2.4% in the offset one at ff_cold, and 1.05% before the reset lasted one phase and the reset cycle's phi2 integrated nothing of its own. The offset configuration's exponential steps carry 3 times the offset, as the model says, within the same figures.
+
+In the overload configuration U reaches 1.53 to 1.86 V on SKY130 and 1.0 to 1.21 V on SG13G2 before the reset, and the reset leaves at most 0.062 mV and 0.064 mV, both at ss_hot, within the 1 mV of the cycle_reset_u row. With the committed reset switches of the design point before (one unit of each reset role on both kits) the same configuration left 20.7 mV on SKY130 and 443 mV on SG13G2 at ss_hot, and with the fb and cmfb switches doubled on SKY130 1.08 mV (`signoff sim signoff/integrator_KIT.toml cycle --corner ss_hot --schematic` on the points between, 2026-12-21). The reset switches are now sized by `weyr size` (doc/sizing.md, section Switches).
 
 The summing nodes still miss sum_cm on SKY130, at 12 to 37 mV in the centred configuration and up to 54 mV with the input's common mode moved by the tolerance, against 17 mV. Before vbcm came from the load's finger they missed it at 97 to 131 mV, nearly all from the first phi1 after reset, when the outputs' common mode fell about 0.1 V below vcmo and the floating summing nodes followed it through Ci. The outputs now hold vcmo within 10 mV after reset, and what is left is the summing nodes' own deviation: at fs they stand 25 to 37 mV below vcmi at the end of every phi1, the most in the first exponential cycle, when Ck leaves the summing node, and up to 20 mV above it at the end of phi2 (the cycle lines of the fs run). The common_mode configuration adds the 17 mV by which it moves the input. The input common-mode tolerance, which the plan sets equal to the whole room, leaves nothing for that deviation, and the row stays pending.
 
-On SG13G2 the integrator settles within a phase only at ff_cold, where the centred configuration meets cycle_error at 1.57% and the offset one misses it at 2.65%, and the summing nodes leave vcmi by 10 to 32 mV. Both rows stay pending with the SG13G2 integrator's other rows.
+On SG13G2 the steps now follow the model within 1.4% of delta at every corner but ss_hot, where the centred and common_mode configurations miss cycle_error at 2.07%. With the reset over two whole cycles and the switches as chosen by hand, the centred configuration missed it at every corner but ff_cold, by 588% at ss_hot. The sized switches of the summing node and of Ck's fb side (section Network) account for the change, which was not split further. The summing nodes leave vcmi by 4 to 31 mV. Both rows stay pending with the SG13G2 integrator's other rows.
 
 A sequence centred on vcmi in place of (vrefp + vrefn)/2 was run once on each kit at tt (`signoff sim signoff/integrator_sky130.toml cycle --schematic --corner tt --at input_centre=0.54` and `signoff sim signoff/integrator_sg13g2.toml cycle --corner tt --at input_centre=0.47`, 2026-12-20). On SKY130 the summing nodes stood 0.12 V above vcmi at the end of the first cycle and 367 mV above it after nine, close to the 0.36 V between the two centres, and the steps missed the model by up to 2.6% of delta (cycle 10, the first exponential one). On SG13G2 the summing nodes, which already rise by 0.2 V after reset, stayed 51 to 113 mV above vcmi after the first cycles instead of returning to it, and the steps missed the model by up to 24.5% of delta.
 
-The faults dac_swapped (dac and dacb swapped at the DAC switches of every Cs unit) and input_chopper_crossed (the input chopper on the other phase) are [[fault]] entries of the SKY130 configuration, and the run above caught both by cycle_error on the schematic, at 2713% to 2907% and 3547% to 4946% of delta. They are not planted on SG13G2, whose cycle_error row fails without them.
+The faults dac_swapped (dac and dacb swapped at the DAC switches of every Cs unit) and input_chopper_crossed (the input chopper on the other phase) are [[fault]] entries of the SKY130 configuration, and signoff catches both by cycle_error on the schematic (doc/signoff_runs.md). With dac_swapped the overload configuration does not overload, so `weyr cycle` withholds reset_u_mv and says why, and the cycle_error figures still stand. They are not planted on SG13G2, whose cycle_error row fails without them.
 
 ## Results
 
-The figures below are from `signoff run signoff/integrator_sky130.toml -v` and `signoff run signoff/integrator_sg13g2.toml -v` on 2026-12-20, on the design points whose vbcm comes from the load's own finger, read from build/signoff/integrator_KIT/spec/values.csv and the testbench logs. Both integrators are judged on their schematics, with the OTA's schematic inside. SG13G2 has no layout in this release, and the SKY130 integrator has none yet, so signoff holds its rows to the schematic (the items ROW/schematic) and the rows themselves stay pending. The OTA's own rows (input_noise and offset) are judged on the RC-extracted OTA on SKY130.
+The figures below are from `signoff run signoff/integrator_sky130.toml -v -j 4` and `signoff run signoff/integrator_sg13g2.toml -v -j 4` on 2026-12-21, on the design points whose network switches are sized by `weyr size` and whose testbenches reset in phi1 of the first cycle only, read from build/signoff/integrator_KIT/spec/values.csv and the testbench logs. Both integrators are judged on their schematics, with the OTA's schematic inside. SG13G2 has no layout in this release, and the SKY130 integrator has none yet, so signoff holds its rows to the schematic (the items ROW/schematic) and the rows themselves stay pending. The OTA's own rows (input_noise and offset) are judged on the RC-extracted OTA on SKY130.
 
 SKY130, against limits of 60 dB, 55 deg, 45 deg, 40 ns and 250 uA (cm_phase_margin and swing_gain give the lesser of the two configurations, cmfb_gap_mv is the same in both):
 
 | Corner | dc_gain (dB) | phase_margin, linear / exponential (deg) | cm_phase_margin (deg) | settle_ns, linear / exponential | supply_ua | swing_gain (dB) | reset_u_mv, linear / exponential | cmfb_gap_mv | out_cm_mv, linear / exponential |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 65.2 | 69.4 / 77.7 | 89.2 | 12.7 / 21.3 | 215.6 | 64.2 | 0.00 / 0.00 | -0.20 | 0.4 / 1.1 |
-| ss_hot | 64.3 | 71.9 / 80.4 | 89.0 | 15.1 / 31.5 | 190.9 | 61.9 | 1.91 / 1.03 | 0.02 | 3.5 / 5.5 |
-| ff_cold | 65.6 | 67.9 / 76.4 | 89.7 | 9.7 / 14.2 | 237.6 | 65.2 | 0.00 / 0.00 | -0.39 | -4.1 / -3.9 |
-| sf | 64.3 | 71.0 / 79.0 | 90.0 | 10.2 / 22.3 | 213.3 | 63.5 | 0.00 / 0.00 | 0.09 | -5.9 / -4.5 |
-| fs | 66.0 | 66.7 / 75.9 | 88.7 | 13.5 / 19.7 | 217.1 | 64.5 | 0.00 / 0.00 | -0.45 | 9.2 / 9.7 |
+| tt | 65.2 | 69.4 / 77.7 | 89.3 | 12.7 / 21.8 | 215.7 | 64.2 | 0.00 / 0.00 | -0.20 / -0.20 | 13.7 / 14.8 |
+| ss_hot | 64.3 | 71.9 / 80.4 | 89.0 | 15.1 / 31.5 | 191.1 | 61.9 | 0.00 / 0.00 | 0.02 / 0.02 | 15.8 / 18.9 |
+| ff_cold | 65.6 | 67.9 / 76.4 | 89.7 | 9.7 / 14.7 | 237.8 | 65.2 | 0.00 / 0.00 | -0.39 / -0.39 | 4.2 / 4.8 |
+| sf | 64.3 | 71.1 / 79.0 | 90.0 | 10.2 / 22.8 | 213.4 | 63.5 | 0.00 / 0.00 | 0.09 / 0.09 | -2.1 / -1.5 |
+| fs | 66.0 | 66.8 / 75.9 | 88.7 | 13.1 / 20.1 | 217.2 | 64.5 | 0.00 / 0.00 | -0.45 / -0.45 | 32.8 / 34.2 |
 
-Every row is met on the SKY130 schematic. The settle row has 8.5 ns of margin at ss_hot in the exponential configuration, which the split Ci makes the slowest, and the supply row 12 uA at ff_cold. Before vbcm came from the load's finger the same row had 2.3 ns of margin (37.7 ns), and the outputs' common mode fell about 0.1 V below vcmo after reset. Now the servo of the loop testbench holds cmfbc within 0.45 mV of vbcm, and the outputs stand within 10 mV of vcmo at the end of the step cycle. The CMFB's capacitors went from two units each to one, and the sizing spent the settling load that this freed on Cs, down to 3 ns of its own settling estimate that it keeps for the layout (doc/sizing.md). U one cycle after reset lies within 1.91 mV of zero, the largest value being at ss_hot in the linear configuration.
+Every row is met on the SKY130 schematic, cycle_reset_u among them (section Cycle testbench). The settle row has 8.5 ns of margin at ss_hot in the exponential configuration, which the split Ci makes the slowest, the same as with two cycles of reset, and the supply row 12 uA at ff_cold. The outputs' common mode at the end of the step cycle now lies 1.5 to 34.2 mV from vcmo (within 10 mV with two cycles of reset), above the sizing's allowance of 16.7 mV at ss_hot and fs. The step cycle's phi2 now follows the reset's phi1 at once, and the cause of the larger figure was not studied further. out_cm has no row yet (section Output common mode).
 
 SG13G2, against the same limits:
 
 | Corner | dc_gain (dB) | phase_margin, linear / exponential (deg) | cm_phase_margin (deg) | settle_ns, linear / exponential | supply_ua | swing_gain (dB) | reset_u_mv, linear / exponential | cmfb_gap_mv | out_cm_mv, linear / exponential |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 51.0 | 83.4 / 87.7 | 110.7 | 22.3 / 43.3 | 209.6 | 44.2 | 16.64 / 8.85 | 0.60 | 39.1 / 58.0 |
-| ss_hot | 48.6 | 85.1 / 91.4 | 110.8 | 189.0 / 272.9 | 187.9 | 38.5 | 229.16 / 135.72 | 0.14 | 6.3 / 9.3 |
-| ff_cold | 53.7 | 82.1 / 86.2 | 111.7 | 15.4 / 23.9 | 229.6 | 52.4 | 0.07 / 0.04 | 0.89 | 54.9 / 85.8 |
-| sf | 51.2 | 83.3 / 87.7 | 109.8 | 22.1 / 36.7 | 201.0 | 47.9 | 22.41 / 12.02 | 0.72 | 43.6 / 64.7 |
-| fs | 50.8 | 83.4 / 87.6 | 111.7 | 22.3 / 68.3 | 217.6 | 40.7 | 10.31 / 5.43 | 0.51 | 34.0 / 51.0 |
+| tt | 51.0 | 84.2 / 87.5 | 109.6 | 54.0 / 98.5 | 209.3 | 44.2 | -0.00 / 0.00 | 0.60 / 0.60 | 40.3 / 52.4 |
+| ss_hot | 48.6 | 85.9 / 90.3 | 109.6 | 29.6 / 48.2 | 188.0 | 38.5 | -0.00 / -0.00 | 0.14 / 0.14 | 5.2 / 7.0 |
+| ff_cold | 53.7 | 83.0 / 86.3 | 110.4 | 20.7 / 32.7 | 228.9 | 52.4 | 0.00 / 0.00 | 0.89 / 0.89 | 67.6 / 89.0 |
+| sf | 51.2 | 84.2 / 87.5 | 108.9 | 28.7 / 61.5 | 200.7 | 47.9 | -0.00 / 0.00 | 0.72 / 0.72 | 43.1 / 56.6 |
+| fs | 50.8 | 84.2 / 87.5 | 110.4 | 82.0 / 128.5 | 217.4 | 40.7 | 0.00 / 0.00 | 0.51 / 0.51 | 36.6 / 47.7 |
 
-On SG13G2 the phase margins and the supply current are met, and the gain misses by 6 to 11 dB as the sizing predicts (doc/sizing.md). With vbcm from the load's finger the integrator now settles within 40 ns at ff_cold and sf, and in the linear configuration at every corner but ss_hot, against 177 ns at best before, but at ss_hot the step still moves 273 ns after the phi2 edge and U leaves zero by up to 229 mV within one cycle after reset. The loads' gates hold 11 pF against 0.2 pF of Cc and Cr, so the 0.1 to 0.9 mV of gap still moves the outputs by tens of mV, and at 1.08 V the outputs have only a few tens of mV of saturated swing (doc/sizing.md). The settle row, the tail fault and the gain stay pending.
+On SG13G2 the phase margins, the supply current and cycle_reset_u are met, and the gain misses by 6 to 11 dB as the sizing predicts (doc/sizing.md). The settle row now misses most at fs (128.5 ns) and least at ff_cold, and at ss_hot it settles in 48.2 ns against 272.9 ns with two cycles of reset and the switches chosen by hand. A copy of the point with the hand-chosen switches and the one-phase reset gave 76.3, 114.3 and 106.2 ns at tt, fs and ss_hot (`signoff sim signoff/integrator_sg13g2.toml settle --corner tt,fs,ss_hot --schematic`, 2026-12-21), so the one-phase reset slowed tt and fs and the sized switches mended ss_hot. The loads' gates hold 11 pF against 0.2 pF of Cc and Cr, so the 0.1 to 0.9 mV of gap still moves the outputs by tens of mV, and at 1.08 V the outputs have only a few tens of mV of saturated swing (doc/sizing.md). The settle row, the tail fault and the gain stay pending.
 
-For one settle transient at ss_hot, the RC-extracted OTA of the same signoff run was put in place of the OTA's schematic in the SKY130 integrator (`signoff sim signoff/integrator_sky130.toml settle --corner ss_hot --schematic` in a copy of the project whose build/sky130/netlist/ota.spice was the extracted netlist, 2026-12-20). It settled in 33.1 ns against 31.5 ns for the schematic, 1.5 ns of the 8.5 ns margin, and out_cm_mv was -4.9 mV. Before the CMFB's reference and capacitors were changed the same comparison gave 41.2 ns against 37.2 ns.
+For one settle transient at ss_hot, the RC-extracted OTA of the same signoff run was put in place of the OTA's schematic in the SKY130 integrator (`signoff sim signoff/integrator_sky130.toml settle --corner ss_hot --schematic` in a copy of the project whose build/sky130/netlist/ota.spice was the extracted netlist, 2026-12-21). It settled in 33.6 ns against 31.5 ns for the schematic, 2.0 ns of the 8.5 ns margin, and out_cm_mv was 8.1 and 10.6 mV. Before the CMFB's reference and capacitors were changed the same comparison gave 41.2 ns against 37.2 ns.
 
 ## Loop probe and settling
 

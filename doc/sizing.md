@@ -6,9 +6,17 @@
 
 The supply row sets the tail current first. The tail takes what the row leaves at the largest iref_scale after ibias, the cascode diode's bias source, the CMFB replica's source and a margin, in whole fingers of the reference. The tail-side cascode diode's branch is sunk from the tail, and the tail's finger count is chosen so that what is left splits into whole load fingers on each side. The cascodes are then sized at tt for their gm/ID, and the choppers for their on-resistance budget at the worst corner, where the tables hold the switch's device.
 
-Cs comes from the SNR target at full scale and 85 C, with kT/C of both phases and the OTA noise sampled in phi2 against OSR_eff. The pair is sized at ss_hot for the gm that settles the exponential phase to 0.1% in the time left after slewing and switch RC, with the cap-high MIM values and its own gate capacitance in Cp, which takes a few passes. The load in phi2 holds cload, Cc and Cr (shared with Cc in phi2), the cascodes' drains and an allowance for the junctions of the fb-side switches (cout_extra_ff). The pair is sized for the settling row less layout_ns, the time kept for the integrator's layout. The sizing's estimate of the settling runs about 5 ns above the SKY130 schematic at ss_hot, so layout_ns is set in its terms (3 ns left 8.5 ns on the schematic, doc/integrator.md). Where the pair would need more than gm_id_max, Cs is lowered in steps of cs_step and the SNR that remains is reported. The loads follow from gm_load/gm_in, in whole fingers that each carry one tail finger's current. Their finger width is the tabulated width nearest to the one that gm/ID asks, so that every device built of that finger is looked up where it is drawn. The cascode diodes follow from the drain-source voltage that each should set, unless design/system.toml gives a diode whole, which it must on SKY130, where a diode's threshold depends on the width that is being sized. Every capacitor is a whole number of one square MIM unit. The switches of the network are chosen whole in design/system.toml and copied into the point. The trim of Cia is a binary array of the kit's smallest MIM square behind a bridge of whole elements, with the smallest bridge whose codes span the range that the spread of g_U asks for, and a copy held at the middle code sits in Ck so that the middle code keeps g_U at 1 + k.
+Cs comes from the SNR target at full scale and 85 C, with kT/C of both phases and the OTA noise sampled in phi2 against OSR_eff. The pair is sized at ss_hot for the gm that settles the exponential phase to 0.1% in the time left after slewing and switch RC, with the cap-high MIM values and its own gate capacitance in Cp, which takes a few passes. The load in phi2 holds cload, Cc and Cr (shared with Cc in phi2), the cascodes' drains and an allowance for the junctions of the fb-side switches (cout_extra_ff). The pair is sized for the settling row less layout_ns, the time kept for the integrator's layout. The sizing's estimate of the settling runs about 5 ns above the SKY130 schematic at ss_hot, so layout_ns is set in its terms (3 ns left 8.5 ns on the schematic, doc/integrator.md). Where the pair would need more than gm_id_max, Cs is lowered in steps of cs_step and the SNR that remains is reported. The loads follow from gm_load/gm_in, in whole fingers that each carry one tail finger's current. Their finger width is the tabulated width nearest to the one that gm/ID asks, so that every device built of that finger is looked up where it is drawn. The cascode diodes follow from the drain-source voltage that each should set, unless design/system.toml gives a diode whole, which it must on SKY130, where a diode's threshold depends on the width that is being sized. Every capacitor is a whole number of one square MIM unit. The switches of the network are built of copies of a unit that design/system.toml gives (section Switches). The trim of Cia is a binary array of the kit's smallest MIM square behind a bridge of whole elements, with the smallest bridge whose codes span the range that the spread of g_U asks for, and a copy held at the middle code sits in Ck so that the middle code keeps g_U at 1 + k.
 
 vcmi and vcmo are placed on a 10 mV grid so that the smallest of five rooms at the worst corner is largest: the tail's, the pair's and the loads' drain-source room, and the output's room on either side of the swing. The input common-mode tolerance is the smaller of the tail's and the pair side's room at the worst corner, and the point names the direction of the input's common mode that uses it (input_cm_toward), because the summing nodes move against the input and the tail node follows them. A tolerance of zero or below means that the stack has no room, which the report says as such. `weyr margins KIT` then simulates every device at every corner and is the check.
+
+## Switches
+
+Each switch role of the network is built of copies of its unit in design/system.toml, and `weyr size` takes the fewest copies that meet the role's rule at every corner. The on-resistance comes from an ngspice operating point of one finger of each device at every voltage that the role passes, with 1 mV across it and its gate at the far rail (build/KIT/switches). A role that charges its capacitor in phi1 must settle it to the settling error within the phase, and a role in phi2 shares the switch time of the settling budget (switch_ns) with the switches in series with it. The on-resistance of every role at every corner, what it charges and the rule that set it are in the report of each kit.
+
+The reset lasts phi1 of a conversion's first cycle (46.8 ns) and must bring U within reset_residual_mv of zero from the clipped output of an overloaded conversion. The outputs cannot leave the supply, so the clipped output is taken as the supply at each corner, and the time constant of U may be reset_fraction of window / ln(U_clip / residual). The time constant comes from a half circuit of three nodes: the summing node on Cp and fb on cload, the output drains and Cc, joined by Cia and by Ck behind its two switches, each node held by its reset switch. The OTA is active in reset, and in one of the chopper's two states it drives fb from the summing node in the sense that holds U up, so its gm is counted in that sense. For two nodes the time constant is close to R_sum (Ci + Cp) + R_fb (Ci + C_fb) + gm R_sum R_fb Ci, and the last term is about a quarter of the whole on the SKY130 point at ss_hot. The summing-node and fb switches are sized together for the least width. The fb switches also carry the loads' common-mode current in reset, gm_load times the gap of vbcm with three sigma of its random part, and their drop must stay within the output allowance of the CMFB reference. Where the stack leaves no allowance (SG13G2) no switch can meet that rule, and it is not applied. The cmfb switch takes the load gates and both Cc to vbcm within the same time constant.
+
+The model was compared with the overload configuration of the cycle testbench on the SKY130 schematic at ss_hot (`signoff sim signoff/integrator_sky130.toml cycle --corner ss_hot --schematic`, U read every 5 ns of the reset). With one summing-node and two fb units U fell with a time constant of 6.3 ns against 5.4 ns from the model, and with two of each 4.6 ns against 3.8 ns, so the model runs 15 to 18% fast. reset_fraction (0.7) covers that and the charge that the switches release as they open, 0.3 mV in the first of those runs. The discharge through one unit of the SKY130 summing-node switch at tt took 0.60 ns on 1 pF against 597 ohm from the operating point (tests/test_switches.py).
 
 ## CMFB reference
 

@@ -79,7 +79,42 @@ Every tabulated device at L = 0.5 um, the pair's current and its gm/ID of 20.4 a
 | pair chopper | ss_hot | 104 | 105 |
 | load chopper | ss_hot | 90 | 105 |
 
-The on-resistance of both choppers at every corner is measured by `weyr margins`. The switches of the integrator's network are chosen in design/system.toml and copied into the design point; their on-resistance is not reported yet.
+The on-resistance of both choppers at every corner is measured by `weyr margins`.
+
+### Network switches
+
+Every role of the network is built of copies of the unit that design/system.toml gives, and `weyr size` takes the fewest copies that meet the role's rule at every corner. The on-resistance is the channel's, measured by an ngspice operating point of one finger of each device with 1 mV across it at every voltage that the role passes (build/KIT/switches), and a transmission gate's two devices are taken in parallel at the same voltage. A role that charges its capacitor in phi1 must reach the settling error within the phase (46.8 ns), and one in phi2 shares the 1 ns of switch time in the settling budget with the switches in series with it. The last column gives the time constant at the corner with the least margin and what the rule allows there.
+
+| Switch | unit (um) | copies | charges | R_on tt (ohm) | R_on ss_hot (ohm) | R_on ff_cold (ohm) | R_on sf (ohm) | R_on fs (ohm) | tau of allowed (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| sample | n 2/0.13, p 4/0.13 | 1 | a Cs unit, 108 fF | 2350 | 5504 | 998 | 2272 | 2307 | 0.60 of 3.39 (ss_hot) |
+| reference | n 2/0.13, p 6/0.13 | 1 | a Cs unit, 108 fF | 646 | 1242 | 465 | 695 | 657 | 0.13 of 0.50 (ss_hot) |
+| dac high | n 1/0.13, p 6/0.13 | 1 | a Cs unit, 108 fF | 587 | 707 | 465 | 519 | 657 | 0.08 of 0.50 (ss_hot) |
+| dac low | n 2/0.13 | 1 | a Cs unit, 108 fF | 646 | 1242 | 418 | 696 | 601 | 0.13 of 0.50 (ss_hot) |
+| top cm | n 4/0.13, p 4/0.13 | 2 | Cs, 1732 fF | 314 | 996 | 159 | 355 | 275 | 1.73 of 3.39 (ss_hot) |
+| top sum | n 2 x 10/0.13, p 2 x 10/0.13 | 1 | Cs, 1732 fF | 107 | 306 | 57 | 119 | 95 | 0.53 of 1.00 (ss_hot) |
+| input chopper | n 10/0.13, p 10/0.13 | 1 | the pair's gates, 264 fF | 214 | 611 | 113 | 239 | 190 | 0.16 of 1.00 (ss_hot) |
+| ck sum | n 2 x 10/0.13, p 2 x 10/0.13 | 1 | Ck, 866 fF | 107 | 306 | 57 | 119 | 95 | 0.26 of 0.50 (ss_hot) |
+| ck cm | n 5/0.13, p 5/0.13 | 1 | Ck, 866 fF | 484 | 1497 | 247 | 545 | 424 | 1.30 of 3.39 (ss_hot) |
+| ck fb | n 2 x 10/0.13, p 2 x 10/0.13 | 2 | Ck, 866 fF | 128 | 387 | 49 | 137 | 114 | 0.34 of 0.50 (ss_hot) |
+| ck out | n 2 x 10/0.13, p 2 x 10/0.13 | 2 | Ck, 866 fF | 128 | 387 | 49 | 137 | 114 | 0.34 of 0.50 (ss_hot) |
+| reset sum | n 2/0.13, p 2/0.13 | 9 | Ci + Cp, 2146 fF | 157 | 534 | 77 | 180 | 136 | 4.52 of 4.69 (ss_hot) |
+| reset fb | n 2/0.13, p 4/0.13 | 9 | Ci + CL, 2677 fF | 231 | 812 | 99 | 242 | 210 | 4.52 of 4.69 (ss_hot) |
+| reset cmfb | n 1/0.13, p 2/0.13 | 19 | Cgate + 2 Cc, 10937 fF | 146 | 423 | 70 | 112 | 196 | 4.63 of 4.69 (ss_hot) |
+| cmfb refresh | n 1/0.13, p 2/0.13 | 1 | Cr, 108 fF | 4669 | 16076 | 1950 | 4848 | 4243 | 1.74 of 3.39 (ss_hot) |
+| cmfb share | n 2/0.13, p 4/0.13 | 1 | Cr, 108 fF | 2352 | 7307 | 1038 | 2182 | 2422 | 0.79 of 3.39 (ss_hot) |
+| trim | n 1/0.13, p 1/0.13 | 1 | the largest trim element and the bridge in series, 14 fF | 7668 | 24497 | 2762 | 7684 | 7133 | 0.34 of 1.00 (ss_hot) |
+
+### Reset
+
+The reset lasts phi1 of a conversion's first cycle (46.8 ns) and must take U from the clipped output to within 1 mV. The outputs cannot leave the supply, so U_clip is taken as the supply at each corner, and the time constant of U may be 0.7 of window / ln(U_clip / residual). Its model is a half circuit of the summing node (Cp) and fb (cload, the output drains and Cc) joined by Cia and by Ck behind its switches, each held by its reset switch, with the OTA's gm driving fb from the summing node in the sense that opposes the reset, as one chopper state does. The summing-node and fb switches are sized together for the least width. The fb switches also carry the loads' common-mode current in reset, gm_load times the gap of vbcm with three sigma of its random part, and their drop must stay within the output allowance of the CMFB reference. The cmfb switch takes the load gates and both Cc to vbcm within the same time constant.
+
+| Quantity | Value |
+|---|---|
+| loads' common-mode current in reset per side, tt, ss_hot, ff_cold, sf, fs | 8.1, 6.6, 10.4, 7.9, 8.3 uA |
+| drop rule | not applied: the output sides have no allowance left |
+| fb switch | 231, 812, 99, 242, 210 ohm |
+| U left after the window from U_clip at the model's time constant | 34.2 uV at ss_hot |
 
 ## CMFB reference
 

@@ -81,7 +81,42 @@ Every tabulated device at L = 0.35 um, the pair's current and its gm/ID of 15.0 
 | pair chopper | ss_hot | 236 | 280 |
 | load chopper | ss_hot | 137 | 175 |
 
-The on-resistance of both choppers at every corner is measured by `weyr margins`. The switches of the integrator's network are chosen in design/system.toml and copied into the design point; their on-resistance is not reported yet.
+The on-resistance of both choppers at every corner is measured by `weyr margins`.
+
+### Network switches
+
+Every role of the network is built of copies of the unit that design/system.toml gives, and `weyr size` takes the fewest copies that meet the role's rule at every corner. The on-resistance is the channel's, measured by an ngspice operating point of one finger of each device with 1 mV across it at every voltage that the role passes (build/KIT/switches), and a transmission gate's two devices are taken in parallel at the same voltage. A role that charges its capacitor in phi1 must reach the settling error within the phase (46.8 ns), and one in phi2 shares the 1 ns of switch time in the settling budget with the switches in series with it. The last column gives the time constant at the corner with the least margin and what the rule allows there.
+
+| Switch | unit (um) | copies | charges | R_on tt (ohm) | R_on ss_hot (ohm) | R_on ff_cold (ohm) | R_on sf (ohm) | R_on fs (ohm) | tau of allowed (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| sample | n 2/0.15, p 4/0.35 | 1 | a Cs unit, 65 fF | 1622 | 3595 | 1222 | 1946 | 1436 | 0.23 of 3.39 (ss_hot) |
+| reference | n 2/0.15, p 8/0.35 | 1 | a Cs unit, 65 fF | 721 | 936 | 564 | 858 | 641 | 0.06 of 0.50 (ss_hot) |
+| dac high | p 8/0.35 | 1 | a Cs unit, 65 fF | 721 | 871 | 566 | 858 | 641 | 0.06 of 0.50 (ss_hot) |
+| dac low | n 2/0.15 | 1 | a Cs unit, 65 fF | 529 | 943 | 318 | 491 | 576 | 0.06 of 0.50 (ss_hot) |
+| top cm | n 4/0.15 | 1 | Cs, 1041 fF | 285 | 544 | 166 | 263 | 314 | 0.57 of 3.39 (ss_hot) |
+| top sum | n 2 x 5/0.15 | 1 | Cs, 1041 fF | 113 | 213 | 66 | 103 | 124 | 0.22 of 1.00 (ss_hot) |
+| input chopper | n 5/0.15 | 1 | the pair's gates, 279 fF | 225 | 427 | 132 | 207 | 248 | 0.12 of 1.00 (ss_hot) |
+| ck sum | n 2 x 5/0.15 | 1 | Ck, 520 fF | 113 | 213 | 66 | 103 | 124 | 0.11 of 0.50 (ss_hot) |
+| ck cm | n 5/0.15 | 1 | Ck, 520 fF | 225 | 427 | 132 | 207 | 248 | 0.22 of 3.39 (ss_hot) |
+| ck fb | n 2 x 5/0.15, p 2 x 10/0.35 | 1 | Ck, 520 fF | 281 | 646 | 104 | 253 | 317 | 0.34 of 0.50 (ss_hot) |
+| ck out | n 2 x 5/0.15, p 2 x 10/0.35 | 1 | Ck, 520 fF | 281 | 646 | 104 | 253 | 317 | 0.34 of 0.50 (ss_hot) |
+| reset sum | n 2/0.15 | 2 | Ci + Cp, 1470 fF | 299 | 581 | 171 | 274 | 331 | 3.77 of 4.43 (ss_hot) |
+| reset fb | n 2/0.15, p 4/0.35 | 2 | Ci + CL, 1768 fF | 428 | 1217 | 209 | 400 | 471 | 3.77 of 4.43 (ss_hot) |
+| reset cmfb | n 1/0.15, p 2/0.35 | 3 | Cgate + 2 Cc, 1247 fF | 738 | 2433 | 314 | 597 | 1014 | 3.03 of 4.43 (ss_hot) |
+| cmfb refresh | n 1/0.15, p 2/0.35 | 1 | Cr, 65 fF | 2214 | 7300 | 941 | 1792 | 3043 | 0.47 of 3.39 (ss_hot) |
+| cmfb share | n 2/0.15, p 4/0.35 | 1 | Cr, 65 fF | 1552 | 3448 | 556 | 1350 | 1790 | 0.22 of 3.39 (ss_hot) |
+| trim | n 1/0.15, p 1/0.35 | 1 | the largest trim element and the bridge in series, 17 fF | 4657 | 14474 | 1308 | 3310 | 6741 | 0.25 of 1.00 (ss_hot) |
+
+### Reset
+
+The reset lasts phi1 of a conversion's first cycle (46.8 ns) and must take U from the clipped output to within 1 mV. The outputs cannot leave the supply, so U_clip is taken as the supply at each corner, and the time constant of U may be 0.7 of window / ln(U_clip / residual). Its model is a half circuit of the summing node (Cp) and fb (cload, the output drains and Cc) joined by Cia and by Ck behind its switches, each held by its reset switch, with the OTA's gm driving fb from the summing node in the sense that opposes the reset, as one chopper state does. The summing-node and fb switches are sized together for the least width. The fb switches also carry the loads' common-mode current in reset, gm_load times the gap of vbcm with three sigma of its random part, and their drop must stay within the output allowance of the CMFB reference. The cmfb switch takes the load gates and both Cc to vbcm within the same time constant.
+
+| Quantity | Value |
+|---|---|
+| loads' common-mode current in reset per side, tt, ss_hot, ff_cold, sf, fs | 8.8, 7.2, 11.2, 8.7, 8.9 uA |
+| drop rule | allowance 16.7 mV, fb switch at most 1901, 2326, 1485, 1924, 1882 ohm |
+| fb switch | 428, 1217, 209, 400, 471 ohm |
+| U left after the window from U_clip at the model's time constant | 6.59 uV at ss_hot |
 
 ## CMFB reference
 
