@@ -155,7 +155,7 @@ Runs of edited copies of the design points showed vbcm 22 to 34 mV from the gate
    * - 21
      - Reset was sized and tested only from a quiet start, with two cycles of it.
      - Reset switches sized by the larger of the IR and the time-constant rule; one phase of reset, from an overloaded start.
-     - ``weyr size`` sizes the summing-node and fb reset switches together against the time that takes U from the supply to 1 mV within phi1, from a model that counts Cp, the fb node's load, Ck behind its switches and the OTA's gm, and applies the drop rule with the gap's three-sigma current where the stack leaves an allowance (doc/sizing.md, section Switches). Every testbench resets in phi1 of the first cycle only, and the cycle testbench's overload configuration clips U and resets it, judged by ``cycle_reset_u`` at 1 mV: 0.062 mV on SKY130 and 0.064 mV on SG13G2 at ss_hot (``signoff run`` of 2026-12-21, doc/integrator.md). ``tests/test_switches.py`` holds the rules against hand calculations. The time-constant rule alone binds on both kits, and the model ran 15 to 18% faster than the testbench, which ``reset_fraction`` covers.
+     - ``weyr size`` sizes the summing-node and fb reset switches together against the time that takes U from the supply to 1 mV within phi1, from a model that counts Cp, the fb node's load, Ck behind its switches and the OTA's gm, and applies the drop rule with the gap's three-sigma current where the stack leaves an allowance (doc/sizing.md, section Switches). Every testbench resets in phi1 of the first cycle only, and the cycle testbench's overload configuration clips U and resets it, judged by ``cycle_reset_u`` at 1 mV: 0.062 mV on SKY130 and 0.064 mV on SG13G2 at ss_hot (``signoff run`` of 2026-12-21, doc/integrator.md). ``tests/test_switches.py`` holds the rules against hand calculations. The time-constant rule alone binds on both kits, and the model ran 14 to 18% faster than the testbench, which ``reset_fraction`` covers.
    * - 22
      - The replica's random gap, multiplied by 1 + Cgate/(Cc + Cr), leaves a three-sigma die 35 to 70 mV off after reset.
      - The sizing adds three sigma of the random gap and chooses the replica and Cc + Cr against an allowance from the output sides' room.

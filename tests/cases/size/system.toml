@@ -23,7 +23,7 @@ layout_ns = 6.0
 # U that the reset may leave after phi1 of a conversion's first cycle from the clipped output, mV
 reset_residual_mv = 1.0
 # the reset's time constant is sized to this part of what the window allows, because the sizing's model of the
-# reset ran 15 to 18% faster than the cycle testbench on SKY130 at ss_hot and the switches release charge as they open
+# reset ran 14 to 18% faster than the cycle testbench on SKY130 at ss_hot and the switches release charge as they open
 reset_fraction = 0.7
 
 [size.sky130]

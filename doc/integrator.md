@@ -99,7 +99,7 @@ The figures before are from `signoff sim signoff/integrator_KIT.toml loop --corn
 
 The gap has a random part, from the threshold mismatch of the replica and of the tail-mirror finger that feeds it. The settle testbench was run at tt with 40 fixed-seed mismatch samples on the SKY130 schematic (`signoff sim signoff/integrator_sky130.toml settle --corner tt --schematic --samples 40`, 2026-12-20). out_cm_mv had a mean of -8.2 mV and a sigma of 34.8 mV in the linear configuration (-7.9 and 36.9 mV in the exponential one), from -102 to +52 mV, and 27 of the 40 samples lay outside 16.7 mV. The sizing's three sigma of 81 mV at tt is about three quarters of the 105 to 110 mV that these samples give. settle_ns of the exponential configuration stayed within 20.2 to 23.7 ns (21.3 ns without mismatch), so at tt the spread costs little settling, but a die three sigma out starts about 0.1 V from vcmo, as the whole design did before the replica, and the sizing reports it as a miss.
 
-The fault cmfb_refresh_swap (tests/faults/cmfb_refresh_swap.patch) charges Cr to vbcm on its fb side and to vcmo on its gate side. In a run of the configuration with the out_cm row and the fault listed, signoff caught it by the row on the schematic at 78 to 267 mV against 0.4 to 9.7 mV without it (doc/signoff_runs.md). With the row, the fault waits for the locked pending list (signoff/pending, tests:fault_draw_cmfb_refresh_swap).
+The fault cmfb_refresh_swap (tests/faults/cmfb_refresh_swap.patch) charges Cr to vbcm on its fb side and to vcmo on its gate side. In a run of the configuration with the out_cm row and the fault listed, signoff caught it by the row on the schematic at 78 to 267 mV against 0.4 to 9.7 mV without it (doc/signoff_runs.md), with the reset over two cycles. With the one-phase reset out_cm_mv reaches 34.2 mV at fs without the fault (section Results), so the row at the sizing's allowance would now fail on the design itself. With the row, the fault waits for the locked pending list (signoff/pending, tests:fault_draw_cmfb_refresh_swap).
 
 ## Cycle testbench
 
@@ -177,7 +177,7 @@ In the overload configuration U reaches 1.53 to 1.86 V on SKY130 and 1.0 to 1.21
 
 The summing nodes still miss sum_cm on SKY130, at 12 to 37 mV in the centred configuration and up to 54 mV with the input's common mode moved by the tolerance, against 17 mV. Before vbcm came from the load's finger they missed it at 97 to 131 mV, nearly all from the first phi1 after reset, when the outputs' common mode fell about 0.1 V below vcmo and the floating summing nodes followed it through Ci. The outputs now hold vcmo within 10 mV after reset, and what is left is the summing nodes' own deviation: at fs they stand 25 to 37 mV below vcmi at the end of every phi1, the most in the first exponential cycle, when Ck leaves the summing node, and up to 20 mV above it at the end of phi2 (the cycle lines of the fs run). The common_mode configuration adds the 17 mV by which it moves the input. The input common-mode tolerance, which the plan sets equal to the whole room, leaves nothing for that deviation, and the row stays pending.
 
-On SG13G2 the steps now follow the model within 1.4% of delta at every corner but ss_hot, where the centred and common_mode configurations miss cycle_error at 2.07%. With the reset over two whole cycles and the switches as chosen by hand, the centred configuration missed it at every corner but ff_cold, by 588% at ss_hot. The sized switches of the summing node and of Ck's fb side (section Network) account for the change, which was not split further. The summing nodes leave vcmi by 4 to 31 mV. Both rows stay pending with the SG13G2 integrator's other rows.
+On SG13G2 the steps now follow the model within 1.4% of delta at every corner but ss_hot, where the centred and common_mode configurations miss cycle_error at 2.07%. With the reset over two whole cycles and the switches as chosen by hand, the centred configuration missed it at every corner but ff_cold, by 588% at ss_hot. The one-phase reset, whose reset cycle integrates nothing in its phi2, took most of that: on the hand-chosen switches it gave 2.59% in the centred configuration and 88.5% in the offset one at ss_hot (`signoff sim signoff/integrator_sg13g2.toml cycle --corner ss_hot --schematic`, 2026-12-21), and the sized switches brought the offset configuration to 1.08%. The summing nodes leave vcmi by 4 to 31 mV. Both rows stay pending with the SG13G2 integrator's other rows.
 
 A sequence centred on vcmi in place of (vrefp + vrefn)/2 was run once on each kit at tt (`signoff sim signoff/integrator_sky130.toml cycle --schematic --corner tt --at input_centre=0.54` and `signoff sim signoff/integrator_sg13g2.toml cycle --corner tt --at input_centre=0.47`, 2026-12-20). On SKY130 the summing nodes stood 0.12 V above vcmi at the end of the first cycle and 367 mV above it after nine, close to the 0.36 V between the two centres, and the steps missed the model by up to 2.6% of delta (cycle 10, the first exponential one). On SG13G2 the summing nodes, which already rise by 0.2 V after reset, stayed 51 to 113 mV above vcmi after the first cycles instead of returning to it, and the steps missed the model by up to 24.5% of delta.
 

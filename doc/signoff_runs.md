@@ -70,3 +70,5 @@ The settle testbench at ss_hot with the RC-extracted OTA of that run in place of
 `signoff run signoff/integrator_sky130.toml -v -j 4` and `signoff run signoff/integrator_sg13g2.toml -v -j 4`, run side by side on four cores each on 2026-12-21, on the design points whose network switches `weyr size` sized and whose testbenches reset in phi1 of the first cycle only. The spec check took 308 s on SKY130 and 385 s on SG13G2. The SKY130 faults check of that run failed: with the cycle testbench's overload check then written as an error, `weyr cycle` exited without figures when dac_swapped or input_chopper_crossed kept U from clipping (-222 mV and -1729 mV before the reset), so cycle_error gave no value. The command now withholds only reset_u_mv in that case and takes a clip of either sign. The faults check run again on that code (`signoff run signoff/integrator_sky130.toml --only faults -j 4`, 781 s on four cores beside the test suite) caught all three: tail_half_width by settling at 55.7 to 97.6 ns, input_chopper_crossed by cycle_error at 3736% to 5070% of delta and dac_swapped at 2714% to 2907%.
 
 The fault reset_switches_unit puts the summing-node and fb reset switches back at one unit each. A `signoff sim signoff/integrator_sky130.toml cycle --schematic` on a copy with the patch applied gave reset_u_mv of 20.8 mV at ss_hot against 1 mV and at most 0.011 mV at the other corners, so the cycle_reset_u row catches it at ss_hot.
+
+`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of main at commit 3558516, which adds the one-phase reset, the overload configuration and the sized switches, took 51 min 4 s on 2026-12-21: the loop model 53 s, the tables 729 s, the tests 510 s, the spec check 433 s and the faults 481 s of the SKY130 configuration (four faults, reset_switches_unit among them, all caught), and the spec check 438 s and the faults 79 s of the SG13G2 configuration. Both configurations ended SIGNOFF OPEN with every open item on the pending list. The one-cycle settle testbench saved more than the overload configuration and the new fault cost.

@@ -16,7 +16,7 @@ Each switch role of the network is built of copies of its unit in design/system.
 
 The reset lasts phi1 of a conversion's first cycle (46.8 ns) and must bring U within reset_residual_mv of zero from the clipped output of an overloaded conversion. The outputs cannot leave the supply, so the clipped output is taken as the supply at each corner, and the time constant of U may be reset_fraction of window / ln(U_clip / residual). The time constant comes from a half circuit of three nodes: the summing node on Cp and fb on cload, the output drains and Cc, joined by Cia and by Ck behind its two switches, each node held by its reset switch. The OTA is active in reset, and in one of the chopper's two states it drives fb from the summing node in the sense that holds U up, so its gm is counted in that sense. For two nodes the time constant is close to R_sum (Ci + Cp) + R_fb (Ci + C_fb) + gm R_sum R_fb Ci, and the last term is about a quarter of the whole on the SKY130 point at ss_hot. The summing-node and fb switches are sized together for the least width. The fb switches also carry the loads' common-mode current in reset, gm_load times the gap of vbcm with three sigma of its random part, and their drop must stay within the output allowance of the CMFB reference. Where the stack leaves no allowance (SG13G2) no switch can meet that rule, and it is not applied. The cmfb switch takes the load gates and both Cc to vbcm within the same time constant.
 
-The model was compared with the overload configuration of the cycle testbench on the SKY130 schematic at ss_hot (`signoff sim signoff/integrator_sky130.toml cycle --corner ss_hot --schematic`, U read every 5 ns of the reset). With one summing-node and two fb units U fell with a time constant of 6.3 ns against 5.4 ns from the model, and with two of each 4.6 ns against 3.8 ns, so the model runs 15 to 18% fast. reset_fraction (0.7) covers that and the charge that the switches release as they open, 0.3 mV in the first of those runs. The discharge through one unit of the SKY130 summing-node switch at tt took 0.60 ns on 1 pF against 597 ohm from the operating point (tests/test_switches.py).
+The model was compared with the overload configuration of the cycle testbench on the SKY130 schematic at ss_hot (`signoff sim signoff/integrator_sky130.toml cycle --corner ss_hot --schematic`, U read every 5 ns of the reset). With one summing-node and two fb units U fell with a time constant of 6.3 ns against 5.4 ns from the model, and with two of each 4.6 ns against 3.8 ns, so the model runs 14 to 18% fast. reset_fraction (0.7) covers that and the charge that the switches release as they open, 0.3 mV in the first of those runs. The discharge through one unit of the SKY130 summing-node switch at tt took 0.60 ns on 1 pF against 597 ohm from the operating point (tests/test_switches.py).
 
 ## CMFB reference
 
