@@ -170,21 +170,32 @@ def test_worst_corner_wherever_it_stands(order):
     assert result["ck_fb"]["count"] == 6 and result["ck_fb"]["corner"] == "b"
 
 
-def test_phi2_role_shares_the_switch_time():
-    # ck_fb is one of two switches in series in phi2: 0.5 ns on 1 pF allows 500 ohm
+@pytest.mark.parametrize("ohm, copies", [(499.0, 1), (501.0, 2)])
+def test_phi2_role_shares_the_switch_time(ohm, copies):
+    # ck_fb is one of two switches in series in phi2: 0.5 ns on 1 pF allows 500 ohm, top_sum alone 1000 ohm
     loads = {"x": _all_loads()}
-    result = switches.size_switches(_units(), {"x": {}}, {"x": Uniform(1 / 501.0)}, {"x": _nodes()}, loads,
+    result = switches.size_switches(_units(), {"x": {}}, {"x": Uniform(1 / ohm)}, {"x": _nodes()}, loads,
                                     _reset(["x"]), GIVEN)
-    assert result["ck_fb"]["count"] == 2
+    assert result["ck_fb"]["count"] == copies
     assert result["top_sum"]["count"] == 1
 
 
-def test_cmfb_reset_within_the_reset_time_constant():
+@pytest.mark.parametrize("ohm, copies", [(3386.0, 1), (3388.0, 2)])
+def test_phi1_role_settles_within_the_phase(ohm, copies):
+    # top_cm shares 46.8 ns / ln(1000) = 6.775 ns with the sample switch: 3387 ohm on 1 pF
     loads = {"x": _all_loads()}
-    # 1.23 pF within 2 ns allows 1626 ohm: 2000 ohm needs two copies
-    result = switches.size_switches(_units(), {"x": {}}, {"x": Uniform(1 / 2000.0)}, {"x": _nodes()}, loads,
+    result = switches.size_switches(_units(), {"x": {}}, {"x": Uniform(1 / ohm)}, {"x": _nodes()}, loads,
+                                    _reset(["x"]), GIVEN)
+    assert result["top_cm"]["count"] == copies
+
+
+@pytest.mark.parametrize("ohm, copies", [(1625.0, 1), (1627.0, 2)])
+def test_cmfb_reset_within_the_reset_time_constant(ohm, copies):
+    loads = {"x": _all_loads()}
+    # 1.23 pF within 2 ns allows 1626 ohm
+    result = switches.size_switches(_units(), {"x": {}}, {"x": Uniform(1 / ohm)}, {"x": _nodes()}, loads,
                                     _reset(["x"], limit=2e-9), GIVEN)
-    assert result["reset_cmfb"]["count"] == 2
+    assert result["reset_cmfb"]["count"] == copies
 
 
 def test_transmission_gate_devices_in_parallel_at_the_worst_voltage():
@@ -193,7 +204,7 @@ def test_transmission_gate_devices_in_parallel_at_the_worst_voltage():
     entry = {"n": dict(TG["n"], m=2), "p": dict(TG["p"])}
     # 0.5 V: 3 mS; 1.3 V: 0.42 mS, the worst
     assert switches.on_resistance(entry, conductance, "sample", (0.5, 1.3)) == pytest.approx(1 / 4.2e-4)
-    assert switches.on_resistance(entry, conductance, "sample", (1.3, 0.5), count=2) == pytest.approx(1 / 8.4e-4)
+    assert switches.on_resistance(entry, conductance, "sample", (1.3, 0.5)) == pytest.approx(1 / 4.2e-4)
 
 
 # missing and garbled input

@@ -27,3 +27,11 @@ def read_toml(path, missing):
         return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise WeyrError(f"{path}: not valid TOML ({error})") from None
+
+
+def pick_worst(values):
+    """The largest value and its key, of a mapping; the first key wins a tie."""
+    if not values:
+        raise WeyrError("nothing to pick the worst of")
+    key = max(values, key=lambda name: (values[name], -list(values).index(name)))
+    return key, values[key]

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from . import ROOT, WeyrError, clock, read_toml
+from . import ROOT, WeyrError, clock, pick_worst, read_toml
 from . import gmid, model, switches
 from .kits import is_pmos, kit as find_kit
 from .point import SWITCHES, switch_devices
@@ -254,14 +254,6 @@ def mirrored(table, model_name, length, width, reference_current, count, drain):
 
 def fingers(width, finger_w, multiple):
     return max(multiple, math.ceil(width / finger_w / multiple - 1e-9) * multiple)
-
-
-def pick_worst(values):
-    """The largest value and its key, of a mapping; the first key wins a tie."""
-    if not values:
-        raise WeyrError("nothing to pick the worst of")
-    key = max(values, key=lambda name: (values[name], -list(values).index(name)))
-    return key, values[key]
 
 
 # roles of the OTA's devices and the point's names for them, by the type of the input pair
@@ -1185,7 +1177,7 @@ def switch_section(sizing):
     names = list(sizing.corners)
     window = clock.PHASE
     given = sizing.given
-    worst, left = switches.pick_worst(reset["residual_mv"])
+    worst, left = pick_worst(reset["residual_mv"])
     rows = []
     for role, entry in sized.items():
         rows.append([role.replace("_", " "), _unit_text(given["switches"][role]), entry["count"],

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import WeyrError, clock
+from . import WeyrError, clock, pick_worst
 from .kits import is_pmos, model_library
 from .netlist import _device, environment
 from .point import SWITCHES
@@ -16,8 +16,6 @@ from .spice import run_deck
 PROBE_V = 1e-3
 TIMEOUT_S = 120
 CURRENT_LINE = re.compile(r"^i\(vd(\d+)\)\s*=\s*(\S+)$")
-RESET_ROLES = ("reset_sum", "reset_fb", "reset_cmfb")
-RESET_LOADS = {"reset_sum": "sum", "reset_fb": "fb", "reset_cmfb": "cmfbc"}
 
 # what each role charges, the phase it has for that, and how many switches share the time in series
 ROLE_LOADS = {
@@ -149,8 +147,8 @@ def measure(kit, corners, switches, nodes, folder, jobs=None):
     return result
 
 
-def on_resistance(entry, conductance, role, volts, count=1):
-    """On-resistance of the role's devices, m fingers each, times count in parallel, at the worst voltage."""
+def on_resistance(entry, conductance, role, volts):
+    """On-resistance of the role's devices, m fingers each in parallel, at the worst voltage."""
     worst = 0.0
     for value in volts:
         key = None
@@ -161,14 +159,8 @@ def on_resistance(entry, conductance, role, volts, count=1):
                 total += conductance[key] * device["m"]
         except KeyError:
             raise WeyrError(f"no conductance measured for {key[0]} {key[1]} at {key[2]:g} V") from None
-        worst = max(worst, 1.0 / (total * count))
+        worst = max(worst, 1.0 / total)
     return worst
-
-
-def pick_worst(values):
-    """The corner of the largest value; of equal values the first."""
-    name = max(values, key=lambda key: (values[key], -list(values).index(key)))
-    return name, values[name]
 
 
 def scaled(entry, count):
