@@ -87,7 +87,7 @@ def without_network(folder):
 
 def test_no_ac_bench_without_network(tmp_path, capsys):
     written = write("sky130", without_network(tmp_path), tmp_path)
-    assert sorted(path.name for path in written) == ["noise.sp", "offset.sp", "ota.spice"]
+    assert sorted(path.name for path in written) == ["noise.sp", "offset.sp", "ota.spice", "startup.sp"]
     assert not (tmp_path / "benches" / "ac.sp").exists()
     assert "no ac bench" in capsys.readouterr().err
 

@@ -45,6 +45,8 @@ class Kit:
     spiceinit: str = ""
     # models that are not binned in W and scale with it physically, so one width stands for every width
     any_width: bool = False
+    # the OTA has a power-up testbench
+    startup: bool = False
 
 
 KITS = {
@@ -69,6 +71,7 @@ KITS = {
             # the models are binned in W, so every finger width the design draws gets its own column
             device_widths={"nfet_01v8": (0.55, 1.26, 10.0), "pfet_01v8": (8.0, 10.0), "pfet_01v8_lvt": (1.3, 10.0)},
         ),
+        startup=True,
     ),
     "sg13g2": Kit(
         name="sg13g2",

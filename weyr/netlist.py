@@ -4,6 +4,7 @@ from pathlib import Path
 import jinja2
 
 from . import ROOT, WeyrError, clock, cycle, relative
+from .kits import kit as find_kit
 from .point import load
 
 BENCHES = ("noise", "offset", "ac")
@@ -25,6 +26,17 @@ SETTLE_MAX_STEP_PS = 500
 CYCLE_MAX_STEP_PS = 500
 # the supply testbench reads a mean current only
 SUPPLY_MAX_STEP_PS = 1000
+# the startup testbench: supply ramps of 10 ns and 5 us, then 5 us for the bias to reach its operating point,
+# judged on the mean supply current of the last microsecond
+STARTUP_RAMPS_NS = (("fast", 10), ("slow", 5000))
+STARTUP_AFTER_NS = 5000
+STARTUP_MEAN_NS = 1000
+STARTUP_STEP_NS = 1
+STARTUP_MAX_STEP_NS = 10
+# the reset switches of the integrator as resistors, about their on-resistance at tt, and a reference current
+# source of finite output resistance
+STARTUP_RESET_OHMS = {"reset_sum": 300, "reset_fb": 400, "reset_cmfb": 700}
+STARTUP_REFERENCE = {"reference_cap": "1p", "reference_res": "20meg"}
 
 
 def _number(value):
@@ -144,6 +156,14 @@ def integrator_benches(env, values, point):
     return files
 
 
+def startup_bench(env, values):
+    configurations = [(name, ramp, ramp + STARTUP_AFTER_NS, ramp + STARTUP_AFTER_NS - STARTUP_MEAN_NS)
+                      for name, ramp in STARTUP_RAMPS_NS]
+    return env.get_template(f"{values['kit']}/startup.sp.j2").render(
+        values, configurations=configurations, step_ns=STARTUP_STEP_NS, max_step_ns=STARTUP_MAX_STEP_NS,
+        **STARTUP_RESET_OHMS, **STARTUP_REFERENCE)
+
+
 def environment():
     env = jinja2.Environment(
         loader=jinja2.PackageLoader("weyr", "templates"),
@@ -201,6 +221,8 @@ def render(point):
             if bench == "ac" and not point["network"]:
                 continue
             files[f"benches/{bench}.sp"] = env.get_template(f"{kit}/{bench}.sp.j2").render(values)
+        if find_kit(kit).startup:
+            files["benches/startup.sp"] = startup_bench(env, values)
     except jinja2.TemplateNotFound as missing:
         raise WeyrError(f"no template {missing} for kit {kit}") from None
     return files
