@@ -165,6 +165,22 @@ Runs of edited copies of the design points showed vbcm 22 to 34 mV from the gate
      - The SKY130 tables hold each device at the finger widths that the design draws, and every lookup uses its device's own finger.
      - ``tests/test_tables.py`` compares lookups at two widths with one-device decks (doc/gmid.md). ``weyr predict sky130`` now lies within 20% (doc/sizing.md).
 
+Found in design
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * -
+     - The SKY130 OTA's bias closes on itself, and a supply ramp from 0 V left it without tail current.
+     - Start-up device xbsu from the replica's source into vbcm, gated by vbpc, off once biased.
+     - Row startup, fault startup_removed, ``weyr margins``.
+
 Fault draws
 -----------
 

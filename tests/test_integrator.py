@@ -14,7 +14,7 @@ from weyr.netlist import environment, render, write
 from weyr.point import SWITCHES, load
 from weyr.spice import run_deck
 
-from conftest import ROOT, edited_copy, require_tool
+from conftest import ROOT, edited_copy, require_tool, without_table
 
 # the plan's port table, buses from the high bit down
 PORTS = (["inp", "inn", "outp", "outn", "fbp", "fbn", "vcmi", "vcmo", "vrefp", "vrefn", "ibias",
@@ -106,13 +106,8 @@ def test_point_with_an_entry_missing_fails_clearly(tmp_path, old, new, message):
 
 
 def test_point_with_a_switch_missing_fails_clearly(tmp_path):
-    text = _point("sky130").read_text()
-    start = text.index("[switch.ck_out]")
-    end = text.index("[switch.", start + 1)
-    path = tmp_path / "point.toml"
-    path.write_text(text[:start] + text[end:])
     with pytest.raises(WeyrError, match=r"\[switch.ck_out\]: table is missing"):
-        load(path, "sky130")
+        load(without_table(_point("sky130"), tmp_path, "switch.ck_out"), "sky130")
 
 
 def test_switch_of_the_wrong_type_fails(tmp_path):

@@ -10,7 +10,7 @@ from weyr.spice import Device, read_subckt
 
 from conftest import CASES, require_tool
 
-LIMITS = {"saturation_margin_mv": 25, "swing_v": 0.2, "pchop_ron_max": 400, "nchop_ron_max": 250}
+LIMITS = {"saturation_margin_mv": 25, "swing_v": 0.2, "pchop_ron_max": 400, "nchop_ron_max": 250, "startup_off_mv": 200}
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 
@@ -36,10 +36,17 @@ def switch(name, gate, model=NFET):
 def test_dummies_are_left_out_and_switches_found():
     devices = [device("xl1", "d2a", "cmfb", "vss", "vss"), device("xpd", "tail", "tail", "tail", "tail"),
                device("xc2a", "s2a", "chop", "d2a", "vss"), device("xc1a", "d1p", "chopb", "s1a", "vdd", PFET)]
-    amplifying, switches = classify(devices)
+    amplifying, switches, startup = classify(devices)
     assert [d.name for d in amplifying] == ["xl1"]
     assert [d.name for d in switches] == ["xc2a", "xc1a"]
+    assert startup == []
 
+
+def test_startup_device_is_judged_apart():
+    devices = [device("xl1", "d2a", "cmfb", "vss", "vss"), device("xbsu", "vtr", "vbpc", "vbcm", "vss")]
+    amplifying, switches, startup = classify(devices)
+    assert [d.name for d in amplifying] == ["xl1"] and switches == []
+    assert [d.name for d in startup] == ["xbsu"]
 
 def test_switch_state_follows_type_and_gate():
     nmos = device("xc2a", "a", "chop", "b", "vss")
@@ -52,7 +59,7 @@ def test_switch_state_follows_type_and_gate():
 def test_margin_just_past_the_floor(margin_mv, passes):
     amplifying = [device("xl1", "d", "g", "vss", "vss")]
     run = ("tt", 1, values([("xl1", 0.3, 0.3 - margin_mv / 1000, 1e5)]))
-    least, _, misses = evaluate([run], amplifying, [], LIMITS)
+    least, _, _, misses = evaluate([run], amplifying, [], LIMITS)
     assert least[1] == "xl1"
     assert (misses == []) == passes
 
@@ -63,7 +70,7 @@ def test_least_margin_is_picked_in_either_order(order):
     runs = [("tt", 1, values([("xl1", 0.30, 0.20, 1e5), ("xl2", 0.30, 0.24, 1e5)])),
             ("ss_hot", 1, values([("xl1", 0.30, 0.23, 1e5), ("xl2", 0.30, 0.21, 1e5)]))]
     runs = [runs[i] for i in order]
-    least, _, _ = evaluate(runs, amplifying, [], LIMITS)
+    least, _, _, _ = evaluate(runs, amplifying, [], LIMITS)
     assert least[1:] == ("xl2", "tt")
     assert least[0] == pytest.approx(0.06)
 
@@ -73,7 +80,7 @@ def test_switch_resistance_just_past_its_budget(ron, passes):
     switches = [switch("xc2a", "chop")]
     amplifying = [device("xl1", "d", "g", "vss", "vss")]
     run = ("ss_hot", 1, values([("xc2a", 0.0, 0.0, ron), ("xl1", 0.3, 0.1, 1e5)]))
-    _, worst, misses = evaluate([run], amplifying, switches, LIMITS)
+    _, worst, _, misses = evaluate([run], amplifying, switches, LIMITS)
     assert worst["nchop"][1] == "xc2a"
     assert (misses == []) == passes
 
@@ -85,7 +92,7 @@ def test_largest_resistance_is_picked_in_either_order(order):
     runs = [("tt", 1, values([("xc1a", 0, 0, 150), ("xc1b", 0, 0, 160), ("xl1", 0.3, 0.1, 1e5)])),
             ("ss_hot", 1, values([("xc1a", 0, 0, 210), ("xc1b", 0, 0, 205), ("xl1", 0.3, 0.1, 1e5)]))]
     runs = [runs[i] for i in order]
-    _, worst, _ = evaluate(runs, amplifying, switches, LIMITS)
+    _, worst, _, _ = evaluate(runs, amplifying, switches, LIMITS)
     assert worst["pchop"][1:3] == ("xc1a", "ss_hot")
     assert worst["pchop"][0] == pytest.approx(210)
 
@@ -94,9 +101,63 @@ def test_off_switches_are_not_judged():
     switches = [switch("xc2c", "chopb")]
     amplifying = [device("xl1", "d", "g", "vss", "vss")]
     run = ("tt", 1, values([("xc2c", 0, 0, 1e12), ("xl1", 0.3, 0.1, 1e5)]))
-    _, worst, misses = evaluate([run], amplifying, switches, LIMITS)
+    _, worst, _, misses = evaluate([run], amplifying, switches, LIMITS)
     assert "nchop" not in worst
     assert misses == ["no nchop switch was on in any run"]
+
+
+STARTUP = device("xbsu", "vtr", "vbpc", "vbcm", "vss")
+LOAD = device("xl1", "d", "g", "vss", "vss")
+
+
+def _startup_values(vgs, vth):
+    table = values([("xl1", 0.3, 0.1, 1e5)])
+    table.update({("xbsu", "vds"): 0.7, ("xbsu", "vdsat"): 0.05, ("xbsu", "vgs"): vgs, ("xbsu", "vth"): vth,
+                  ("xbsu", "id"): 1e-15})
+    return table
+
+
+@pytest.mark.parametrize("margin_mv, passes", [(199.9, False), (200.1, True)])
+def test_startup_just_past_its_floor(margin_mv, passes):
+    run = ("ff_cold", 1, _startup_values(0.8 - margin_mv / 1000, 0.8))
+    _, _, off, misses = evaluate([run], [LOAD], [], LIMITS, [STARTUP])
+    assert off[1:] == ("xbsu", "ff_cold")
+    assert off[0] == pytest.approx(margin_mv / 1000)
+    assert (misses == []) == passes
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_least_startup_margin_is_picked_in_either_order(order):
+    runs = [("tt", 1, _startup_values(-0.17, 0.83)), ("ff_cold", 1, _startup_values(-0.07, 0.80))]
+    runs = [runs[i] for i in order]
+    _, _, off, _ = evaluate(runs, [LOAD], [], LIMITS, [STARTUP])
+    assert off[1:] == ("xbsu", "ff_cold")
+    assert off[0] == pytest.approx(0.87)
+
+
+@pytest.mark.parametrize("kit_name, vgs, vth", [("sky130", 0.1, -0.5), ("sg13g2", -0.1, 0.5)])
+def test_pmos_startup_follows_each_model_sign(kit_name, vgs, vth):
+    """A PMOS gate 0.1 V above its source with a 0.5 V threshold, in BSIM4's signs and in PSP's."""
+    pmos = device("xbsu", "vtr", "vbnc", "vbcm", "vdd", PFET)
+    _, _, off, _ = evaluate([("tt", 1, _startup_values(vgs, vth))], [LOAD], [], LIMITS, [pmos], kit_name)
+    assert off[0] == pytest.approx(0.6)
+
+
+def test_startup_without_its_values_fails():
+    good = "\n".join(f"@m.xdut.xbsu.m{NFET}[{q}] = 1.0e-01" for q in ("vds", "vdsat", "vgs", "vth", "id"))
+    assert parse_values(good, [STARTUP])[("xbsu", "vth")] == pytest.approx(0.1)
+    with pytest.raises(WeyrError, match="no vth for xbsu"):
+        parse_values(good.replace("[vth]", "[vthx]"), [STARTUP])
+
+
+def test_netlist_without_startup_device_is_refused(tmp_path):
+    """The margins check of sky130 needs the start-up device; the case netlist predates it."""
+    from weyr.margins import check
+    netlist = tmp_path / "netlist"
+    netlist.mkdir()
+    (netlist / "ota.spice").write_text((CASES / "ota_loads_off.spice").read_text())
+    with pytest.raises(WeyrError, match="has no start-up device xbsu"):
+        check("sky130", build=tmp_path)
 
 
 def test_no_runs_is_an_error():
@@ -176,6 +237,9 @@ def test_design_limits_missing_or_garbled(tmp_path):
     garbled = tmp_path / "system.toml"
     garbled.write_text('[sky130]\nsaturation_margin_mv = "25"\nswing_v = 0.2\npchop_ron_max = 400\nnchop_ron_max = 250\n')
     with pytest.raises(WeyrError, match="saturation_margin_mv = '25' is not a positive number"):
+        design_limits("sky130", garbled)
+    garbled.write_text("[sky130]\nsaturation_margin_mv = 25\nswing_v = 0.2\npchop_ron_max = 400\nnchop_ron_max = 250\n")
+    with pytest.raises(WeyrError, match="startup_off_mv = None is not a positive number"):
         design_limits("sky130", garbled)
     garbled.write_text("[sky130\n")
     with pytest.raises(WeyrError, match="not valid TOML"):

@@ -1,7 +1,3 @@
-import os
-import subprocess
-from pathlib import Path
-
 import pytest
 
 from weyr import WeyrError
@@ -9,10 +5,9 @@ from weyr.netlist import render, write
 from weyr.point import load
 from weyr.spice import read_subckt
 
-from conftest import CASES, require_tool
+from conftest import CASES, require_tool, run_bench_at_tt
 
 OTA_PORTS = ["inp", "inn", "outp", "outn", "cmfb", "chop", "chopb", "vbcm", "ibias", "vdd", "vss"]
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
 @pytest.fixture
@@ -35,6 +30,15 @@ def test_ota_ports_and_topology(built):
     assert all("nfet" in by_name[name].model for name in load_chopper)
 
 
+def test_startup_device_joins_the_replica_source_to_vbcm(built):
+    _, devices = read_subckt(built / "netlist" / "ota.spice", "ota")
+    by_name = {device.name: device for device in devices}
+    startup = by_name["xbsu"]
+    assert (startup.drain, startup.gate, startup.source, startup.body) == ("vtr", "vbpc", "vbcm", "vss")
+    assert "nfet" in startup.model
+    assert by_name["xbsm"].drain == "vtr" and by_name["xbtl"].source == "vtr" and by_name["xbpc"].gate == "vbpc"
+
+
 def test_mismatch_follows_the_finger_count(built):
     _, devices = read_subckt(built / "netlist" / "ota.spice", "ota")
     for device in devices:
@@ -51,19 +55,10 @@ def test_sg13g2_has_no_point_yet(tmp_path):
         write("sg13g2", tmp_path / "point.toml", tmp_path)
 
 
-def _run_bench(folder, bench, netlist):
-    deck = folder / f"{bench}_run.sp"
-    header = (f"* {bench} at tt\n.lib {MODELS} tt\n.temp 27\n"
-              f".param vdd=1.8 iref_scale=1 cload=5e-13\n.include {netlist}\n")
-    deck.write_text(header + (folder / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1])
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
-    return result.stdout
-
-
 @pytest.mark.parametrize("bench, figure", [("offset", "offset_mv"), ("noise", "noise_nv")])
 def test_bench_prints_after_the_op_check(built, bench, figure):
     require_tool("ngspice")
-    out = _run_bench(built, bench, built / "netlist" / "ota.spice")
+    out = run_bench_at_tt(built, bench, built / "netlist" / "ota.spice")
     assert "op check" not in out
     assert any(line.startswith(f"{figure} = ") for line in out.splitlines())
 
@@ -72,7 +67,7 @@ def test_bench_prints_after_the_op_check(built, bench, figure):
 def test_bench_withholds_its_figure_when_the_op_is_wrong(built, bench, figure):
     """The loads' gates are tied to vss in this case, so the outputs leave vcmo."""
     require_tool("ngspice")
-    out = _run_bench(built, bench, CASES / "ota_loads_off.spice")
+    out = run_bench_at_tt(built, bench, CASES / "ota_loads_off.spice")
     assert "op check: output common mode" in out
     assert not any(line.startswith(f"{figure} = ") for line in out.splitlines())
 
@@ -87,6 +82,6 @@ def test_op_check_tolerance_just_inside_and_outside(built, sky130_point, shift_m
     check = f"abs(cm_out - {vcmo})"
     assert check in text
     bench.write_text(text.replace(check, f"abs(cm_out - {vcmo + shift_mv / 1000:.3f})"))
-    out = _run_bench(built, "offset", built / "netlist" / "ota.spice")
+    out = run_bench_at_tt(built, "offset", built / "netlist" / "ota.spice")
     assert ("op check: output common mode" not in out) == passes
     assert any(line.startswith("offset_mv = ") for line in out.splitlines()) == passes

@@ -6,7 +6,7 @@ from weyr import WeyrError
 from weyr.kits import kit
 from weyr.point import load
 
-from conftest import CASES
+from conftest import CASES, without_table
 
 
 def test_design_point_loads(sky130_point):
@@ -41,6 +41,16 @@ def test_point_of_another_kit_is_refused(sky130_point):
 def test_bad_point_fails_clearly(case, message):
     with pytest.raises(WeyrError, match=message):
         load(CASES / case, "sky130")
+
+
+def test_startup_device_belongs_to_sky130(tmp_path, sky130_point):
+    with pytest.raises(WeyrError, match=r"\[ota.startup\]: table is missing"):
+        load(without_table(sky130_point, tmp_path, "ota.startup"), "sky130")
+    sg13g2 = (CASES / "sg13g2" / "point.toml").read_text()
+    extra = tmp_path / "sg13g2.toml"
+    extra.write_text(sg13g2 + '\n[ota.startup]\nmodel = "sg13_lv_pmos"\nw = 5.0\nl = 0.13\nm = 1\n')
+    with pytest.raises(WeyrError, match="the sg13g2 OTA has no start-up device"):
+        load(extra, "sg13g2")
 
 
 def test_missing_point_fails_clearly(tmp_path):

@@ -199,7 +199,7 @@ def test_pmos_and_nmos_are_told_apart_on_both_kits(order, pmos, nmos):
     table = _values([("xp", 140.0), ("xn", 160.0)])
     table.update({("xl1", "vds"): 0.3, ("xl1", "vdsat"): 0.1, ("xl1", "vgs"): 0.5, ("xl1", "vth"): 0.3,
                   ("xl1", "id"): 1e-5})
-    _, worst, misses = evaluate([("tt", 1, table)], amplifying, switches, LIMITS)
+    _, worst, _, misses = evaluate([("tt", 1, table)], amplifying, switches, LIMITS)
     assert worst["pchop"][:2] == (pytest.approx(140.0), "xp")
     assert worst["nchop"][:2] == (pytest.approx(160.0), "xn")
     assert misses == ["on-resistance 160 ohm of xn at tt is above 150 ohm"]

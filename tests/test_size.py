@@ -9,7 +9,7 @@ from weyr.size import (PASSIVES, Network, Sizing, at_current, checks, corner_fig
                        network_switches, noise_per_cycle, offset_sigma, pick_worst, point_text, predict_figures,
                        settling_gm, snr_db, switch_section, tolerance_text, trim, trim_elements, unit_capacitor)
 
-from conftest import CASES, edited_copy
+from conftest import CASES, ROOT, edited_copy
 
 SYSTEM = CASES / "size" / "system.toml"
 LOW_SUPPLY = CASES / "size" / "limits_low_supply.toml"
@@ -181,6 +181,68 @@ def test_output_common_mode_beyond_the_allowance_is_a_miss(quiet, per_corner, of
     assert not missed or "output common mode one cycle after reset" in misses[0]
 
 
+@pytest.mark.parametrize("margin_mv, missed", [(199.9, True), (200.1, False)])
+def test_startup_near_its_threshold_is_a_miss(quiet, per_corner, offset, margin_mv, missed):
+    moved = copy.copy(quiet)
+    moved.startup = dict(quiet.startup, margin_mv=margin_mv, worst="ff_cold")
+    misses = checks(moved, per_corner, offset)
+    assert len(misses) == int(missed)
+    assert not missed or ("start-up device" in misses[0] and "ff_cold" in misses[0])
+
+
+def test_startup_margin_by_hand(sizing):
+    """Gate on the pcas diode's node (tail node less the diode's vgs), source on vbcm, against the table's
+    threshold at VSB = 0, at every corner."""
+    entry = sizing.chosen["startup"]
+    for name, gap in sizing.reference["per_corner"].items():
+        vgs = gap["tail_node"] - gap["diode_vgs"] - gap["vbcm_vgs"]
+        table = sizing.tables[name]
+        vth = table.at(entry["model"], entry["l"], 0.0, gap["tail_node"] - gap["vbcm_vgs"], 0.0, width=entry["w"]).vth
+        figures = sizing.startup["per_corner"][name]
+        assert figures["vgs"] == pytest.approx(vgs, abs=1e-9)
+        assert figures["margin_mv"] == pytest.approx((vth - vgs) * 1e3, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_least_startup_margin_is_picked_in_either_order(sizing, order):
+    """ss_hot and ff_cold moved to 301 and 300 mV below the threshold through the diode's vgs, which the gate
+    follows one for one, with the two corners in either order."""
+    base = sizing.startup["per_corner"]
+    per_corner = {name: dict(gap) for name, gap in sizing.reference["per_corner"].items()}
+    for name, target in (("ss_hot", 301.0), ("ff_cold", 300.0)):
+        per_corner[name]["diode_vgs"] += (target - base[name]["margin_mv"]) / 1e3
+    pair = [("ss_hot", "ff_cold")[i] for i in order]
+    names = pair + [name for name in per_corner if name not in pair]
+    moved = copy.copy(sizing)
+    moved.reference = dict(sizing.reference, per_corner={name: per_corner[name] for name in names})
+    result = moved.startup_margin()
+    assert result["worst"] == "ff_cold"
+    assert result["margin_mv"] == pytest.approx(300.0, abs=1e-6)
+
+
+def test_startup_device_is_written_into_the_point(sizing, tmp_path):
+    path = tmp_path / "point.toml"
+    path.write_text(point_text(sizing))
+    assert load(path, "sky130")["ota"]["startup"] == {"model": "sky130_fd_pr__nfet_01v8_lvt", "w": 5.0, "l": 0.5, "m": 1}
+
+
+def test_missing_startup_device_fails(tmp_path):
+    path = _system_with(tmp_path, 'startup = {model = "nfet_01v8_lvt", w = 5.0, l = 0.5, m = 1}\n', "")
+    with pytest.raises(WeyrError, match=r"\[size.sky130\]: device startup is missing"):
+        Sizing("sky130", system=path)
+    path = _system_with(tmp_path, 'startup = {model = "nfet_01v8_lvt", w = 5.0, l = 0.5, m = 1}',
+                        'startup = {model = "nfet_01v8_lvt", w = 5.0, l = 0.5}')
+    with pytest.raises(WeyrError, match=r"\[size.sky130\].startup: m is missing"):
+        Sizing("sky130", system=path)
+
+
+def test_startup_device_on_sg13g2_is_refused(tmp_path):
+    path = edited_copy(ROOT / "design" / "system.toml", tmp_path, "[size.sg13g2.switch]",
+                       'startup = {model = "sg13_lv_pmos", w = 5.0, l = 0.13, m = 1}\n\n[size.sg13g2.switch]')
+    with pytest.raises(WeyrError, match="the sg13g2 OTA has no start-up device"):
+        Sizing("sg13g2", system=path)
+
+
 def test_supply_without_tail_current_fails():
     # 45 uA / 1.1 less 10 uA of margin leaves 14.9 uA after ibias and two branches, under 4 fingers of 4 uA
     with pytest.raises(WeyrError, match="no tail current"):
@@ -330,7 +392,7 @@ def test_point_text_loads(sizing, tmp_path):
     path = tmp_path / "point.toml"
     path.write_text(point_text(sizing))
     point = load(path, "sky130")
-    assert set(point["ota"]) == set(OTA_DEVICES)
+    assert set(point["ota"]) == set(OTA_DEVICES) | {"startup"}
     assert point["network"]["cs_units"] == 16
     assert point["network"]["unit_ff"] * 1e-15 == pytest.approx(sizing.unit.capacitance, rel=1e-6)
 

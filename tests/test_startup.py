@@ -1,18 +1,12 @@
-import os
 import re
 import subprocess
-from pathlib import Path
 
 import pytest
 
 from weyr import netlist
-from weyr.kits import kit
 from weyr.netlist import environment, write
-from weyr.spice import run_deck
 
-from conftest import ROOT, require_tool
-
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+from conftest import ROOT, require_tool, run_bench_at_tt
 
 
 def _figures(out, name):
@@ -47,6 +41,22 @@ def test_each_ramp_is_judged_its_time_after_the_ramp(built):
 def test_sg13g2_has_no_startup_bench(tmp_path):
     write("sg13g2", ROOT / "design" / "sg13g2" / "point.toml", tmp_path)
     assert not (tmp_path / "benches" / "startup.sp").exists()
+
+
+def test_the_schematic_comes_up_after_both_ramps(built):
+    figures = _figures(run_bench_at_tt(built, "startup", built / "netlist" / "ota.spice"), "bias_pct")
+    assert len(figures) == len(netlist.STARTUP_RAMPS_NS)
+    assert all(99 < value < 101 for value in figures)
+
+
+def test_the_schematic_without_its_startup_device_stays_dead(built, tmp_path):
+    text = (built / "netlist" / "ota.spice").read_text()
+    assert "\nxbsu " in text
+    dead = tmp_path / "ota.spice"
+    dead.write_text("\n".join(line for line in text.splitlines() if not line.startswith("xbsu ")) + "\n")
+    figures = _figures(run_bench_at_tt(built, "startup", dead), "bias_pct")
+    assert len(figures) == len(netlist.STARTUP_RAMPS_NS)
+    assert all(value < 10 for value in figures)
 
 
 # the measure on made-up supply currents

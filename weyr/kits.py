@@ -45,7 +45,7 @@ class Kit:
     spiceinit: str = ""
     # models that are not binned in W and scale with it physically, so one width stands for every width
     any_width: bool = False
-    # the OTA has a power-up testbench
+    # the OTA's bias has a start-up device (ota.startup) and a power-up testbench
     startup: bool = False
 
 

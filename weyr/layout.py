@@ -470,11 +470,11 @@ SUPPLY_TOP, SUPPLY_BOTTOM = "vdd", "vss"
 # middle: xc1a xc1d | xc1c xc1b, xpc1 | xpc2, xnc1 | xnc2, xc2a xc2c | xc2d xc2b, xl1 | xl2.
 # The mirrors of ibias flank the tail, the replica's level shifter sits beside the pcas diode,
 # and the replica xbcm and the sink xbsk flank the loads on the loads' top row, with the
-# replica's cascode below it.
+# replica's cascode and the start-up device below it.
 FLOORPLAN = (
     (Isle("bias", (Stack(("xbsn",), ("xref",)), Tall("xtail"), Stack(("xbsm",), ("xbpc", "xbtl")))),),
     (Over(Isle("cascode", (Stack(("xc1a", "xc1d", "xc1c", "xc1b"), ("xpc1", "xpc2")),)),
-          Isle("nmos", (Stack(("xbcm",), ("xbcc",)),
+          Isle("nmos", (Stack(("xbcm",), ("xbcc", "xbsu")),
                         Stack((Tall("xl1"), Tall("xl2")), ("xnc1", "xnc2", "xc2a", "xc2c", "xc2d", "xc2b")),
                         Stack(("xbsk",), ("xbnc",))))),
      Isle("pair", (Tall(PAIR),))),

@@ -22,6 +22,8 @@ OUTPUTS = {
 }
 QUANTITY = {output: quantity for outputs in OUTPUTS.values() for output, quantity in zip(outputs, QUANTITIES)}
 SWITCH_GATES = ("chop", "chopb")
+# the start-up device of the bias (weyr/templates/sky130/ota.spice.j2), which must be off at the operating point
+STARTUP = "xbsu"
 # sky130's models hold an M device (@m...m<model>), sg13g2's an OSDI device named N<model>
 VALUE_LINE = re.compile(r"^@[mn]\.xdut\.(\w+)\.[mn](\w+)\[(\w+)\] = (\S+)$")
 NODE_LINE = re.compile(r"^v\(xdut\.(\w+)\) = (\S+)$")
@@ -29,14 +31,26 @@ TIMEOUT_S = 300
 
 
 def classify(devices):
-    """Split the OTA's devices into amplifying devices and chopper switches; dummies, whose drain, gate
-    and source share one net, are left out whatever their body."""
-    amplifying, switches = [], []
+    """Split the OTA's devices into amplifying devices, chopper switches and the start-up device; dummies, whose
+    drain, gate and source share one net, are left out whatever their body."""
+    amplifying, switches, startup = [], [], []
     for device in devices:
         if len({device.drain, device.gate, device.source}) == 1:
             continue
-        (switches if device.gate in SWITCH_GATES else amplifying).append(device)
-    return amplifying, switches
+        if device.name == STARTUP:
+            startup.append(device)
+        else:
+            (switches if device.gate in SWITCH_GATES else amplifying).append(device)
+    return amplifying, switches, startup
+
+
+def off_margin(device, values, kit_name):
+    """How far the gate-source voltage lies below the threshold; BSIM4 (sky130) gives a PMOS negative vgs and
+    vth, PSP (sg13g2) positive ones."""
+    vgs, vth = values[(device.name, "vgs")], values[(device.name, "vth")]
+    if is_pmos(device.model) and kit_name == "sky130":
+        return vgs - vth
+    return vth - vgs
 
 
 def switch_is_on(device, chop):
@@ -83,8 +97,9 @@ def on_resistance(device, values):
     return float("inf") if current == 0 else drop / current
 
 
-def evaluate(runs, amplifying, switches, limits):
-    """Smallest saturation margin and largest switch resistance over every run, and the misses.
+def evaluate(runs, amplifying, switches, limits, startup=(), kit_name="sky130"):
+    """Smallest saturation margin, largest switch resistance and smallest off margin of the start-up device
+    over every run, and the misses.
 
     runs: list of (label, chop, values) with values keyed by (device, quantity).
     """
@@ -92,7 +107,12 @@ def evaluate(runs, amplifying, switches, limits):
         raise WeyrError("no operating point to judge")
     least = None
     ron = {}
+    off = None
     for label, chop, values in runs:
+        for device in startup:
+            margin = off_margin(device, values, kit_name)
+            if off is None or margin < off[0]:
+                off = (margin, device.name, label)
         for device in amplifying:
             margin = abs(values[(device.name, "vds")]) - abs(values[(device.name, "vdsat")])
             if least is None or margin < least[0]:
@@ -118,7 +138,12 @@ def evaluate(runs, amplifying, switches, limits):
         budget = limits[f"{kind}_ron_max"]
         if resistance > budget:
             misses.append(f"on-resistance {resistance:.0f} ohm of {name} at {label} is above {budget:g} ohm")
-    return least, ron, misses
+    if off is not None:
+        floor = limits["startup_off_mv"] / 1000
+        if off[0] < floor:
+            misses.append(f"start-up device {off[1]} only {off[0]*1000:.1f} mV below its threshold at {off[2]}, "
+                          f"floor {floor*1000:g} mV")
+    return least, ron, off, misses
 
 
 def _run(deck, kit):
@@ -137,7 +162,9 @@ def check(kit_name, point_path=None, build=None, limits_path=None, jobs=None):
     limits = design_limits(kit.name, limits_path)
     netlist = build / "netlist" / "ota.spice"
     _, devices = read_subckt(netlist, "ota")
-    amplifying, switches = classify(devices)
+    amplifying, switches, startup = classify(devices)
+    if kit.startup and not startup:
+        raise WeyrError(f"{netlist}: the ota has no start-up device {STARTUP}")
     models = model_library(kit)
 
     try:
@@ -155,7 +182,7 @@ def check(kit_name, point_path=None, build=None, limits_path=None, jobs=None):
                 deck.write_text(template.render(
                     corner=corner, chop=chop, swing=swing, models=models, netlist=netlist.resolve(),
                     section=kit.section.format(process=corner["process"]), outputs=OUTPUTS[kit.name],
-                    bias=point["bias"], devices=amplifying + switches, source=relative(point_path),
+                    bias=point["bias"], devices=amplifying + switches + startup, source=relative(point_path),
                     nets=sorted({net for device in switches for net in (device.drain, device.source)}),
                     tolerance=OP_TOLERANCE,
                 ))
@@ -164,16 +191,16 @@ def check(kit_name, point_path=None, build=None, limits_path=None, jobs=None):
     with ThreadPoolExecutor(jobs or os.cpu_count() or 1) as pool:
         outputs = list(pool.map(lambda entry: _run(entry[2], kit), decks))
     runs = [
-        (label, chop, parse_values(text, amplifying + switches, switches))
+        (label, chop, parse_values(text, amplifying + switches + startup, switches))
         for (label, chop, _), text in zip(decks, outputs)
     ]
-    least, ron, misses = evaluate(runs, amplifying, switches, limits)
-    report = report_text(runs, amplifying, switches, least, ron, misses, limits)
+    least, ron, off, misses = evaluate(runs, amplifying, switches, limits, startup, kit.name)
+    report = report_text(runs, amplifying, switches, least, ron, off, misses, limits)
     (build / "margins.txt").write_text(report)
     return report, misses
 
 
-def report_text(runs, amplifying, switches, least, ron, misses, limits):
+def report_text(runs, amplifying, switches, least, ron, off, misses, limits):
     lines = [f"{'run':32} {'least margin':>15} {'pchop ron':>10} {'nchop ron':>10}"]
     for label, chop, values in runs:
         margin, name = min(
@@ -192,5 +219,8 @@ def report_text(runs, amplifying, switches, least, ron, misses, limits):
     for kind, (resistance, name, label, overdrive) in sorted(ron.items()):
         lines.append(f"largest {kind} on-resistance: {resistance:.0f} ohm ({name}, {label}, overdrive "
                      f"{overdrive*1000:.0f} mV), budget {limits[kind + '_ron_max']:g} ohm")
+    if off is not None:
+        lines.append(f"start-up device below its threshold by at least {off[0]*1000:.1f} mV ({off[1]}, {off[2]}), "
+                     f"floor {limits['startup_off_mv']:g} mV")
     lines.append("result: " + ("; ".join(misses) if misses else "every margin and budget is met"))
     return "\n".join(lines) + "\n"

@@ -8,6 +8,8 @@ OTA_DEVICES = (
     "pair", "tail", "reference", "bias_source", "ncas_diode", "pcas_diode", "branch_sink",
     "cm_source", "cm_level", "cm_cascode", "cm_replica", "pcas", "ncas", "load", "pchop", "nchop",
 )
+# on the kits whose OTA bias has a start-up device (Kit.startup)
+STARTUP_DEVICE = "startup"
 
 # shortest drawn length of each model, um
 MIN_LENGTH = {
@@ -113,7 +115,10 @@ def load(path, kit_name):
 
     ota_table = _table(path, data, "ota")
     devices = {}
-    for name in OTA_DEVICES:
+    names = OTA_DEVICES + ((STARTUP_DEVICE,) if kit.startup else ())
+    if not kit.startup and STARTUP_DEVICE in ota_table:
+        raise WeyrError(f"{path} [ota.{STARTUP_DEVICE}]: the {kit.name} OTA has no start-up device")
+    for name in names:
         where = f"{path} [ota.{name}]"
         if not isinstance(ota_table.get(name), dict):
             raise WeyrError(f"{where}: table is missing")

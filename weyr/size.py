@@ -8,7 +8,7 @@ from scipy.optimize import brentq
 from . import ROOT, WeyrError, clock, pick_worst, read_toml
 from . import gmid, model, switches
 from .kits import is_pmos, kit as find_kit
-from .point import SWITCHES, switch_devices
+from .point import STARTUP_DEVICE, SWITCHES, switch_devices
 from .spec import corners, design_limits, row
 
 BOLTZMANN = 1.380649e-23
@@ -56,6 +56,8 @@ NEEDED = {
 }
 # keys of a device that the sizing sets itself
 DERIVED = {"load": ("w", "m"), "branch_sink": ("model", "w", "l")}
+# given whole on a kit whose OTA has one
+STARTUP_KEYS = ("model", "w", "l", "m")
 DEVICE_KEYS = ("model", "l", "w", "vds", "vsb", "gm_id", "gm_ratio", "m", "rows", "dummies")
 
 
@@ -308,6 +310,14 @@ class Sizing:
             for key in keys:
                 if key in self.devices[name]:
                     raise WeyrError(f"{where}.{name}: {key} is set by the sizing and cannot be given")
+        if self.kit.startup:
+            if STARTUP_DEVICE not in self.devices:
+                raise WeyrError(f"{where}: device {STARTUP_DEVICE} is missing")
+            for key in STARTUP_KEYS:
+                if key not in self.devices[STARTUP_DEVICE]:
+                    raise WeyrError(f"{where}.{STARTUP_DEVICE}: {key} is missing")
+        elif STARTUP_DEVICE in self.devices:
+            raise WeyrError(f"{where}.{STARTUP_DEVICE}: the {self.kit.name} OTA has no start-up device")
 
     def lookup(self, corner, role, current, width, vds=None, vsb=None, finger=None):
         """A device of the role at the current over width um in all, at its own finger width."""
@@ -659,8 +669,11 @@ class Sizing:
                 chosen[role] = self.size_diode(role, cascode, below, chosen, fingers)
         self.tail_diode = tail_diode
         self.reference_branch(chosen, tail_diode)
+        if self.kit.startup:
+            chosen[STARTUP_DEVICE] = {key: self.devices[STARTUP_DEVICE][key] for key in STARTUP_KEYS}
         self.place_common_modes()
         self.reference = self.cm_reference()
+        self.startup = self.startup_margin() if self.kit.startup else None
         return self
 
     # common modes
@@ -781,6 +794,7 @@ class Sizing:
         unit = self.unit.capacitance * self.passives.density[corner["cap"]] / self.passives.density["typical"]
         shared = 2 * (self.cmfb_units + self.cmfb_units) * unit
         return {"finger_ua": finger * 1e6, "vbcm_vgs": vbcm, "needed_vgs": needed.vgs, "gap_mv": gap * 1e3,
+                "tail_node": tail_node, "diode_vgs": diode_vgs,
                 "replica_vds": replica_vds, "sink_ua": sink * 1e6, "side_ua": side * 1e6, "cgate_pf": cgate * 1e12,
                 "shared_pf": shared * 1e12, "divider": shared / (shared + cgate),
                 "cc_divider": shared / 2 / (shared / 2 + cgate)}
@@ -826,6 +840,29 @@ class Sizing:
         return {"per_corner": per_corner, "random": random, "worst": worst, "out_cm_mv": out_cm,
                 "allowance_mv": allowance[allowance_corner] * 1e3, "allowance_corner": allowance_corner,
                 "cmfb_units": self.cmfb_units, "replica": self.replica}
+
+    def startup_margin(self):
+        """The start-up device at the biased point of every corner: its gate on the tail-side diode, its source on
+        vbcm and its drain on the replica's source, and how far its gate-source voltage lies below its threshold.
+
+        The threshold is read at VSB = 0, which the body effect only raises.
+        """
+        entry = self.chosen[STARTUP_DEVICE]
+        pmos_pair = is_pmos(self.chosen["pair"]["model"])
+        pmos_load = is_pmos(self.chosen["load"]["model"])
+        result = {}
+        for name, gap in self.reference["per_corner"].items():
+            vdd = self.corners[name]["vdd"]
+            vbcm = vdd - gap["vbcm_vgs"] if pmos_load else gap["vbcm_vgs"]
+            gate = gap["tail_node"] - gap["diode_vgs"] if pmos_pair else gap["tail_node"] + gap["diode_vgs"]
+            vgs = vbcm - gate if is_pmos(entry["model"]) else gate - vbcm
+            drain = abs(gap["tail_node"] - vbcm)
+            table = self.tables[name]
+            vth = table.at(table_model(self.kit, entry["model"]), entry["l"], 0.0, drain, 0.0, width=entry["w"]).vth
+            result[name] = {"gate": gate, "vbcm": vbcm, "vgs": vgs, "vth": abs(vth), "margin_mv": (abs(vth) - vgs) * 1e3}
+        worst, least = pick_worst({name: -value["margin_mv"] for name, value in result.items()})
+        return {"per_corner": result, "worst": worst, "margin_mv": -least, "floor_mv": self.limits["startup_off_mv"]}
+
 
 def input_toward(side, pmos_pair):
     """The input common-mode shift that uses the room of the tail or of the pair's side.
@@ -1060,6 +1097,10 @@ def checks(sizing, per_corner, offset):
     name, slowest = pick_worst({corner: figures_at["settle_ns"] for corner, figures_at in per_corner.items()})
     if slowest > settle:
         misses.append(f"predicted settling {slowest:.1f} ns at {name} above {settle:g} ns")
+    startup = sizing.startup
+    if startup and startup["margin_mv"] < startup["floor_mv"]:
+        misses.append(f"start-up device {startup['margin_mv']:.0f} mV below its threshold at {startup['worst']}, "
+                      f"less than {startup['floor_mv']:g} mV, so it may conduct once the OTA is biased")
     reference = sizing.reference
     if reference["out_cm_mv"] > reference["allowance_mv"]:
         misses.append(f"output common mode one cycle after reset {reference['out_cm_mv']:.0f} mV at "
@@ -1107,8 +1148,10 @@ def point_text(sizing):
         "# w and l in um per finger, m fingers in parallel",
     ]
     order = ("pair", "tail", "reference", "bias_source", "ncas_diode", "pcas_diode", "branch_sink", "cm_source",
-             "cm_level", "cm_cascode", "cm_replica", "pcas", "ncas", "load", "pchop", "nchop")
+             "cm_level", "cm_cascode", "cm_replica", "startup", "pcas", "ncas", "load", "pchop", "nchop")
     for name in order:
+        if name not in ota:
+            continue
         entry = ota[name]
         lines += [f"[ota.{name}]", f'model = "{entry["model"]}"', f"w = {_value(float(entry['w']))}",
                   f"l = {_value(float(entry['l']))}", f"m = {entry['m']}", ""]
@@ -1221,6 +1264,28 @@ def switch_section(sizing):
         ]),
     ]
     return "".join(text)
+
+
+def startup_section(sizing):
+    startup = sizing.startup
+    if not startup:
+        return ""
+    entry = sizing.chosen[STARTUP_DEVICE]
+    return "".join([
+        "\n## Start-up\n",
+        "vbcm and the tail-side cascode diode's node bias each other through the replica's level shifter and the "
+        "diode's sink, so the bias also rests with no current in the tail. The start-up device "
+        f"({entry['model']}, {entry['w']:g}/{entry['l']:g} um) joins the replica's source to vbcm with its gate on the diode's node. With the "
+        "tail dead that node sits near the supply and the device passes the replica source's current into vbcm. "
+        "Once the OTA is biased its gate lies below vbcm and it is off. Node voltages are the sizing's own, and "
+        "the threshold is read at VSB = 0, which the body effect only raises. `weyr margins` measures the "
+        "same margin at every corner, and the startup testbench ramps the supply.\n\n",
+        _table(("Corner", "gate (V)", "vbcm (V)", "vgs (V)", "threshold (V)", "below threshold (mV)"),
+               [(name, f"{v['gate']:.3f}", f"{v['vbcm']:.3f}", f"{v['vgs']:.3f}", f"{v['vth']:.3f}",
+                 f"{v['margin_mv']:.0f}") for name, v in startup["per_corner"].items()]),
+        f"\nThe least margin is {startup['margin_mv']:.0f} mV at {startup['worst']}, against a floor of "
+        f"{startup['floor_mv']:g} mV.\n",
+    ])
 
 
 def report_text(sizing, per_corner, offset, noise_band, types, misses):
@@ -1336,6 +1401,7 @@ def report_text(sizing, per_corner, offset, noise_band, types, misses):
                 "thermal SNR (dB)"),
                [(units, replica, f"{out_cm:.1f}", f"{allowance:.1f}", f"{unit * 1e15:.1f}", f"{snr:.1f}")
                 for units, replica, out_cm, allowance, unit, snr in getattr(sizing, "tried", [])]),
+        startup_section(sizing),
         "\n## Common modes\n",
         _table(("Quantity", "Value"), [
             ("vcmi", f"{sizing.vcmi:g} V"), ("vcmo", f"{sizing.vcmo:g} V"),

@@ -45,14 +45,15 @@ def row(kit_name, name, limits=None):
 
 def design_limits(kit_name, path=None):
     """Margins and budgets of design/system.toml for one kit."""
-    find_kit(kit_name)
+    kit = find_kit(kit_name)
     path = Path(path or ROOT / "design" / "system.toml")
     data = read_toml(path, "no design limits")
     table = data.get(kit_name)
     if not isinstance(table, dict):
         raise WeyrError(f"{path}: table [{kit_name}] is missing")
     limits = {}
-    for key in ("saturation_margin_mv", "swing_v", "pchop_ron_max", "nchop_ron_max"):
+    keys = ("saturation_margin_mv", "swing_v", "pchop_ron_max", "nchop_ron_max")
+    for key in keys + (("startup_off_mv",) if kit.startup else ()):
         value = table.get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
             raise WeyrError(f"{path} [{kit_name}]: {key} = {value!r} is not a positive number")

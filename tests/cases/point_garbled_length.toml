@@ -39,6 +39,12 @@ w = 1.33
 l = 3.0
 m = 1
 
+[ota.startup]
+model = "nfet_01v8_lvt"
+w = 5.0
+l = 0.5
+m = 1
+
 [ota.branch_sink]
 model = "nfet_01v8"
 w = 1.33

@@ -82,6 +82,12 @@ w = 1.26
 l = 3.0
 m = 1
 
+[ota.startup]
+model = "nfet_01v8_lvt"
+w = 5.0
+l = 0.5
+m = 1
+
 [ota.pcas]
 model = "pfet_01v8_lvt"
 w = 10.0

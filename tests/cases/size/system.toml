@@ -3,6 +3,7 @@ saturation_margin_mv = 25
 swing_v = 0.2
 pchop_ron_max = 400
 nchop_ron_max = 250
+startup_off_mv = 200
 
 [size]
 slew_ns = 2.0
@@ -46,6 +47,7 @@ load_chopper = {model = "nfet_01v8", l = 0.15, w = 10.0, vsb = 0.3}
 branch_sink = {m = 2}
 pcas_diode = {model = "pfet_01v8_lvt", w = 1.3, l = 1.3, m = 2, vsb = 0.28}
 ncas_diode = {model = "nfet_01v8", w = 0.55, l = 4.0, m = 1}
+startup = {model = "nfet_01v8_lvt", w = 5.0, l = 0.5, m = 1}
 
 [size.sky130.switch]
 sample = {n = {model = "nfet_01v8_lvt", w = 2.0, l = 0.15, m = 1}, p = {model = "pfet_01v8_lvt", w = 4.0, l = 0.35, m = 1}}

@@ -18,6 +18,10 @@ xbtl vbcm vbpc vtr vdd {{ ota.cm_level | device }}
 xbcc vbcm vbnc vrd vss {{ ota.cm_cascode | device }}
 xbcm vrd vbcm vss vss {{ ota.cm_replica | device }}
 
+* start-up: while the tail is dead vbpc sits near vdd and this passes the replica's source current into vbcm;
+* once biased vbpc lies below vbcm and it is off
+xbsu vtr vbpc vbcm vss {{ ota.startup | device }}
+
 * input pair in its own well, with dummies
 xp1 d1p inp tail tail {{ ota.pair | device }}
 xp2 d1n inn tail tail {{ ota.pair | device }}

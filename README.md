@@ -47,7 +47,7 @@ The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Only a run 
 
 `weyr layout sky130` draws the OTA as Magic Tcl with the kit's device generators and runs Magic on it. doc/layout.md describes the floorplan.
 
-`weyr margins` runs the OTA's operating point at every corner, in both chopper states and with the outputs at vcmo and at vcmo +-0.2 V. It fails when a device's saturation margin (vds - vdsat) falls below the floor in design/system.toml or when a chopper switch's on-resistance exceeds its budget.
+`weyr margins` runs the OTA's operating point at every corner, in both chopper states and with the outputs at vcmo and at vcmo +-0.2 V. It fails when a device's saturation margin (vds - vdsat) falls below the floor in design/system.toml, when a chopper switch's on-resistance exceeds its budget, or when the SKY130 start-up device's gate-source voltage lies less than startup_off_mv below its threshold.
 
 ## Layout of the repository
 

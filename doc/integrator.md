@@ -183,9 +183,27 @@ A sequence centred on vcmi in place of (vrefp + vrefn)/2 was run once on each ki
 
 The faults dac_swapped (dac and dacb swapped at the DAC switches of every Cs unit) and input_chopper_crossed (the input chopper on the other phase) are [[fault]] entries of the SKY130 configuration, and signoff catches both by cycle_error on the schematic (doc/signoff_runs.md). With dac_swapped the overload configuration does not overload, so `weyr cycle` withholds reset_u_mv and says why, and the cycle_error figures still stand. They are not planted on SG13G2, whose cycle_error row fails without them.
 
+## Power-up
+
+The OTA's bias closes on itself, so it also rests with no current in the tail, and on SKY130 the start-up device xbsu takes it out of that state (doc/sizing.md, section Start-up). The startup testbench holds the OTA as the integrator's reset holds it: the inputs at vcmi through 300 ohm, the outputs at vcmo through 400 ohm with cload, and cmfb at vbcm through 700 ohm, about the reset switches' on-resistance at tt. The supply, vcmi, vcmo and chop ramp from 0 V together with no initial condition, in 10 ns and in 5 us, and the reference current is a sink of 8 uA x iref_scale with 1 pF and 20 Mohm. The testbench prints bias_pct, the mean supply current over the last microsecond of the 5 us after the ramp in percent of the current at the operating point. The row startup holds it within 99 to 101% at every corner on the RC-extracted OTA, and the fault startup_removed (tests/faults/startup_removed.patch), which leaves xbsu out of the netlist and the layout, must fail it.
+
+| Corner | operating point (uA) | bias_pct, 10 ns / 5 us ramp | within 1% from, after a 10 ns / 5 us ramp (us) | bias_pct without xbsu |
+|---|---|---|---|---|
+| tt | 214.7 | 100.0 / 100.0 | 0.81 / 0.64 | 5.60 |
+| ss_hot | 189.9 | 100.0 / 100.0 | 1.55 / 1.36 | 5.68 |
+| ff_cold | 236.3 | 100.0 / 100.0 | 0.48 / 0.29 | 5.60 |
+| sf | 212.4 | 100.0 / 100.0 | 0.99 / 0.87 | 5.66 |
+| fs | 216.1 | 100.0 / 100.0 | 0.68 / 0.45 | 5.63 |
+
+The operating points and bias_pct are from `signoff run signoff/integrator_sky130.toml -v -j 6` on 2026-12-21, whose faults check caught startup_removed at 5.60 to 5.68% for both ramps. The times are from the same testbench decks on the same extracted netlists with the current written out, as the last instant at which the mean over 50 ns lay more than 1% from the operating point. Without xbsu the OTA draws only the mirrors of ibias, about 12 uA.
+
+The same testbench was run on the OTA's schematic in scratch decks at every crossing of the five processes with 1.62, 1.8 and 1.98 V (iref_scale 0.9, 1.0 and 1.1) and -40, 27 and 85 C, and at tt and ss_hot with ramps of 100 us and 1 ms. Every one came within 1% of its operating point but three at 1.62 V and -40 C (tt, ss and sf, at 67 to 73%, 28% and 57 to 59%), where the operating point itself carries only 35 to 69 uA because the tail source has no headroom.
+
+The whole integrator was run on its schematic at tt from a supply ramp of 10 ns and of 2 us, with its clocks running from power-up, 0.2 V of differential input and the DAC at its middle code, in scratch decks that include the netlists that `weyr netlist sky130` writes. It was also run at tt from its operating point with the supply taken to 0 V for 2 us, and at ss_hot, ff_cold, sf and fs from the 10 ns ramp. In each case the two linear steps after a conversion reset about 3 us after the supply came up were 196.1 to 196.3 mV, against 196.2 to 196.3 mV from the operating point at tt, and the supply current had passed 100 uA 0.2 to 1.4 us after it. At ss_hot the integrator's supply current was still 8% below that of its supply testbench at that reset, while its steps were already right. A conversion that starts before the bias is up integrates wrong steps (-54 and -21 mV at tt), and with the OTA of the previous design point every case stayed there. Mismatch was not run with xbsu.
+
 ## Results
 
-The figures below are from `signoff run signoff/integrator_sky130.toml -v -j 4` and `signoff run signoff/integrator_sg13g2.toml -v -j 4` on 2026-12-21, on the design points whose network switches are sized by `weyr size` and whose testbenches reset in phi1 of the first cycle only, read from build/signoff/integrator_KIT/spec/values.csv and the testbench logs. Both integrators are judged on their schematics, with the OTA's schematic inside. SG13G2 has no layout in this release, and the SKY130 integrator has none yet, so signoff holds its rows to the schematic (the items ROW/schematic) and the rows themselves stay pending. The OTA's own rows (input_noise and offset) are judged on the RC-extracted OTA on SKY130.
+The SKY130 figures below are from `signoff run signoff/integrator_sky130.toml -v -j 6` on 2026-12-21, on the design point whose OTA has the start-up device, and the SG13G2 figures from `signoff run signoff/integrator_sg13g2.toml -v -j 4` on the same day, on the design point whose network switches are sized by `weyr size` and whose testbenches reset in phi1 of the first cycle only. Both are read from build/signoff/integrator_KIT/spec/values.csv and the testbench logs. Both integrators are judged on their schematics, with the OTA's schematic inside. SG13G2 has no layout in this release, and the SKY130 integrator has none yet, so signoff holds its rows to the schematic (the items ROW/schematic) and the rows themselves stay pending. The OTA's own rows (input_noise, offset and startup) are judged on the RC-extracted OTA on SKY130.
 
 SKY130, against limits of 60 dB, 55 deg, 45 deg, 40 ns and 250 uA (cm_phase_margin and swing_gain give the lesser of the two configurations, cmfb_gap_mv is the same in both):
 
@@ -193,7 +211,7 @@ SKY130, against limits of 60 dB, 55 deg, 45 deg, 40 ns and 250 uA (cm_phase_marg
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 65.2 | 69.4 / 77.7 | 89.3 | 12.7 / 21.8 | 215.7 | 64.2 | 0.00 / 0.00 | -0.20 / -0.20 | 13.7 / 14.8 |
 | ss_hot | 64.3 | 71.9 / 80.4 | 89.0 | 15.1 / 31.5 | 191.1 | 61.9 | 0.00 / 0.00 | 0.02 / 0.02 | 15.8 / 18.9 |
-| ff_cold | 65.6 | 67.9 / 76.4 | 89.7 | 9.7 / 14.7 | 237.8 | 65.2 | 0.00 / 0.00 | -0.39 / -0.39 | 4.2 / 4.8 |
+| ff_cold | 65.6 | 67.9 / 76.4 | 89.7 | 9.7 / 14.7 | 237.7 | 65.2 | 0.00 / 0.00 | -0.39 / -0.39 | 4.3 / 4.8 |
 | sf | 64.3 | 71.1 / 79.0 | 90.0 | 10.2 / 22.8 | 213.4 | 63.5 | 0.00 / 0.00 | 0.09 / 0.09 | -2.1 / -1.5 |
 | fs | 66.0 | 66.8 / 75.9 | 88.7 | 13.1 / 20.1 | 217.2 | 64.5 | 0.00 / 0.00 | -0.45 / -0.45 | 32.8 / 34.2 |
 

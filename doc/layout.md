@@ -10,7 +10,7 @@ The devices are placed in islands. An island holds devices of one kind (n or p) 
 |---|---|---|---|
 | 1 | bias | n tap on vdd | xbsn over xref, the tail xtail in two rows, xbsm over xbpc and xbtl |
 | 2, upper | cascode | n tap on vdd | the chopper xc1a xc1d xc1c xc1b over the cascodes xpc1 xpc2 |
-| 2, lower | nmos | p tap on vss | xbcm over xbcc, the loads xl1 xl2 in two rows each over xnc1 xnc2 xc2a xc2c xc2d xc2b, xbsk over xbnc |
+| 2, lower | nmos | p tap on vss | xbcm over xbcc and the start-up device xbsu, the loads xl1 xl2 in two rows each over xnc1 xnc2 xc2a xc2c xc2d xc2b, xbsk over xbnc |
 | 2 | pair | n tap on tail, in a p tap ring on vss | xp1, xp2 and the dummies xpd in common-centroid rows |
 
 An island is built from columns, left to right. A column is either a stack, with devices side by side in an upper tier and more below them, or one tall device. A tall device has its fingers in two rows. It may also stand in a tier, where its upper row shares the centre line of the tier's other devices. A tall device with an odd finger count has one finger more in its upper row, and each row is then a generated cell of its own, because the generator draws equal rows only.
@@ -21,7 +21,7 @@ The pair's rows follow `layout.pair` of the design point. Each row is ABBA repea
 
 Matched devices are placed side by side in one tier: xc1a xc1d | xc1c xc1b, xpc1 | xpc2, xnc1 | xnc2, xc2a xc2c | xc2d xc2b and xl1 | xl2.
 
-The CMFB reference vbcm copies a finger of the load, so its devices are placed next to the devices they copy. The replica xbcm and the sink xbsk, both fingers of the load, stand at the two ends of the loads and on the centre line of the loads' upper row. The replica's cascode xbcc is placed below the replica, so that their shared node vrd is tied inside the island. In the bias island the mirrors of ibias (xbsn and the replica's source xbsm) flank the tail, and the level shifter xbtl is placed beside the pcas diode xbpc, whose finger it repeats.
+The CMFB reference vbcm copies a finger of the load, so its devices are placed next to the devices they copy. The replica xbcm and the sink xbsk, both fingers of the load, stand at the two ends of the loads and on the centre line of the loads' upper row. The replica's cascode xbcc is placed below the replica, so that their shared node vrd is tied inside the island. The start-up device xbsu stands beside xbcc, under the replica, whose gate node vbcm it feeds. In the bias island the mirrors of ibias (xbsn and the replica's source xbsm) flank the tail, and the level shifter xbtl is placed beside the pcas diode xbpc, whose finger it repeats.
 
 ## Wiring
 

@@ -72,3 +72,11 @@ The settle testbench at ss_hot with the RC-extracted OTA of that run in place of
 The fault reset_switches_unit puts the summing-node and fb reset switches back at one unit each. A `signoff sim signoff/integrator_sky130.toml cycle --schematic` on a copy with the patch applied gave reset_u_mv of 20.8 mV at ss_hot against 1 mV and at most 0.011 mV at the other corners, so the cycle_reset_u row catches it at ss_hot.
 
 `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of main at commit 3558516, which adds the one-phase reset, the overload configuration and the sized switches, took 51 min 4 s on 2026-12-21: the loop model 53 s, the tables 729 s, the tests 510 s, the spec check 433 s and the faults 481 s of the SKY130 configuration (four faults, reset_switches_unit among them, all caught), and the spec check 438 s and the faults 79 s of the SG13G2 configuration. Both configurations ended SIGNOFF OPEN with every open item on the pending list. The one-cycle settle testbench saved more than the overload configuration and the new fault cost.
+
+## Start-up device
+
+`signoff run signoff/integrator_sky130.toml -v -j 6` on 2026-12-21, on the design point whose OTA has the start-up device xbsu, took 5 min 55 s on six cores and ended SIGNOFF OPEN with every open item on the pending list. The OTA's drc, lvs and pex passed with 28 devices and 11 ports, 1401 fF and 8271 resistors of wiring, and an area of 12514 um^2 against 12236 um^2 before. input_noise was 9.26 nV/rtHz at ss_hot, and the 40 offset samples at tt gave a mean +- 3 sigma of -2.95 to 3.60 mV, which moved with the extracted layout. Every integrator row that was met on the schematic was met again, and the figures of the previous run moved only at ff_cold and by one printed digit (supply_current 237.8 to 237.7 uA, out_cm_mv 4.2 to 4.3 mV). The five faults were caught, startup_removed by spec:startup at 5.60 to 5.68%.
+
+The startup testbench runs two transients of 5 and 10 us on the RC-extracted OTA at each corner, 38 s of one core at ss_hot. Before the mend, when the bias stayed dead, the five corners took 212 s of CPU. KLU is left out of the testbench, because on the RC-extracted OTA it stopped with a time step too small 15 ns into the 10 ns ramp.
+
+The device was chosen over two others. A regular nfet_01v8 of 10/0.15 um made the loop testbench's operating point at fs with the output at -0.3 V fail under signoff's ngspice settings (every stepping method and the transient op), while 10/0.5 um converged at every corner and configuration. That device brought the OTA's schematic up at the five corners, but at the crossings of their processes with 1.62 to 1.98 V and -40 to 85 C it left the bias part way up at ss, 1.8 V, -40 C (17 to 18% of the operating point's current) and at sf, 1.8 V, -40 C (63 to 79%), because its source sits at vbcm and its threshold at -40 C would not let it lift vbcm to the replica's gate. The low-threshold nfet_01v8_lvt of 5/0.5 um in the point converges in the loop testbench at every corner and brings the schematic within 1% of its operating point at every crossing but three at 1.62 V and -40 C, whose operating points carry only 35 to 69 uA (doc/integrator.md, section Power-up).

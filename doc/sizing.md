@@ -28,6 +28,14 @@ On SKY130 no count does. A source finger of the tail's mirror runs at gm/ID 13 a
 
 The point also carries what the cycle testbench takes from the sizing: the full scale of the loop model, the tolerance above, and the summing node's parasitic capacitance in two parts, cp_ff (cp_extra_ff, the switches and wiring on the summing node) and cp_ota_ff (the pair's gate capacitance, beyond the input chopper).
 
+## Start-up
+
+The bias of the OTA closes on itself. On SKY130 vbcm comes from the level shifter xbtl, whose gate is the tail-side cascode diode's node vbpc, and vbpc is pulled down only by the sink xbsk, whose gate is vbcm. The loop therefore also rests with no current in the tail, the cascodes or the replica, and a supply ramp lands there. The start-up device xbsu, an NMOS from the replica's source node vtr to vbcm with its gate on vbpc, takes the loop out of that state. With the tail dead vbpc sits near the supply, so xbsu passes the current of the replica's source into vbcm, which sets vbcm where the replica carries that current and turns xbsk on. Once the OTA is biased vbpc lies below vbcm, and xbsu is off. Its current comes from the replica's own source in either state, so a leak through it changes only how that current splits with xbtl and adds nothing to the supply.
+
+The device is given whole in [size.sky130] of design/system.toml. It is a low-threshold device, because its source sits at vbcm, and a regular one at -40 C could not lift vbcm to the replica's gate and left the bias part way up (doc/signoff_runs.md, section Start-up device). The report gives its gate-source voltage at the biased point of every corner from the sizing's own node voltages (the tail node less the diode's vgs, against vbcm), with its threshold read from the tables at VSB = 0, which the body effect only raises. A margin below startup_off_mv of [sky130] is reported as a miss, and `weyr margins` measures the same margin from the operating point at every corner and fails below the same floor. The startup testbench ramps the supply and judges the whole start.
+
+The sizing's gate-source voltages were compared once with the operating points of `weyr margins sky130` (chop 1, outputs at vcmo, 2026-12-21): -0.174, -0.256, -0.074, -0.210 and -0.142 V at tt, ss_hot, ff_cold, sf and fs against -0.181, -0.248, -0.095, -0.207 and -0.159 V simulated. The table's threshold at tt, 0.518 V at VSB = 0, equals that of a one-device ngspice deck at the same bias, and the simulated thresholds at the device's own VSB of about 0.85 V are 0.61 to 0.69 V, so the sizing's margins of 626 to 747 mV lie 124 to 151 mV under the simulated 771 to 874 mV.
+
 ## Prediction
 
 `weyr predict KIT` takes the predicted DC gain and GBW of the ac testbench at tt from the tables, runs that testbench through `signoff sim`, and fails when either simulated figure lies more than 20% from the prediction (the gain as a voltage ratio). The GBW is read on the single-pole slope at 10 MHz, because Cia's feedforward lifts the unity crossing of the testbench's ratio above gm/(2 pi C).

@@ -147,6 +147,20 @@ CMFB units tried, fewest first; the first that keeps within the allowance is tak
 | 1 | 1 | 90.5 | 16.7 | 58.3 | 92.3 |
 | 2 | 1 | 70.3 | 16.7 | 39.6 | 91.1 |
 
+## Start-up
+
+vbcm and the tail-side cascode diode's node bias each other through the replica's level shifter and the diode's sink, so the bias also rests with no current in the tail. The start-up device (nfet_01v8_lvt, 5/0.5 um) joins the replica's source to vbcm with its gate on the diode's node. With the tail dead that node sits near the supply and the device passes the replica source's current into vbcm. Once the OTA is biased its gate lies below vbcm and it is off. Node voltages are the sizing's own, and the threshold is read at VSB = 0, which the body effect only raises. `weyr margins` measures the same margin at every corner, and the startup testbench ramps the supply.
+
+| Corner | gate (V) | vbcm (V) | vgs (V) | threshold (V) | below threshold (mV) |
+|---|---|---|---|---|---|
+| tt | 0.669 | 0.843 | -0.174 | 0.518 | 691 |
+| ss_hot | 0.582 | 0.838 | -0.256 | 0.491 | 747 |
+| ff_cold | 0.771 | 0.845 | -0.074 | 0.552 | 626 |
+| sf | 0.599 | 0.809 | -0.210 | 0.482 | 691 |
+| fs | 0.735 | 0.877 | -0.142 | 0.554 | 696 |
+
+The least margin is 626 mV at ff_cold, against a floor of 200 mV.
+
 ## Common modes
 
 | Quantity | Value |
