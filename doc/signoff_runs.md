@@ -80,3 +80,5 @@ The fault reset_switches_unit puts the summing-node and fb reset switches back a
 The startup testbench runs two transients of 5 and 10 us on the RC-extracted OTA at each corner, 38 s of one core at ss_hot. Before the mend, when the bias stayed dead, the five corners took 212 s of CPU. KLU is left out of the testbench, because on the RC-extracted OTA it stopped with a time step too small 15 ns into the 10 ns ramp.
 
 The device was chosen over two others. A regular nfet_01v8 of 10/0.15 um made the loop testbench's operating point at fs with the output at -0.3 V fail under signoff's ngspice settings (every stepping method and the transient op), while 10/0.5 um converged at every corner and configuration. That device brought the OTA's schematic up at the five corners, but at the crossings of their processes with 1.62 to 1.98 V and -40 to 85 C it left the bias part way up at ss, 1.8 V, -40 C (17 to 18% of the operating point's current) and at sf, 1.8 V, -40 C (63 to 79%), because its source sits at vbcm and its threshold at -40 C would not let it lift vbcm to the replica's gate. The low-threshold nfet_01v8_lvt of 5/0.5 um in the point converges in the loop testbench at every corner and brings the schematic within 1% of its operating point at every crossing but three at 1.62 V and -40 C, whose operating points carry only 35 to 69 uA (doc/integrator.md, section Power-up).
+
+`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of main at commit c7ec3a4, which adds the start-up device, its testbench and its fault, took 34 min 37 s on 2026-12-21: the loop model 20 s, the tests 358 s, the spec check 343 s and the faults 343 s of the SKY130 configuration (five faults, startup_removed among them, all caught), and the spec check 301 s and the faults 55 s of the SG13G2 configuration. Both configurations ended SIGNOFF OPEN with every open item on the pending list. The same command took 51 min 4 s at commit 3558516 with less to run, so the two runs do not give the cost of the startup testbench by difference.
