@@ -180,6 +180,10 @@ Found in design
      - The SKY130 OTA's bias closes on itself, and a supply ramp from 0 V left it without tail current.
      - Start-up device xbsu from the replica's source into vbcm, gated by vbpc, off once biased.
      - Row startup, fault startup_removed, ``weyr margins``.
+   * -
+     - At 1.62 V and -40 C the SKY130 tail had no headroom, and steps did not settle within phi2.
+     - Rooms placed over the supply and temperature crossings from the diodes' own voltages.
+     - Row settle_low_cold, ``weyr margins`` at every crossing.
 
 Fault draws
 -----------

@@ -487,7 +487,7 @@ def test_nokit_is_refused():
 
 
 def test_point_without_its_direction_fails(tmp_path):
-    path = edited_copy(_point("sky130"), tmp_path, 'input_cm_toward = "up"\n', 'input_cm_toward = "sideways"\n')
+    path = edited_copy(_point("sky130"), tmp_path, 'input_cm_toward = "down"\n', 'input_cm_toward = "sideways"\n')
     with pytest.raises(WeyrError, match=r"input_cm_toward = 'sideways' must be"):
         load(path, "sky130")
 

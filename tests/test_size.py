@@ -434,7 +434,7 @@ def test_load_noise_by_hand(sizing):
 
 def test_input_tolerance_is_the_least_room(sizing):
     rooms = {}
-    for name in sizing.corners:
+    for name in sizing.conditions:
         room = sizing.rooms(sizing.stack(name), sizing.vcmi, sizing.vcmo)
         rooms[name] = min(room["tail"], room["pair side"])
     worst = min(rooms, key=rooms.get)
@@ -530,7 +530,8 @@ def test_gap_and_divider_by_hand(sizing):
     # the replica's finger at one tail finger's current and its own drain voltage
     vbcm = at_current(table, "nfet_01v8", load["l"], finger / load["w"], gap["replica_vds"], 0, load["w"]).vgs
     side = (tail["m"] * finger - gap["sink_ua"] * 1e-6) / 2
-    needed = at_current(table, "nfet_01v8", load["l"], side / (load["w"] * load["m"]), 0.36, 0, load["w"])
+    needed = at_current(table, "nfet_01v8", load["l"], side / (load["w"] * load["m"]), sizing.devices["load"]["vds"],
+                        0, load["w"])
     assert gap["vbcm_vgs"] == pytest.approx(vbcm, abs=1e-6)
     assert gap["gap_mv"] == pytest.approx((needed.vgs - vbcm) * 1e3, abs=1e-3)
     # one unit of Cc and one of Cr on each side of cmfbc, against the gates of both loads
@@ -546,7 +547,7 @@ def test_random_gap_by_hand(sizing):
     load, tail = sizing.chosen["load"], sizing.chosen["tail"]
     # 3.356 and 5.856 mV um over the root of one finger's area, the source's scaled by the gm/ID ratio
     per_load = 3.356 / math.sqrt(load["w"] * load["l"])
-    per_tail = 5.856 / math.sqrt(8.0 * 1.0) * random["ratio"]
+    per_tail = 5.856 / math.sqrt(tail["w"] * tail["l"]) * random["ratio"]
     sigma = math.sqrt(per_load ** 2 + per_tail ** 2 + per_tail ** 2 / tail["m"] + per_load ** 2 / (2 * load["m"]))
     assert random["three_sigma_mv"] == pytest.approx(3 * sigma, rel=1e-9)
     assert 1.0 < random["ratio"] < 4.0

@@ -101,7 +101,8 @@ def main(argv=None):
     layout = steps.add_parser("layout", help="OTA layout as Magic Tcl, run by Magic")
     layout.set_defaults(run=_layout)
 
-    margins = steps.add_parser("margins", help="saturation margins and chopper on-resistance at every corner")
+    margins = steps.add_parser("margins", help="saturation margins and chopper on-resistance at every corner "
+                                             "and crossing of the range")
     margins.set_defaults(run=_margins)
 
     cycle = steps.add_parser("cycle", help="the cycle testbench at one corner, as signoff's command runs it")

@@ -48,6 +48,8 @@ class Bias:
 
     def drain_noise(self, width, frequency):
         """Drain current noise density of a device of the given width (um), A^2/Hz."""
+        if not math.isfinite(self.sth_w):
+            raise WeyrError(f"{self.device}: the table of this lookup holds no noise")
         return (self.sth_w + self.sfl_w / frequency ** self.ef) * width
 
     def input_noise(self, width, frequency):
@@ -125,8 +127,9 @@ def _axis(values, name, where, positive=False):
 class DeviceTable:
     """One device of a table, on its own width and length axes and the table's voltage axes."""
 
-    def __init__(self, path, device, data, axes, any_width=False):
+    def __init__(self, path, device, data, axes, any_width=False, noise=True):
         self.path = path
+        self.noise = noise
         self.device = device
         self.any_width = any_width
         where = str(path)
@@ -143,7 +146,7 @@ class DeviceTable:
         shape = tuple(len(self.axes[name]) for name in ("width", "length", "vsb", "vds", "vgs"))
         noise_shape = shape[:3] + (len(self.axes["noise_vds"]),) + shape[4:]
         self.arrays = {}
-        for quantity in QUANTITIES + NOISE:
+        for quantity in QUANTITIES + (NOISE if noise else ()):
             key = f"{device}.{quantity}"
             if key not in data:
                 raise WeyrError(f"{where}: lacks {key}")
@@ -204,6 +207,9 @@ class DeviceTable:
         at_noise = _position(self.axes["noise_vds"], vds, "VDS", where)
         curves = {}
         for quantity in QUANTITIES + NOISE:
+            if quantity in NOISE and not self.noise:
+                curves[quantity] = np.full(len(self.axes["vgs"]), np.nan)
+                continue
             positions = (at_width, at_length, at_vsb, at_noise if quantity in NOISE else at_vds)
             curves[quantity] = _blend(self.densities[f"{device}.{quantity}"], positions, quantity in LOG)
         return curves
@@ -240,7 +246,10 @@ class Table:
         self.axes = {name: _axis(data[name], name, where, positive=name in ("width", "length"))
                      for name in ("width", "length", "vsb", "vds", "vgs", "noise_vds")}
 
-        self.sweeps = {device: DeviceTable(self.path, device, data, self.axes, self.any_width)
+        if self.noise_source not in ("analysis", "model", "none"):
+            raise WeyrError(f"{where}: noise_source {self.noise_source!r} is not analysis, model or none")
+        self.sweeps = {device: DeviceTable(self.path, device, data, self.axes, self.any_width,
+                                           self.noise_source != "none")
                        for device in self.devices}
         self.widths = {device: sweep.axes["width"] for device, sweep in self.sweeps.items()}
         self.lengths = {device: sweep.axes["length"] for device, sweep in self.sweeps.items()}
@@ -287,8 +296,9 @@ class Table:
         return self._at_vgs(device, width, length, vgs, vds, vsb, curves)
 
     def _at_vgs(self, device, width, length, vgs, vds, vsb, curves):
+        # a table without noise gives NaN noise, which drain_noise refuses
         values = {quantity: _interpolant(self.axes["vgs"], curve, quantity in LOG)(vgs)
-                  for quantity, curve in curves.items()}
+                  if np.all(np.isfinite(curve)) else math.nan for quantity, curve in curves.items()}
         return self._bias(device, width, length, vgs, vds, vsb, values)
 
     def along_vgs(self, device, length, vds, vsb=0.0, width=None):

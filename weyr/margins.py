@@ -10,7 +10,7 @@ from . import ROOT, WeyrError, relative
 from .kits import is_pmos, kit as find_kit, model_library
 from .netlist import OP_TOLERANCE, environment
 from .point import load
-from .spec import corners, design_limits
+from .spec import conditions, design_limits
 from .spice import read_subckt, run_deck
 
 QUANTITIES = ("vds", "vdsat", "vgs", "vth", "id")
@@ -172,7 +172,7 @@ def check(kit_name, point_path=None, build=None, limits_path=None, jobs=None):
     except jinja2.TemplateNotFound as missing:
         raise WeyrError(f"no template {missing} for kit {kit.name}") from None
     decks = []
-    for corner in corners(kit.name):
+    for corner in conditions(kit.name, limits_path):
         for chop in (1, 0):
             for swing in (0.0, limits["swing_v"], -limits["swing_v"]):
                 label = f"{corner['name']} chop {chop} swing {swing:+g} V"

@@ -9,7 +9,7 @@ from . import ROOT, WeyrError, clock, pick_worst, read_toml
 from . import gmid, model, switches
 from .kits import is_pmos, kit as find_kit
 from .point import STARTUP_DEVICE, SWITCHES, switch_devices
-from .spec import corners, design_limits, row
+from .spec import conditions, corners, design_limits, row
 
 BOLTZMANN = 1.380649e-23
 DIODE_WIDTH = 1.0
@@ -289,8 +289,16 @@ class Sizing:
         self.given = inputs(kit_name, system)
         self.limits = design_limits(kit_name, system)
         self.loop = model.read(kit_name, system)
-        self.corners = {corner["name"]: corner for corner in corners(kit_name, limits)}
-        self.tables = tables or {name: gmid.load(kit_name, name, build) for name in self.corners}
+        # the corners of the specification and the crossings of the range, which only the rooms look at
+        self.conditions = {entry["name"]: entry for entry in conditions(kit_name, system, limits)}
+        self.corners = {name: entry for name, entry in self.conditions.items() if entry["corner"]}
+        if tables is None:
+            loaded = {}
+            for entry in self.conditions.values():
+                if entry["table"] not in loaded:
+                    loaded[entry["table"]] = gmid.load(kit_name, entry["table"], build)
+            tables = {name: loaded[entry["table"]] for name, entry in self.conditions.items()}
+        self.tables = tables
         self.cmfb_units = cmfb_units
         self.replica = replica
         self.chosen = {}
@@ -417,12 +425,14 @@ class Sizing:
                               device.get("vds", 0.2), device.get("vsb", 0), width=device["w"])
         return self.fingered(role, current / bias.id_w)
 
-    def switch_resistance(self, role, width):
-        """On-resistance of a chopper switch at every corner, from the channel conductance at VDS = 0."""
+    def switch_resistance(self, role, width, names=None):
+        """On-resistance of a chopper switch at every corner, or at the named conditions, from the channel
+        conductance at VDS = 0."""
         device = self.devices[role]
         node = device.get("vsb", 0.0)
         values = {}
-        for name, corner in self.corners.items():
+        for name in names or self.corners:
+            corner = self.conditions[name]
             table = self.tables[name]
             # the switch passes a node that many volts from its own rail, and its gate is driven to the other rail
             vgs = corner["vdd"] - node
@@ -434,7 +444,7 @@ class Sizing:
         """Drop over a conducting switch; a switch outside the tables is taken at its sizing target."""
         entry = self.chosen[role]
         if entry["model"] in self.kit.table_devices:
-            return self.switch_resistance(role, entry["w"] * entry["m"])[corner_name] * current
+            return self.switch_resistance(role, entry["w"] * entry["m"], [corner_name])[corner_name] * current
         return self.switches[role]["budget"] * current
 
     def size_switch(self, role, budget):
@@ -614,7 +624,8 @@ class Sizing:
         gamma, ratio = self.loop.gamma, self.devices["load"]["gm_ratio"]
         cp, cout = self.given["cp_extra_ff"] * 1e-15, self.given["cout_extra_ff"] * 1e-15
         lowered, unit, settle = 0, None, None
-        for _ in range(60):
+        # each pair that settles changes gamma and the load ratio, and the search starts again from the SNR's Cs
+        for _ in range(200):
             def shortfall(cs):
                 network = Network(cs, cs / (1 + self.loop.k), self.loop.k * cs / (1 + self.loop.k), cp,
                                   cs * (units["cc_units"] + units["cr_units"]) / units["cs_units"],
@@ -679,8 +690,8 @@ class Sizing:
     # common modes
 
     def stack(self, corner_name):
-        """Node voltages and the room each device needs at one corner, from the chosen devices."""
-        corner = self.corners[corner_name]
+        """Node voltages and the room each device needs at one corner or crossing, from the chosen devices."""
+        corner = self.conditions[corner_name]
         side = self.current["side"] * corner["iref_scale"]
         margin = self.limits["saturation_margin_mv"] / 1000
         chosen = self.chosen
@@ -695,29 +706,56 @@ class Sizing:
         drops = {role: self.switch_drop(role, corner_name, side) for role in ("pair_chopper", "load_chopper")}
         need = {role: op(role).vdsat + margin for role in ("pair_cascode", "load_cascode", "load", "pair")}
         need["tail"] = tail.vdsat + margin
-        # the drain-source voltages that the cascode diodes are meant to set, not those they give; weyr margins
-        # simulates the result
-        return {"vdd": corner["vdd"], "vgs": pair.vgs, "pair_vds": self.devices["pair"]["vds"],
-                "load_vds": self.devices["load"]["vds"], "need": need, "drops": drops,
-                "pmos_pair": is_pmos(chosen["pair"]["model"])}
+
+        # A diode given whole sets its side's drain-source voltage here, as its gate-source voltage less its
+        # cascode's and the chopper's drop; a diode that the sizing sized gives the asked one at tt. The tail-side
+        # diode carries the sink's fingers, the other the bias source's
+        load_diode = "ncas_diode" if self.tail_diode == "pcas_diode" else "pcas_diode"
+        finger = self.current["finger"] * corner["iref_scale"]
+        currents = {self.tail_diode: chosen["branch_sink"]["m"] * finger,
+                    load_diode: self.current["branch"] * corner["iref_scale"]}
+
+        def drain_source(diode, cascode, chopper, below):
+            if not all(key in self.devices[diode] for key in ("w", "m")):
+                return self.devices[below]["vds"]
+            return self.diode_gate(corner_name, diode, currents[diode]) - op(cascode).vgs - drops[chopper]
+
+        pair_vds = drain_source(self.tail_diode, "pair_cascode", "pair_chopper", "pair")
+        load_vds = drain_source(load_diode, "load_cascode", "load_chopper", "load")
+        return {"vdd": corner["vdd"], "vgs": pair.vgs, "pair_vds": pair_vds, "load_vds": load_vds, "need": need,
+                "drops": drops, "pmos_pair": is_pmos(chosen["pair"]["model"])}
+
+    def diode_gate(self, corner_name, role, current):
+        """Gate-source voltage of the chosen diode of the role carrying current, at its own length and finger."""
+        entry = self.chosen[role]
+        table = self.tables[corner_name]
+        name = table_model(self.kit, entry["model"])
+        width = entry["w"] * entry["m"]
+        vsb = self.devices[role].get("vsb", 0)
+        vgs = 0.5
+        for _ in range(4):
+            vgs = at_current(table, name, entry["l"], current / width, vgs, vsb, entry["w"]).vgs
+        return vgs
 
     def place_common_modes(self):
-        """vcmi and vcmo on a 10 mV grid that leave the most room at the worst corner for each of the three."""
-        stacks = {name: self.stack(name) for name in self.corners}
+        """vcmi and vcmo on a 10 mV grid that leave the most room for each of the three at the worst corner or
+        crossing of the range."""
+        stacks = {name: self.stack(name) for name in self.conditions}
         vdd = min(stack["vdd"] for stack in stacks.values())
         best = None
         for vcmi_step in range(1, int(vdd * 100)):
             vcmi = vcmi_step / 100
             for vcmo_step in range(1, int(vdd * 100)):
                 vcmo = vcmo_step / 100
-                least = min(min(self.rooms(stacks[name], vcmi, vcmo).values()) for name in self.corners)
+                least = min(min(self.rooms(stacks[name], vcmi, vcmo).values()) for name in self.conditions)
                 if best is None or least > best[0] + 1e-12:
                     best = (least, vcmi, vcmo)
         # a negative room is reported, not refused: weyr margins simulates the stack and is the check
         least, self.vcmi, self.vcmo = best
         self.output_room = least
-        tolerance = {name: min(self.rooms(stacks[name], self.vcmi, self.vcmo)[key] for key in ("tail", "pair side"))
-                     for name in self.corners}
+        self.stacks = stacks
+        self.room_table = {name: self.rooms(stacks[name], self.vcmi, self.vcmo) for name in self.conditions}
+        tolerance = {name: min(self.room_table[name][key] for key in ("tail", "pair side")) for name in self.conditions}
         worst = min(tolerance, key=lambda name: (tolerance[name], list(tolerance).index(name)))
         rooms = self.rooms(stacks[worst], self.vcmi, self.vcmo)
         side = "tail" if rooms["tail"] <= rooms["pair side"] else "pair side"
@@ -824,9 +862,7 @@ class Sizing:
 
     def cm_reference(self):
         """Gap, divider and the output common mode one cycle after reset against the stack's allowance."""
-        stacks = {name: self.stack(name) for name in self.corners}
-        rooms = {name: self.rooms(stacks[name], self.vcmi, self.vcmo) for name in self.corners}
-        allowance = {name: min(room["load side"], room["pair side"]) for name, room in rooms.items()}
+        allowance = {name: min(room["load side"], room["pair side"]) for name, room in self.room_table.items()}
         allowance_corner = min(allowance, key=lambda name: (allowance[name], list(allowance).index(name)))
         random = self.cm_random()
         per_corner = {}
@@ -1288,6 +1324,31 @@ def startup_section(sizing):
     ])
 
 
+def rooms_section(sizing):
+    """The rooms of the stack at every corner and crossing of the range, beyond the saturation floor and the swing."""
+    rows = []
+    for name, entry in sizing.conditions.items():
+        stack, room = sizing.stacks[name], sizing.room_table[name]
+        tail_node = sizing.vcmi + stack["vgs"] if stack["pmos_pair"] else sizing.vcmi - stack["vgs"]
+        rows.append((name, entry["process"], f"{entry['vdd']:g}", f"{entry['temp']:g}", f"{stack['vgs']:.3f}",
+                     f"{tail_node:.3f}", *(f"{room[key] * 1e3:.0f}" for key in ("tail", "pair side", "load side",
+                                                                                  "pair", "load"))))
+    least = min(((min(room.values()), name) for name, room in sizing.room_table.items()),
+                key=lambda item: (item[0], list(sizing.room_table).index(item[1])))
+    return "".join([
+        "\nvcmi and vcmo are placed for the corners and for the crossings of the lowest and highest supply and "
+        "temperature that the corners span with each process of range_processes, which take the passives and "
+        "iref_scale of their process's corner. Each room is what is left beyond the saturation floor of "
+        f"{sizing.limits['saturation_margin_mv']:g} mV and, for the output sides, the swing of "
+        f"+-{sizing.limits['swing_v']:g} V. The pair's and the loads' drain-source voltages are those that their "
+        "cascode diodes give where design/system.toml gives the diodes whole, and the asked ones where the sizing "
+        "sizes the diodes. `weyr margins` simulates the OTA at the same conditions.\n\n",
+        _table(("Condition", "process", "vdd (V)", "temp (C)", "pair vgs (V)", "tail node (V)", "tail (mV)",
+                "pair side (mV)", "load side (mV)", "pair (mV)", "load (mV)"), rows),
+        f"\nThe least room is {least[0] * 1e3:.0f} mV at {least[1]}.\n",
+    ])
+
+
 def report_text(sizing, per_corner, offset, noise_band, types, misses):
     kit = sizing.kit.name
     unit = sizing.unit
@@ -1408,6 +1469,7 @@ def report_text(sizing, per_corner, offset, noise_band, types, misses):
             ("least room of the tail and of both output sides, beyond the swing", f"{sizing.output_room * 1e3:.0f} mV"),
             ("input common-mode tolerance", tolerance_text(sizing.tolerance)),
         ]),
+        rooms_section(sizing),
         "\n## Trim of Cia\n",
         f"The trim is a bipolar section of Cia with {trim_figures['codes']} codes. Its range covers three sigma of "
         f"the Ck/Cia ratio of {units['cia_units']} against {units['ck_units']} units "

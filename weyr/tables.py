@@ -11,7 +11,7 @@ import numpy as np
 from . import ROOT, WeyrError
 from .kits import is_pmos, kit as find_kit, model_library
 from .netlist import environment
-from .spec import corners
+from .spec import tables as table_corners
 from .spice import run_deck
 
 QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat")
@@ -131,8 +131,9 @@ def _words(values):
     return " ".join(f"{value:g}" for value in values)
 
 
-def render(kit, corner, grid=None):
-    """The ngspice deck that sweeps every table device of a kit at one corner."""
+def render(kit, corner, grid=None, noise=True):
+    """The ngspice deck that sweeps every table device of a kit at one corner, with its noise analyses unless
+    noise is false."""
     grid = grid or kit.grid
     widths, lengths = device_widths(kit, grid), device_lengths(kit, grid)
     placed = columns(kit, grid)
@@ -151,7 +152,7 @@ def render(kit, corner, grid=None):
         devices=kit.table_devices, corner=corner, grid=grid, instances=instances,
         library=model_library(kit), section=kit.section.format(process=corner["process"]),
         saves=saves, grid_vsb=_words(grid.vsb), vgs_max=f"{vgs[-1]:g}", vds_max=f"{vds[-1]:g}",
-        vgs_points=_words(vgs), noise_vds=_words(vds[noise_points(vds, grid.noise_stride)]),
+        vgs_points=_words(vgs), noise_vds=_words(vds[noise_points(vds, grid.noise_stride)]) if noise else "",
         noise_frequency=f"{NOISE_FREQUENCY:g}",
         noise_vectors=" ".join(name for place in placed for name in noise_names(kit, *place))
         if kit.noise == "analysis" else "",
@@ -263,14 +264,16 @@ def build_one(kit, corner, folder, grid=None):
         shutil.rmtree(run)
     run.mkdir(parents=True)
     deck = run / "gmid.sp"
-    deck.write_text(render(kit, corner, grid))
+    # a crossing's table serves the rooms, which read no noise, and noise is most of a table's run
+    source = kit.noise if corner.get("noise", True) else "none"
+    deck.write_text(render(kit, corner, grid, source == "analysis"))
     started = time.monotonic()
     run_deck(deck, kit, TIMEOUT_S)
 
     vgs = steps(corner["vdd"], grid.vgs_step)
     vds = steps(corner["vdd"], grid.vds_step)
     op = read_sweeps(kit, grid, run, vgs, vds)
-    if kit.noise == "analysis":
+    if source == "analysis":
         picked = noise_points(vds, grid.noise_stride)
         noise = read_noise(kit, grid, run, vgs, vds[picked])
         noise_vds = vds[picked]
@@ -283,7 +286,7 @@ def build_one(kit, corner, folder, grid=None):
         values = COMBINE[kit.name](op[index])
         if noise is not None:
             values.update(noise[index])
-        for key in QUANTITIES + NOISE:
+        for key in QUANTITIES + (NOISE if source != "none" else ()):
             arrays[f"{device}.{key}"] = values[key].astype(np.float32)
         arrays[f"{device}.width"] = np.array(widths[index])
         arrays[f"{device}.length"] = np.array(lengths[index])
@@ -294,7 +297,7 @@ def build_one(kit, corner, folder, grid=None):
         temp=corner["temp"], vdd=corner["vdd"], library=f"{kit.pdk}/{kit.library}",
         section=kit.section.format(process=corner["process"]), devices=np.array(kit.table_devices),
         width=np.array(grid.widths), any_width=kit.any_width, length=np.array(grid.lengths),
-        vsb=np.array(grid.vsb), vds=vds, vgs=vgs, noise_vds=noise_vds, noise_source=kit.noise,
+        vsb=np.array(grid.vsb), vds=vds, vgs=vgs, noise_vds=noise_vds, noise_source=source,
         seconds=time.monotonic() - started, **arrays,
     )
     for raw in run.glob("*.raw"):
@@ -303,7 +306,8 @@ def build_one(kit, corner, folder, grid=None):
 
 
 def build(kit_names, build=None, jobs=None, grid=None, corner_names=None):
-    """Tables of every corner of each kit, the runs shared over the cores, longest first."""
+    """Tables of every corner of each kit and of the crossings of its range, the runs shared over the cores,
+    longest first."""
     work = []
     for name in kit_names:
         kit = find_kit(name)
@@ -311,7 +315,7 @@ def build(kit_names, build=None, jobs=None, grid=None, corner_names=None):
             raise WeyrError(f"kit {kit.name} has no table devices")
         folder = Path(build or ROOT / "build") / kit.name / "gmid"
         folder.mkdir(parents=True, exist_ok=True)
-        for corner in corners(kit.name):
+        for corner in table_corners(kit.name):
             if corner_names is None or corner["name"] in corner_names:
                 work.append((kit, corner, folder))
     if not work:

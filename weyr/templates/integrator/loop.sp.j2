@@ -1,5 +1,6 @@
 * loop gain of the integrator in phi2, linear and exponential configurations, by Tian's double injection at fb
 * written by weyr netlist from {{ source }}
+{% set target_guess = true %}
 {% include "integrator/fixture.j2" %}
 .param expcfg=0 target=0
 

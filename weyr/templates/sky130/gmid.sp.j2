@@ -34,6 +34,7 @@ foreach vsb_value {{ grid_vsb }}
   destroy all
 end
 
+{% if noise_vds %}
 * the saves would cut the noise contributions out of the noise plots
 delete all
 foreach vsb_value {{ grid_vsb }}
@@ -51,6 +52,7 @@ foreach vsb_value {{ grid_vsb }}
     end
   end
 end
+{% endif %}
 quit
 .endc
 

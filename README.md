@@ -26,12 +26,12 @@ The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Only a run 
 | Command | Reads | Writes |
 |---|---|---|
 | `weyr model` | design/system.toml | tables of the loop study on standard output and in build/model/report.md, plots in build/model |
-| `weyr tables sky130 sg13g2` | the kits' models, the corners of the specification | build/KIT/gmid/CORNER.npz, tt_DEVICE.png |
+| `weyr tables sky130 sg13g2` | the kits' models, the corners of the specification, range_processes of design/system.toml | build/KIT/gmid/CORNER.npz and range_PROCESS_cold.npz, range_PROCESS_hot.npz, tt_DEVICE.png |
 | `weyr size sky130`, `weyr size sg13g2` | design/system.toml, the loop model, the gm/ID tables, the specification | design/KIT/point.toml, doc/sizing_KIT.md |
 | `weyr netlist KIT` | design/KIT/point.toml, the loop model | build/KIT/netlist/ota.spice and integrator.spice, build/KIT/benches/noise.sp, offset.sp, ac.sp, loop.sp, settle.sp, supply.sp, cycle.sp, and on SKY130 startup.sp |
 | `weyr cycle KIT` | the cycle testbench, the cells and corner that signoff hands it, design/KIT/point.toml | cycle_error_pct and sum_cm_mv on standard output, cycle_table.txt in signoff's run folder |
 | `weyr layout sky130` | point.toml, the netlist | build/sky130/layout/ota.tcl, ota.mag |
-| `weyr margins KIT` | point.toml, the netlist, design/system.toml, the corners of the specification | build/KIT/margins.txt |
+| `weyr margins KIT` | point.toml, the netlist, design/system.toml, the corners of the specification and the crossings of its range | build/KIT/margins.txt |
 | `weyr predict KIT` | point.toml, the gm/ID tables, `signoff sim` of the ac testbench at tt | predicted and simulated DC gain and GBW |
 | `weyr mc500 KIT ...` | `signoff sim` of the offset testbench with 500 mismatch samples at tt | doc/offset_mc500.md, build/KIT/mc500/offset_histogram.png |
 
@@ -43,11 +43,11 @@ The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Only a run 
 
 `make mc500` runs the offset testbench with 500 fixed-seed mismatch samples on each kit through `signoff sim` and writes the statistics to doc/offset_mc500.md and the histograms to build/KIT/mc500. It takes several minutes and is not part of `make check`.
 
-`weyr tables` sweeps the table devices of each kit at every corner and writes the lookup tables that the sizing reads. doc/gmid.md describes the grid, the contents and the lookups.
+`weyr tables` sweeps the table devices of each kit at every corner and writes the lookup tables that the sizing reads. On SKY130 it also sweeps tt, ss and ff at the coldest and hottest temperature of the corners up to their highest supply, without noise, for the sizing's rooms at the crossings of the supply and temperature range. doc/gmid.md describes the grid, the contents and the lookups.
 
 `weyr layout sky130` draws the OTA as Magic Tcl with the kit's device generators and runs Magic on it. doc/layout.md describes the floorplan.
 
-`weyr margins` runs the OTA's operating point at every corner, in both chopper states and with the outputs at vcmo and at vcmo +-0.2 V. It fails when a device's saturation margin (vds - vdsat) falls below the floor in design/system.toml, when a chopper switch's on-resistance exceeds its budget, or when the SKY130 start-up device's gate-source voltage lies less than startup_off_mv below its threshold.
+`weyr margins` runs the OTA's operating point at every corner and, on SKY130, at every crossing of 1.62 and 1.98 V with -40 and 85 C for tt, ss and ff devices, in both chopper states and with the outputs at vcmo and swept to vcmo +-0.2 V. It fails when a device's saturation margin (vds - vdsat) falls below the floor in design/system.toml, when a chopper switch's on-resistance exceeds its budget, or when the SKY130 start-up device's gate-source voltage lies less than startup_off_mv below its threshold.
 
 ## Layout of the repository
 

@@ -43,7 +43,7 @@ Every quantity is an array over (W, L, VSB, VDS, VGS), stored as float32, with W
 
 The capacitances are built from the model's operating-point outputs. BSIM4 (SKY130) reports only the intrinsic part, so cgso, cgdo, cgbo and capbd are added, and PSP (SG13G2) needs cgsol, cgdol and cjd. gm, gds and gmb are the model's own. The source and drain resistances of the SKY130 devices make the terminal transconductance a little lower than the model's gm, which the tests allow for.
 
-BSIM4 has no noise outputs at the operating point, so every SKY130 bias of the noise grid gets an ngspice noise analysis at 1 Hz and 1 MHz. The drains of all devices feed one output through current-controlled sources of 1 ohm, and ngspice's contributions of each device separate its flicker part (1overf) from the rest. sth is the rest at 1 MHz, and ef follows from the flicker part at the two frequencies. These analyses take most of the build time, which is why they are run on every ninth VDS point only. PSP reports its white (sid) and flicker (sfl) drain noise at every operating point, so the SG13G2 tables take them from the DC sweep. The kit's PSP models leave the flicker exponent at its default of 1.
+BSIM4 has no noise outputs at the operating point, so every SKY130 bias of the noise grid gets an ngspice noise analysis at 1 Hz and 1 MHz. The drains of all devices feed one output through current-controlled sources of 1 ohm, and ngspice's contributions of each device separate its flicker part (1overf) from the rest. sth is the rest at 1 MHz, and ef follows from the flicker part at the two frequencies. These analyses take most of the build time, which is why they are run on every ninth VDS point only. The SKY130 tables of the crossings of the supply and temperature range (range_tt_cold, range_tt_hot, range_ss_cold, range_ss_hot and range_ff_hot, swept up to 1.98 V) serve only the sizing's rooms, which read no noise, so they run the DC sweep alone, record the noise source as none and hold no noise arrays. A noise lookup in such a table gives NaN, and drain_noise and input_noise refuse it. PSP reports its white (sid) and flicker (sfl) drain noise at every operating point, so the SG13G2 tables take them from the DC sweep. The kit's PSP models leave the flicker exponent at its default of 1.
 
 ## Lookups
 

@@ -143,23 +143,23 @@ The overload configuration checks the reset that follows an overloaded conversio
 |---|---|---|---|
 | cycle_error | cycle.cycle_error_pct | at most 2% of delta | The dc_gain row's 60 dB leaves 0.5% of an exponential step at its feedback factor of about 0.2, and a step reaches 2 delta, so 1% of delta. The limit doubles that for charge injection and settling. A wiring fault moves a step by far more. |
 | cycle_reset_u | cycle.reset_u_mv | within 1 mV of zero | The reset must bring U back from the clipped output of an overloaded conversion within the phi1 of the next conversion's first cycle. 1 mV is 0.9% of delta on SKY130 and 1.3% on SG13G2, inside the 2% of the cycle_error row. |
-| sum_cm | cycle.sum_cm_mv | at most 17 mV | The input pair's common-mode room at ss_hot on SKY130, beyond the 25 mV saturation floor and the 0.2 V swing, which the sizing states as the input common-mode tolerance. SG13G2 has no room of its own and is held to the same figure. The row held 24 mV until the tables gave every device its own finger width. |
+| sum_cm | cycle.sum_cm_mv | at most 17 mV | The input pair's common-mode room at ss_hot on SKY130, beyond the 25 mV saturation floor and the 0.2 V swing, which the sizing stated as the input common-mode tolerance while it placed the common modes at the five corners alone. Over the crossings of the supply and temperature range the tolerance is 2 mV, set at ss, 1.62 V, -40 C. SG13G2 has no room of its own and is held to the same figure. The row held 24 mV until the tables gave every device its own finger width. |
 
 Both rows are the project's own, written in signoff/integrator_KIT.toml with their reasons beside them.
 
 ### Figures per corner
 
-The figures are from `signoff run signoff/integrator_sky130.toml -v -j 4` and `signoff run signoff/integrator_sg13g2.toml -v -j 4` on 2026-12-21, read from the command.log and cycle_table.txt of each corner under build/signoff/integrator_KIT/spec/cycle. Both integrators are judged on their schematics.
+The SKY130 figures are from the clean run of `signoff run signoff/integrator_sky130.toml --only faults -v -j 7` and the SG13G2 figures from `signoff run signoff/integrator_sg13g2.toml -v -j 3`, both on 2026-12-21, read from the command.log of each corner's cycle testbench. Both integrators are judged on their schematics.
 
 SKY130, cycle_error_pct (% of delta) and sum_cm_mv (mV) of the three configurations, and U before and after the reset of the overload configuration:
 
 | Corner | centred | common_mode | offset | sum_cm_mv, centred / common_mode / offset | overload_u_mv | reset_u_mv |
 |---|---|---|---|---|---|---|
-| tt | 0.45 | 0.45 | 0.74 | 23.4 / 40.4 / 23.2 | 1690 | -0.0001 |
-| ss_hot | 0.54 | 0.54 | 0.25 | 14.0 / 32.3 / 13.4 | 1533 | 0.0617 |
-| ff_cold | 0.47 | 0.46 | 0.94 | 29.6 / 47.0 / 30.5 | 1856 | 0.0001 |
-| sf | 0.27 | 0.33 | 0.44 | 12.5 / 30.1 / 12.2 | 1710 | -0.0000 |
-| fs | 0.52 | 0.53 | 0.64 | 36.8 / 53.7 / 36.6 | 1650 | -0.0001 |
+| tt | 0.36 | 0.36 | 0.75 | 26.6 / 24.5 / 26.5 | 1590 | -0.0000 |
+| ss_hot | 0.45 | 0.45 | 0.48 | 22.3 / 20.2 / 22.3 | 1475 | -0.0000 |
+| ff_cold | 0.34 | 0.34 | 0.49 | 26.3 / 24.1 / 26.6 | 1683 | 0.0000 |
+| sf | 0.48 | 0.48 | 0.40 | 11.4 / 11.7 / 11.3 | 1621 | 0.0000 |
+| fs | 0.60 | 0.60 | 1.14 | 44.5 / 42.4 / 44.6 | 1544 | 0.0000 |
 
 SG13G2:
 
@@ -171,11 +171,11 @@ SG13G2:
 | sf | 1.28 | 1.28 | 0.59 | 19.4 / 19.4 / 19.4 | 1130 | 0.0000 |
 | fs | 1.37 | 1.37 | 0.61 | 16.9 / 16.9 / 16.9 | 1091 | 0.0000 |
 
-On SKY130 every step follows the loop model within 0.94% of delta, the largest in the offset configuration at ff_cold. The largest errors fall in the exponential cycles at ff_cold. They were larger before Ck was sampled like Cs (section Network), up to 1.3% of delta in the centred configuration and 2.4% in the offset one at ff_cold, and 1.05% before the reset lasted one phase and the reset cycle's phi2 integrated nothing of its own. The offset configuration's exponential steps carry 3 times the offset, as the model says, within the same figures.
+On SKY130 every step follows the loop model within 1.14% of delta, the largest in the offset configuration at fs. They were larger before Ck was sampled like Cs (section Network), up to 1.3% of delta in the centred configuration and 2.4% in the offset one at ff_cold, and 1.05% before the reset lasted one phase and the reset cycle's phi2 integrated nothing of its own. The offset configuration's exponential steps carry 3 times the offset, as the model says, within the same figures.
 
-In the overload configuration U reaches 1.53 to 1.86 V on SKY130 and 1.0 to 1.21 V on SG13G2 before the reset, and the reset leaves at most 0.062 mV and 0.064 mV, both at ss_hot, within the 1 mV of the cycle_reset_u row. With the committed reset switches of the design point before (one unit of each reset role on both kits) the same configuration left 20.7 mV on SKY130 and 443 mV on SG13G2 at ss_hot, and with the fb and cmfb switches doubled on SKY130 1.08 mV (`signoff sim signoff/integrator_KIT.toml cycle --corner ss_hot --schematic` on the points between, 2026-12-21). The reset switches are now sized by `weyr size` (doc/sizing.md, section Switches).
+In the overload configuration U reaches 1.47 to 1.68 V on SKY130 and 1.0 to 1.21 V on SG13G2 before the reset, and the reset leaves at most 0.00002 mV on SKY130 and 0.064 mV at ss_hot on SG13G2, within the 1 mV of the cycle_reset_u row. With the committed reset switches of the design point before (one unit of each reset role on both kits) the same configuration left 20.7 mV on SKY130 and 443 mV on SG13G2 at ss_hot, and with the fb and cmfb switches doubled on SKY130 1.08 mV (`signoff sim signoff/integrator_KIT.toml cycle --corner ss_hot --schematic` on the points between, 2026-12-21). The reset switches are now sized by `weyr size` (doc/sizing.md, section Switches). On the SKY130 point whose common modes cover the crossings of the range, the sizing leaves the summing-node switches at one unit and gives the fb switches seven for the drop rule, and with the fb switches at one unit as well (the fault reset_switches_unit) the reset leaves 0.63 mV at ss_hot, inside the row, so the fault is no longer caught and stays pending.
 
-The summing nodes still miss sum_cm on SKY130, at 12 to 37 mV in the centred configuration and up to 54 mV with the input's common mode moved by the tolerance, against 17 mV. Before vbcm came from the load's finger they missed it at 97 to 131 mV, nearly all from the first phi1 after reset, when the outputs' common mode fell about 0.1 V below vcmo and the floating summing nodes followed it through Ci. The outputs now hold vcmo within 10 mV after reset, and what is left is the summing nodes' own deviation: at fs they stand 25 to 37 mV below vcmi at the end of every phi1, the most in the first exponential cycle, when Ck leaves the summing node, and up to 20 mV above it at the end of phi2 (the cycle lines of the fs run). The common_mode configuration adds the 17 mV by which it moves the input. The input common-mode tolerance, which the plan sets equal to the whole room, leaves nothing for that deviation, and the row stays pending.
+The summing nodes still miss sum_cm on SKY130, at 11 to 45 mV in every configuration against 17 mV, the most at fs. Before vbcm came from the load's finger they missed it at 97 to 131 mV, nearly all from the first phi1 after reset, when the outputs' common mode fell about 0.1 V below vcmo and the floating summing nodes followed it through Ci. What is left is the summing nodes' own deviation, which on the point placed at the corners alone stood 25 to 37 mV below vcmi at fs at the end of every phi1, the most in the first exponential cycle, when Ck leaves the summing node. The common_mode configuration moves the input by the tolerance, now 2 mV. The input common-mode tolerance, which the plan sets equal to the whole room, leaves nothing for that deviation, and the row stays pending.
 
 On SG13G2 the steps now follow the model within 1.4% of delta at every corner but ss_hot, where the centred and common_mode configurations miss cycle_error at 2.07%. With the reset over two whole cycles and the switches as chosen by hand, the centred configuration missed it at every corner but ff_cold, by 588% at ss_hot. The one-phase reset, whose reset cycle integrates nothing in its phi2, took most of that: on the hand-chosen switches it gave 2.59% in the centred configuration and 88.5% in the offset one at ss_hot (`signoff sim signoff/integrator_sg13g2.toml cycle --corner ss_hot --schematic`, 2026-12-21), and the sized switches brought the offset configuration to 1.08%. The summing nodes leave vcmi by 4 to 31 mV. Both rows stay pending with the SG13G2 integrator's other rows.
 
@@ -189,33 +189,39 @@ The OTA's bias closes on itself, so it also rests with no current in the tail, a
 
 | Corner | operating point (uA) | bias_pct, 10 ns / 5 us ramp | within 1% from, after a 10 ns / 5 us ramp (us) | bias_pct without xbsu |
 |---|---|---|---|---|
-| tt | 214.7 | 100.0 / 100.0 | 0.81 / 0.64 | 5.60 |
-| ss_hot | 189.9 | 100.0 / 100.0 | 1.55 / 1.36 | 5.68 |
-| ff_cold | 236.3 | 100.0 / 100.0 | 0.48 / 0.29 | 5.60 |
-| sf | 212.4 | 100.0 / 100.0 | 0.99 / 0.87 | 5.66 |
-| fs | 216.1 | 100.0 / 100.0 | 0.68 / 0.45 | 5.63 |
+| tt | 208.7 | 100.0 / 100.0 | not measured | 5.60 |
+| ss_hot | 188.5 | 100.0 / 100.0 | not measured | 5.68 |
+| ff_cold | 226.4 | 100.0 / 100.0 | not measured | 5.60 |
+| sf | 206.0 | 100.0 / 100.0 | not measured | 5.66 |
+| fs | 211.4 | 100.0 / 100.0 | not measured | 5.63 |
 
-The operating points and bias_pct are from `signoff run signoff/integrator_sky130.toml -v -j 6` on 2026-12-21, whose faults check caught startup_removed at 5.60 to 5.68% for both ramps. The times are from the same testbench decks on the same extracted netlists with the current written out, as the last instant at which the mean over 50 ns lay more than 1% from the operating point. Without xbsu the OTA draws only the mirrors of ibias, about 12 uA.
+The operating points and bias_pct are from the clean run of `signoff run signoff/integrator_sky130.toml --only faults -v -j 7` on 2026-12-21, on the point whose common modes cover the crossings of the range, whose faults check caught startup_removed at 5.72 to 5.91%. The column without xbsu is from the run of the previous point, whose faults check caught it at 5.60 to 5.68%. The times to come within 1% were measured on the previous point (0.29 to 1.55 us) and not again. Without xbsu the OTA draws only the mirrors of ibias, about 12 uA.
 
-The same testbench was run on the OTA's schematic in scratch decks at every crossing of the five processes with 1.62, 1.8 and 1.98 V (iref_scale 0.9, 1.0 and 1.1) and -40, 27 and 85 C, and at tt and ss_hot with ramps of 100 us and 1 ms. Every one came within 1% of its operating point but three at 1.62 V and -40 C (tt, ss and sf, at 67 to 73%, 28% and 57 to 59%), where the operating point itself carries only 35 to 69 uA because the tail source has no headroom.
+On the previous point the same testbench was run on the OTA's schematic in scratch decks at every crossing of the five processes with 1.62, 1.8 and 1.98 V (iref_scale 0.9, 1.0 and 1.1) and -40, 27 and 85 C, and at tt and ss_hot with ramps of 100 us and 1 ms. Every one came within 1% of its operating point but three at 1.62 V and -40 C (tt, ss and sf, at 67 to 73%, 28% and 57 to 59%), where the operating point itself carried only 35 to 69 uA because the tail source had no headroom. Those crossings were not run again on the present point.
 
-The whole integrator was run on its schematic at tt from a supply ramp of 10 ns and of 2 us, with its clocks running from power-up, 0.2 V of differential input and the DAC at its middle code, in scratch decks that include the netlists that `weyr netlist sky130` writes. It was also run at tt from its operating point with the supply taken to 0 V for 2 us, and at ss_hot, ff_cold, sf and fs from the 10 ns ramp. In each case the two linear steps after a conversion reset about 3 us after the supply came up were 196.1 to 196.3 mV, against 196.2 to 196.3 mV from the operating point at tt, and the supply current had passed 100 uA 0.2 to 1.4 us after it. At ss_hot the integrator's supply current was still 8% below that of its supply testbench at that reset, while its steps were already right. A conversion that starts before the bias is up integrates wrong steps (-54 and -21 mV at tt), and with the OTA of the previous design point every case stayed there. Mismatch was not run with xbsu.
+On the previous point the whole integrator was run on its schematic at tt from a supply ramp of 10 ns and of 2 us, with its clocks running from power-up, 0.2 V of differential input and the DAC at its middle code, in scratch decks that include the netlists that `weyr netlist sky130` writes. It was also run at tt from its operating point with the supply taken to 0 V for 2 us, and at ss_hot, ff_cold, sf and fs from the 10 ns ramp. In each case the two linear steps after a conversion reset about 3 us after the supply came up were 196.1 to 196.3 mV, against 196.2 to 196.3 mV from the operating point at tt, and the supply current had passed 100 uA 0.2 to 1.4 us after it. At ss_hot the integrator's supply current was still 8% below that of its supply testbench at that reset, while its steps were already right. A conversion that starts before the bias is up integrates wrong steps (-54 and -21 mV at tt), and with the OTA of the previous design point every case stayed there. Mismatch was not run with xbsu.
+
+## Supply and temperature range
+
+The corners meet the low supply only at 85 C (ss_hot) and the cold only at 1.98 V (ff_cold), while the tail node of the SKY130 OTA sits at vcmi plus the pair's source-gate voltage, which is largest at -40 C. On SKY130 the sizing therefore places vcmi and vcmo and checks its rooms at every crossing of 1.62 and 1.98 V with -40 and 85 C for tt, ss and ff devices, each with its own corner's passives and iref_scale, and `weyr margins sky130` simulates the OTA at the same crossings (doc/sizing.md). Its smallest saturation margin over the corners and crossings is 27.4 mV (xnc1 at ss, 1.98 V, 85 C with the outputs swung by 0.2 V), against the floor of 25 mV. The row settle_low_cold of the project's own runs the settle testbench at 1.62 V and -40 C with tt, ss and ff devices and holds the step to 0.1% by the end of phi2, 46.8 ns. The integrator's schematic settles there in 11.3 to 28.3 ns, the slowest with ss devices.
+
+So the SKY130 integrator was shown to work over 1.62 to 1.98 V and -40 to 85 C in these two ways only: every device of the OTA stays in saturation at the crossings, and the settle testbench meets phi2 at the coldest, lowest-supply crossing. The other testbenches (loop, supply, cycle, noise, offset and startup) run at the five corners alone. SG13G2 sets no range_processes, so its sizing and margins look at its corners alone.
 
 ## Results
 
-The SKY130 figures below are from `signoff run signoff/integrator_sky130.toml -v -j 6` on 2026-12-21, on the design point whose OTA has the start-up device, and the SG13G2 figures from `signoff run signoff/integrator_sg13g2.toml -v -j 4` on the same day, on the design point whose network switches are sized by `weyr size` and whose testbenches reset in phi1 of the first cycle only. Both are read from build/signoff/integrator_KIT/spec/values.csv and the testbench logs. Both integrators are judged on their schematics, with the OTA's schematic inside. SG13G2 has no layout in this release, and the SKY130 integrator has none yet, so signoff holds its rows to the schematic (the items ROW/schematic) and the rows themselves stay pending. The OTA's own rows (input_noise, offset and startup) are judged on the RC-extracted OTA on SKY130.
+The SKY130 figures below are from `signoff run signoff/integrator_sky130.toml --only faults -v -j 7` on 2026-12-21, whose clean run of every testbench precedes the faults, on the design point that places its common modes over the crossings of the supply and temperature range (section Supply and temperature range). A whole `signoff run signoff/integrator_sky130.toml -v -j 5` on the same point gave the same worst figures of every row. The SG13G2 figures are from `signoff run signoff/integrator_sg13g2.toml -v -j 4` on the same day, on the design point whose network switches are sized by `weyr size` and whose testbenches reset in phi1 of the first cycle only. Both are read from build/signoff/integrator_KIT/spec/values.csv and the testbench logs. Both integrators are judged on their schematics, with the OTA's schematic inside. SG13G2 has no layout in this release, and the SKY130 integrator has none yet, so signoff holds its rows to the schematic (the items ROW/schematic) and the rows themselves stay pending. The OTA's own rows (input_noise, offset and startup) are judged on the RC-extracted OTA on SKY130.
 
 SKY130, against limits of 60 dB, 55 deg, 45 deg, 40 ns and 250 uA (cm_phase_margin and swing_gain give the lesser of the two configurations, cmfb_gap_mv is the same in both):
 
 | Corner | dc_gain (dB) | phase_margin, linear / exponential (deg) | cm_phase_margin (deg) | settle_ns, linear / exponential | supply_ua | swing_gain (dB) | reset_u_mv, linear / exponential | cmfb_gap_mv | out_cm_mv, linear / exponential |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 65.2 | 69.4 / 77.7 | 89.3 | 12.7 / 21.8 | 215.7 | 64.2 | 0.00 / 0.00 | -0.20 / -0.20 | 13.7 / 14.8 |
-| ss_hot | 64.3 | 71.9 / 80.4 | 89.0 | 15.1 / 31.5 | 191.1 | 61.9 | 0.00 / 0.00 | 0.02 / 0.02 | 15.8 / 18.9 |
-| ff_cold | 65.6 | 67.9 / 76.4 | 89.7 | 9.7 / 14.7 | 237.7 | 65.2 | 0.00 / 0.00 | -0.39 / -0.39 | 4.3 / 4.8 |
-| sf | 64.3 | 71.1 / 79.0 | 90.0 | 10.2 / 22.8 | 213.4 | 63.5 | 0.00 / 0.00 | 0.09 / 0.09 | -2.1 / -1.5 |
-| fs | 66.0 | 66.8 / 75.9 | 88.7 | 13.1 / 20.1 | 217.2 | 64.5 | 0.00 / 0.00 | -0.45 / -0.45 | 32.8 / 34.2 |
+| tt | 62.1 | 78.0 / 83.3 | 85.0 | 15.2 / 25.5 | 209.6 | 60.9 | 0.00 / 0.00 | -1.10 / -1.10 | -7.7 / -7.6 |
+| ss_hot | 60.3 | 79.3 / 84.7 | 84.6 | 20.6 / 35.0 | 189.0 | 57.4 | 0.00 / 0.00 | -0.94 / -0.94 | -0.6 / -0.5 |
+| ff_cold | 63.4 | 77.3 / 82.6 | 85.5 | 10.8 / 18.2 | 227.5 | 62.9 | 0.00 / 0.00 | -1.23 / -1.23 | -16.7 / -16.8 |
+| sf | 61.2 | 78.6 / 83.7 | 85.2 | 15.2 / 26.3 | 206.6 | 60.3 | 0.00 / 0.00 | -0.89 / -0.89 | -15.2 / -15.4 |
+| fs | 62.9 | 77.0 / 82.6 | 84.8 | 14.2 / 24.7 | 212.3 | 61.0 | 0.00 / 0.00 | -1.27 / -1.27 | 5.7 / 5.9 |
 
-Every row is met on the SKY130 schematic, cycle_reset_u among them (section Cycle testbench). The settle row has 8.5 ns of margin at ss_hot in the exponential configuration, which the split Ci makes the slowest, the same as with two cycles of reset, and the supply row 12 uA at ff_cold. The outputs' common mode at the end of the step cycle now lies 1.5 to 34.2 mV from vcmo (within 10 mV with two cycles of reset), above the sizing's allowance of 16.7 mV at ss_hot and fs. The step cycle's phi2 now follows the reset's phi1 at once, and the cause of the larger figure was not studied further. out_cm has no row yet (section Output common mode).
+Every row is met on the SKY130 schematic, cycle_reset_u among them (section Cycle testbench). The gain has 0.3 dB of margin at ss_hot, the least of any row, because the pair and the loads now run at 0.15 and 0.23 V of drain-source voltage and the loads are 1 um long, so that the stack fits 1.62 V at -40 C (doc/sizing.md). The settle row has 5.0 ns of margin at ss_hot in the exponential configuration, which the split Ci makes the slowest, and the supply row 22.5 uA at ff_cold. The outputs' common mode at the end of the step cycle lies 0.5 to 16.8 mV from vcmo, above the sizing's allowance of 3.3 mV at ss_hot. out_cm has no row yet (section Output common mode).
 
 SG13G2, against the same limits:
 
@@ -229,11 +235,11 @@ SG13G2, against the same limits:
 
 On SG13G2 the phase margins, the supply current and cycle_reset_u are met, and the gain misses by 6 to 11 dB as the sizing predicts (doc/sizing.md). The settle row now misses most at fs (128.5 ns) and least at ff_cold, and at ss_hot it settles in 48.2 ns against 272.9 ns with two cycles of reset and the switches chosen by hand. A copy of the point with the hand-chosen switches and the one-phase reset gave 76.3, 114.3 and 106.2 ns at tt, fs and ss_hot (`signoff sim signoff/integrator_sg13g2.toml settle --corner tt,fs,ss_hot --schematic`, 2026-12-21), so the one-phase reset slowed tt and fs and the sized switches mended ss_hot. The loads' gates hold 11 pF against 0.2 pF of Cc and Cr, so the 0.1 to 0.9 mV of gap still moves the outputs by tens of mV, and at 1.08 V the outputs have only a few tens of mV of saturated swing (doc/sizing.md). The settle row, the tail fault and the gain stay pending.
 
-For one settle transient at ss_hot, the RC-extracted OTA of the same signoff run was put in place of the OTA's schematic in the SKY130 integrator (`signoff sim signoff/integrator_sky130.toml settle --corner ss_hot --schematic` in a copy of the project whose build/sky130/netlist/ota.spice was the extracted netlist, 2026-12-21). It settled in 33.6 ns against 31.5 ns for the schematic, 2.0 ns of the 8.5 ns margin, and out_cm_mv was 8.1 and 10.6 mV. Before the CMFB's reference and capacitors were changed the same comparison gave 41.2 ns against 37.2 ns.
+For one settle transient at ss_hot, the RC-extracted OTA of the faults run's clean run was put in place of the OTA's schematic in the SKY130 integrator (`signoff sim signoff/integrator_sky130.toml settle --corner ss_hot --schematic` in a copy of the project whose build/sky130/netlist/ota.spice was the extracted netlist, 2026-12-21). It settled in 37.5 ns against 35.0 ns for the schematic, 2.5 ns of the 5.0 ns margin, and out_cm_mv was -2.0 and -1.8 mV. At 1.62 V and -40 C with ss devices the same copy settled in 30.2 ns against 28.3 ns for the schematic. On the point placed at the corners alone the same comparison gave 33.6 ns against 31.5 ns.
 
 ## Loop probe and settling
 
-The loop gain of the loop testbench was compared once with the time constant of the settle testbench, at tt on the SKY130 schematic, from the same two runs as the results above. The time constant was fitted as a straight line through the logarithm of the settling error, over the samples between 1 mV and 40 mV of error. The loop gain gives the closed-loop time constant through its unity-gain frequency f_u and phase margin: a loop of two poles with that margin has its second pole at 2 pi f_u tan(PM), and its closed-loop poles follow from the two.
+The loop gain of the loop testbench was compared once with the time constant of the settle testbench, at tt on the SKY130 schematic, from the loop and settle testbenches of a signoff run of an earlier design point (2026-12-21), before the common modes were placed over the crossings of the range; it was not repeated on the present point. The time constant was fitted as a straight line through the logarithm of the settling error, over the samples between 1 mV and 40 mV of error. The loop gain gives the closed-loop time constant through its unity-gain frequency f_u and phase margin: a loop of two poles with that margin has its second pole at 2 pi f_u tan(PM), and its closed-loop poles follow from the two.
 
 | Configuration at tt | f_u, phase margin | 1/(2 pi f_u) | closed-loop pole of two poles | fitted from the settle transient |
 |---|---|---|---|---|

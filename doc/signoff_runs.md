@@ -82,3 +82,13 @@ The startup testbench runs two transients of 5 and 10 us on the RC-extracted OTA
 The device was chosen over two others. A regular nfet_01v8 of 10/0.15 um made the loop testbench's operating point at fs with the output at -0.3 V fail under signoff's ngspice settings (every stepping method and the transient op), while 10/0.5 um converged at every corner and configuration. That device brought the OTA's schematic up at the five corners, but at the crossings of their processes with 1.62 to 1.98 V and -40 to 85 C it left the bias part way up at ss, 1.8 V, -40 C (17 to 18% of the operating point's current) and at sf, 1.8 V, -40 C (63 to 79%), because its source sits at vbcm and its threshold at -40 C would not let it lift vbcm to the replica's gate. The low-threshold nfet_01v8_lvt of 5/0.5 um in the point converges in the loop testbench at every corner and brings the schematic within 1% of its operating point at every crossing but three at 1.62 V and -40 C, whose operating points carry only 35 to 69 uA (doc/integrator.md, section Power-up).
 
 `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone of main at commit c7ec3a4, which adds the start-up device, its testbench and its fault, took 34 min 37 s on 2026-12-21: the loop model 20 s, the tests 358 s, the spec check 343 s and the faults 343 s of the SKY130 configuration (five faults, startup_removed among them, all caught), and the spec check 301 s and the faults 55 s of the SG13G2 configuration. Both configurations ended SIGNOFF OPEN with every open item on the pending list. The same command took 51 min 4 s at commit 3558516 with less to run, so the two runs do not give the cost of the startup testbench by difference.
+
+## Supply and temperature range
+
+The settle testbench at 1.62 V and -40 C on the integrator's schematic, before the mend (`signoff sim signoff/integrator_sky130.toml settle --corner C --schematic --at vdd=1.62 --at temp=-40` at tt, ss_hot and ff_cold, 2026-12-21), settled in 63.4 ns at tt, 95.8 ns with ss devices and 41.8 ns with ff devices against the 46.8 ns of phi2. The row settle_low_cold was added with it and listed in signoff/pending.
+
+Placed over the crossings of 1.62 and 1.98 V with -40 and 85 C for tt, ss and ff devices, the sizing's rooms of the point of that day were 73 mV short at ff, 1.62 V, 85 C. Scratch sizings of design/system.toml gave -43 mV with the pair at 0.15 V, -13 mV with the loads 1.5 um long at 0.27 V, and 16 mV with the loads 1 um long, the tail 10 um wide, the pair cascode 1 um long at a gm/ID of 13 and the chopper budgets of 300 and 180 ohm. `weyr margins sky130` on that last point then missed the floor by 52 mV at ff, 85 C with the outputs swung, at the pair cascode, because the pcas diode left the pair 0.21 V where 0.15 V was asked, and the load cascode missed it at ss, 85 C for the same reason on the load side. The rooms now take the drain-source voltages that diodes given whole set at each condition. The committed point has the pcas diode 1.1 um long, the ncas diode 3 um long, the tail 0.5 um long and both cascodes at a gm/ID of 13, and its least room is 2 mV in the sizing. `weyr margins sky130` gives a least saturation margin of 27.4 mV over the corners and crossings (xnc1, ss, 1.98 V, 85 C, outputs swung by 0.2 V).
+
+At the crossings the margins deck's operating point did not always converge: with the outputs swung, and at 1.62 V and -40 C once with them at vcmo, gmin and source stepping failed, and ngspice's transient op then left the fixture's 1e12 H inductors open and the pair off, which the deck's op check reported. The deck now sets a nodeset at vcmi and vcmo and sweeps the swing from zero (`dc vswp`), and a test compares the swept values with a plain op at tt, where that converges. On the new point the loop testbench's swing_gain configurations (differential output +-0.3 V) failed to converge at fs, which voided the whole fs run. Its nodeset now follows the differential target.
+
+`signoff run signoff/integrator_sky130.toml -v -j 5` and `signoff run signoff/integrator_sg13g2.toml -v -j 3`, side by side on 2026-12-21 on the committed point, gave every SKY130 row within its limit on the schematic or the extracted OTA (dc_gain 60.3 dB at ss_hot, settling 35.0 ns at ss_hot, supply 227.5 uA at ff_cold, input_noise 14.48 nV/rtHz at ss_hot, offset 3 sigma of 40 samples -2.30 to 4.38 mV, cycle_error 1.14% at fs, startup 99.9998 to 100%, settle_low_cold 28.3 ns with ss devices), with sum_cm still missed (44.6 mV at fs). The OTA's drc, lvs and pex passed with 28 devices and 11 ports, 1179 fF and 7565 resistors of wiring. That run ended SIGNOFF FAIL because the patches of tail_half_width and reset_switches_unit no longer applied to the new point. With the patches written for it, `signoff run signoff/integrator_sky130.toml --only faults -v -j 7` (1320 s) caught tail_half_width by settling at 66.1 ns, startup_removed by startup at 5.72 to 5.91%, and dac_swapped and input_chopper_crossed by cycle_error, and did not catch reset_switches_unit: with the fb reset switches at one unit the reset leaves 0.63 mV at ss_hot, within the 1 mV of cycle_reset_u, so the fault stays pending. The SG13G2 run ended SIGNOFF OPEN with the figures of the previous run to every printed digit.

@@ -8,7 +8,9 @@ The supply row sets the tail current first. The tail takes what the row leaves a
 
 Cs comes from the SNR target at full scale and 85 C, with kT/C of both phases and the OTA noise sampled in phi2 against OSR_eff. The pair is sized at ss_hot for the gm that settles the exponential phase to 0.1% in the time left after slewing and switch RC, with the cap-high MIM values and its own gate capacitance in Cp, which takes a few passes. The load in phi2 holds cload, Cc and Cr (shared with Cc in phi2), the cascodes' drains and an allowance for the junctions of the fb-side switches (cout_extra_ff). The pair is sized for the settling row less layout_ns, the time kept for the integrator's layout. The sizing's estimate of the settling runs about 5 ns above the SKY130 schematic at ss_hot, so layout_ns is set in its terms (3 ns left 8.5 ns on the schematic, doc/integrator.md). Where the pair would need more than gm_id_max, Cs is lowered in steps of cs_step and the SNR that remains is reported. The loads follow from gm_load/gm_in, in whole fingers that each carry one tail finger's current. Their finger width is the tabulated width nearest to the one that gm/ID asks, so that every device built of that finger is looked up where it is drawn. The cascode diodes follow from the drain-source voltage that each should set, unless design/system.toml gives a diode whole, which it must on SKY130, where a diode's threshold depends on the width that is being sized. Every capacitor is a whole number of one square MIM unit. The switches of the network are built of copies of a unit that design/system.toml gives (section Switches). The trim of Cia is a binary array of the kit's smallest MIM square behind a bridge of whole elements, with the smallest bridge whose codes span the range that the spread of g_U asks for, and a copy held at the middle code sits in Ck so that the middle code keeps g_U at 1 + k.
 
-vcmi and vcmo are placed on a 10 mV grid so that the smallest of five rooms at the worst corner is largest: the tail's, the pair's and the loads' drain-source room, and the output's room on either side of the swing. The input common-mode tolerance is the smaller of the tail's and the pair side's room at the worst corner, and the point names the direction of the input's common mode that uses it (input_cm_toward), because the summing nodes move against the input and the tail node follows them. A tolerance of zero or below means that the stack has no room, which the report says as such. `weyr margins KIT` then simulates every device at every corner and is the check.
+vcmi and vcmo are placed on a 10 mV grid so that the smallest of five rooms is largest over the corners and the crossings of the range: the tail's, the pair's and the loads' drain-source room, and the output's room on either side of the swing. The crossings are every pairing of the lowest and highest supply and temperature that the corners span (1.62 and 1.98 V, -40 and 85 C on SKY130) with each process of range_processes in [KIT] of design/system.toml (tt, ss and ff), and each takes the passives and iref_scale of its process's corner. The tail node sits at vcmi plus the pair's source-gate voltage, which on SKY130 is 0.26 V larger at ss and -40 C than at ff and 85 C, so the low supply meets the tail's least room at -40 C and the output sides meet theirs at 85 C, and neither falls on a corner. Where a cascode diode is given whole, the pair's or the loads' drain-source voltage in the rooms is the one that the diode gives at that condition (its gate-source voltage less its cascode's and the chopper's drop), because the diode's node and the cascode's move apart with temperature. A diode that the sizing sizes gives the asked voltage at tt, and that voltage is used. The input common-mode tolerance is the smaller of the tail's and the pair side's room at the worst condition, and the point names the direction of the input's common mode that uses it (input_cm_toward), because the summing nodes move against the input and the tail node follows them. A tolerance of zero or below means that the stack has no room, which the report says as such. `weyr margins KIT` then simulates every device at every corner and crossing with the outputs at vcmo and swung both ways, and is the check. The crossings' gm/ID tables (range_PROCESS_cold and range_PROCESS_hot, swept up to the highest supply) hold no noise, which the sizing reads only at the corners, and a noise lookup in them fails.
+
+The rooms at the crossings were compared once with `weyr margins sky130` on the committed point (2026-12-21), where a room plus the 25 mV floor is the saturation margin that the simulation should give. The tail's room at ss_low_cold is 2 mV in the report against a simulated margin of 39.2 mV for the tail (27 mV predicted), the load side's at ss_high_hot 3 mV against 27.4 mV for the load cascode with the outputs swung (28 mV predicted), and the pair side's at ff_low_hot 10 mV against 37.7 mV for the pair cascode (35 mV predicted). Before the diodes' own drain-source voltages were taken, the rooms used the asked ones, and the pair side at ff_low_hot came out 16 mV where the simulation gave -27 mV, because the pcas diode left the pair 0.21 V where 0.15 V was asked.
 
 ## Switches
 
@@ -34,7 +36,7 @@ The bias of the OTA closes on itself. On SKY130 vbcm comes from the level shifte
 
 The device is given whole in [size.sky130] of design/system.toml. It is a low-threshold device, because its source sits at vbcm, and a regular one at -40 C could not lift vbcm to the replica's gate and left the bias part way up (doc/signoff_runs.md, section Start-up device). The report gives its gate-source voltage at the biased point of every corner from the sizing's own node voltages (the tail node less the diode's vgs, against vbcm), with its threshold read from the tables at VSB = 0, which the body effect only raises. A margin below startup_off_mv of [sky130] is reported as a miss, and `weyr margins` measures the same margin from the operating point at every corner and fails below the same floor. The startup testbench ramps the supply and judges the whole start.
 
-The sizing's gate-source voltages were compared once with the operating points of `weyr margins sky130` (chop 1, outputs at vcmo, 2026-12-21): -0.174, -0.256, -0.074, -0.210 and -0.142 V at tt, ss_hot, ff_cold, sf and fs against -0.181, -0.248, -0.095, -0.207 and -0.159 V simulated. The table's threshold at tt, 0.518 V at VSB = 0, equals that of a one-device ngspice deck at the same bias, and the simulated thresholds at the device's own VSB of about 0.85 V are 0.61 to 0.69 V, so the sizing's margins of 626 to 747 mV lie 124 to 151 mV under the simulated 771 to 874 mV.
+The sizing's gate-source voltages were compared once with the operating points of `weyr margins sky130` on the point placed at the corners alone (chop 1, outputs at vcmo, 2026-12-21): -0.174, -0.256, -0.074, -0.210 and -0.142 V at tt, ss_hot, ff_cold, sf and fs against -0.181, -0.248, -0.095, -0.207 and -0.159 V simulated. The table's threshold at tt, 0.518 V at VSB = 0, equals that of a one-device ngspice deck at the same bias, and the simulated thresholds at the device's own VSB of about 0.85 V are 0.61 to 0.69 V, so the sizing's margins of 626 to 747 mV lie 124 to 151 mV under the simulated 771 to 874 mV.
 
 ## Prediction
 

@@ -154,6 +154,18 @@ CMFB units tried, fewest first; the first that keeps within the allowance is tak
 | least room of the tail and of both output sides, beyond the swing | -28 mV |
 | input common-mode tolerance | none: the pair side lacks 24 mV at fs |
 
+vcmi and vcmo are placed for the corners and for the crossings of the lowest and highest supply and temperature that the corners span with each process of range_processes, which take the passives and iref_scale of their process's corner. Each room is what is left beyond the saturation floor of 25 mV and, for the output sides, the swing of +-0.075 V. The pair's and the loads' drain-source voltages are those that their cascode diodes give where design/system.toml gives the diodes whole, and the asked ones where the sizing sizes the diodes. `weyr margins` simulates the OTA at the same conditions.
+
+| Condition | process | vdd (V) | temp (C) | pair vgs (V) | tail node (V) | tail (mV) | pair side (mV) | load side (mV) | pair (mV) | load (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | tt | 1.2 | 27 | 0.322 | 0.148 | 3 | -1 | 248 | 9 | -9 |
+| ss_hot | ss | 1.08 | 85 | 0.328 | 0.142 | -22 | -22 | 107 | -9 | -28 |
+| ff_cold | ff | 1.32 | -40 | 0.320 | 0.150 | 29 | 23 | 391 | 31 | 13 |
+| sf | sf | 1.2 | 27 | 0.347 | 0.123 | -21 | 24 | 248 | 10 | -9 |
+| fs | fs | 1.2 | 27 | 0.299 | 0.171 | 27 | -24 | 247 | 9 | -10 |
+
+The least room is -28 mV at ss_hot.
+
 ## Trim of Cia
 
 The trim is a bipolar section of Cia with 16 codes. Its range covers three sigma of the Ck/Cia ratio of 8 against 8 units (0.062% per sigma from 0.123% per unit) and 1% of Cia for the spread of the parasitics, the trim's own included.
