@@ -195,3 +195,17 @@ def test_margins_sweep_against_an_op_at_the_same_swing(tmp_path):
     # the cascode's drain is an output, so a value from an earlier point of the sweep would be 0.1 V off
     assert got[0][0] == pytest.approx(got[1][0], abs=1e-3)
     assert got[0][1] == pytest.approx(got[1][1], abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_low_cold"), ("ss_low_cold", "tt")])
+def test_report_names_the_least_room_in_either_order(order):
+    from types import SimpleNamespace
+    from weyr.size import rooms_section
+    rooms = {"tt": {"tail": 0.050, "pair side": 0.030, "load side": 0.040, "pair": 0.020, "load": 0.060},
+             "ss_low_cold": {"tail": 0.004, "pair side": 0.200, "load side": 0.090, "pair": 0.010, "load": 0.030}}
+    every = by_name("sky130")
+    sizing = SimpleNamespace(
+        conditions={name: every[name] for name in order}, room_table={name: rooms[name] for name in order},
+        stacks={name: {"vgs": 1.0, "pmos_pair": True} for name in order}, vcmi=0.38,
+        limits={"saturation_margin_mv": 25, "swing_v": 0.2})
+    assert "The least room is 4 mV at ss_low_cold." in rooms_section(sizing)
