@@ -141,7 +141,8 @@ def test_given_diode_sets_the_drain_source_voltage(sky130_sizing):
     stack = sizing.stack("ss_low_cold")
     corner = sizing.conditions["ss_low_cold"]
     finger = sizing.current["finger"] * corner["iref_scale"]
-    diode = sizing.diode_gate("ss_low_cold", "pcas_diode", sizing.chosen["branch_sink"]["m"] * finger)
+    diode = sizing.diode_vgs("ss_low_cold", "pcas_diode", sizing.chosen["branch_sink"]["m"] * finger,
+                             sizing.chosen["pcas_diode"])
     side = sizing.current["side"] * corner["iref_scale"]
     cascode = sizing.chosen["pair_cascode"]
     vgs = sizing.lookup("ss_low_cold", "pair_cascode", side, cascode["w"] * cascode["m"]).vgs

@@ -718,24 +718,13 @@ class Sizing:
         def drain_source(diode, cascode, chopper, below):
             if not all(key in self.devices[diode] for key in ("w", "m")):
                 return self.devices[below]["vds"]
-            return self.diode_gate(corner_name, diode, currents[diode]) - op(cascode).vgs - drops[chopper]
+            gate = self.diode_vgs(corner_name, diode, currents[diode], chosen[diode])
+            return gate - op(cascode).vgs - drops[chopper]
 
         pair_vds = drain_source(self.tail_diode, "pair_cascode", "pair_chopper", "pair")
         load_vds = drain_source(load_diode, "load_cascode", "load_chopper", "load")
         return {"vdd": corner["vdd"], "vgs": pair.vgs, "pair_vds": pair_vds, "load_vds": load_vds, "need": need,
                 "drops": drops, "pmos_pair": is_pmos(chosen["pair"]["model"])}
-
-    def diode_gate(self, corner_name, role, current):
-        """Gate-source voltage of the chosen diode of the role carrying current, at its own length and finger."""
-        entry = self.chosen[role]
-        table = self.tables[corner_name]
-        name = table_model(self.kit, entry["model"])
-        width = entry["w"] * entry["m"]
-        vsb = self.devices[role].get("vsb", 0)
-        vgs = 0.5
-        for _ in range(4):
-            vgs = at_current(table, name, entry["l"], current / width, vgs, vsb, entry["w"]).vgs
-        return vgs
 
     def place_common_modes(self):
         """vcmi and vcmo on a 10 mV grid that leave the most room for each of the three at the worst corner or
