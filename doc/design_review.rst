@@ -184,6 +184,10 @@ Found in design
      - At 1.62 V and -40 C the SKY130 tail had no headroom, and steps did not settle within phi2.
      - Rooms placed over the supply and temperature crossings from the diodes' own voltages.
      - Row settle_low_cold, ``weyr margins`` at every crossing.
+   * -
+     - Predicted GBW 21 to 45% above the OTA's in the integrator, leaving out the network, the kit's MIM growth and the tail's real current.
+     - Both in the prediction; compared with the loop testbench at every corner.
+     - ``tests/test_predict.py``, RC-extracted OTA.
 
 Fault draws
 -----------

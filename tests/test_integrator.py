@@ -238,8 +238,12 @@ def test_loop_prints_every_figure_after_its_op_check(built):
     out = _run_loop(built["sky130"], (built["sky130"] / "benches" / "loop.sp").read_text())
     assert "op check" not in out
     for name, count in (("dc_gain_db", 2), ("phase_margin_deg", 2), ("cm_phase_margin_deg", 2),
-                        ("swing_gain_db", 2), ("gbw_hz", 2), ("cmfb_gap_mv", 2)):
+                        ("swing_gain_db", 2), ("gbw_hz", 2), ("cmfb_gap_mv", 2), ("exp_dc_gain_db", 1),
+                        ("exp_gbw_hz", 1)):
         assert len(_figures(out, name)) == count, name
+    # the exponential configuration comes second, and the linear one's heavier load gives it the lower GBW
+    linear, exponential = _figures(out, "gbw_hz")
+    assert _figures(out, "exp_gbw_hz") == [exponential] and linear < exponential
     assert all(60 < value < 80 for value in _figures(out, "dc_gain_db"))
     assert all(0 < value < 180 for value in _figures(out, "phase_margin_deg"))
     assert all(0 < abs(value) < 100 for value in _figures(out, "cmfb_gap_mv"))
@@ -253,7 +257,8 @@ def test_loop_withholds_its_figures_without_the_cmfb_servo(built):
     assert cut != text
     out = _run_loop(built["sky130"], cut)
     assert "op check: output common mode" in out
-    for name in ("dc_gain_db", "phase_margin_deg", "cm_phase_margin_deg", "swing_gain_db", "gbw_hz", "cmfb_gap_mv"):
+    for name in ("dc_gain_db", "phase_margin_deg", "cm_phase_margin_deg", "swing_gain_db", "gbw_hz", "cmfb_gap_mv",
+                 "exp_dc_gain_db", "exp_gbw_hz"):
         assert not _figures(out, name), name
 
 

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import shutil
@@ -12,8 +13,8 @@ from weyr.cli import main
 from weyr.kits import kit
 from weyr.netlist import write
 from weyr.point import load
-from weyr.predict import FIGURES, compare, parse, predict, run_signoff
-from weyr.spice import run_deck
+from weyr.predict import FIGURES, compare, parse, predict, run
+from weyr.spice import run_deck, run_signoff
 
 from conftest import CASES, edited_copy, require_tool
 
@@ -24,13 +25,12 @@ PAIR = "@m.xdut.xp1.msky130_fd_pr__pfet_01v8"
 CASCODES = ("@m.xdut.xpc1.msky130_fd_pr__pfet_01v8_lvt", "@m.xdut.xnc1.msky130_fd_pr__nfet_01v8")
 
 
-def _signoff_output(name):
-    return (CASES / "predict" / f"signoff_{name}.txt").read_text()
-
-
 def _fake_size(monkeypatch, figures):
     module = types.ModuleType("weyr.size")
-    module.predict_figures = lambda kit_name, point, corner_name="tt": dict(figures)
+    # one set of figures for every corner, or one set for each
+    pick = (lambda corner: figures[corner]) if "tt" in figures else (lambda corner: figures)
+    module.predict_figures = lambda kit_name, point, corner_name="tt": dict(pick(corner_name))
+    module.PASSIVES = {}
     monkeypatch.setitem(sys.modules, "weyr.size", module)
 
 
@@ -108,7 +108,7 @@ def test_gbw_against_a_hand_calculation(tmp_path):
     values = {}
     for line in out.splitlines():
         name, _, number = (word.strip() for word in line.partition("="))
-        if name in probes or name in FIGURES:
+        if name in probes or name in ("dc_gain_db", "gbw_hz"):
             values[name] = float(number)
     gm = values[f"{PAIR}[gm]"]
     c_own = sum(values[probe] for probe in probes[1:])
@@ -123,31 +123,40 @@ def test_gbw_against_a_hand_calculation(tmp_path):
 
 # signoff output
 
-def test_parse_reads_both_figures():
-    assert parse(_signoff_output("ok")) == {"dc_gain_db": 57.396, "gbw_hz": 2.7371e8}
+CORNERS = ("tt", "ss_hot", "ff_cold", "sf", "fs")
+
+
+def _loop_output(name):
+    return (CASES / "predict" / f"loop_{name}.txt").read_text()
+
+
+def test_parse_reads_both_figures_at_every_corner():
+    found = parse(_loop_output("ok"), CORNERS)
+    assert list(found) == list(CORNERS)
+    assert found["tt"] == {"exp_dc_gain_db": 61.502, "exp_gbw_hz": 1.6994e8}
+    assert found["ss_hot"] == {"exp_dc_gain_db": 59.64, "exp_gbw_hz": 1.2544e8}
 
 
 @pytest.mark.parametrize("case, message", [
-    ("no_gbw", "printed no gbw_hz"),
-    ("gain_none", "dc_gain_db=none, which is not a number"),
-    ("garbled_number", r"gbw_hz=2.7371e\+0.8, which is not a number"),
+    ("no_gbw", "printed no exp_gbw_hz at ss_hot"),
+    ("gain_none", "exp_dc_gain_db=none at tt, which is not a number"),
+    ("gain_range", r"exp_dc_gain_db=61.502..62.091 at tt, which is not a number"),
     ("garbled_line", "unreadable result"),
-    ("no_figures", "unreadable result"),
-    ("no_line", "printed 0 lines of bench ac at tt"),
+    ("no_corner", "printed 0 lines of bench loop at fs"),
 ])
 def test_parse_fails_on_missing_or_garbled_output(case, message):
     with pytest.raises(WeyrError, match=message):
-        parse(_signoff_output(case))
+        parse(_loop_output(case), CORNERS)
 
 
 def test_parse_fails_on_two_result_lines():
-    text = _signoff_output("ok")
+    text = _loop_output("ok")
     with pytest.raises(WeyrError, match="printed 2 lines"):
-        parse(text + text)
+        parse(text + text, CORNERS)
 
 
 @pytest.mark.parametrize("returned, message", [
-    (subprocess.CompletedProcess([], 1, "ac tt: ngspice error; see run.log\n", ""), r"failed \(exit 1\)"),
+    (subprocess.CompletedProcess([], 1, "loop tt: ngspice error; see run.log\n", ""), r"failed \(exit 1\)"),
     (subprocess.TimeoutExpired("signoff", 600), "took longer than"),
     (FileNotFoundError(), "not on PATH"),
 ])
@@ -158,108 +167,108 @@ def test_failing_signoff_run_fails(monkeypatch, returned, message):
         return returned
     monkeypatch.setattr("weyr.spice.subprocess.run", run)
     with pytest.raises(WeyrError, match=message):
-        run_signoff(ROOT / "signoff" / "integrator_sky130.toml")
+        run_signoff("sim", [ROOT / "signoff" / "integrator_sky130.toml", "loop"])
 
 
 # comparison
 
-PREDICTED = {"dc_gain_db": 60.0, "gbw_hz": 2.0e8}
+PREDICTED = {"exp_dc_gain_db": 60.0, "exp_gbw_hz": 2.0e8}
 
 
-def _simulated(figure, ratio):
+def _simulated(figure, value):
     simulated = dict(PREDICTED)
-    if figure == "dc_gain_db":
-        simulated[figure] += 20 * math.log10(ratio)
+    if figure == "exp_dc_gain_db":
+        simulated[figure] += 20 * math.log10(value)
     else:
-        simulated[figure] *= ratio
+        simulated[figure] *= value
     return simulated
 
 
 @pytest.mark.parametrize("figure", FIGURES)
-@pytest.mark.parametrize("ratio, misses", [(1.19, False), (1.21, True), (0.81, False), (0.79, True)])
-def test_comparison_just_inside_and_outside(figure, ratio, misses):
-    report, found = compare(PREDICTED, _simulated(figure, ratio))
-    assert f"{ratio:.3f}" in report
+@pytest.mark.parametrize("value, misses", [(1.19, False), (1.21, True), (0.81, False), (0.79, True)])
+def test_comparison_just_inside_and_outside(figure, value, misses):
+    report, found = compare({"tt": PREDICTED}, {"tt": _simulated(figure, value)})
+    assert f"{value:.3f}" in report
     assert [miss.split()[0] for miss in found] == ([figure] if misses else [])
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_a_miss_at_one_corner_is_named_in_either_order(order):
+    simulated = {"tt": dict(PREDICTED), "ss_hot": _simulated("exp_gbw_hz", 0.7)}
+    _, found = compare({name: PREDICTED for name in order}, simulated)
+    assert found == ["exp_gbw_hz at ss_hot simulated at 0.700 of the prediction"]
 
 
 def test_gain_is_compared_as_a_voltage_ratio():
     # 1.6 dB is 1.202 in voltage and would pass if the dB values were compared
-    _, found = compare(PREDICTED, dict(PREDICTED, dc_gain_db=61.6))
-    assert found and found[0].startswith("dc_gain_db")
+    _, found = compare({"tt": PREDICTED}, {"tt": dict(PREDICTED, exp_dc_gain_db=61.6)})
+    assert found and found[0].startswith("exp_dc_gain_db")
 
 
 def test_both_misses_are_listed():
-    _, found = compare(PREDICTED, {"dc_gain_db": 50.0, "gbw_hz": 4.0e8})
-    assert [miss.split()[0] for miss in found] == ["dc_gain_db", "gbw_hz"]
+    _, found = compare({"tt": PREDICTED}, {"tt": {"exp_dc_gain_db": 50.0, "exp_gbw_hz": 4.0e8}})
+    assert [miss.split()[0] for miss in found] == ["exp_dc_gain_db", "exp_gbw_hz"]
+
+
+def test_a_corner_without_simulated_figures_fails():
+    with pytest.raises(WeyrError, match="no simulated figures at ss_hot"):
+        compare({"tt": PREDICTED, "ss_hot": PREDICTED}, {"tt": PREDICTED})
 
 
 # weyr predict
 
 def test_predict_needs_the_network(tmp_path, monkeypatch):
-    _fake_size(monkeypatch, PREDICTED)
+    _fake_size(monkeypatch, {"dc_gain_db": 60.0, "gbw_hz": 2e8})
     with pytest.raises(WeyrError, match=r"has no \[network\] table"):
-        predict("sky130", without_network(tmp_path), build=tmp_path)
+        predict("sky130", without_network(tmp_path), tmp_path / "predict")
 
 
-def test_predict_needs_the_configuration(tmp_path, monkeypatch):
-    _fake_size(monkeypatch, PREDICTED)
-    with pytest.raises(WeyrError, match="no signoff configuration"):
-        predict("sky130", POINT, tmp_path / "integrator_sky130.toml", tmp_path)
+def test_predict_refuses_an_unknown_corner(tmp_path, monkeypatch):
+    _fake_size(monkeypatch, {"dc_gain_db": 60.0, "gbw_hz": 2e8})
+    with pytest.raises(WeyrError, match="sky130 has no corner nocorner"):
+        predict("sky130", POINT, tmp_path / "predict", ["tt", "nocorner"])
 
 
 @pytest.mark.parametrize("figures, message", [
-    ({"dc_gain_db": 60.0}, "predicted no gbw_hz"),
-    ({"dc_gain_db": math.nan, "gbw_hz": 2e8}, "predicted no dc_gain_db"),
+    ({"dc_gain_db": 60.0}, "predicted no gbw_hz at tt"),
+    ({"dc_gain_db": math.nan, "gbw_hz": 2e8}, "predicted no dc_gain_db at tt"),
     ({"dc_gain_db": 60.0, "gbw_hz": -2e8}, "not positive"),
 ])
 def test_predict_fails_on_a_bad_prediction(tmp_path, monkeypatch, figures, message):
     _fake_size(monkeypatch, figures)
     with pytest.raises(WeyrError, match=message):
-        predict("sky130", POINT, build=tmp_path)
+        predict("sky130", POINT, tmp_path / "predict", ["tt"])
 
 
 def test_predict_refuses_nokit(tmp_path):
     with pytest.raises(WeyrError, match="unknown kit 'nokit'"):
-        predict("nokit", POINT, build=tmp_path)
+        predict("nokit", POINT, tmp_path / "predict")
 
 
-def test_cli_exits_non_zero_on_a_miss(monkeypatch, capsys):
-    _fake_size(monkeypatch, {"dc_gain_db": 57.396, "gbw_hz": 2.0e8})
+def _fake_run(monkeypatch, figures):
+    _fake_size(monkeypatch, figures)
     monkeypatch.setattr("weyr.predict.write", lambda *args: [])
-    monkeypatch.setattr("weyr.predict.run_signoff", lambda config: _signoff_output("ok"))
-    assert main(["predict", "sky130", "--point", str(POINT)]) == 2
+    monkeypatch.setattr("weyr.predict.extracted_ota",
+                        lambda kit, folder, limits: (folder / "ota.spice", "RC-extracted"))
+    monkeypatch.setattr("weyr.predict.simulate", lambda *args: _loop_output("ok"))
+
+
+def test_cli_exits_non_zero_on_a_miss(monkeypatch, capsys, tmp_path):
+    _fake_run(monkeypatch, {"dc_gain_db": 61.5, "gbw_hz": 2.2e8})
+    assert main(["predict", "sky130", "--point", str(POINT), "--build", str(tmp_path / "p"), "--corner", "tt"]) == 2
     out, err = capsys.readouterr()
-    assert "1.369" in out
-    assert "prediction missed by more than 20%: gbw_hz simulated at 1.369 of the prediction" in err
+    assert "0.772" in out and "RC-extracted" in out
+    assert "prediction missed by more than 20%: exp_gbw_hz at tt simulated at 0.772 of the prediction" in err
 
 
-def test_cli_passes_within_the_tolerance(monkeypatch, capsys):
-    _fake_size(monkeypatch, {"dc_gain_db": 57.0, "gbw_hz": 2.5e8})
-    monkeypatch.setattr("weyr.predict.write", lambda *args: [])
-    monkeypatch.setattr("weyr.predict.run_signoff", lambda config: _signoff_output("ok"))
-    assert main(["predict", "sky130", "--point", str(POINT)]) == 0
-    assert "missed" not in capsys.readouterr().err
-
-
-def test_predict_runs_signoff_on_the_ac_bench(tmp_path, monkeypatch):
-    """One real signoff sim of the ac bench, on a configuration that reads the bench from tmp_path."""
-    require_tool("signoff")
-    require_tool("ngspice")
-    _fake_size(monkeypatch, {"dc_gain_db": 40.0, "gbw_hz": 1.0e8})
-    config = tmp_path / "predict_test.toml"
-    config.write_text(
-        'include = "signoff/integrator_sky130.limits.toml"\n\n'
-        f'[library]\ncells = ["ota"]\nschematic = "{tmp_path}/netlist/{{cell}}.spice"\n\n'
-        '[[cell]]\nname = "ota"\nports = "inp inn outp outn cmfb chop chopb vbcm ibias vdd vss"\n\n'
-        f'[[bench]]\nname = "ac"\ndeck = "{tmp_path}/benches/ac.sp"\ncell = "ota"\n'
-    )
-    report, misses = predict("sky130", POINT, config, tmp_path)
-    gain, gbw = (line.split() for line in report.splitlines()[1:3])
-    assert gain[0] == "dc_gain_db" and 50 < float(gain[2]) < 70
-    assert gbw[0] == "gbw_hz" and 1e8 < float(gbw[2]) < 1e9
-    assert math.isclose(float(gbw[3]), float(gbw[2]) / 1e8, rel_tol=1e-3)
-    assert [miss.split()[0] for miss in misses] == ["dc_gain_db", "gbw_hz"]
+def test_cli_passes_within_the_tolerance(monkeypatch, capsys, tmp_path):
+    simulated = parse(_loop_output("ok"), CORNERS)
+    _fake_run(monkeypatch, {corner: {"dc_gain_db": figures["exp_dc_gain_db"] + 1.5,
+                                     "gbw_hz": figures["exp_gbw_hz"] * 1.15} for corner, figures in simulated.items()})
+    assert main(["predict", "sky130", "--point", str(POINT), "--build", str(tmp_path / "p")]) == 0
+    out, err = capsys.readouterr()
+    assert "missed" not in err
+    assert all(f"\n{corner} " in out for corner in CORNERS)
 
 
 # planted fault
@@ -275,3 +284,56 @@ def test_fault_patch_applies_to_gmid(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.startswith("checking file weyr/gmid.py")
     assert "fuzz" not in result.stdout
+
+
+# the check on the committed point, and the wrong-length fault against the same simulation
+
+@pytest.fixture(scope="module")
+def committed(tmp_path_factory):
+    for tool in ("signoff", "ngspice", "magic"):
+        require_tool(tool)
+    folder = tmp_path_factory.mktemp("predict") / "sky130"
+    return run("sky130", ROOT / "design" / "sky130" / "point.toml", folder)
+
+
+def test_prediction_holds_at_every_corner_with_the_extracted_ota(committed):
+    predicted, simulated, view = committed
+    assert view == "RC-extracted"
+    assert list(simulated) == list(CORNERS)
+    report, misses = compare(predicted, simulated)
+    assert not misses, report
+
+
+def test_prediction_holds_at_every_corner_on_sg13g2(tmp_path):
+    """SG13G2 has no layout in this release, so its OTA is signed off, and simulated here, as its schematic."""
+    for tool in ("signoff", "ngspice"):
+        require_tool(tool)
+    predicted, simulated, view = run("sg13g2", ROOT / "design" / "sg13g2" / "point.toml", tmp_path / "sg13g2")
+    assert view == "schematic"
+    assert list(simulated) == list(CORNERS)
+    report, misses = compare(predicted, simulated)
+    assert not misses, report
+
+
+def test_gm_id_table_read_at_the_wrong_length_fails_the_check(committed, tmp_path):
+    """The sizing's own code patched by the fault, in a copy that reads the built tables, against the same runs."""
+    require_tool("patch")
+    _, simulated, _ = committed
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "weyr", copy / "weyr", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "design", copy / "design")
+    (copy / "signoff").mkdir()
+    for path in (ROOT / "signoff").glob("*.limits.toml"):
+        shutil.copy(path, copy / "signoff" / path.name)
+    (copy / "build").symlink_to(ROOT / "build")
+    patch = ROOT / "tests" / "faults" / "gmid_wrong_length.patch"
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    point = "load('design/sky130/point.toml', 'sky130')"
+    script = ("import json; from weyr.point import load; from weyr.predict import predicted_figures; "
+              f"print(json.dumps(predicted_figures('sky130', {point}, {list(CORNERS)})))")
+    result = subprocess.run([sys.executable, "-c", script], cwd=copy, capture_output=True, text=True,
+                            env=dict(os.environ, PYTHONPATH=str(copy)), timeout=600)
+    assert result.returncode == 0, result.stderr
+    _, misses = compare(json.loads(result.stdout), simulated)
+    assert misses

@@ -148,10 +148,10 @@ def test_figure_above_its_limit_is_a_miss(quiet, per_corner, offset, key, limit,
 @pytest.mark.parametrize("corner", ["ss_hot", "sf"])
 def test_gain_below_its_limit_is_a_miss(quiet, per_corner, offset, corner):
     moved = copy.deepcopy(per_corner)
-    moved[corner]["dc_gain_db"] = 59.99
+    moved[corner]["predicted"]["dc_gain_db"] = 59.99
     misses = checks(quiet, moved, offset)
     assert len(misses) == 1 and "gain" in misses[0] and corner in misses[0]
-    moved[corner]["dc_gain_db"] = 60.01
+    moved[corner]["predicted"]["dc_gain_db"] = 60.01
     assert checks(quiet, moved, offset) == []
 
 
@@ -406,8 +406,8 @@ def test_prediction_of_the_point_matches_the_sizing(sizing, per_corner, tmp_path
     path = tmp_path / "point.toml"
     path.write_text(point_text(sizing))
     predicted = predict_figures("sky130", load(path, "sky130"), "tt")
-    assert predicted["dc_gain_db"] == pytest.approx(per_corner["tt"]["dc_gain_db"], rel=1e-9)
-    assert predicted["gbw_hz"] == pytest.approx(per_corner["tt"]["gbw_hz"], rel=1e-9)
+    assert predicted["dc_gain_db"] == pytest.approx(per_corner["tt"]["predicted"]["dc_gain_db"], rel=1e-9)
+    assert predicted["gbw_hz"] == pytest.approx(per_corner["tt"]["predicted"]["gbw_hz"], rel=1e-9)
 
 
 def test_runs_repeat(sizing):

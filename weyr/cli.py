@@ -75,7 +75,8 @@ def _model(args):
 
 def _predict(args):
     from .predict import TOLERANCE, predict
-    report, misses = predict(args.kit, args.point, args.config)
+    corners = args.corner.split(",") if args.corner else None
+    report, misses = predict(args.kit, args.point, args.build, corners, args.jobs)
     print(report, end="")
     if misses:
         raise WeyrError(f"prediction missed by more than {TOLERANCE:.0%}: " + "; ".join(misses))
@@ -136,10 +137,13 @@ def main(argv=None):
     sizing.add_argument("--report", help="sizing report to write (default doc/sizing_KIT.md)")
     sizing.set_defaults(run=_size)
 
-    predict = steps.add_parser("predict", help="predicted DC gain and GBW at tt against the ac testbench in ngspice")
+    predict = steps.add_parser("predict", help="predicted DC gain and GBW of the OTA against the loop testbench at "
+                                               "every corner, with the OTA as it is signed off")
     predict.add_argument("kit")
     predict.add_argument("--point", help="design point (default design/KIT/point.toml)")
-    predict.add_argument("--config", help="signoff configuration (default signoff/integrator_KIT.toml)")
+    predict.add_argument("--build", help="output folder, emptied first (default build/KIT/predict)")
+    predict.add_argument("--corner", help="these corners, with commas between them (default every corner)")
+    predict.add_argument("-j", "--jobs", type=int, help="cores for signoff sim")
     predict.set_defaults(run=_predict)
 
     for step in (netlist, layout, margins):

@@ -25,14 +25,27 @@ class Passives:
     # smallest drawn side, um, and the capacitance per um of perimeter, fF/um
     min_side: float
     perimeter: float
+    # the simulation model at each capacitor corner: capacitance per area fF/um2, what it adds to a drawn side um,
+    # and capacitance per um of the grown perimeter fF/um
+    model: dict
+
+    def modelled(self, side, cap="typical"):
+        """Capacitance of a drawn square of the side in um at one capacitor corner, fF, as the kit's model gives it."""
+        area, grow, perimeter = self.model[cap]
+        grown = side + grow
+        return area * grown * grown + perimeter * 4 * grown
 
 
-# cap_mim_m3_1: camimc of the kit's r+c corner files; cap_cmim: cap_carea of cornerCAP.lib.
-# The matching coefficients are those of the kits' mismatch models (sky130_fd_pr__cap_mim_m3_1,
-# capacitors_mod_mismatch.lib).
+# The sizing takes a square at its drawn area: cap_mim_m3_1 at camimc of the kit's r+c corner files, cap_cmim at
+# cap_carea of cornerCAP.lib. The model that the simulations use grows every side: cap_mim_m3_1 in the combined
+# library by sw_cap_mim_dw with sw_cap_mim_ca per area (continuous/parameters_cap_nom, _high and _low), cap_cmim
+# by its perimeter term CJSW. The matching coefficients are those of the kits' mismatch models
+# (sky130_fd_pr__cap_mim_m3_1, capacitors_mod_mismatch.lib).
 PASSIVES = {
-    "sky130": Passives("sky130_fd_pr__cap_mim_m3_1", {"typical": 2.00, "high": 2.231, "low": 1.778}, 2.8, 2.0, 0.19),
-    "sg13g2": Passives("cap_cmim", {"typical": 1.5, "wcs": 1.65, "bcs": 1.35}, 1.0, 1.14, 0.04),
+    "sky130": Passives("sky130_fd_pr__cap_mim_m3_1", {"typical": 2.00, "high": 2.231, "low": 1.778}, 2.8, 2.0, 0.19,
+                       {"typical": (2.00, 0.15, 0.0), "high": (2.23, 0.245, 0.0), "low": (1.78, 0.055, 0.0)}),
+    "sg13g2": Passives("cap_cmim", {"typical": 1.5, "wcs": 1.65, "bcs": 1.35}, 1.0, 1.14, 0.04,
+                       {"typical": (1.5, 0.0, 0.04), "wcs": (1.65, 0.0, 0.04), "bcs": (1.35, 0.0, 0.04)}),
 }
 
 # threshold mismatch of the kits' models, mV um: vth0 slopes of sky130, delvto_mm of sg13g2_moslv_mismatch.lib
@@ -904,11 +917,13 @@ def _bare(kit, model_name):
     return model_name.removeprefix(kit.prefix)
 
 
-def figures(kit_name, ota, bias, network, corner, table, given):
-    """Predicted gain, GBW of the ac testbench, noise and settling of the OTA at one corner.
+def figures(kit_name, ota, bias, network, corner, table, given, tail_drain=True):
+    """Predicted gain and GBW of the OTA with the exponential phase's network as its load, and its noise, at one
+    corner.
 
     ota maps the point's device names to model, w, l and m; bias holds ibias_ua, vcmi and vcmo; network holds
-    the unit counts and unit_ff.
+    the unit counts, unit_side_um and cp_ff. tail_drain=False leaves each side its share of the tail's fingers at
+    the reference's current, as the pair and the switches are sized.
     """
     kit = find_kit(kit_name)
     devices = given["devices"]
@@ -917,48 +932,77 @@ def figures(kit_name, ota, bias, network, corner, table, given):
     ibias = bias["ibias_ua"] * 1e-6 * corner["iref_scale"]
     per_finger = ibias / ota["reference"]["m"]
     sink = per_finger * ota["branch_sink"]["m"]
-    side = (per_finger * ota["tail"]["m"] - sink) / 2
+    tail = ota["tail"]
+    tail_model = table_model(kit, _bare(kit, tail["model"]))
 
-    def op(role, key, vds=None, current=side):
+    def op(role, key, vds=None, current=None, vsb=None):
         entry = ota[key]
         width = entry["w"] * entry["m"]
         device = devices[role]
         vds = device.get("vds", 0.2) if vds is None else vds
-        found = at_current(table, table_model(kit, _bare(kit, entry["model"])), entry["l"], current / width,
-                           vds, device.get("vsb", 0), entry["w"])
+        # a node's source-bulk voltage is held within the table's grid, whose top lies above every given one
+        vsb = device.get("vsb", 0) if vsb is None else min(vsb, table.axes["vsb"][-1])
+        found = at_current(table, table_model(kit, _bare(kit, entry["model"])), entry["l"],
+                           (side if current is None else current) / width, vds, vsb, entry["w"])
         return found, width
 
+    # the tail mirrors the reference at its own drain-source voltage, the supply less the tail node, which sits
+    # one source-gate voltage of the pair from vcmi, so each side carries less than its share of the tail's fingers
+    side = (per_finger * tail["m"] - sink) / 2
+    tail_vds = math.nan
+    for _ in range(3 if tail_drain else 0):
+        source_gate = op("pair", "pair")[0].vgs
+        tail_vds = corner["vdd"] - bias["vcmi"] - source_gate if pmos_pair else bias["vcmi"] - source_gate
+        tail_current = mirrored(table, tail_model, tail["l"], tail["w"], per_finger, tail["m"], max(0.05, tail_vds))
+        side = (tail_current - sink) / 2
+
     # the diode on the pair's side carries the sink's fingers, the other one the bias source's
-    def diode(role, key):
+    def diode(role, key, vsb=None):
         current = mirror / ota["bias_source"]["m"] * (ota["branch_sink"]["m"] if key == tail_diode else
                                                       ota["bias_source"]["m"])
-        found, _ = op(role, key, 0.6, current)
-        return op(role, key, found.vgs, current)[0]
+        found, _ = op(role, key, 0.6, current, vsb)
+        return op(role, key, found.vgs, current, vsb)[0]
 
     tail_diode = "pcas_diode" if pmos_pair else "ncas_diode"
 
     # the cascode diodes set the pair's and the loads' drain-source voltages, less the cascodes' own vgs
     pair, pair_w = op("pair", "pair")
     load, load_w = op("load", "load")
-    tail = ota["tail"]
-    mirror = mirrored(table, table_model(kit, _bare(kit, tail["model"])), tail["l"], tail["w"], per_finger,
-                      ota["bias_source"]["m"], corner["vdd"] - load.vgs)
-    upper, upper_w = op("pair_cascode", names["pair_cascode"])
+    mirror = mirrored(table, tail_model, tail["l"], tail["w"], per_finger, ota["bias_source"]["m"],
+                      corner["vdd"] - load.vgs)
+    # each chopper drops its channel resistance times the side's current between the cascode and the device
+    # below it; a chopper of a device that the tables do not hold is taken in the table of the regular device
+    chopper_r = {}
+    for role in ("pair_chopper", "load_chopper"):
+        entry = ota[names[role]]
+        node = devices[role].get("vsb", 0.0)
+        found = table.at(table_model(kit, _bare(kit, entry["model"])), entry["l"], corner["vdd"] - node, 0.0, node,
+                         width=entry["w"])
+        chopper_r[role] = 1.0 / (found.gds_w * entry["w"] * entry["m"])
     lower, lower_w = op("load_cascode", names["load_cascode"])
-    pair_vds = max(0.05, diode("pcas_diode" if pmos_pair else "ncas_diode",
-                               "pcas_diode" if pmos_pair else "ncas_diode").vgs - upper.vgs)
     load_vds = max(0.05, diode("ncas_diode" if pmos_pair else "pcas_diode",
-                               "ncas_diode" if pmos_pair else "pcas_diode").vgs - lower.vgs)
+                               "ncas_diode" if pmos_pair else "pcas_diode").vgs - lower.vgs
+                   - side * chopper_r["load_chopper"])
+    # the tail-side diode's source sits on the tail node and the pair cascode's on the pair's drain, each with its
+    # body on the rail, so both see the source-bulk voltage of their own node
+    tail_node = bias["vcmi"] + pair.vgs if pmos_pair else bias["vcmi"] - pair.vgs
+    rail_gap = (lambda node: corner["vdd"] - node) if pmos_pair else (lambda node: node)
+    drop = side * chopper_r["pair_chopper"]
+    pair_vds = devices["pair"]["vds"]
+    for _ in range(3):
+        cascode_source = tail_node - pair_vds - drop if pmos_pair else tail_node + pair_vds + drop
+        upper, upper_w = op("pair_cascode", names["pair_cascode"], vsb=rail_gap(cascode_source))
+        pair_vds = max(0.05, diode(tail_diode, tail_diode, rail_gap(tail_node)).vgs - upper.vgs - drop)
+    load_drop = side * chopper_r["load_chopper"]
     if pmos_pair:
-        tail_node = bias["vcmi"] + pair.vgs
-        upper_vds = tail_node - pair_vds - bias["vcmo"]
-        lower_vds = bias["vcmo"] - load_vds
+        upper_vds = tail_node - pair_vds - drop - bias["vcmo"]
+        lower_vds = bias["vcmo"] - load_vds - load_drop
     else:
-        tail_node = bias["vcmi"] - pair.vgs
-        upper_vds = bias["vcmo"] - tail_node - pair_vds
-        lower_vds = corner["vdd"] - load_vds - bias["vcmo"]
+        upper_vds = bias["vcmo"] - tail_node - pair_vds - drop
+        lower_vds = corner["vdd"] - load_vds - load_drop - bias["vcmo"]
+    cascode_vsb = rail_gap(cascode_source)
     pair, pair_w = op("pair", "pair", pair_vds)
-    upper, upper_w = op("pair_cascode", names["pair_cascode"], max(0.05, upper_vds))
+    upper, upper_w = op("pair_cascode", names["pair_cascode"], max(0.05, upper_vds), vsb=cascode_vsb)
     lower, lower_w = op("load_cascode", names["load_cascode"], max(0.05, lower_vds))
     load, load_w = op("load", "load", load_vds)
 
@@ -982,15 +1026,30 @@ def figures(kit_name, ota, bias, network, corner, table, given):
         1 + (lower.gm_w + lower.gmb_w) * lower_w * ro_low)
     rout = up * down / (up + down)
     cout = upper.cdd_w * upper_w + lower.cdd_w * lower_w
-    unit = network["unit_ff"] * 1e-15
-    cia = network["cia_units"] * unit
+    cgg = pair.cgg_w * pair_w
+
+    # Above the first pole the outputs are held by their load, the cascode takes the pair's current at its source,
+    # 1/(gm + gmb) behind the pair chopper, and the pair's own gds keeps the rest. A chopper of a device that the
+    # tables do not hold is taken in the table of the regular device of its type.
+    cascode_in = chopper_r["pair_chopper"] + 1 / ((upper.gm_w + upper.gmb_w) * upper_w)
+    gm_out = gm_in * ro_in / (ro_in + cascode_in)
+
+    # the load of phi2 in an exponential cycle, with the capacitors as the kit's model gives them at the corner
+    passives = PASSIVES[kit.name]
+    unit = passives.modelled(network["unit_side_um"], corner["cap"]) * 1e-15
+    cp = cgg + network["cp_ff"] * 1e-15
+    loaded = Network(cs=network["cs_units"] * unit, cia=network["cia_units"] * unit, ck=network["ck_units"] * unit,
+                     cp=cp, cc=(network["cc_units"] + network["cr_units"]) * unit, cload=corner["cload"],
+                     cout=cout + given["cout_extra_ff"] * 1e-15)
+    beta, cl = loaded.exponential()
     frequency = given["noise_frequency_hz"]
     noise = math.sqrt(2 * (pair.drain_noise(pair_w, frequency) + load.drain_noise(load_w, frequency))) / gm_in
     return {
-        "side_ua": side * 1e6, "gm_ms": gm_in * 1e3, "gm_id": pair.gm_id, "vgs": pair.vgs,
-        "dc_gain_db": 20 * math.log10(gm_in * rout), "rout_mohm": rout / 1e6,
-        "gbw_hz": gm_in / (2 * math.pi * (corner["cload"] + cout + cia)), "cout_ff": cout * 1e15,
-        "cgg_ff": pair.cgg_w * pair_w * 1e15, "noise_nv": noise * 1e9, "gm_load_ratio": load.gm_w * load_w / gm_in,
+        "side_ua": side * 1e6, "tail_vds": tail_vds, "gm_ms": gm_in * 1e3, "gm_out_ms": gm_out * 1e3,
+        "gm_id": pair.gm_id, "vgs": pair.vgs, "dc_gain_db": 20 * math.log10(gm_in * rout), "rout_mohm": rout / 1e6,
+        "gbw_hz": gm_out / (2 * math.pi * cl), "loaded_beta": beta, "loaded_cl_pf": cl * 1e12,
+        "unit_model_ff": unit * 1e15, "cout_ff": cout * 1e15, "cgg_ff": cgg * 1e15, "noise_nv": noise * 1e9,
+        "gm_load_ratio": load.gm_w * load_w / gm_in,
         "pair_vds": pair_vds, "load_vds": load_vds, "upper_vds": upper_vds, "lower_vds": lower_vds,
     }
 
@@ -1001,7 +1060,7 @@ def point_devices(kit, point):
 
 
 def predict_figures(kit_name, point, corner_name="tt", system=None, build=None, limits=None):
-    """Gain and GBW of the ac testbench that the tables predict for a design point."""
+    """The OTA's DC gain and GBW in phi2 of an exponential cycle that the tables predict for a point at a corner."""
     kit = find_kit(kit_name)
     given = inputs(kit_name, system)
     corner = next((c for c in corners(kit_name, limits) if c["name"] == corner_name), None)
@@ -1035,7 +1094,10 @@ def corner_figures(sizing):
     result = {}
     for name, corner in sizing.corners.items():
         bias = {"ibias_ua": sizing.given["ibias_ua"], "vcmi": sizing.vcmi, "vcmo": sizing.vcmo}
-        figures_at = figures(sizing.kit.name, ota, bias, network, corner, sizing.tables[name], sizing.given)
+        # the sizing's own figures at the nominal branch current, and the prediction at the tail's real one
+        figures_at = figures(sizing.kit.name, ota, bias, network, corner, sizing.tables[name], sizing.given, False)
+        figures_at["predicted"] = figures(sizing.kit.name, ota, bias, network, corner, sizing.tables[name],
+                                          sizing.given)
         scale = sizing.passives.density[corner["cap"]] / sizing.passives.density["typical"]
         net = sizing.network(sizing.unit.capacitance, name, figures_at["cgg_ff"] * 1e-15, figures_at["cout_ff"] * 1e-15)
         beta, load = net.exponential()
@@ -1115,7 +1177,9 @@ def checks(sizing, per_corner, offset):
     if offset["sigma_mv"] > sizing.given["offset_sigma_mv"]:
         misses.append(f"offset sigma {offset['sigma_mv']:.2f} mV above {sizing.given['offset_sigma_mv']:g} mV")
     gain = sizing.rows["dc_gain"]["min"]
-    name, least = min(((figures_at["dc_gain_db"], corner) for corner, figures_at in per_corner.items()))[::-1]
+    # the gain as predicted, at the tail's real current
+    name, least = min(((figures_at["predicted"]["dc_gain_db"], corner)
+                       for corner, figures_at in per_corner.items()))[::-1]
     if least < gain:
         misses.append(f"predicted gain {least:.1f} dB at {name} below {gain:g} dB")
     settle = sizing.rows["settling"]["max"]
@@ -1391,14 +1455,22 @@ def report_text(sizing, per_corner, offset, noise_band, types, misses):
              f"{sizing.current['supply_tt'] * 1e6 * max(c['iref_scale'] for c in sizing.corners.values()):.1f} uA"),
         ]),
         "\n## Predicted figures per corner\n",
-        "The gain and GBW are those of the ac testbench (the OTA loaded by cload and the exponential phase's network). "
-        "Devices that the tables do not hold (the low-threshold devices of SKY130) are looked up in the table of "
-        "the regular device of their type.\n\n",
-        _table(("Corner", "gm (mS)", "gm/ID", "DC gain (dB)", "GBW (MHz)", "beta", "CL (pF)", "settling (ns)",
-                "noise at 1 MHz (nV/rtHz)"),
-               [(name, f"{f['gm_ms']:.3f}", f"{f['gm_id']:.1f}", f"{f['dc_gain_db']:.1f}", f"{f['gbw_hz'] / 1e6:.1f}",
-                 f"{f['beta']:.3f}", f"{f['cl_pf']:.3f}", f"{f['settle_ns']:.1f}", f"{f['noise_nv']:.2f}")
-                for name, f in per_corner.items()]),
+        "In the prediction each side carries its share of the tail's current at the tail's own drain-source "
+        "voltage, and the pair's gm, DC gain and GBW are taken there. The DC gain and GBW are the OTA's own, from "
+        "its gates to its outputs in phi2 of an exponential cycle with the network as its load, as the loop "
+        "testbench reads them (weyr predict compares the two at every corner). The GBW is the pair's gm less the "
+        "part that its own gds keeps from the cascode's source, over the load: cload, Cc and Cr, the cascodes' "
+        "drains, cout_extra_ff and Cia (1 - beta), with beta = Cia / (Cia + Ck + Cs + Cp), every capacitor as the "
+        "kit's model gives it at the corner. beta, CL, the settling estimate and the noise are those that the "
+        "pair and the switches are sized on: each side at its share of the tail's fingers and the MIM squares at "
+        "their drawn area. Devices that the tables do not hold (the low-threshold devices of SKY130) are looked "
+        "up in the table of the regular device of their type.\n\n",
+        _table(("Corner", "side (uA)", "gm (mS)", "gm/ID", "DC gain (dB)", "GBW (MHz)", "CL of the GBW (pF)", "beta",
+                "CL (pF)", "settling (ns)", "noise at 1 MHz (nV/rtHz)"),
+               [(name, f"{p['side_ua']:.1f}", f"{p['gm_ms']:.3f}", f"{p['gm_id']:.1f}", f"{p['dc_gain_db']:.1f}",
+                 f"{p['gbw_hz'] / 1e6:.1f}", f"{p['loaded_cl_pf']:.3f}", f"{f['beta']:.3f}", f"{f['cl_pf']:.3f}",
+                 f"{f['settle_ns']:.1f}", f"{f['noise_nv']:.2f}")
+                for name, f in per_corner.items() for p in (f["predicted"],)]),
         "\n## Offset and noise\n",
         _table(("Quantity", "Value"), [
             ("threshold sigma of one input device", f"{offset['pair_mv']:.2f} mV"),

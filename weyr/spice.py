@@ -98,16 +98,28 @@ def run_deck(deck, kit, timeout, own_setup=True):
     return result.stdout
 
 
+def run_signoff(verb, arguments, timeout=None, allowed=(0,)):
+    """signoff VERB with these arguments, run from the project's root: what it printed.
+
+    allowed holds the exit codes that still return the output, such as signoff sim's 1 for a row that is missed.
+    """
+    return _signoff(verb, arguments, timeout, allowed)[1]
+
+
 def signoff_sim(arguments, timeout=None):
     """signoff sim with these arguments, run from the project's root: the command line and what it printed."""
-    command = [SIGNOFF, "sim", *(str(argument) for argument in arguments)]
+    return _signoff("sim", arguments, timeout)
+
+
+def _signoff(verb, arguments, timeout, allowed=(0,)):
+    command = [SIGNOFF, verb, *(str(argument) for argument in arguments)]
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
     except FileNotFoundError:
         raise WeyrError(f"{SIGNOFF} is not on PATH") from None
     except subprocess.TimeoutExpired:
         raise WeyrError(f"{' '.join(command)} took longer than {timeout} s") from None
-    if result.returncode != 0:
+    if result.returncode not in allowed:
         last = (result.stdout + result.stderr).strip().splitlines()[-3:]
         raise WeyrError(f"{' '.join(command)} failed (exit {result.returncode}): " + " | ".join(last))
     return " ".join(command), result.stdout

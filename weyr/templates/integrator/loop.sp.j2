@@ -62,9 +62,8 @@ if op_ok > 0
 {% if mode == "dm" %}
   let gain = v(outp,outn)/v(xdut.sump,xdut.sumn)
   meas ac dc_gain_db find vdb(gain) at=10
-  meas ac gain_gbw find vm(gain) at=10e6
-  let gbw_hz = gain_gbw*10e6
-  echo "gbw_hz = $&gbw_hz"
+  * the network's transfer from fb to the summing nodes, which nothing else drives
+  let h = v(xdut.sump,xdut.sumn)/v(fbp,fbn)
 {% endif %}
   alter vtp acmag=0
   alter vtn acmag=0
@@ -86,6 +85,20 @@ if op_ok > 0
 {% include "integrator/phase_margin.j2" %}
   let phase_margin_deg = margin
   echo "phase_margin_deg = $&phase_margin_deg"
+  * the OTA's gain from its gates to its outputs with the network as its load, the loop gain over the
+  * network's transfer; the probe's own voltage at fb adds to the outputs' in the voltage run, so that
+  * run's ratio of outputs to summing nodes leaves Cia's current out of the load above a few MHz
+  let ota = loop/{$voltage_run}.h
+  meas ac ota_gbw find vm(ota) at=10e6
+  let gbw_hz = ota_gbw*10e6
+  echo "gbw_hz = $&gbw_hz"
+{% if name == "exponential" %}
+  * the exponential configuration's gain and GBW under their own names, for weyr predict
+  let exp_dc_gain_db = {$voltage_run}.dc_gain_db
+  let exp_gbw_hz = gbw_hz
+  echo "exp_dc_gain_db = $&exp_dc_gain_db"
+  echo "exp_gbw_hz = $&exp_gbw_hz"
+{% endif %}
 {% else %}
   meas ac cm_ugf_hz when loop_db=0 fall=1
   meas ac loop_re find loop_real at=cm_ugf_hz

@@ -70,12 +70,12 @@ Every edge takes 0.1 ns. The testbenches build these waveforms from a list of cy
 
 | Testbench | What it runs | Figures |
 |---|---|---|
-| loop | op and ac in phi2, linear and exponential, DAC at its middle code; servos through 1e12 H on sump, sumn and cmfbc and on the floating bridge nodes; Tian's double injection at fbp/fbn in differential and common mode; the gain again at +-0.3 V of differential output | dc_gain_db, gbw_hz, ugf_hz, phase_margin_deg, cm_ugf_hz, cm_phase_margin_deg, swing_gain_db, cmfb_gap_mv |
+| loop | op and ac in phi2, linear and exponential, DAC at its middle code; servos through 1e12 H on sump, sumn and cmfbc and on the floating bridge nodes; Tian's double injection at fbp/fbn in differential and common mode; the gain again at +-0.3 V of differential output | dc_gain_db, gbw_hz, ugf_hz, phase_margin_deg, cm_ugf_hz, cm_phase_margin_deg, swing_gain_db, cmfb_gap_mv, exp_dc_gain_db, exp_gbw_hz |
 | settle | one cycle, reset in its phi1, whose phi2 is held for 400 ns, with an input that gives a 0.4 V differential step, linear and exponential | settle_ns, reset_u_mv, out_cm_mv |
 | supply | a cycle reset in its phi1, then eight or more cycles of DAC codes 7 and 9 through DWA with the chopper toggling, averaged from the first of them | supply_ua |
 | cycle | a cycle reset in its phi1, then twelve cycles of inputs and DAC codes chosen by the loop model, in three configurations, and a fourth that clips U and then resets it | cycle_error_pct, sum_cm_mv, reset_u_mv, overload_u_mv |
 
-The loop testbench checks its operating point before it prints anything: the output common mode within 10 mV of vcmo, the summing nodes' common mode within 10 mV of vcmi and the differential output within 10 mV of its target. The gain is the ratio of the differential output to the differential summing-node voltage at 10 Hz, and gbw_hz is that ratio at 10 MHz times 10 MHz. The phase margin is 180 deg plus the phase of the loop gain at its unity crossing, taken between -360 and 0 deg. settle_ns is the last time after the phi2 edge at which the differential output lies outside +-0.4 mV of its value 1 ns before the end of the 400 ns phase. The settle testbench's reset_u_mv is the differential output 1 ns before that edge, after a reset from a quiet start, and is printed but not judged. The reset from a clipped output is judged in the cycle testbench (section Cycle testbench).
+The loop testbench checks its operating point before it prints anything: the output common mode within 10 mV of vcmo, the summing nodes' common mode within 10 mV of vcmi and the differential output within 10 mV of its target. The gain is the ratio of the differential output to the differential summing-node voltage at 10 Hz. gbw_hz is |A| at 10 MHz times 10 MHz, where A is the OTA's gain from its gates to its outputs with the network as its load, the loop gain over the network's transfer from fb to the summing nodes in the voltage run. The ratio of outputs to summing nodes in the voltage run would leave Cia's current out of the load above a few MHz, because the probe's own voltage at fb adds to the outputs'. The exponential configuration's gain and GBW are printed again as exp_dc_gain_db and exp_gbw_hz, which `weyr predict` compares with the sizing (doc/sizing.md, section Prediction). The phase margin is 180 deg plus the phase of the loop gain at its unity crossing, taken between -360 and 0 deg. settle_ns is the last time after the phi2 edge at which the differential output lies outside +-0.4 mV of its value 1 ns before the end of the 400 ns phase. The settle testbench's reset_u_mv is the differential output 1 ns before that edge, after a reset from a quiet start, and is printed but not judged. The reset from a clipped output is judged in the cycle testbench (section Cycle testbench).
 
 ### Output common mode
 

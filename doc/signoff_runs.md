@@ -29,7 +29,7 @@ The SG13G2 testbenches use PSP, whose operating point took 20 s by source steppi
 | area of ota | 13892 um^2 (12236 um^2 with the CMFB reference from the load's finger) | |
 | input_noise at 1 MHz, worst corner | 9.39 nV/rtHz at ss_hot (limit 15) | 7.69 nV/rtHz at ss_hot |
 | offset, 40 samples at tt, mean +- 3 sigma | -2.10 to 3.99 mV (limit +-9 mV) | -2.96 to 2.86 mV |
-| fault gmid_wrong_length (`make predict KIT=sg13g2`) | | caught |
+| fault gmid_wrong_length (`make predict KIT=sg13g2` then; since 2026-12-22 tests/test_predict.py against the loop testbench, doc/sizing.md) | caught at every corner | caught |
 | fault tail_half_width (settle row) | caught, 101 ns at ss_hot | not run, as the settle row fails without it |
 
 The SKY130 OTA grew with the tail of 52 fingers and the pair-side cascode of 32 fingers of 10/1.5 um that the sizing chose once Cr and the fb-side switches were counted in the load of phi2.

@@ -40,14 +40,23 @@ The sizing's gate-source voltages were compared once with the operating points o
 
 ## Prediction
 
-`weyr predict KIT` takes the predicted DC gain and GBW of the ac testbench at tt from the tables, runs that testbench through `signoff sim`, and fails when either simulated figure lies more than 20% from the prediction (the gain as a voltage ratio). The GBW is read on the single-pole slope at 10 MHz, because Cia's feedforward lifts the unity crossing of the testbench's ratio above gm/(2 pi C).
+`weyr predict KIT` compares the sizing's DC gain and GBW of the OTA with the loop testbench's exponential configuration at every corner, and fails when either simulated figure lies more than 20% from the prediction (the gain as a voltage ratio). The testbench holds the integrator in phi2 of an exponential cycle, chop high, trim at code 8, fb strapped to the outputs and cload on each, and prints the OTA's gain from its gates to its outputs with the network as its load: exp_dc_gain_db at 10 Hz, and exp_gbw_hz, |A| at 10 MHz times 10 MHz (doc/integrator.md, section Testbenches). The OTA in it is the one that is signed off: on SKY130 weyr predict draws the OTA's layout from the point and takes its RC extraction from `signoff extract`, and on SG13G2, which has no layout in this release, the schematic. Netlists, layout and runs are written to build/KIT/predict. `make check` runs it on both kits (tests/test_predict.py).
 
-| Kit | DC gain, predicted and simulated at tt | GBW, predicted and simulated at tt |
-|---|---|---|
-| SKY130 | 65.5 dB, 65.2 dB (ratio 0.968) | 232 MHz, 211 MHz (0.909) |
-| SG13G2 | 51.3 dB, 51.0 dB (0.956) | 208 MHz, 177 MHz (0.855) |
+The prediction takes each side at its share of the tail's current at the tail's own drain-source voltage, the supply less vcmi and the pair's source-gate voltage, about 7% below the share of the tail's fingers at ss_hot. The pair's and the loads' drain-source voltages are the diodes' gate voltages less the cascodes' and the choppers' drops, each cascode and the tail-side diode at the source-bulk voltage of its own node. The GBW is gm_out / (2 pi CL). gm_out is the pair's gm less what its own gds keeps from the cascode's source, 1/(gm + gmb) behind the pair chopper (about 5% at ss_hot). CL is the load of phi2 in an exponential cycle: cload, Cc and Cr, the cascodes' drains, cout_extra_ff and Cia (1 - beta), with beta = Cia / (Cia + Ck + Cs + Cp) and Cp the pair's Cgg and cp_extra_ff, every capacitor as the kit's model gives it at the corner. The SKY130 MIM model grows each side by 0.15 um at typical, 0.245 um at cap high and 0.055 um at cap low, so the 5.3 um unit is 59.4, 68.6 and 51.0 fF, against 56.2 fF of drawn area at typical. The pair and the switches are still sized at the share of the tail's fingers and on the drawn area (section Method), and the settling estimate of the sizing report stays in those terms.
 
-The figures are from `python -m weyr.cli predict KIT` on the committed points of 2026-12-20. Before the tables had a width axis, the SKY130 gain was predicted at 63.5 dB against 66.0 dB (ratio 1.344, a miss). The cascode diode xbnc (0.55/4 um) sets the loads' drain-source voltage, and a table drawn 5 um wide put that narrow diode's gate about 50 mV low, so the loads were predicted at 0.25 V instead of 0.30 V, close to their vdsat, with three times their gds. Looked up at its own width, the diode puts the gain prediction within 4% of the simulation.
+| Corner | SKY130 DC gain, predicted and simulated | SKY130 GBW | SG13G2 DC gain | SG13G2 GBW |
+|---|---|---|---|---|
+| tt | 61.97, 61.50 dB (0.948) | 184.0, 169.9 MHz (0.924) | 51.49, 50.95 dB (0.940) | 169.4, 153.2 MHz (0.904) |
+| ss_hot | 60.19, 59.64 dB (0.939) | 136.8, 125.4 MHz (0.917) | 48.89, 48.56 dB (0.962) | 123.8, 113.4 MHz (0.916) |
+| ff_cold | 63.33, 62.82 dB (0.943) | 259.5, 240.4 MHz (0.926) | 54.23, 53.68 dB (0.938) | 236.2, 212.4 MHz (0.899) |
+| sf | 61.30, 60.51 dB (0.913) | 180.3, 166.8 MHz (0.925) | 51.74, 51.18 dB (0.938) | 162.8, 148.3 MHz (0.911) |
+| fs | 63.18, 62.42 dB (0.916) | 188.9, 172.9 MHz (0.915) | 51.32, 50.80 dB (0.942) | 175.9, 158.4 MHz (0.900) |
+
+The figures are from `python -m weyr.cli predict sky130 -j 7` (RC-extracted OTA) and `python -m weyr.cli predict sg13g2 -j 3` (schematic) on the committed points of 2026-12-22, with the ratio of simulated to predicted in brackets. On the SKY130 schematic OTA the same loop testbench (`signoff sim signoff/integrator_sky130.toml loop --schematic`, same day) gave 186.0, 137.0, 263.9, 183.0 and 188.7 MHz and 62.09, 60.26, 63.41, 61.22 and 62.88 dB at tt, ss_hot, ff_cold, sf and fs, within 2% of the predicted GBW and 0.3 dB of the gain. The extraction takes about 8% off the GBW and 0.5 to 0.8 dB off the gain, which the prediction does not count: the OTA's own wiring is about 68 fF on each output and 33 fF on each input in build/extracted/ota.spice. cout_extra_ff (100 fF) stands for the fb-side switches' junctions, about 40 fF at tt in the loop testbench's operating point, and cp_extra_ff (150 fF) for the summing node's switches, about 68 fF.
+
+The loop testbench's GBW was compared once with a second simulation, a copy of its deck at tt on the schematic with 0 V sources between the input chopper and the OTA's gates that carried the ac drive there, so that the outputs kept their load: |A| at 10 MHz gave 188.5 MHz against the testbench's 186.0 MHz, and the gain at 10 Hz 62.091 dB in both. At ss_hot the same copy, run twice with cload at 0.5 and 1 pF, split the load: the OTA's transconductance at 10 MHz 1.063 mS (the pair's gm 1.121 mS at 84.1 uA, where the sizing gives the side 84.0 uA and gm_out 1.059 mS), the OTA's own output capacitance 75 fF, and the network at fb 0.643 pF, so 1.218 pF in all against the prediction's 1.232 pF.
+
+The gm/ID table read one L column short (tests/faults/gmid_wrong_length.patch, applied to a copy of weyr/gmid.py) predicts the SKY130 gain at 51.3 to 54.8 dB, 2.4 to 2.7 times off the same simulation in voltage, and the test fails it at every corner. Before the tables had a width axis, the SKY130 gain was predicted at 63.5 dB against 66.0 dB of the ac testbench (ratio 1.344, a miss), because a table drawn 5 um wide put the narrow cascode diode xbnc's gate about 50 mV low. The ac testbench, with Cia and Ck as ideal capacitors, stays in signoff/integrator_KIT.toml and in tests/test_predict.py, where its GBW is compared with gm / (2 pi (cload + C_out + Cia)).
 
 ## SG13G2 headroom
 
