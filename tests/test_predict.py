@@ -293,7 +293,7 @@ def committed(tmp_path_factory):
     for tool in ("signoff", "ngspice", "magic"):
         require_tool(tool)
     folder = tmp_path_factory.mktemp("predict") / "sky130"
-    return run("sky130", ROOT / "design" / "sky130" / "point.toml", folder)
+    return run("sky130", ROOT / "design" / "sky130" / "point.toml", folder, jobs=os.cpu_count())
 
 
 def test_prediction_holds_at_every_corner_with_the_extracted_ota(committed):
@@ -308,7 +308,8 @@ def test_prediction_holds_at_every_corner_on_sg13g2(tmp_path):
     """SG13G2 has no layout in this release, so its OTA is signed off, and simulated here, as its schematic."""
     for tool in ("signoff", "ngspice"):
         require_tool(tool)
-    predicted, simulated, view = run("sg13g2", ROOT / "design" / "sg13g2" / "point.toml", tmp_path / "sg13g2")
+    predicted, simulated, view = run("sg13g2", ROOT / "design" / "sg13g2" / "point.toml", tmp_path / "sg13g2",
+                                     jobs=os.cpu_count())
     assert view == "schematic"
     assert list(simulated) == list(CORNERS)
     report, misses = compare(predicted, simulated)
