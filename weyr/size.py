@@ -940,7 +940,8 @@ def figures(kit_name, ota, bias, network, corner, table, given, tail_drain=True)
         width = entry["w"] * entry["m"]
         device = devices[role]
         vds = device.get("vds", 0.2) if vds is None else vds
-        # a node's source-bulk voltage is held within the table's grid, whose top lies above every given one
+        # a node's source-bulk voltage beyond the table's grid is taken at its top: the pair cascode's source lies
+        # about 50 mV beyond the SKY130 grid's 0.6 V at ff_cold
         vsb = device.get("vsb", 0) if vsb is None else min(vsb, table.axes["vsb"][-1])
         found = at_current(table, table_model(kit, _bare(kit, entry["model"])), entry["l"],
                            (side if current is None else current) / width, vds, vsb, entry["w"])
