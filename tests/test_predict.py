@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -338,3 +339,72 @@ def test_gm_id_table_read_at_the_wrong_length_fails_the_check(committed, tmp_pat
     assert result.returncode == 0, result.stderr
     _, misses = compare(json.loads(result.stdout), simulated)
     assert misses
+
+
+# the loop testbench's GBW against a second simulation
+
+GATE_PROBE = """.control
+set num_threads=1
+alterparam expcfg=1
+alterparam target=0
+reset
+op
+ac dec 10 1 100meg
+let a = v(outp,outn)/v(xdut.ginp,xdut.ginn)
+meas ac probe_dc_gain_db find vdb(a) at=10
+meas ac probe_gain find vm(a) at=10e6
+let probe_gbw_hz = probe_gain*10e6
+echo "probe_gbw_hz = $&probe_gbw_hz"
+.endc
+
+.end
+"""
+
+
+def _config_for(folder, integrator, deck):
+    path = folder / f"{deck.stem}.toml"
+    path.write_text(
+        'include = "signoff/integrator_sky130.limits.toml"\n\n'
+        f'[library]\ncells = ["ota", "integrator"]\nschematic = "{folder}/netlist/{{cell}}.spice"\n\n'
+        '[[cell]]\nname = "ota"\nports = "inp inn outp outn cmfb chop chopb vbcm ibias vdd vss"\n\n'
+        f'[[cell]]\nname = "integrator"\nports = "{" ".join(_integrator_ports(folder))}"\n'
+        f'schematic = "{integrator}"\n\n'
+        f'[[bench]]\nname = "{deck.stem}"\ndeck = "{deck}"\ncell = "integrator"\n')
+    return path
+
+
+def _integrator_ports(folder):
+    text = (folder / "netlist" / "integrator.spice").read_text()
+    return re.search(r"^\.subckt integrator (.*)$", text, re.M).group(1).split()
+
+
+def _values(text, bench):
+    line = next(line for line in text.splitlines() if line.startswith(f"{bench} tt: "))
+    return dict(word.split("=", 1) for word in line.split(": ", 1)[1].split(", "))
+
+
+def test_loop_gbw_against_the_gain_driven_at_the_gates(tmp_path):
+    """The loop testbench's exponential figures against a copy of it whose ac drive sits in series with the OTA's
+    gates, with the outputs on fb as in phi2, at tt on the schematic."""
+    for tool in ("signoff", "ngspice"):
+        require_tool(tool)
+    write("sky130", ROOT / "design" / "sky130" / "point.toml", tmp_path)
+    netlist = (tmp_path / "netlist" / "integrator.spice").read_text()
+    assert netlist.count("\nxota ainp ainn ") == 1
+    probed = tmp_path / "integrator_probed.spice"
+    probed.write_text(netlist.replace("\nxota ainp ainn ", "\nvgp ginp ainp dc 0 ac 0.5\nvgn ginn ainn dc 0 ac 0.5 180"
+                                      "\nxota ginp ginn ", 1))
+    loop = (tmp_path / "benches" / "loop.sp").read_text()
+    gates = tmp_path / "benches" / "gates.sp"
+    gates.write_text(loop[:loop.index(".control")] + GATE_PROBE)
+
+    plain = _values(run_signoff("sim", [_config_for(tmp_path, tmp_path / "netlist" / "integrator.spice",
+                                                    tmp_path / "benches" / "loop.sp"),
+                                        "loop", "--schematic", "--corner", "tt", "--out", tmp_path / "loop_run"],
+                                       600, (0, 1)), "loop")
+    probe = _values(run_signoff("sim", [_config_for(tmp_path, probed, gates), "gates", "--schematic",
+                                        "--corner", "tt", "--out", tmp_path / "gates_run"], 600, (0, 1)), "gates")
+    assert float(probe["probe_gbw_hz"]) == pytest.approx(float(plain["exp_gbw_hz"]), rel=0.05)
+    assert float(probe["probe_dc_gain_db"]) == pytest.approx(float(plain["exp_dc_gain_db"]), abs=0.1)
+    # the ratio of outputs to summing nodes in the probe's voltage run, which leaves Cia's current out, lies far above
+    assert float(plain["exp_gbw_hz"]) < 0.7 * 3.75e8

@@ -1,5 +1,7 @@
 import copy
 import math
+import re
+import subprocess
 
 import pytest
 
@@ -9,7 +11,7 @@ from weyr.size import (PASSIVES, Network, Sizing, at_current, checks, corner_fig
                        network_switches, noise_per_cycle, offset_sigma, pick_worst, point_text, predict_figures,
                        settling_gm, snr_db, switch_section, tolerance_text, trim, trim_elements, unit_capacitor)
 
-from conftest import CASES, ROOT, edited_copy
+from conftest import CASES, ROOT, SKY130_MODELS, edited_copy, require_tool
 
 SYSTEM = CASES / "size" / "system.toml"
 LOW_SUPPLY = CASES / "size" / "limits_low_supply.toml"
@@ -600,3 +602,24 @@ def test_reset_of_the_sized_point_by_hand(sizing, per_corner):
     text = switch_section(moved)
     for role in SWITCHES:
         assert f"| {role.replace('_', ' ')} |" in text
+
+
+@pytest.mark.parametrize("section, cap", [("tt", "typical"), ("hh", "high"), ("ll", "low")])
+def test_modelled_mim_against_ngspice(tmp_path, section, cap):
+    """The SKY130 MIM squares that the prediction counts against the kit's own model at 1 MHz."""
+    require_tool("ngspice")
+    deck = tmp_path / "mim.sp"
+    deck.write_text(
+        f"* MIM squares at {cap}\n.lib {SKY130_MODELS} {section}\n"
+        "va a 0 dc 0 ac 1\nxa a 0 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 mf=1 m=1\n"
+        "vb b 0 dc 0 ac 1\nxb b 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mf=1 m=1\n"
+        ".control\nset num_threads=1\nac lin 1 1e6 1e6\n"
+        "let ca = -imag(i(va))/(2*pi*1e6)\nlet cb = -imag(i(vb))/(2*pi*1e6)\nprint ca cb\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    values = dict(re.findall(r"^(c[ab]) = (\S+)$", result.stdout, re.M))
+    assert set(values) == {"ca", "cb"}, result.stdout + result.stderr
+    passives = PASSIVES["sky130"]
+    assert float(values["ca"]) * 1e15 == pytest.approx(passives.modelled(5.3, cap), rel=2e-3)
+    assert float(values["cb"]) * 1e15 == pytest.approx(passives.modelled(2.0, cap), rel=2e-3)
+    # the drawn area alone lies 2 to 9% under the model, ten times the tolerance above or more
+    assert abs(passives.density[cap] * 5.3 ** 2 / passives.modelled(5.3, cap) - 1) > 0.02

@@ -6,7 +6,7 @@
 
 The supply row sets the tail current first. The tail takes what the row leaves at the largest iref_scale after ibias, the cascode diode's bias source, the CMFB replica's source and a margin, in whole fingers of the reference. The tail-side cascode diode's branch is sunk from the tail, and the tail's finger count is chosen so that what is left splits into whole load fingers on each side. The cascodes are then sized at tt for their gm/ID, and the choppers for their on-resistance budget at the worst corner, where the tables hold the switch's device.
 
-Cs comes from the SNR target at full scale and 85 C, with kT/C of both phases and the OTA noise sampled in phi2 against OSR_eff. The pair is sized at ss_hot for the gm that settles the exponential phase to 0.1% in the time left after slewing and switch RC, with the cap-high MIM values and its own gate capacitance in Cp, which takes a few passes. The load in phi2 holds cload, Cc and Cr (shared with Cc in phi2), the cascodes' drains and an allowance for the junctions of the fb-side switches (cout_extra_ff). The pair is sized for the settling row less layout_ns, the time kept for the integrator's layout. The sizing's estimate of the settling runs about 5 ns above the SKY130 schematic at ss_hot, so layout_ns is set in its terms (3 ns left 8.5 ns on the schematic, doc/integrator.md). Where the pair would need more than gm_id_max, Cs is lowered in steps of cs_step and the SNR that remains is reported. The loads follow from gm_load/gm_in, in whole fingers that each carry one tail finger's current. Their finger width is the tabulated width nearest to the one that gm/ID asks, so that every device built of that finger is looked up where it is drawn. The cascode diodes follow from the drain-source voltage that each should set, unless design/system.toml gives a diode whole, which it must on SKY130, where a diode's threshold depends on the width that is being sized. Every capacitor is a whole number of one square MIM unit. The switches of the network are built of copies of a unit that design/system.toml gives (section Switches). The trim of Cia is a binary array of the kit's smallest MIM square behind a bridge of whole elements, with the smallest bridge whose codes span the range that the spread of g_U asks for, and a copy held at the middle code sits in Ck so that the middle code keeps g_U at 1 + k.
+Cs comes from the SNR target at full scale and 85 C, with kT/C of both phases and the OTA noise sampled in phi2 against OSR_eff. The pair is sized at ss_hot for the gm that settles the exponential phase to 0.1% in the time left after slewing and switch RC, with the cap-high MIM values and its own gate capacitance in Cp, which takes a few passes. The load in phi2 holds cload, Cc and Cr (shared with Cc in phi2), the cascodes' drains and an allowance for the junctions of the fb-side switches (cout_extra_ff). The pair is sized for the settling row less layout_ns, the time kept for the integrator's layout. The sizing's estimate of the settling at ss_hot, 36.6 ns in doc/sizing_sky130.md, lies 1.6 ns above the SKY130 schematic's 35.0 ns, so layout_ns is set in its terms (3 ns left 5.0 ns of the row on the schematic, doc/integrator.md). Where the pair would need more than gm_id_max, Cs is lowered in steps of cs_step and the SNR that remains is reported. The loads follow from gm_load/gm_in, in whole fingers that each carry one tail finger's current. Their finger width is the tabulated width nearest to the one that gm/ID asks, so that every device built of that finger is looked up where it is drawn. The cascode diodes follow from the drain-source voltage that each should set, unless design/system.toml gives a diode whole, which it must on SKY130, where a diode's threshold depends on the width that is being sized. Every capacitor is a whole number of one square MIM unit. The switches of the network are built of copies of a unit that design/system.toml gives (section Switches). The trim of Cia is a binary array of the kit's smallest MIM square behind a bridge of whole elements, with the smallest bridge whose codes span the range that the spread of g_U asks for, and a copy held at the middle code sits in Ck so that the middle code keeps g_U at 1 + k.
 
 vcmi and vcmo are placed on a 10 mV grid so that the smallest of five rooms is largest over the corners and the crossings of the range: the tail's, the pair's and the loads' drain-source room, and the output's room on either side of the swing. The crossings are every pairing of the lowest and highest supply and temperature that the corners span (1.62 and 1.98 V, -40 and 85 C on SKY130) with each process of range_processes in [KIT] of design/system.toml (tt, ss and ff), and each takes the passives and iref_scale of its process's corner. The tail node sits at vcmi plus the pair's source-gate voltage, which on SKY130 is 0.26 V larger at ss and -40 C than at ff and 85 C, so the low supply meets the tail's least room at -40 C and the output sides meet theirs at 85 C, and neither falls on a corner. Where a cascode diode is given whole, the pair's or the loads' drain-source voltage in the rooms is the one that the diode gives at that condition (its gate-source voltage less its cascode's and the chopper's drop), because the diode's node and the cascode's move apart with temperature. A diode that the sizing sizes gives the asked voltage at tt, and that voltage is used. The input common-mode tolerance is the smaller of the tail's and the pair side's room at the worst condition, and the point names the direction of the input's common mode that uses it (input_cm_toward), because the summing nodes move against the input and the tail node follows them. A tolerance of zero or below means that the stack has no room, which the report says as such. `weyr margins KIT` then simulates every device at every corner and crossing with the outputs at vcmo and swung both ways, and is the check. The crossings' gm/ID tables (range_PROCESS_cold and range_PROCESS_hot, swept up to the highest supply) hold no noise, which the sizing reads only at the corners, and a noise lookup in them fails.
 
@@ -42,7 +42,7 @@ The sizing's gate-source voltages were compared once with the operating points o
 
 `weyr predict KIT` compares the sizing's DC gain and GBW of the OTA with the loop testbench's exponential configuration at every corner, and fails when either simulated figure lies more than 20% from the prediction (the gain as a voltage ratio). The testbench holds the integrator in phi2 of an exponential cycle, chop high, trim at code 8, fb strapped to the outputs and cload on each, and prints the OTA's gain from its gates to its outputs with the network as its load: exp_dc_gain_db at 10 Hz, and exp_gbw_hz, |A| at 10 MHz times 10 MHz (doc/integrator.md, section Testbenches). The OTA in it is the one that is signed off: on SKY130 weyr predict draws the OTA's layout from the point and takes its RC extraction from `signoff extract`, and on SG13G2, which has no layout in this release, the schematic. Netlists, layout and runs are written to build/KIT/predict. `make check` runs it on both kits (tests/test_predict.py).
 
-The prediction takes each side at its share of the tail's current at the tail's own drain-source voltage, the supply less vcmi and the pair's source-gate voltage, about 7% below the share of the tail's fingers at ss_hot. The pair's and the loads' drain-source voltages are the diodes' gate voltages less the cascodes' and the choppers' drops, each cascode and the tail-side diode at the source-bulk voltage of its own node. The GBW is gm_out / (2 pi CL). gm_out is the pair's gm less what its own gds keeps from the cascode's source, 1/(gm + gmb) behind the pair chopper (about 5% at ss_hot). CL is the load of phi2 in an exponential cycle: cload, Cc and Cr, the cascodes' drains, cout_extra_ff and Cia (1 - beta), with beta = Cia / (Cia + Ck + Cs + Cp) and Cp the pair's Cgg and cp_extra_ff, every capacitor as the kit's model gives it at the corner. The SKY130 MIM model grows each side by 0.15 um at typical, 0.245 um at cap high and 0.055 um at cap low, so the 5.3 um unit is 59.4, 68.6 and 51.0 fF, against 56.2 fF of drawn area at typical. The pair and the switches are still sized at the share of the tail's fingers and on the drawn area (section Method), and the settling estimate of the sizing report stays in those terms.
+The prediction takes each side at its share of the tail's current at the tail's own drain-source voltage, the supply less vcmi and the pair's source-gate voltage, about 7% below the share of the tail's fingers at ss_hot. The pair's and the loads' drain-source voltages are the diodes' gate voltages less the cascodes' and the choppers' drops, each cascode and the tail-side diode at the source-bulk voltage of its own node. The GBW is gm_out / (2 pi CL). gm_out is the pair's gm less what its own gds keeps from the cascode's source, 1/(gm + gmb) behind the pair chopper (about 5% at ss_hot). CL is the load of phi2 in an exponential cycle: cload, Cc and Cr, the cascodes' drains, cout_extra_ff and Cia (1 - beta), with beta = Cia / (Cia + Ck + Cs + Cp) and Cp the pair's Cgg and cp_extra_ff, every capacitor as the kit's model gives it at the corner. The SKY130 MIM model grows each side by 0.15 um at typical, 0.245 um at cap high and 0.055 um at cap low, so the 5.3 um unit is 59.4, 68.6 and 51.0 fF, against 56.2 fF of drawn area at typical; tests/test_size.py compares the prediction's squares with ngspice at the three capacitor corners. The pair and the switches are still sized at the share of the tail's fingers and on the drawn area (section Method), and the settling estimate of the sizing report stays in those terms.
 
 | Corner | SKY130 DC gain, predicted and simulated | SKY130 GBW | SG13G2 DC gain | SG13G2 GBW |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ The prediction takes each side at its share of the tail's current at the tail's 
 
 The figures are from `python -m weyr.cli predict sky130 -j 7` (RC-extracted OTA) and `python -m weyr.cli predict sg13g2 -j 3` (schematic) on the committed points of 2026-12-22, with the ratio of simulated to predicted in brackets. On the SKY130 schematic OTA the same loop testbench (`signoff sim signoff/integrator_sky130.toml loop --schematic`, same day) gave 186.0, 137.0, 263.9, 183.0 and 188.7 MHz and 62.09, 60.26, 63.41, 61.22 and 62.88 dB at tt, ss_hot, ff_cold, sf and fs, within 2% of the predicted GBW and 0.3 dB of the gain. The extraction takes about 8% off the GBW and 0.5 to 0.8 dB off the gain, which the prediction does not count: the OTA's own wiring is about 68 fF on each output and 33 fF on each input in build/extracted/ota.spice. cout_extra_ff (100 fF) stands for the fb-side switches' junctions, about 40 fF at tt in the loop testbench's operating point, and cp_extra_ff (150 fF) for the summing node's switches, about 68 fF.
 
-The loop testbench's GBW was compared once with a second simulation, a copy of its deck at tt on the schematic with 0 V sources between the input chopper and the OTA's gates that carried the ac drive there, so that the outputs kept their load: |A| at 10 MHz gave 188.5 MHz against the testbench's 186.0 MHz, and the gain at 10 Hz 62.091 dB in both. At ss_hot the same copy, run twice with cload at 0.5 and 1 pF, split the load: the OTA's transconductance at 10 MHz 1.063 mS (the pair's gm 1.121 mS at 84.1 uA, where the sizing gives the side 84.0 uA and gm_out 1.059 mS), the OTA's own output capacitance 75 fF, and the network at fb 0.643 pF, so 1.218 pF in all against the prediction's 1.232 pF.
+The loop testbench's GBW is compared with a second simulation, a copy of its deck at tt on the schematic whose ac drive sits in sources between the input chopper and the OTA's gates, so that the outputs keep their load (tests/test_predict.py, within 5% and 0.1 dB): on 2026-12-22 |A| at 10 MHz gave 188.5 MHz against the testbench's 186.0 MHz, and the gain at 10 Hz 62.091 dB in both. At ss_hot a scratch copy of the same deck, run twice with cload at 0.5 and 1 pF, split the load: the OTA's transconductance at 10 MHz 1.063 mS (the pair's gm 1.121 mS at 84.1 uA, where the sizing gives the side 84.0 uA and gm_out 1.059 mS), the OTA's own output capacitance 75 fF, and the network at fb 0.643 pF, so 1.218 pF in all against the prediction's 1.232 pF.
 
 The gm/ID table read one L column short (tests/faults/gmid_wrong_length.patch, applied to a copy of weyr/gmid.py) predicts the SKY130 gain at 51.3 to 54.8 dB, 2.4 to 2.7 times off the same simulation in voltage, and the test fails it at every corner. Before the tables had a width axis, the SKY130 gain was predicted at 63.5 dB against 66.0 dB of the ac testbench (ratio 1.344, a miss), because a table drawn 5 um wide put the narrow cascode diode xbnc's gate about 50 mV low. The ac testbench, with Cia and Ck as ideal capacitors, stays in signoff/integrator_KIT.toml and in tests/test_predict.py, where its GBW is compared with gm / (2 pi (cload + C_out + Cia)).
 
