@@ -188,6 +188,10 @@ Found in design
      - Predicted GBW 21 to 45% above the OTA's in the integrator, leaving out the network, the kit's MIM growth and the tail's real current.
      - Both in the prediction; compared with the loop testbench at every corner.
      - ``tests/test_predict.py``, RC-extracted OTA.
+   * -
+     - The trim's step and range were given at drawn area, and cycle_error as met, which the RC-extracted OTA fails.
+     - Step, range and shortfall from the kit's model; the extracted OTA's miss stated.
+     - ``tests/test_size.py``, signoff/pending.
 
 Fault draws
 -----------

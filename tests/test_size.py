@@ -9,7 +9,8 @@ from weyr import WeyrError
 from weyr.point import OTA_DEVICES, SWITCHES, load
 from weyr.size import (PASSIVES, Network, Sizing, at_current, checks, corner_figures, input_toward, inputs, load_noise,
                        network_switches, noise_per_cycle, offset_sigma, pick_worst, point_text, predict_figures,
-                       settling_gm, snr_db, switch_section, tolerance_text, trim, trim_elements, unit_capacitor)
+                       settling_gm, snr_db, switch_section, tolerance_text, trim, trim_elements, trim_in_the_model,
+                       trim_reach_text, unit_capacitor)
 
 from conftest import CASES, ROOT, SKY130_MODELS, edited_copy, require_tool
 
@@ -623,3 +624,40 @@ def test_modelled_mim_against_ngspice(tmp_path, section, cap):
     assert float(values["cb"]) * 1e15 == pytest.approx(passives.modelled(2.0, cap), rel=2e-3)
     # the drawn area alone lies 2 to 9% under the model, ten times the tolerance above or more
     assert abs(passives.density[cap] * 5.3 ** 2 / passives.modelled(5.3, cap) - 1) > 0.02
+
+
+@pytest.mark.parametrize("code", [0, 8, 15])
+def test_trim_in_the_model_against_ngspice(tmp_path, code):
+    """The bridge and the binary array of kit MIM squares, each tap tied to fb or to ground by the code, against
+    the step and range that the report gives in the kit's model, at tt and 1 MHz."""
+    require_tool("ngspice")
+    elements = {"side_um": 2.0, "bridge_elements": 2}
+    figures = trim_in_the_model(PASSIVES["sky130"], 5.3, 8, elements, 4)
+    mim = "sky130_fd_pr__cap_mim_m3_1 w=2 l=2"
+    lines = [f"* trim at code {code}", f".lib {SKY130_MODELS} tt", "vs sum 0 dc 0 ac 1", "vf fb 0 dc 0",
+             f"xb sum tb {mim} mf=2 m=2"]
+    for bit in range(4):
+        tap = "fb" if code >> bit & 1 else "0"
+        lines.append(f"xa{bit} tb {tap} {mim} mf={2 ** bit} m={2 ** bit}")
+    lines += [".control", "set num_threads=1", "ac lin 1 1e6 1e6", "let c = imag(i(vf))/(2*pi*1e6)", "print c",
+              ".endc", ".end", ""]
+    deck = tmp_path / "trim.sp"
+    deck.write_text("\n".join(lines))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    found = re.search(r"^c = (\S+)$", result.stdout, re.M)
+    assert found, result.stdout + result.stderr
+    assert abs(float(found.group(1))) * 1e15 == pytest.approx(code * figures["step_ff"], rel=2e-3, abs=1e-3)
+    # the range about code 8 in % of Cia there: eight steps below, seven above
+    assert figures["below_pct"] == pytest.approx(8 * figures["step_pct"])
+    assert figures["above_pct"] == pytest.approx(7 * figures["step_pct"])
+
+
+@pytest.mark.parametrize("below, above, side", [(1.80, 1.57, "above"), (1.57, 1.80, "below")])
+def test_trim_range_short_on_either_side(below, above, side):
+    text = trim_reach_text(1.79, {"below_pct": below, "above_pct": above})
+    assert text == f"short of the +-1.79% needed: 1.57% {side} the middle code, 0.22% of Cia less"
+
+
+def test_trim_range_just_inside_and_just_short():
+    assert trim_reach_text(1.79, {"below_pct": 1.80, "above_pct": 1.791}).startswith("covers")
+    assert trim_reach_text(1.79, {"below_pct": 1.80, "above_pct": 1.789}).startswith("short")

@@ -1283,6 +1283,33 @@ def _table(header, rows):
     return "\n".join(text) + "\n"
 
 
+def trim_in_the_model(passives, unit_side, cia_units, elements, bits):
+    """Step and range of the built trim with every MIM square as the kit's model gives it at typical.
+
+    An element switched to fb adds C_b C / (C_b + C_array) to Cia, the junctions on the bridge node left out. The
+    middle code 2^(bits - 1) sits one step above the middle of the codes, so the range reaches that many steps
+    below it and one fewer above, in % of Cia at the middle code.
+    """
+    element = passives.modelled(elements["side_um"])
+    bridge = elements["bridge_elements"] * element
+    array = (2 ** bits - 1) * element
+    step = bridge * element / (bridge + array)
+    middle = 2 ** (bits - 1)
+    cia = cia_units * passives.modelled(unit_side) + middle * step
+    return {"element_ff": element, "step_ff": step, "step_pct": step / cia * 100, "cia_ff": cia,
+            "below_pct": middle * step / cia * 100, "above_pct": (middle - 1) * step / cia * 100}
+
+
+def trim_reach_text(needed_pct, modelled):
+    """Whether the built range reaches the need on both sides of the middle code, in words."""
+    reach = min(modelled["below_pct"], modelled["above_pct"])
+    if reach < needed_pct:
+        side = "above" if modelled["above_pct"] < modelled["below_pct"] else "below"
+        return (f"short of the +-{needed_pct:.2f}% needed: {reach:.2f}% {side} the middle code, "
+                f"{needed_pct - reach:.2f}% of Cia less")
+    return f"covers the +-{needed_pct:.2f}% needed on both sides"
+
+
 def trim_section(sizing):
     units = sizing.network_units()
     needed = trim(sizing.passives, sizing.unit, units["cia_units"], sizing.given["parasitic_spread_pct"],
@@ -1408,6 +1435,9 @@ def report_text(sizing, per_corner, offset, noise_band, types, misses):
     unit = sizing.unit
     units = sizing.network_units()
     trim_figures, elements = trim_section(sizing)
+    modelled = trim_in_the_model(sizing.passives, sizing.unit.side, units["cia_units"], elements,
+                                 sizing.given["trim_bits"])
+    shortfall = trim_reach_text(trim_figures["range_pct"], modelled)
     settle = sizing.settle
     noise = sizing.noise
     parts = [
@@ -1541,13 +1571,17 @@ def report_text(sizing, per_corner, offset, noise_band, types, misses):
         _table(("Quantity", "Value"), [
             ("range needed", f"+-{trim_figures['range_pct']:.2f}% of Cia"),
             ("step needed for the codes", f"{trim_figures['step_pct']:.3f}% of Cia"),
-            ("element", f"{elements['side_um']:g} x {elements['side_um']:g} um, {elements['element_ff']:.2f} fF, "
-                        "the kit's smallest MIM square"),
+            ("element", f"{elements['side_um']:g} x {elements['side_um']:g} um, the kit's smallest MIM square, "
+                        f"{elements['element_ff']:.2f} fF as the sizing counts it, {modelled['element_ff']:.2f} fF "
+                        "in the kit's model"),
             ("array", ", ".join(str(weight) for weight in elements["weights"]) + " elements, each switched "
                       "between fb and vcmo by trim/trimb"),
             ("bridge to the summing node", f"{elements['bridge_elements']} elements in parallel"),
-            ("step built", f"{elements['step_ff']:.2f} fF, {elements['step_pct']:.3f}% of Cia"),
-            ("range built", f"+-{elements['span_pct']:.2f}% of Cia about the middle code"),
+            ("step built, in the kit's model", f"{modelled['step_ff']:.2f} fF, {modelled['step_pct']:.3f}% of Cia "
+                                               "at the middle code"),
+            ("range built, in the kit's model", f"-{modelled['below_pct']:.2f}% and +{modelled['above_pct']:.2f}% "
+                                                "of Cia about the middle code"),
+            ("range against the need", shortfall),
         ]),
         "\nThe middle code adds " + f"{elements['middle_ff']:.1f} fF to Cia. A copy of the section held at the middle "
         "code is placed in Ck, so that g_U stays 1 + k at the middle code.\n",

@@ -171,7 +171,7 @@ SG13G2:
 | sf | 1.28 | 1.28 | 0.59 | 19.4 / 19.4 / 19.4 | 1130 | 0.0000 |
 | fs | 1.37 | 1.37 | 0.61 | 16.9 / 16.9 / 16.9 | 1091 | 0.0000 |
 
-On SKY130 every step follows the loop model within 1.14% of delta, the largest in the offset configuration at fs. They were larger before Ck was sampled like Cs (section Network), up to 1.3% of delta in the centred configuration and 2.4% in the offset one at ff_cold, and 1.05% before the reset lasted one phase and the reset cycle's phi2 integrated nothing of its own. The offset configuration's exponential steps carry 3 times the offset, as the model says, within the same figures.
+On SKY130, with the OTA's schematic in the integrator, every step follows the loop model within 1.14% of delta, the largest in the offset configuration at fs. With the RC-extracted OTA in its place the row fails at ff_cold and at ss_hot, by 2.45% and 2.52% of delta at most: every step that toggles the chopper misses by 1.6 to 2.5% of delta, and the exponential steps of the offset configuration, whose chopper holds, by 2.0 to 2.4%, as the extracted OTA's own systematic offset adds to each step, and the reset after the overload leaves U at 1.34 mV at ff_cold and 1.12 mV at ss_hot, beyond the 1 mV of cycle_reset_u (`signoff sim` of the cycle testbench at ff_cold and ss_hot on a configuration whose OTA cell is build/sky130/predict/ota_rc.spice from `weyr predict sky130`, 2026-12-22; the other corners were not run). They were larger before Ck was sampled like Cs (section Network), up to 1.3% of delta in the centred configuration and 2.4% in the offset one at ff_cold, and 1.05% before the reset lasted one phase and the reset cycle's phi2 integrated nothing of its own. The offset configuration's exponential steps carry 3 times the offset, as the model says, within the same figures.
 
 In the overload configuration U reaches 1.47 to 1.68 V on SKY130 and 1.0 to 1.21 V on SG13G2 before the reset, and the reset leaves at most 0.00002 mV on SKY130 and 0.064 mV at ss_hot on SG13G2, within the 1 mV of the cycle_reset_u row. With the committed reset switches of the design point before (one unit of each reset role on both kits) the same configuration left 20.7 mV on SKY130 and 443 mV on SG13G2 at ss_hot, and with the fb and cmfb switches doubled on SKY130 1.08 mV (`signoff sim signoff/integrator_KIT.toml cycle --corner ss_hot --schematic` on the points between, 2026-12-21). The reset switches are now sized by `weyr size` (doc/sizing.md, section Switches). On the SKY130 point whose common modes cover the crossings of the range, the sizing leaves the summing-node switches at one unit and gives the fb switches seven for the drop rule, and with the fb switches at one unit as well (the fault reset_switches_unit) the reset leaves 0.63 mV at ss_hot, inside the row, so the fault is no longer caught and stays pending.
 

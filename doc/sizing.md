@@ -6,7 +6,7 @@
 
 The supply row sets the tail current first. The tail takes what the row leaves at the largest iref_scale after ibias, the cascode diode's bias source, the CMFB replica's source and a margin, in whole fingers of the reference. The tail-side cascode diode's branch is sunk from the tail, and the tail's finger count is chosen so that what is left splits into whole load fingers on each side. The cascodes are then sized at tt for their gm/ID, and the choppers for their on-resistance budget at the worst corner, where the tables hold the switch's device.
 
-Cs comes from the SNR target at full scale and 85 C, with kT/C of both phases and the OTA noise sampled in phi2 against OSR_eff. The pair is sized at ss_hot for the gm that settles the exponential phase to 0.1% in the time left after slewing and switch RC, with the cap-high MIM values and its own gate capacitance in Cp, which takes a few passes. The load in phi2 holds cload, Cc and Cr (shared with Cc in phi2), the cascodes' drains and an allowance for the junctions of the fb-side switches (cout_extra_ff). The pair is sized for the settling row less layout_ns, the time kept for the integrator's layout. The sizing's estimate of the settling at ss_hot, 36.6 ns in doc/sizing_sky130.md, lies 1.6 ns above the SKY130 schematic's 35.0 ns, so layout_ns is set in its terms (3 ns left 5.0 ns of the row on the schematic, doc/integrator.md). Where the pair would need more than gm_id_max, Cs is lowered in steps of cs_step and the SNR that remains is reported. The loads follow from gm_load/gm_in, in whole fingers that each carry one tail finger's current. Their finger width is the tabulated width nearest to the one that gm/ID asks, so that every device built of that finger is looked up where it is drawn. The cascode diodes follow from the drain-source voltage that each should set, unless design/system.toml gives a diode whole, which it must on SKY130, where a diode's threshold depends on the width that is being sized. Every capacitor is a whole number of one square MIM unit. The switches of the network are built of copies of a unit that design/system.toml gives (section Switches). The trim of Cia is a binary array of the kit's smallest MIM square behind a bridge of whole elements, with the smallest bridge whose codes span the range that the spread of g_U asks for, and a copy held at the middle code sits in Ck so that the middle code keeps g_U at 1 + k.
+Cs comes from the SNR target at full scale and 85 C, with kT/C of both phases and the OTA noise sampled in phi2 against OSR_eff. The pair is sized at ss_hot for the gm that settles the exponential phase to 0.1% in the time left after slewing and switch RC, with the cap-high MIM values and its own gate capacitance in Cp, which takes a few passes. The load in phi2 holds cload, Cc and Cr (shared with Cc in phi2), the cascodes' drains and an allowance for the junctions of the fb-side switches (cout_extra_ff). The pair is sized for the settling row less layout_ns, the time kept for the integrator's layout. The sizing's estimate of the settling at ss_hot, 36.6 ns in doc/sizing_sky130.md, lies 1.6 ns above the SKY130 schematic's 35.0 ns, so layout_ns is set in its terms (3 ns left 5.0 ns of the row on the schematic, doc/integrator.md). Where the pair would need more than gm_id_max, Cs is lowered in steps of cs_step and the SNR that remains is reported. The loads follow from gm_load/gm_in, in whole fingers that each carry one tail finger's current. Their finger width is the tabulated width nearest to the one that gm/ID asks, so that every device built of that finger is looked up where it is drawn. The cascode diodes follow from the drain-source voltage that each should set, unless design/system.toml gives a diode whole, which it must on SKY130, where a diode's threshold depends on the width that is being sized. Every capacitor is a whole number of one square MIM unit. The switches of the network are built of copies of a unit that design/system.toml gives (section Switches). The trim of Cia is a binary array of the kit's smallest MIM square behind a bridge of whole elements, with the smallest bridge whose codes span the range that the spread of g_U asks for, and a copy held at the middle code sits in Ck so that the middle code keeps g_U at 1 + k. The bridge is chosen on the element as the sizing counts it and on the codes' middle; counted in the kit's model, with the middle code one step above the middle of the codes, the built range falls short of the need above the middle code on both kits (doc/sizing_KIT.md, section Trim of Cia), and tests/test_size.py compares that step with ngspice.
 
 vcmi and vcmo are placed on a 10 mV grid so that the smallest of five rooms is largest over the corners and the crossings of the range: the tail's, the pair's and the loads' drain-source room, and the output's room on either side of the swing. The crossings are every pairing of the lowest and highest supply and temperature that the corners span (1.62 and 1.98 V, -40 and 85 C on SKY130) with each process of range_processes in [KIT] of design/system.toml (tt, ss and ff), and each takes the passives and iref_scale of its process's corner. The tail node sits at vcmi plus the pair's source-gate voltage, which on SKY130 is 0.26 V larger at ss and -40 C than at ff and 85 C, so the low supply meets the tail's least room at -40 C and the output sides meet theirs at 85 C, and neither falls on a corner. Where a cascode diode is given whole, the pair's or the loads' drain-source voltage in the rooms is the one that the diode gives at that condition (its gate-source voltage less its cascode's and the chopper's drop), because the diode's node and the cascode's move apart with temperature. A diode that the sizing sizes gives the asked voltage at tt, and that voltage is used. The input common-mode tolerance is the smaller of the tail's and the pair side's room at the worst condition, and the point names the direction of the input's common mode that uses it (input_cm_toward), because the summing nodes move against the input and the tail node follows them. A tolerance of zero or below means that the stack has no room, which the report says as such. `weyr margins KIT` then simulates every device at every corner and crossing with the outputs at vcmo and swung both ways, and is the check. The crossings' gm/ID tables (range_PROCESS_cold and range_PROCESS_hot, swept up to the highest supply) hold no noise, which the sizing reads only at the corners, and a noise lookup in them fails.
 

@@ -174,11 +174,12 @@ The trim is a bipolar section of Cia with 16 codes. Its range covers three sigma
 |---|---|
 | range needed | +-1.19% of Cia |
 | step needed for the codes | 0.158% of Cia |
-| element | 1.14 x 1.14 um, 2.13 fF, the kit's smallest MIM square |
+| element | 1.14 x 1.14 um, the kit's smallest MIM square, 2.13 fF as the sizing counts it, 2.13 fF in the kit's model |
 | array | 1, 2, 4, 8 elements, each switched between fb and vcmo by trim/trimb |
 | bridge to the summing node | 22 elements in parallel |
-| step built | 1.27 fF, 0.161% of Cia |
-| range built | +-1.21% of Cia about the middle code |
+| step built, in the kit's model | 1.27 fF, 0.157% of Cia at the middle code |
+| range built, in the kit's model | -1.26% and +1.10% of Cia about the middle code |
+| range against the need | short of the +-1.19% needed: 1.10% above the middle code, 0.09% of Cia less |
 
 The middle code adds 9.5 fF to Cia. A copy of the section held at the middle code is placed in Ck, so that g_U stays 1 + k at the middle code.
 

@@ -200,11 +200,12 @@ The trim is a bipolar section of Cia with 16 codes. Its range covers three sigma
 |---|---|
 | range needed | +-1.79% of Cia |
 | step needed for the codes | 0.239% of Cia |
-| element | 2 x 2 um, 9.52 fF, the kit's smallest MIM square |
+| element | 2 x 2 um, the kit's smallest MIM square, 9.52 fF as the sizing counts it, 9.24 fF in the kit's model |
 | array | 1, 2, 4, 8 elements, each switched between fb and vcmo by trim/trimb |
 | bridge to the summing node | 2 elements in parallel |
-| step built | 1.12 fF, 0.249% of Cia |
-| range built | +-1.87% of Cia about the middle code |
+| step built, in the kit's model | 1.09 fF, 0.225% of Cia at the middle code |
+| range built, in the kit's model | -1.80% and +1.57% of Cia about the middle code |
+| range against the need | short of the +-1.79% needed: 1.57% above the middle code, 0.22% of Cia less |
 
 The middle code adds 8.4 fF to Cia. A copy of the section held at the middle code is placed in Ck, so that g_U stays 1 + k at the middle code.
 
