@@ -14,7 +14,7 @@ from weyr.cli import main
 from weyr.kits import kit
 from weyr.netlist import write
 from weyr.point import load
-from weyr.predict import FIGURES, compare, parse, predict, run
+from weyr.predict import FIGURES, compare, parse, predict, run, simulate
 from weyr.spice import run_deck, run_signoff
 
 from conftest import CASES, edited_copy, require_tool
@@ -408,3 +408,18 @@ def test_loop_gbw_against_the_gain_driven_at_the_gates(tmp_path):
     assert float(probe["probe_dc_gain_db"]) == pytest.approx(float(plain["exp_dc_gain_db"]), abs=0.1)
     # the ratio of outputs to summing nodes in the probe's voltage run, which leaves Cia's current out, lies far above
     assert float(plain["exp_gbw_hz"]) < 0.7 * 3.75e8
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[cell]]\nname = "ota"\nports = "a b"\n', "gives no ports of the integrator"),
+    ('[[cell]\nname = "integrator"\n', "not valid TOML"),
+    (None, "no signoff configuration"),
+])
+def test_loop_configuration_needs_the_integrators_ports(tmp_path, monkeypatch, text, message):
+    (tmp_path / "signoff").mkdir()
+    if text is not None:
+        (tmp_path / "signoff" / "integrator_sky130.toml").write_text(text)
+    monkeypatch.setattr("weyr.predict.ROOT", tmp_path)
+    monkeypatch.setattr("weyr.predict.run_signoff", lambda *args, **kwargs: pytest.fail("signoff ran"))
+    with pytest.raises(WeyrError, match=message):
+        simulate(kit("sky130"), tmp_path, tmp_path / "ota.spice", tmp_path / "limits.toml", ["tt"], 1)

@@ -10,7 +10,7 @@ import math
 import shutil
 from pathlib import Path
 
-from . import ROOT, WeyrError, relative
+from . import ROOT, WeyrError, read_toml, relative
 from .kits import kit as find_kit
 from .netlist import write
 from .point import load
@@ -135,9 +135,9 @@ def extracted_ota(kit, folder, limits):
 def simulate(kit, folder, ota_netlist, limits, corner_names, jobs):
     """The loop bench at the corners with the given OTA netlist in the integrator: signoff sim's output."""
     cell = ROOT / "signoff" / f"integrator_{kit.name}.toml"
-    ports = next((line.split("=", 1)[1].strip().strip('"') for line in cell.read_text().splitlines()
-                  if line.startswith("ports") and "fbp" in line), None)
-    if ports is None:
+    ports = next((entry.get("ports") for entry in read_toml(cell, "no signoff configuration").get("cell", [])
+                  if entry.get("name") == "integrator"), None)
+    if not ports:
         raise WeyrError(f"{relative(cell)} gives no ports of the integrator")
     config = _config(folder / "loop.toml", limits,
                      f'[library]\ncells = ["{CELL}", "integrator"]\n'

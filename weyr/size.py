@@ -1008,14 +1008,10 @@ def figures(kit_name, ota, bias, network, corner, table, given, tail_drain=True)
     load, load_w = op("load", "load", load_vds)
 
     def channel(role, key):
-        entry = ota[key]
-        model_name = _bare(kit, entry["model"])
-        if model_name not in kit.table_devices:
+        if _bare(kit, ota[key]["model"]) not in kit.table_devices:
             # in series with a cascode's source its few hundred ohms change the gain by well under 1%
             return 0.0
-        node = devices[role].get("vsb", 0.0)
-        found = table.at(model_name, entry["l"], corner["vdd"] - node, 0.0, node, width=entry["w"])
-        return 1.0 / (found.gds_w * entry["w"] * entry["m"])
+        return chopper_r[role]
 
     gm_in = pair.gm_w * pair_w
     ro_in = 1 / (pair.gds_w * pair_w)

@@ -52,7 +52,7 @@ The prediction takes each side at its share of the tail's current at the tail's 
 | sf | 61.30, 60.51 dB (0.913) | 180.3, 166.8 MHz (0.925) | 51.74, 51.18 dB (0.938) | 162.8, 148.3 MHz (0.911) |
 | fs | 63.18, 62.42 dB (0.916) | 188.9, 172.9 MHz (0.915) | 51.32, 50.80 dB (0.942) | 175.9, 158.4 MHz (0.900) |
 
-The figures are from `python -m weyr.cli predict sky130 -j 7` (RC-extracted OTA) and `python -m weyr.cli predict sg13g2 -j 3` (schematic) on the committed points of 2026-12-22, with the ratio of simulated to predicted in brackets. On the SKY130 schematic OTA the same loop testbench (`signoff sim signoff/integrator_sky130.toml loop --schematic`, same day) gave 186.0, 137.0, 263.9, 183.0 and 188.7 MHz and 62.09, 60.26, 63.41, 61.22 and 62.88 dB at tt, ss_hot, ff_cold, sf and fs, within 2% of the predicted GBW and 0.3 dB of the gain. The extraction takes about 8% off the GBW and 0.5 to 0.8 dB off the gain, which the prediction does not count: the OTA's own wiring is about 68 fF on each output and 33 fF on each input in build/extracted/ota.spice. cout_extra_ff (100 fF) stands for the fb-side switches' junctions, about 40 fF at tt in the loop testbench's operating point, and cp_extra_ff (150 fF) for the summing node's switches, about 68 fF.
+The figures are from `python -m weyr.cli predict sky130 -j 7` (RC-extracted OTA) and `python -m weyr.cli predict sg13g2 -j 3` (schematic) on the committed points of 2026-12-22, with the ratio of simulated to predicted in brackets. On the SKY130 schematic OTA the same loop testbench (`signoff sim signoff/integrator_sky130.toml loop --schematic`, same day) gave 186.0, 137.0, 263.9, 183.0 and 188.7 MHz and 62.09, 60.26, 63.41, 61.22 and 62.88 dB at tt, ss_hot, ff_cold, sf and fs, within 2% of the predicted GBW and 0.3 dB of the gain. The extraction takes about 8% off the GBW and 0.5 to 0.8 dB off the gain, which the prediction does not count: the OTA's own wiring is about 68 fF on each output and 33 fF on each input, summed from the capacitors of the extraction that `signoff extract` wrote for that run. cout_extra_ff (100 fF) stands for the fb-side switches' junctions, about 40 fF, and cp_extra_ff (150 fF) for the summing node's switches, about 68 fF, both summed from ngspice's device capacitances in a scratch copy of the loop testbench's operating point at tt on the schematic (same day).
 
 The loop testbench's GBW is compared with a second simulation, a copy of its deck at tt on the schematic whose ac drive sits in sources between the input chopper and the OTA's gates, so that the outputs keep their load (tests/test_predict.py, within 5% and 0.1 dB): on 2026-12-22 |A| at 10 MHz gave 188.5 MHz against the testbench's 186.0 MHz, and the gain at 10 Hz 62.091 dB in both. At ss_hot a scratch copy of the same deck, run twice with cload at 0.5 and 1 pF, split the load: the OTA's transconductance at 10 MHz 1.063 mS (the pair's gm 1.121 mS at 84.1 uA, where the sizing gives the side 84.0 uA and gm_out 1.059 mS), the OTA's own output capacitance 75 fF, and the network at fb 0.643 pF, so 1.218 pF in all against the prediction's 1.232 pF.
 
