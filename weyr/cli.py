@@ -41,6 +41,11 @@ def _cycle(args):
     run(args.kit, args.point, args.bench)
 
 
+def _loop(args):
+    from .loop import run
+    run(args.kit, args.bench, args.integrator)
+
+
 def _mc500(args):
     from .mc500 import run
     runs, path = run(list(dict.fromkeys(args.kits)), jobs=args.jobs)
@@ -111,6 +116,14 @@ def main(argv=None):
     cycle.add_argument("--point", help="design point (default design/KIT/point.toml)")
     cycle.add_argument("--bench", help="testbench written by weyr netlist (default build/KIT/benches/cycle.sp)")
     cycle.set_defaults(run=_cycle)
+
+    loop_bench = steps.add_parser("loop", help="the loop testbench with the OTA that signoff gives in the "
+                                              "integrator's schematic, as signoff's command runs it")
+    loop_bench.add_argument("kit")
+    loop_bench.add_argument("--bench", help="testbench written by weyr netlist (default build/KIT/benches/loop.sp)")
+    loop_bench.add_argument("--integrator", help="schematic of the integrator (default "
+                                                 "build/KIT/netlist/integrator.spice)")
+    loop_bench.set_defaults(run=_loop)
 
     mc500 = steps.add_parser("mc500", help="the offset testbench over 500 mismatch samples, with its statistics")
     mc500.add_argument("kits", nargs="+", metavar="kit")

@@ -1,0 +1,4 @@
+* ota
+.subckt ota inp inn outp outn cmfb chop chopb vbcm ibias vdd vss
+r1 outp outn 1meg
+.ends

@@ -30,6 +30,7 @@ The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Only a run 
 | `weyr size sky130`, `weyr size sg13g2` | design/system.toml, the loop model, the gm/ID tables, the specification | design/KIT/point.toml, doc/sizing_KIT.md |
 | `weyr netlist KIT` | design/KIT/point.toml, the loop model | build/KIT/netlist/ota.spice and integrator.spice, build/KIT/benches/noise.sp, offset.sp, ac.sp, loop.sp, settle.sp, supply.sp, cycle.sp, and on SKY130 startup.sp |
 | `weyr cycle KIT` | the cycle testbench, the cells and corner that signoff hands it, design/KIT/point.toml | cycle_error_pct and sum_cm_mv on standard output, cycle_table.txt in signoff's run folder |
+| `weyr loop KIT` | the loop testbench, the integrator's schematic, the OTA netlist and corner that signoff hands it | the loop testbench's figures on standard output, with that OTA inside the integrator |
 | `weyr layout sky130` | point.toml, the netlist | build/sky130/layout/ota.tcl, ota.mag |
 | `weyr margins KIT` | point.toml, the netlist, design/system.toml, the corners of the specification and the crossings of its range | build/KIT/margins.txt |
 | `weyr predict KIT` | point.toml, the gm/ID tables, the OTA's layout drawn and RC-extracted by `signoff extract` (SKY130), `signoff sim` of the loop testbench at every corner | predicted and simulated DC gain and GBW of the OTA in the exponential phase, misses |
@@ -39,7 +40,7 @@ The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Only a run 
 
 `weyr size` sizes the capacitors and the OTA of one kit from the budgets in design/system.toml, the loop model's full scale and OSR_eff, and the gm/ID tables, sizes every switch of the network from an ngspice operating point of its unit at every corner, and writes the design point and the sizing report (doc/sizing.md describes the method). The design point is written only by `weyr size` and is committed. `make size` writes both, and `make check` builds them again under build/ so that signoff can compare them with the committed ones. `make predict KIT=sky130` compares the predicted DC gain and GBW of the OTA with the loop testbench's exponential configuration at every corner, with the OTA as it is signed off (on SKY130 the RC extraction of its layout, on SG13G2 its schematic), and fails on a miss beyond 20%. `make check` runs the same comparison on both kits in its tests (tests/test_predict.py).
 
-`weyr netlist` writes the OTA and the integrator of one kit with their testbenches. The integrator's switched-capacitor network is built from the capacitor units and the switches of the design point, and its loop, settle and supply testbenches judge the integrator's rows. The cycle testbench clocks the integrator over a sequence of inputs and DAC codes that the loop model chooses, and `weyr cycle`, which signoff runs as the testbench's command at every corner, compares each output step with the loop model's step. A fourth configuration of it clips U and checks what the next conversion's reset leaves. On SKY130 the startup testbench holds the OTA as the integrator's reset holds it, ramps its supply from 0 V with no initial condition, and compares its supply current 5 us later with that of its operating point. doc/integrator.md is its datasheet.
+`weyr netlist` writes the OTA and the integrator of one kit with their testbenches. The integrator's switched-capacitor network is built from the capacitor units and the switches of the design point, and its loop, settle and supply testbenches judge the integrator's rows. The cycle testbench clocks the integrator over a sequence of inputs and DAC codes that the loop model chooses, and `weyr cycle`, which signoff runs as the testbench's command at every corner, compares each output step with the loop model's step. A fourth configuration of it clips U and checks what the next conversion's reset leaves. Until the integrator has a layout its rows are judged on its schematic with the OTA's schematic inside, so on SKY130 signoff also runs `weyr loop` with the RC-extracted OTA in the integrator's schematic, and the row dc_gain_rc holds that gain to 60 dB. On SKY130 the startup testbench holds the OTA as the integrator's reset holds it, ramps its supply from 0 V with no initial condition, and compares its supply current 5 us later with that of its operating point. doc/integrator.md is its datasheet.
 
 `make mc500` runs the offset testbench with 500 fixed-seed mismatch samples on each kit through `signoff sim` and writes the statistics to doc/offset_mc500.md and the histograms to build/KIT/mc500. It takes several minutes and is not part of `make check`.
 

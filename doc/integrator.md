@@ -71,6 +71,7 @@ Every edge takes 0.1 ns. The testbenches build these waveforms from a list of cy
 | Testbench | What it runs | Figures |
 |---|---|---|
 | loop | op and ac in phi2, linear and exponential, DAC at its middle code; servos through 1e12 H on sump, sumn and cmfbc and on the floating bridge nodes; Tian's double injection at fbp/fbn in differential and common mode; the gain again at +-0.3 V of differential output | dc_gain_db, gbw_hz, ugf_hz, phase_margin_deg, cm_ugf_hz, cm_phase_margin_deg, swing_gain_db, cmfb_gap_mv, exp_dc_gain_db, exp_gbw_hz |
+| loop_rc | the loop testbench, run by `weyr loop` with the OTA that signoff gives a command of cell ota (on SKY130 the RC extraction of its layout) inside the integrator's schematic | the loop testbench's figures |
 | settle | one cycle, reset in its phi1, whose phi2 is held for 400 ns, with an input that gives a 0.4 V differential step, linear and exponential | settle_ns, reset_u_mv, out_cm_mv |
 | supply | a cycle reset in its phi1, then eight or more cycles of DAC codes 7 and 9 through DWA with the chopper toggling, averaged from the first of them | supply_ua |
 | cycle | a cycle reset in its phi1, then twelve cycles of inputs and DAC codes chosen by the loop model, in three configurations, and a fourth that clips U and then resets it | cycle_error_pct, sum_cm_mv, reset_u_mv, overload_u_mv |
@@ -222,6 +223,8 @@ SKY130, against limits of 60 dB, 55 deg, 45 deg, 40 ns and 250 uA (cm_phase_marg
 | fs | 62.9 | 77.0 / 82.6 | 84.8 | 14.2 / 24.7 | 212.3 | 61.0 | 0.00 / 0.00 | -1.27 / -1.27 | 5.7 / 5.9 |
 
 Every row is met on the SKY130 schematic, cycle_reset_u among them (section Cycle testbench). The gain has 0.3 dB of margin at ss_hot, the least of any row, because the pair and the loads now run at 0.15 and 0.23 V of drain-source voltage and the loads are 1 um long, so that the stack fits 1.62 V at -40 C (doc/sizing.md). The settle row has 5.0 ns of margin at ss_hot in the exponential configuration, which the split Ci makes the slowest, and the supply row 22.5 uA at ff_cold. The outputs' common mode at the end of the step cycle lies 0.5 to 16.8 mV from vcmo, above the sizing's allowance of 3.3 mV at ss_hot. out_cm has no row yet (section Output common mode).
+
+The integrator has no layout yet, so the row dc_gain_rc of the project's own holds the same gain with the RC-extracted OTA inside the integrator's schematic (bench loop_rc, section Testbenches). On this point it gives 59.64 dB at ss_hot, below the 60 dB (`signoff sim` of a configuration with the loop_rc bench, `--corner ss_hot`, 2026-12-22), as the extraction takes 0.6 dB off the OTA's schematic, and the row stands in signoff/pending.
 
 SG13G2, against the same limits:
 
