@@ -192,6 +192,10 @@ Found in design
      - The trim's step and range were given at drawn area, and cycle_error as met, which the RC-extracted OTA fails.
      - Step, range and shortfall from the kit's model; the extracted OTA's miss stated.
      - ``tests/test_size.py``, signoff/pending.
+   * -
+     - The RC-extracted SKY130 OTA gave 59.6 dB at ss_hot, and no row held the extracted gain.
+     - Pair cascode 1.25 um, pcas diode 1.13 um; the sizing keeps 0.8 dB for the layout.
+     - Row dc_gain_rc, ``weyr loop``.
 
 Fault draws
 -----------

@@ -7,10 +7,10 @@ import pytest
 
 from weyr import WeyrError
 from weyr.point import OTA_DEVICES, SWITCHES, load
-from weyr.size import (PASSIVES, Network, Sizing, at_current, checks, corner_figures, input_toward, inputs, load_noise,
-                       network_switches, noise_per_cycle, offset_sigma, pick_worst, point_text, predict_figures,
-                       settling_gm, snr_db, switch_section, tolerance_text, trim, trim_elements, trim_in_the_model,
-                       trim_reach_text, unit_capacitor)
+from weyr.size import (PASSIVES, Network, Sizing, at_current, checks, corner_figures, gain_text, input_toward, inputs,
+                       load_noise, network_switches, noise_per_cycle, offset_sigma, pick_worst, point_text,
+                       predict_figures, settling_gm, snr_db, switch_section, tolerance_text, trim, trim_elements,
+                       trim_in_the_model, trim_reach_text, unit_capacitor)
 
 from conftest import CASES, ROOT, SKY130_MODELS, edited_copy, require_tool
 
@@ -149,13 +149,27 @@ def test_figure_above_its_limit_is_a_miss(quiet, per_corner, offset, key, limit,
 
 
 @pytest.mark.parametrize("corner", ["ss_hot", "sf"])
-def test_gain_below_its_limit_is_a_miss(quiet, per_corner, offset, corner):
+def test_gain_below_its_limit_and_layout_allowance_is_a_miss(quiet, per_corner, offset, corner):
+    floor = quiet.rows["dc_gain"]["min"] + quiet.given["layout_gain_db"]
+    assert floor == pytest.approx(60.8)
     moved = copy.deepcopy(per_corner)
-    moved[corner]["predicted"]["dc_gain_db"] = 59.99
+    for name in moved:
+        moved[name]["predicted"]["dc_gain_db"] = floor + 1
+    moved[corner]["predicted"]["dc_gain_db"] = floor - 0.01
     misses = checks(quiet, moved, offset)
     assert len(misses) == 1 and "gain" in misses[0] and corner in misses[0]
-    moved[corner]["predicted"]["dc_gain_db"] = 60.01
+    moved[corner]["predicted"]["dc_gain_db"] = floor + 0.01
     assert checks(quiet, moved, offset) == []
+
+
+def test_gain_text_names_the_least_corner_in_either_order(quiet, per_corner):
+    moved = copy.deepcopy(per_corner)
+    for low, high in (("ss_hot", "sf"), ("sf", "ss_hot")):
+        for name in moved:
+            moved[name]["predicted"]["dc_gain_db"] = 63.0
+        moved[low]["predicted"]["dc_gain_db"] = 61.0
+        moved[high]["predicted"]["dc_gain_db"] = 61.5
+        assert "61.00 dB at " + low in gain_text(quiet, moved)
 
 
 def test_offset_above_its_limit_is_a_miss(quiet, per_corner, offset):
@@ -323,8 +337,11 @@ def test_case_parameters_load():
     ('tail = {model = "pfet_01v8",', 'tail = {model = "pfet_01v8", width = 8.0,', " [size.sky130].tail: unknown key width"),
     ("branch_sink = {m = 2}", 'branch_sink = "nfet_01v8"', " [size.sky130]: unknown key branch_sink"),
     ("l = 3.0, vds = 0.3", "l = -3.0, vds = 0.3", " [size.sky130].load: l = -3.0 must be"),
+    ("layout_gain_db = 0.8\n", "", " [size]: layout_gain_db is missing"),
+    ("layout_gain_db = 0.8", 'layout_gain_db = "0.8"', " [size]: layout_gain_db = '0.8' must be"),
 ], ids=["no_size", "no_kit", "no_common_key", "unknown_common_key", "negative_common", "fractional_bits",
-        "no_kit_key", "negative_kit", "nokit_model", "unknown_device_key", "device_not_table", "negative_length"])
+        "no_kit_key", "negative_kit", "nokit_model", "unknown_device_key", "device_not_table", "negative_length",
+        "no_layout_gain", "garbled_layout_gain"])
 def test_garbled_parameters_fail(tmp_path, old, new, message):
     path = _system_with(tmp_path, old, new)
     with pytest.raises(WeyrError) as error:

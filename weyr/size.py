@@ -55,7 +55,7 @@ COMMON_KEYS = {
     "slew_ns": 0.0, "switch_ns": 0.0, "settle_error": 1e-9, "step_v": 0.0, "offset_sigma_mv": 0.0,
     "band_low_hz": 0.0, "band_high_hz": 0.0, "noise_frequency_hz": 0.0, "parasitic_spread_pct": 0.0,
     "trim_bits": 1, "gm_id_max": 0.0, "cs_step": 0.0, "supply_margin_ua": 0.0, "ron_fraction": 0.0, "layout_ns": 0.0,
-    "reset_residual_mv": 0.0, "reset_fraction": 0.0,
+    "layout_gain_db": 0.0, "reset_residual_mv": 0.0, "reset_fraction": 0.0,
 }
 KIT_KEYS = {
     "snr_target_db": 0.0, "ibias_ua": 0.0, "cp_extra_ff": 0.0, "cout_extra_ff": 0.0, "cmfb_units_max": 1,
@@ -1174,11 +1174,13 @@ def checks(sizing, per_corner, offset):
     if offset["sigma_mv"] > sizing.given["offset_sigma_mv"]:
         misses.append(f"offset sigma {offset['sigma_mv']:.2f} mV above {sizing.given['offset_sigma_mv']:g} mV")
     gain = sizing.rows["dc_gain"]["min"]
+    kept = sizing.given["layout_gain_db"]
     # the gain as predicted, at the tail's real current
     name, least = min(((figures_at["predicted"]["dc_gain_db"], corner)
                        for corner, figures_at in per_corner.items()))[::-1]
-    if least < gain:
-        misses.append(f"predicted gain {least:.1f} dB at {name} below {gain:g} dB")
+    if least < gain + kept:
+        misses.append(f"predicted gain {least:.2f} dB at {name} below {gain:g} dB and the {kept:g} dB kept for "
+                      "the layout")
     settle = sizing.rows["settling"]["max"]
     name, slowest = pick_worst({corner: figures_at["settle_ns"] for corner, figures_at in per_corner.items()})
     if slowest > settle:
@@ -1193,6 +1195,14 @@ def checks(sizing, per_corner, offset):
                       f"{reference['worst']} with three sigma of the reference's random gap, against "
                       f"{allowance_text(reference)}, with up to {sizing.given['cmfb_units_max']} CMFB units")
     return misses
+
+
+def gain_text(sizing, per_corner):
+    name, least = min(((figures_at["predicted"]["dc_gain_db"], corner)
+                       for corner, figures_at in per_corner.items()))[::-1]
+    return (f"\nThe DC gain must reach the row's {sizing.rows['dc_gain']['min']:g} dB and the "
+            f"{sizing.given['layout_gain_db']:g} dB kept for the layout at every corner, and its least is "
+            f"{least:.2f} dB at {name}.\n")
 
 
 def allowance_text(reference):
@@ -1498,6 +1508,7 @@ def report_text(sizing, per_corner, offset, noise_band, types, misses):
                  f"{p['gbw_hz'] / 1e6:.1f}", f"{p['loaded_cl_pf']:.3f}", f"{f['beta']:.3f}", f"{f['cl_pf']:.3f}",
                  f"{f['settle_ns']:.1f}", f"{f['noise_nv']:.2f}")
                 for name, f in per_corner.items() for p in (f["predicted"],)]),
+        gain_text(sizing, per_corner),
         "\n## Offset and noise\n",
         _table(("Quantity", "Value"), [
             ("threshold sigma of one input device", f"{offset['pair_mv']:.2f} mV"),

@@ -21,6 +21,7 @@ cs_step = 0.05
 supply_margin_ua = 10.0
 ron_fraction = 0.7
 layout_ns = 6.0
+layout_gain_db = 0.8
 # U that the reset may leave after phi1 of a conversion's first cycle from the clipped output, mV
 reset_residual_mv = 1.0
 # the reset's time constant is sized to this part of what the window allows, because the sizing's model of the

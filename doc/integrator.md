@@ -26,12 +26,12 @@ The buses are written as plain names (dac15 for dac[15]), high bit first, becaus
 
 | Element per side | SKY130 | SG13G2 |
 |---|---|---|
-| MIM unit | 5.4 x 5.4 um, 58.3 fF | 8.05 x 8.05 um, 97.2 fF |
+| MIM unit | 5.15 x 5.15 um, 53.0 fF of drawn area | 8.1 x 8.1 um, 98.4 fF |
 | Cs | 16 units, one per DAC element | 16 units |
 | Cia, Ck | 8 units each | 8 units each |
-| trim of Cia | bridge of 2 elements of 2 x 2 um, array of 1, 2, 4 and 8 elements | bridge of 21 elements of 1.14 x 1.14 um, array of 1, 2, 4 and 8 elements |
+| trim of Cia | bridge of 2 elements of 2 x 2 um, array of 1, 2, 4 and 8 elements | bridge of 22 elements of 1.14 x 1.14 um, array of 1, 2, 4 and 8 elements |
 | copy of the trim in Ck | held at code 8 (the top bit) | held at code 8 |
-| Cc, Cr of the CMFB | 2 units each | 2 units each |
+| Cc, Cr of the CMFB | 1 unit each | 1 unit each |
 
 In phi1 the bottom plates of Cs follow the inputs through the sample switches, which open on phi1d, and the top plates sit at vcmi. In phi2 the top plates join the summing node, and each bottom plate goes through the reference switch (phi2d) to vrefp or vrefn as its DAC bit selects. Ck's summing side joins the summing node on expb or phi2 and goes to vcmi through two switches in series on exp and phi1. Its fb side joins fb on expb or phi1d and goes to vcmo through two switches in series on exp and phi2. In a linear cycle Ck is therefore part of Ci, and in an exponential cycle it samples U in phi1 and empties onto Cia in phi2. Ck is sampled like Cs, with its summing side let go on phi1 and its fb side half a nanosecond later on phi1d, so that the charge of the fb-side transmission gate, which depends on U, does not land on Ck. With both sides on phi1 the cycle testbench found the exponential steps up to 1.3% of delta off at ff_cold (2.4% with a 9 mV offset), and 0.4% (0.95%) with the fb side on phi1d. exp must change only in phi1, like chop and the DAC bits. Cr is charged to vcmo and vbcm in phi1 and placed across Cc in phi2. rst is high in phi1 of a conversion's first cycle and ties the summing nodes to vcmi, fb and the trim's bridge nodes to vcmo, and cmfbc to vbcm. Ck then holds vcmo - vcmi on its two sides whether exp is high or low, so it moves no charge in the phi2 that follows in either kind of cycle.
 
@@ -87,7 +87,7 @@ After reset cmfbc starts at vbcm, the bias that the OTA makes for the load gates
 | cmfb_gap_mv | loop | (v(xdut.cmfbc) - v(xdut.vbcm)) x 1000 at the operating point, after the op check, where the servo has set cmfbc to the gate that the loads need |
 | out_cm_mv | settle | ((v(outp) + v(outn))/2 - v(vcmo)) x 1000, signed, 1 ns before phi2 of the step cycle falls, the instant at which settle_ns takes the final value |
 
-The plan makes out_cm a row of the project's own, with the sizing's allowance as its limit: the least room that the output sides of the stack leave beyond the 0.2 V swing at the worst corner, 16.7 mV on SKY130 (Sizing of the sky130 integrator, section CMFB reference), on both sides of vcmo. Neither configuration carries the row yet. The integrator has no layout, so signoff fails every row of it that is not on the pending list, and the locked pending list holds no row for out_cm. Until it does, out_cm_mv is printed at every corner and the figures below are read from the runs.
+The plan makes out_cm a row of the project's own, with the sizing's allowance as its limit: the least room that the output sides of the stack leave beyond the 0.2 V swing at the worst corner, 3.3 mV on SKY130 (Sizing of the sky130 integrator, section CMFB reference), on both sides of vcmo. Neither configuration carries the row yet. The integrator has no layout, so signoff fails every row of it that is not on the pending list, and the locked pending list holds no row for out_cm. Until it does, out_cm_mv is printed at every corner and the figures below are read from the runs.
 
 | Kit, at tt | cmfb_gap_mv | out_cm_mv, linear / exponential |
 |---|---|---|
@@ -100,7 +100,7 @@ The figures before are from `signoff sim signoff/integrator_KIT.toml loop --corn
 
 The gap has a random part, from the threshold mismatch of the replica and of the tail-mirror finger that feeds it. The settle testbench was run at tt with 40 fixed-seed mismatch samples on the SKY130 schematic (`signoff sim signoff/integrator_sky130.toml settle --corner tt --schematic --samples 40`, 2026-12-20). out_cm_mv had a mean of -8.2 mV and a sigma of 34.8 mV in the linear configuration (-7.9 and 36.9 mV in the exponential one), from -102 to +52 mV, and 27 of the 40 samples lay outside 16.7 mV. The sizing's three sigma of 81 mV at tt is about three quarters of the 105 to 110 mV that these samples give. settle_ns of the exponential configuration stayed within 20.2 to 23.7 ns (21.3 ns without mismatch), so at tt the spread costs little settling, but a die three sigma out starts about 0.1 V from vcmo, as the whole design did before the replica, and the sizing reports it as a miss.
 
-The fault cmfb_refresh_swap (tests/faults/cmfb_refresh_swap.patch) charges Cr to vbcm on its fb side and to vcmo on its gate side. In a run of the configuration with the out_cm row and the fault listed, signoff caught it by the row on the schematic at 78 to 267 mV against 0.4 to 9.7 mV without it (doc/signoff_runs.md), with the reset over two cycles. With the one-phase reset out_cm_mv reaches 34.2 mV at fs without the fault (section Results), so the row at the sizing's allowance would now fail on the design itself. With the row, the fault waits for the locked pending list (signoff/pending, tests:fault_draw_cmfb_refresh_swap).
+The fault cmfb_refresh_swap (tests/faults/cmfb_refresh_swap.patch) charges Cr to vbcm on its fb side and to vcmo on its gate side. In a run of the configuration with the out_cm row and the fault listed, signoff caught it by the row on the schematic at 78 to 267 mV against 0.4 to 9.7 mV without it (doc/signoff_runs.md), with the reset over two cycles. With the one-phase reset out_cm_mv reaches 17.9 mV at ff_cold without the fault (section Results), so the row at the sizing's allowance would now fail on the design itself. With the row, the fault waits for the locked pending list (signoff/pending, tests:fault_draw_cmfb_refresh_swap).
 
 ## Cycle testbench
 
@@ -150,17 +150,17 @@ Both rows are the project's own, written in signoff/integrator_KIT.toml with the
 
 ### Figures per corner
 
-The SKY130 figures are from the clean run of `signoff run signoff/integrator_sky130.toml --only faults -v -j 7` and the SG13G2 figures from `signoff run signoff/integrator_sg13g2.toml -v -j 3`, both on 2026-12-21, read from the command.log of each corner's cycle testbench. Both integrators are judged on their schematics.
+The SKY130 figures are from `signoff run signoff/integrator_sky130.toml -v -j 5` on 2026-12-22, on the point whose pair cascode is 1.25 um long, and the SG13G2 figures from `signoff run signoff/integrator_sg13g2.toml -v -j 3` on 2026-12-21, read from the command.log of each corner's cycle testbench. Both integrators are judged on their schematics.
 
 SKY130, cycle_error_pct (% of delta) and sum_cm_mv (mV) of the three configurations, and U before and after the reset of the overload configuration:
 
 | Corner | centred | common_mode | offset | sum_cm_mv, centred / common_mode / offset | overload_u_mv | reset_u_mv |
 |---|---|---|---|---|---|---|
-| tt | 0.36 | 0.36 | 0.75 | 26.6 / 24.5 / 26.5 | 1590 | -0.0000 |
-| ss_hot | 0.45 | 0.45 | 0.48 | 22.3 / 20.2 / 22.3 | 1475 | -0.0000 |
-| ff_cold | 0.34 | 0.34 | 0.49 | 26.3 / 24.1 / 26.6 | 1683 | 0.0000 |
-| sf | 0.48 | 0.48 | 0.40 | 11.4 / 11.7 / 11.3 | 1621 | 0.0000 |
-| fs | 0.60 | 0.60 | 1.14 | 44.5 / 42.4 / 44.6 | 1544 | 0.0000 |
+| tt | 0.54 | 0.54 | 0.76 | 27.2 / 25.0 / 26.5 | 1592 | -0.0000 |
+| ss_hot | 0.55 | 0.55 | 0.52 | 22.7 / 20.6 / 22.7 | 1476 | -0.0000 |
+| ff_cold | 0.44 | 0.44 | 0.56 | 26.1 / 23.9 / 26.5 | 1690 | 0.0001 |
+| sf | 0.59 | 0.59 | 0.40 | 11.5 / 12.2 / 11.5 | 1626 | 0.0000 |
+| fs | 0.61 | 0.61 | 1.17 | 45.4 / 43.3 / 45.5 | 1546 | 0.0000 |
 
 SG13G2:
 
@@ -172,11 +172,11 @@ SG13G2:
 | sf | 1.28 | 1.28 | 0.59 | 19.4 / 19.4 / 19.4 | 1130 | 0.0000 |
 | fs | 1.37 | 1.37 | 0.61 | 16.9 / 16.9 / 16.9 | 1091 | 0.0000 |
 
-On SKY130, with the OTA's schematic in the integrator, every step follows the loop model within 1.14% of delta, the largest in the offset configuration at fs. With the RC-extracted OTA in its place the row fails at ff_cold and at ss_hot, by 2.45% and 2.52% of delta at most: every step that toggles the chopper misses by 1.6 to 2.5% of delta, and the exponential steps of the offset configuration, whose chopper holds, by 2.0 to 2.4%, as the extracted OTA's own systematic offset adds to each step, and the reset after the overload leaves U at 1.34 mV at ff_cold and 1.12 mV at ss_hot, beyond the 1 mV of cycle_reset_u (`signoff sim` of the cycle testbench at ff_cold and ss_hot on a configuration whose OTA cell is build/sky130/predict/ota_rc.spice from `weyr predict sky130`, 2026-12-22; the other corners were not run). They were larger before Ck was sampled like Cs (section Network), up to 1.3% of delta in the centred configuration and 2.4% in the offset one at ff_cold, and 1.05% before the reset lasted one phase and the reset cycle's phi2 integrated nothing of its own. The offset configuration's exponential steps carry 3 times the offset, as the model says, within the same figures.
+On SKY130, with the OTA's schematic in the integrator, every step follows the loop model within 1.17% of delta, the largest in the offset configuration at fs. With the RC-extracted OTA in its place the row fails at ff_cold and at ss_hot, by 2.48% and 2.64% of delta at most: every linear step that toggles the chopper misses by 1.5 to 2.6% of delta, and the exponential steps of the offset configuration, whose chopper holds, by 1.7 to 2.5%, as the extracted OTA's own systematic offset adds to each step, and the reset after the overload leaves U at 1.44 mV at ff_cold and 1.15 mV at ss_hot, beyond the 1 mV of cycle_reset_u (`signoff sim` of the cycle testbench at ff_cold and ss_hot on a configuration whose OTA cell is the ota_rc.spice that `weyr predict sky130` wrote for the committed point, 2026-12-22; the other corners were not run). They were larger before Ck was sampled like Cs (section Network), up to 1.3% of delta in the centred configuration and 2.4% in the offset one at ff_cold, and 1.05% before the reset lasted one phase and the reset cycle's phi2 integrated nothing of its own. The offset configuration's exponential steps carry 3 times the offset, as the model says, within the same figures.
 
-In the overload configuration U reaches 1.47 to 1.68 V on SKY130 and 1.0 to 1.21 V on SG13G2 before the reset, and the reset leaves at most 0.00002 mV on SKY130 and 0.064 mV at ss_hot on SG13G2, within the 1 mV of the cycle_reset_u row. With the committed reset switches of the design point before (one unit of each reset role on both kits) the same configuration left 20.7 mV on SKY130 and 443 mV on SG13G2 at ss_hot, and with the fb and cmfb switches doubled on SKY130 1.08 mV (`signoff sim signoff/integrator_KIT.toml cycle --corner ss_hot --schematic` on the points between, 2026-12-21). The reset switches are now sized by `weyr size` (doc/sizing.md, section Switches). On the SKY130 point whose common modes cover the crossings of the range, the sizing leaves the summing-node switches at one unit and gives the fb switches seven for the drop rule, and with the fb switches at one unit as well (the fault reset_switches_unit) the reset leaves 0.63 mV at ss_hot, inside the row, so the fault is no longer caught and stays pending.
+In the overload configuration U reaches 1.48 to 1.69 V on SKY130 and 1.0 to 1.21 V on SG13G2 before the reset, and the reset leaves at most 0.0002 mV on SKY130 and 0.064 mV at ss_hot on SG13G2, within the 1 mV of the cycle_reset_u row. With the committed reset switches of the design point before (one unit of each reset role on both kits) the same configuration left 20.7 mV on SKY130 and 443 mV on SG13G2 at ss_hot, and with the fb and cmfb switches doubled on SKY130 1.08 mV (`signoff sim signoff/integrator_KIT.toml cycle --corner ss_hot --schematic` on the points between, 2026-12-21). The reset switches are now sized by `weyr size` (doc/sizing.md, section Switches). On the SKY130 point whose common modes cover the crossings of the range, the sizing leaves the summing-node switches at one unit and gives the fb switches seven for the drop rule, and with the fb switches at one unit as well (the fault reset_switches_unit) the reset leaves 0.59 mV at ss_hot, inside the row, so the fault is no longer caught and stays pending.
 
-The summing nodes still miss sum_cm on SKY130, at 11 to 45 mV in every configuration against 17 mV, the most at fs. Before vbcm came from the load's finger they missed it at 97 to 131 mV, nearly all from the first phi1 after reset, when the outputs' common mode fell about 0.1 V below vcmo and the floating summing nodes followed it through Ci. What is left is the summing nodes' own deviation, which on the point placed at the corners alone stood 25 to 37 mV below vcmi at fs at the end of every phi1, the most in the first exponential cycle, when Ck leaves the summing node. The common_mode configuration moves the input by the tolerance, now 2 mV. The input common-mode tolerance, which the plan sets equal to the whole room, leaves nothing for that deviation, and the row stays pending.
+The summing nodes still miss sum_cm on SKY130, at 12 to 46 mV in every configuration against 17 mV, the most at fs. Before vbcm came from the load's finger they missed it at 97 to 131 mV, nearly all from the first phi1 after reset, when the outputs' common mode fell about 0.1 V below vcmo and the floating summing nodes followed it through Ci. What is left is the summing nodes' own deviation, which on the point placed at the corners alone stood 25 to 37 mV below vcmi at fs at the end of every phi1, the most in the first exponential cycle, when Ck leaves the summing node. The common_mode configuration moves the input by the tolerance, now 2 mV. The input common-mode tolerance, which the plan sets equal to the whole room, leaves nothing for that deviation, and the row stays pending.
 
 On SG13G2 the steps now follow the model within 1.4% of delta at every corner but ss_hot, where the centred and common_mode configurations miss cycle_error at 2.07%. With the reset over two whole cycles and the switches as chosen by hand, the centred configuration missed it at every corner but ff_cold, by 588% at ss_hot. The one-phase reset, whose reset cycle integrates nothing in its phi2, took most of that: on the hand-chosen switches it gave 2.59% in the centred configuration and 88.5% in the offset one at ss_hot (`signoff sim signoff/integrator_sg13g2.toml cycle --corner ss_hot --schematic`, 2026-12-21), and the sized switches brought the offset configuration to 1.08%. The summing nodes leave vcmi by 4 to 31 mV. Both rows stay pending with the SG13G2 integrator's other rows.
 
@@ -196,7 +196,7 @@ The OTA's bias closes on itself, so it also rests with no current in the tail, a
 | sf | 206.0 | 100.0 / 100.0 | not measured | 5.66 |
 | fs | 211.4 | 100.0 / 100.0 | not measured | 5.63 |
 
-The operating points and bias_pct are from the clean run of `signoff run signoff/integrator_sky130.toml --only faults -v -j 7` on 2026-12-21, on the point whose common modes cover the crossings of the range, whose faults check caught startup_removed at 5.72 to 5.91%. The column without xbsu is from the run of the previous point, whose faults check caught it at 5.60 to 5.68%. The times to come within 1% were measured on the previous point (0.29 to 1.55 us) and not again. Without xbsu the OTA draws only the mirrors of ibias, about 12 uA.
+The operating points and bias_pct are from `signoff run signoff/integrator_sky130.toml -v -j 5` on 2026-12-22, on the point whose pair cascode is 1.25 um long, whose faults check caught startup_removed at 5.71 to 5.84%. The column without xbsu is from a run of an earlier point, whose faults check caught it at 5.60 to 5.68%. The times to come within 1% were measured on the previous point (0.29 to 1.55 us) and not again. Without xbsu the OTA draws only the mirrors of ibias, about 12 uA.
 
 On the previous point the same testbench was run on the OTA's schematic in scratch decks at every crossing of the five processes with 1.62, 1.8 and 1.98 V (iref_scale 0.9, 1.0 and 1.1) and -40, 27 and 85 C, and at tt and ss_hot with ramps of 100 us and 1 ms. Every one came within 1% of its operating point but three at 1.62 V and -40 C (tt, ss and sf, at 67 to 73%, 28% and 57 to 59%), where the operating point itself carried only 35 to 69 uA because the tail source had no headroom. Those crossings were not run again on the present point.
 
@@ -204,27 +204,27 @@ On the previous point the whole integrator was run on its schematic at tt from a
 
 ## Supply and temperature range
 
-The corners meet the low supply only at 85 C (ss_hot) and the cold only at 1.98 V (ff_cold), while the tail node of the SKY130 OTA sits at vcmi plus the pair's source-gate voltage, which is largest at -40 C. On SKY130 the sizing therefore places vcmi and vcmo and checks its rooms at every crossing of 1.62 and 1.98 V with -40 and 85 C for tt, ss and ff devices, each with its own corner's passives and iref_scale, and `weyr margins sky130` simulates the OTA at the same crossings (doc/sizing.md). Its smallest saturation margin over the corners and crossings is 27.4 mV (xnc1 at ss, 1.98 V, 85 C with the outputs swung by 0.2 V), against the floor of 25 mV. The row settle_low_cold of the project's own runs the settle testbench at 1.62 V and -40 C with tt, ss and ff devices and holds the step to 0.1% by the end of phi2, 46.8 ns. The integrator's schematic settles there in 11.3 to 28.3 ns, the slowest with ss devices.
+The corners meet the low supply only at 85 C (ss_hot) and the cold only at 1.98 V (ff_cold), while the tail node of the SKY130 OTA sits at vcmi plus the pair's source-gate voltage, which is largest at -40 C. On SKY130 the sizing therefore places vcmi and vcmo and checks its rooms at every crossing of 1.62 and 1.98 V with -40 and 85 C for tt, ss and ff devices, each with its own corner's passives and iref_scale, and `weyr margins sky130` simulates the OTA at the same crossings (doc/sizing.md). Its smallest saturation margin over the corners and crossings is 27.3 mV (xnc1 at ss, 1.98 V, 85 C with the outputs swung by 0.2 V), against the floor of 25 mV. The row settle_low_cold of the project's own runs the settle testbench at 1.62 V and -40 C with tt, ss and ff devices and holds the step to 0.1% by the end of phi2, 46.8 ns. The integrator's schematic settles there in 8.3 to 27.2 ns, the slowest with ss devices.
 
 So the SKY130 integrator was shown to work over 1.62 to 1.98 V and -40 to 85 C in these two ways only: every device of the OTA stays in saturation at the crossings, and the settle testbench meets phi2 at the coldest, lowest-supply crossing. The other testbenches (loop, supply, cycle, noise, offset and startup) run at the five corners alone. SG13G2 sets no range_processes, so its sizing and margins look at its corners alone.
 
 ## Results
 
-The SKY130 figures below are from `signoff run signoff/integrator_sky130.toml --only faults -v -j 7` on 2026-12-21, whose clean run of every testbench precedes the faults, on the design point that places its common modes over the crossings of the supply and temperature range (section Supply and temperature range). A whole `signoff run signoff/integrator_sky130.toml -v -j 5` on the same point gave the same worst figures of every row. The SG13G2 figures are from `signoff run signoff/integrator_sg13g2.toml -v -j 4` on the same day, on the design point whose network switches are sized by `weyr size` and whose testbenches reset in phi1 of the first cycle only. Both are read from build/signoff/integrator_KIT/spec/values.csv and the testbench logs. Both integrators are judged on their schematics, with the OTA's schematic inside. SG13G2 has no layout in this release, and the SKY130 integrator has none yet, so signoff holds its rows to the schematic (the items ROW/schematic) and the rows themselves stay pending. The OTA's own rows (input_noise, offset and startup) are judged on the RC-extracted OTA on SKY130.
+The SKY130 figures below are from `signoff run signoff/integrator_sky130.toml -v -j 5` on 2026-12-22, on the point whose pair cascode is 1.25 um long, which places its common modes over the crossings of the supply and temperature range (section Supply and temperature range). The SG13G2 figures are from `signoff run signoff/integrator_sg13g2.toml -v -j 4` on the same day, on the design point whose network switches are sized by `weyr size` and whose testbenches reset in phi1 of the first cycle only. Both are read from build/signoff/integrator_KIT/spec/values.csv and the testbench logs. Both integrators are judged on their schematics, with the OTA's schematic inside. SG13G2 has no layout in this release, and the SKY130 integrator has none yet, so signoff holds its rows to the schematic (the items ROW/schematic) and the rows themselves stay pending. The OTA's own rows (input_noise, offset and startup) are judged on the RC-extracted OTA on SKY130.
 
 SKY130, against limits of 60 dB, 55 deg, 45 deg, 40 ns and 250 uA (cm_phase_margin and swing_gain give the lesser of the two configurations, cmfb_gap_mv is the same in both):
 
 | Corner | dc_gain (dB) | phase_margin, linear / exponential (deg) | cm_phase_margin (deg) | settle_ns, linear / exponential | supply_ua | swing_gain (dB) | reset_u_mv, linear / exponential | cmfb_gap_mv | out_cm_mv, linear / exponential |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 62.1 | 78.0 / 83.3 | 85.0 | 15.2 / 25.5 | 209.6 | 60.9 | 0.00 / 0.00 | -1.10 / -1.10 | -7.7 / -7.6 |
-| ss_hot | 60.3 | 79.3 / 84.7 | 84.6 | 20.6 / 35.0 | 189.0 | 57.4 | 0.00 / 0.00 | -0.94 / -0.94 | -0.6 / -0.5 |
-| ff_cold | 63.4 | 77.3 / 82.6 | 85.5 | 10.8 / 18.2 | 227.5 | 62.9 | 0.00 / 0.00 | -1.23 / -1.23 | -16.7 / -16.8 |
-| sf | 61.2 | 78.6 / 83.7 | 85.2 | 15.2 / 26.3 | 206.6 | 60.3 | 0.00 / 0.00 | -0.89 / -0.89 | -15.2 / -15.4 |
-| fs | 62.9 | 77.0 / 82.6 | 84.8 | 14.2 / 24.7 | 212.3 | 61.0 | 0.00 / 0.00 | -1.27 / -1.27 | 5.7 / 5.9 |
+| tt | 63.4 | 73.7 / 80.5 | 85.0 | 12.7 / 23.6 | 209.6 | 62.2 | 0.00 / 0.00 | -1.09 / -1.09 | -8.4 / -8.4 |
+| ss_hot | 61.9 | 75.2 / 82.0 | 84.5 | 18.0 / 33.0 | 189.0 | 58.7 | 0.00 / 0.00 | -0.93 / -0.93 | -1.2 / -1.0 |
+| ff_cold | 64.4 | 73.1 / 80.0 | 85.4 | 8.9 / 17.2 | 227.5 | 63.9 | 0.00 / 0.00 | -1.23 / -1.23 | -17.8 / -17.9 |
+| sf | 62.7 | 74.8 / 81.3 | 85.2 | 13.3 / 24.3 | 206.6 | 61.7 | 0.00 / 0.00 | -0.89 / -0.89 | -16.2 / -16.3 |
+| fs | 64.1 | 72.0 / 79.3 | 84.7 | 11.3 / 22.8 | 212.4 | 62.2 | 0.00 / 0.00 | -1.26 / -1.26 | 5.6 / 5.7 |
 
-Every row is met on the SKY130 schematic, cycle_reset_u among them (section Cycle testbench). The gain has 0.3 dB of margin at ss_hot, the least of any row, because the pair and the loads now run at 0.15 and 0.23 V of drain-source voltage and the loads are 1 um long, so that the stack fits 1.62 V at -40 C (doc/sizing.md). The settle row has 5.0 ns of margin at ss_hot in the exponential configuration, which the split Ci makes the slowest, and the supply row 22.5 uA at ff_cold. The outputs' common mode at the end of the step cycle lies 0.5 to 16.8 mV from vcmo, above the sizing's allowance of 3.3 mV at ss_hot. out_cm has no row yet (section Output common mode).
+Every row is met on the SKY130 schematic, cycle_reset_u among them (section Cycle testbench). The pair and the loads run at 0.15 and 0.23 V of drain-source voltage and the loads are 1 um long, so that the stack fits 1.62 V at -40 C, and the pair cascode is 1.25 um long, because its gm ro multiplies the pair's short ro and sets the gain (doc/sizing.md). The gain has 1.9 dB of margin at ss_hot, the settle row 7.0 ns at ss_hot in the exponential configuration, which the split Ci makes the slowest, the phase margin 17.0 deg at fs and the supply row 22.5 uA at ff_cold. The outputs' common mode at the end of the step cycle lies 1.0 to 17.9 mV from vcmo, above the sizing's allowance of 3.3 mV at ss_hot. out_cm has no row yet (section Output common mode).
 
-The integrator has no layout yet, so the row dc_gain_rc of the project's own holds the same gain with the RC-extracted OTA inside the integrator's schematic (bench loop_rc, section Testbenches). On this point it gives 59.64 dB at ss_hot, below the 60 dB (`signoff sim` of a configuration with the loop_rc bench, `--corner ss_hot`, 2026-12-22), as the extraction takes 0.6 dB off the OTA's schematic, and the row stands in signoff/pending.
+The integrator has no layout yet, so the row dc_gain_rc of the project's own holds the same gain with the RC-extracted OTA inside the integrator's schematic (bench loop_rc, section Testbenches). It gives 62.83, 61.27, 63.79, 61.98 and 63.65 dB at tt, ss_hot, ff_cold, sf and fs, both configurations alike within 0.001 dB, so the extraction takes 0.49 to 0.72 dB off the gain of the OTA's schematic.
 
 SG13G2, against the same limits:
 
@@ -238,7 +238,7 @@ SG13G2, against the same limits:
 
 On SG13G2 the phase margins, the supply current and cycle_reset_u are met, and the gain misses by 6 to 11 dB as the sizing predicts (doc/sizing.md). The settle row now misses most at fs (128.5 ns) and least at ff_cold, and at ss_hot it settles in 48.2 ns against 272.9 ns with two cycles of reset and the switches chosen by hand. A copy of the point with the hand-chosen switches and the one-phase reset gave 76.3, 114.3 and 106.2 ns at tt, fs and ss_hot (`signoff sim signoff/integrator_sg13g2.toml settle --corner tt,fs,ss_hot --schematic`, 2026-12-21), so the one-phase reset slowed tt and fs and the sized switches mended ss_hot. The loads' gates hold 11 pF against 0.2 pF of Cc and Cr, so the 0.1 to 0.9 mV of gap still moves the outputs by tens of mV, and at 1.08 V the outputs have only a few tens of mV of saturated swing (doc/sizing.md). The settle row, the tail fault and the gain stay pending.
 
-For one settle transient at ss_hot, the RC-extracted OTA of the faults run's clean run was put in place of the OTA's schematic in the SKY130 integrator (`signoff sim signoff/integrator_sky130.toml settle --corner ss_hot --schematic` in a copy of the project whose build/sky130/netlist/ota.spice was the extracted netlist, 2026-12-21). It settled in 37.5 ns against 35.0 ns for the schematic, 2.5 ns of the 5.0 ns margin, and out_cm_mv was -2.0 and -1.8 mV. At 1.62 V and -40 C with ss devices the same copy settled in 30.2 ns against 28.3 ns for the schematic. On the point placed at the corners alone the same comparison gave 33.6 ns against 31.5 ns.
+For one settle transient at ss_hot, the RC-extracted OTA that `weyr predict sky130` wrote for the committed point was put in place of the OTA's schematic in the SKY130 integrator (`signoff sim` of the settle testbench with `--schematic --corner ss_hot` on a configuration whose OTA cell is that netlist, 2026-12-22). It settled in 36.1 ns against 33.0 ns for the schematic, 3.1 ns of the 7.0 ns margin, and out_cm_mv was -2.6 and -2.4 mV. At 1.62 V and -40 C the same configuration settled in 29.7 ns with ss devices against 27.2 ns for the schematic, and in 24.0 and 19.8 ns with tt and ff devices.
 
 ## Loop probe and settling
 

@@ -92,3 +92,9 @@ Placed over the crossings of 1.62 and 1.98 V with -40 and 85 C for tt, ss and ff
 At the crossings the margins deck's operating point did not always converge: with the outputs swung, and at 1.62 V and -40 C once with them at vcmo, gmin and source stepping failed, and ngspice's transient op then left the fixture's 1e12 H inductors open and the pair off, which the deck's op check reported. The deck now sets a nodeset at vcmi and vcmo and sweeps the swing from zero (`dc vswp`), and a test compares the swept values with a plain op at tt, where that converges. On the new point the loop testbench's swing_gain configurations (differential output +-0.3 V) failed to converge at fs, which voided the whole fs run. Its nodeset now follows the differential target.
 
 `signoff run signoff/integrator_sky130.toml -v -j 5` and `signoff run signoff/integrator_sg13g2.toml -v -j 3`, side by side on 2026-12-21 on the committed point, gave every SKY130 row within its limit on the schematic or the extracted OTA (dc_gain 60.3 dB at ss_hot, settling 35.0 ns at ss_hot, supply 227.5 uA at ff_cold, input_noise 14.48 nV/rtHz at ss_hot, offset 3 sigma of 40 samples -2.30 to 4.38 mV, cycle_error 1.14% at fs, startup 99.9998 to 100%, settle_low_cold 28.3 ns with ss devices), with sum_cm still missed (44.6 mV at fs). The OTA's drc, lvs and pex passed with 28 devices and 11 ports, 1179 fF and 7565 resistors of wiring. That run ended SIGNOFF FAIL because the patches of tail_half_width and reset_switches_unit no longer applied to the new point. With the patches written for it, `signoff run signoff/integrator_sky130.toml --only faults -v -j 7` (1320 s) caught tail_half_width by settling at 66.1 ns, startup_removed by startup at 5.72 to 5.91%, and dac_swapped and input_chopper_crossed by cycle_error, and did not catch reset_switches_unit: with the fb reset switches at one unit the reset leaves 0.63 mV at ss_hot, within the 1 mV of cycle_reset_u, so the fault stays pending. The SG13G2 run ended SIGNOFF OPEN with the figures of the previous run to every printed digit.
+
+## Gain after extraction
+
+The row dc_gain_rc runs the loop testbench through `weyr loop sky130`, with the RC-extracted OTA that signoff hands a command bench of cell ota inside the integrator's schematic. One corner of it took 61 s on two cores at ss_hot (`signoff sim` of a configuration with the loop_rc bench, 2026-12-22).
+
+`signoff run signoff/integrator_sky130.toml -v -j 5` on 2026-12-22, on the point whose pair cascode is 1.25 um long and whose pcas diode is 1.13 um long, took 7 min 54 s on five cores: the spec check 282 s and the faults 192 s. The OTA's drc, lvs and pex passed with 28 devices and 11 ports, 1344 fF and 8227 resistors of wiring, and an area of 12405 um^2. dc_gain_rc gave 61.27 dB at ss_hot, and the rows on the schematic gave dc_gain 61.9 dB at ss_hot, phase_margin 72.0 deg at fs, settling 33.0 ns at ss_hot, supply 227.5 uA at ff_cold, cycle_error 1.17% of delta at fs, settle_low_cold 27.2 ns with ss devices, and on the extracted OTA input_noise 14.44 nV/rtHz at ss_hot and 3 sigma of offset of 40 samples -3.48 to 5.25 mV, with sum_cm still missed (45.5 mV at fs). The faults check caught tail_half_width (64.6 ns), startup_removed (5.71 to 5.84%), dac_swapped and input_chopper_crossed, and not reset_switches_unit (0.59 mV at ss_hot). The run ended SIGNOFF FAIL only because build/sky130/point.toml had not been written for the rebuilt check (`make rebuilt`), which `make check` writes.

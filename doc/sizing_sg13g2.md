@@ -53,6 +53,8 @@ In the prediction each side carries its share of the tail's current at the tail'
 | sf | 85.4 | 1.814 | 21.2 | 51.7 | 162.8 | 1.645 | 0.220 | 1.635 | 28.2 | 6.13 |
 | fs | 94.5 | 1.963 | 20.8 | 51.3 | 175.9 | 1.649 | 0.220 | 1.639 | 28.2 | 6.04 |
 
+The DC gain must reach the row's 60 dB and the 0.8 dB kept for the layout at every corner, and its least is 48.89 dB at ss_hot.
+
 ## Offset and noise
 
 | Quantity | Value |
@@ -185,5 +187,5 @@ The middle code adds 9.5 fF to Cia. A copy of the section held at the middle cod
 
 ## Result
 
-- predicted gain 48.9 dB at ss_hot below 60 dB
+- predicted gain 48.89 dB at ss_hot below 60 dB and the 0.8 dB kept for the layout
 - output common mode one cycle after reset 218 mV at ff_cold with three sigma of the reference's random gap, against no allowance (the output sides lack 24 mV at fs), with up to 2 CMFB units
