@@ -457,10 +457,10 @@ def deck_text(bench, header, cells, centre_given):
     return f"{title}\n.include {header}\n.include {cells}\n{body}"
 
 
-def environment_path(name):
+def environment_path(name, runner="the cycle testbench"):
     value = os.environ.get(name)
     if not value:
-        raise WeyrError(f"{name} is not set; the cycle testbench runs under signoff")
+        raise WeyrError(f"{name} is not set; {runner} runs under signoff")
     path = Path(value)
     if not path.exists():
         raise WeyrError(f"{name} = {value} does not exist")

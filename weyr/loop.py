@@ -1,5 +1,4 @@
 import math
-import os
 import re
 from pathlib import Path
 
@@ -67,12 +66,7 @@ def run(kit_name, bench=None, integrator=None):
     """The loop testbench at one corner as signoff's command, with the OTA that it gives inside the integrator's
     schematic: run ngspice and print the figures."""
     kit = find_kit(kit_name)
-    for name in ENVIRONMENT:
-        if not os.environ.get(name):
-            raise WeyrError(f"{name} is not set; the loop command runs under signoff")
-    folder = environment_path("SIGNOFF_DIR")
-    header = environment_path("SIGNOFF_HEADER")
-    ota = environment_path("SIGNOFF_NETLIST")
+    folder, header, ota = (environment_path(name, "the loop command") for name in ENVIRONMENT)
     bench = Path(bench or ROOT / "build" / kit.name / "benches" / "loop.sp")
     integrator = Path(integrator or ROOT / "build" / kit.name / "netlist" / "integrator.spice")
     if not bench.is_file():

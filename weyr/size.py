@@ -1175,9 +1175,7 @@ def checks(sizing, per_corner, offset):
         misses.append(f"offset sigma {offset['sigma_mv']:.2f} mV above {sizing.given['offset_sigma_mv']:g} mV")
     gain = sizing.rows["dc_gain"]["min"]
     kept = sizing.given["layout_gain_db"]
-    # the gain as predicted, at the tail's real current
-    name, least = min(((figures_at["predicted"]["dc_gain_db"], corner)
-                       for corner, figures_at in per_corner.items()))[::-1]
+    name, least = least_gain(per_corner)
     if least < gain + kept:
         misses.append(f"predicted gain {least:.2f} dB at {name} below {gain:g} dB and the {kept:g} dB kept for "
                       "the layout")
@@ -1197,9 +1195,13 @@ def checks(sizing, per_corner, offset):
     return misses
 
 
+def least_gain(per_corner):
+    """The corner with the least predicted gain, at the tail's real current, and that gain."""
+    return min(((figures_at["predicted"]["dc_gain_db"], corner) for corner, figures_at in per_corner.items()))[::-1]
+
+
 def gain_text(sizing, per_corner):
-    name, least = min(((figures_at["predicted"]["dc_gain_db"], corner)
-                       for corner, figures_at in per_corner.items()))[::-1]
+    name, least = least_gain(per_corner)
     return (f"\nThe DC gain must reach the row's {sizing.rows['dc_gain']['min']:g} dB and the "
             f"{sizing.given['layout_gain_db']:g} dB kept for the layout at every corner, and its least is "
             f"{least:.2f} dB at {name}.\n")
